@@ -45,6 +45,7 @@ pending:
 	@cat signoff/pending
 
 signoff: $(PY)
+	@test -n "$(strip $(CONFIGS))" || { echo "no configuration found in signoff/" >&2; exit 1; }
 	@set -e; for config in $(CONFIGS); do \
 	  signoff run $$config 2>&1 | tee build/signoff-$$(basename $$config .toml).log; \
 	  tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \

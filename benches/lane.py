@@ -22,6 +22,8 @@ BIT_RATE = 1 / UI
 SENT_BITS = 260
 WARMUP_BITS = 40
 CODES = ROOT / "benches" / "codes_tt.toml"
+DRIVER_T0 = 1e-9       # start of bit 0 at the driver, stimulus.driver_lines
+ERROR_GUARD_MV = 10.0  # error-slicer offset and kickback; closer levels are not judged
 
 BUSES = {"t": ("t", 5), "ap": ("ap", 5), "gm": ("gm", 3), "tap1": ("tap1_", 6), "tap2": ("tap2_", 6),
          "tap3": ("tap3_", 6), "dlev": ("dlev", 6), "ofse": ("ofse", 6), "ofso": ("ofso", 6)}
@@ -141,13 +143,17 @@ def slicer_instants(codes, stop):
     return measure.slicer_instants(first, stop, CLOCK_PERIOD, UI)
 
 
-def lane_figures(wave, codes, bits, stop, demux=True):
+def lane_figures(wave, codes, bits, stop, demux=True, dlev_mv=None, guard_mv=ERROR_GUARD_MV):
+    """Eye, bit comparison, latency and error-bit figures of one lane run.
+
+    With dlev_mv, the error bits of the words are compared with the slicer inputs that they judged.
+    """
     time = wave["time"] if "time" in wave else next(iter(wave.values()))
     even, odd = slicer_instants(codes, stop)
     figures = {}
 
-    # eye at each data-slicer input, at its own sampling instant
-    delays = []
+    # EYE AT EACH DATA-SLICER INPUT
+    slicers = {}
     heights = {}
     widths = {}
     for name, instants, node_p, node_n in (("even", even, "xlane.sum_ep", "xlane.sum_en"),
@@ -155,7 +161,7 @@ def lane_figures(wave, codes, bits, stop, demux=True):
         diff = wave[f"v({node_p})"] - wave[f"v({node_n})"]
         samples = measure.sample_waveform(time, diff, instants)
         delay = measure.data_delay(instants, samples, bits, UI, WARMUP_BITS)
-        delays.append(delay)
+        slicers[name] = (instants, samples, delay)
         keep, labels = measure.labelled(instants, bits, delay, UI, WARMUP_BITS)
         heights[name] = measure.eye_height(samples[keep], labels)
         offsets = np.linspace(-1.0, 1.0, 101)
@@ -165,29 +171,53 @@ def lane_figures(wave, codes, bits, stop, demux=True):
     figures["eye_height_even_mv"] = 1e3 * heights["even"]
     figures["eye_height_odd_mv"] = 1e3 * heights["odd"]
     figures["eye_width_ui"] = min(widths.values())
-    figures["data_delay_ui"] = float(np.mean(delays))
+    figures["data_delay_ui"] = float(np.mean([slicers[name][2] for name in slicers]))
 
-    # bits, from the words or, in a run with the demux stand-in, from the slicers
-    # a compared word bit that never settled is read as 0 and also counted as an error
+    # BITS
+    # From the words or, in a design run without the demux, from the slicers. A compared word bit that
+    # never settled is read as 0 and also counted as an error.
     if demux:
-        words = sample_words(wave, time)
-        raw = [bit for word in words for bit in word]
+        edges, words = sample_words(wave, time)
+        raw = [bit for word, _ in words for bit in word]
         received = [bit if bit in (0, 1) else 0 for bit in raw]
     else:
         raw = received = list(slicer_bits(wave, time, even, odd))
-    errors, compared, latency = measure.compare_bits(bits, received, warmup=WARMUP_BITS)
+    errors, compared, shift = measure.compare_bits(bits, received, warmup=WARMUP_BITS)
     unsettled = sum(1 for index, bit in enumerate(raw)
-                    if bit not in (0, 1) and WARMUP_BITS <= index - latency < len(bits))
-    figures.update(errors=errors + unsettled, bits=compared, latency_ui=latency, unsettled_bits=unsettled)
+                    if bit not in (0, 1) and WARMUP_BITS <= index - shift < len(bits))
+    figures.update(errors=errors + unsettled, bits=compared, unsettled_bits=unsettled)
+    if not demux:
+        return figures
+    figures["latency_ui"] = measure.word_latency(edges[:len(words)], shift, DRIVER_T0, UI)
+    figures["received_words"] = len(words)
+    figures["_words"] = [sum(int(bit > 0) << k for k, bit in enumerate(word)) for word, _ in words]
+
+    # ERROR BITS AGAINST THE SLICER INPUT
+    # err0 of word j judged the even sample of its bit 0, err1 the odd sample of its bit 1.
+    if dlev_mv is not None:
+        levels, decisions = [], []
+        for name, position in (("even", 0), ("odd", 1)):
+            instants, samples, delay = slicers[name]
+            by_bit = dict(zip((measure.bit_slot(instants, UI) - delay).tolist(), samples))
+            for index, (_, errs) in enumerate(words):
+                sent = index * measure.WORD_BITS + position - shift
+                level = by_bit.get(sent, np.nan) if WARMUP_BITS <= sent < len(bits) else np.nan
+                levels.append(level)
+                decisions.append(errs[position])
+        mismatches, judged = measure.compare_error_bits(np.array(levels), np.array(decisions),
+                                                         dlev_mv * 1e-3, guard_mv * 1e-3)
+        figures.update(error_bit_mismatches=mismatches, error_bits_compared=judged)
     return figures
 
 
 def sample_words(wave, time):
-    from filpass.demux import sample_words as sample
+    """Rising clk200 edges and the (word bits, error bits) that each one presents."""
+    from filpass import demux
     vdd = float(np.max(wave["v(clk200)"]))
     words = [wave[f"v(w{bit})"] for bit in range(8)]
     errs = [wave["v(err0)"], wave["v(err1)"]]
-    return [word for word, _ in sample(time, wave["v(clk200)"], words, errs, vdd)]
+    edges = demux.crossings(time, wave["v(clk200)"], vdd / 2, +1)
+    return edges, demux.sample_words(time, wave["v(clk200)"], words, errs, vdd)
 
 
 def slicer_bits(wave, time, even, odd):
@@ -274,7 +304,8 @@ def main(argv=None):
         behavioural = tuple(name for name in args.behavioural.split(",") if name)
         figures = run_lane(env, codes, behavioural=behavioural, demux=not args.no_demux)
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        if not name.startswith("_"):
+            print(f"{name} = {value:.6g}")
     return 0
 
 

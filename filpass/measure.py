@@ -166,8 +166,19 @@ def slicer_instants(first, stop, period, ui):
     return even, odd[odd < stop - ui]
 
 
+def bit_slot(instants, ui):
+    """Index of the UI slot nearest each instant, with a half-way instant always taken to the later slot.
+
+    numpy's round takes half-way values to the even neighbour, which would give two instants exactly half a
+    UI apart the same slot.
+    """
+    if not ui > 0:
+        raise ValueError(f"ui must be positive, got {ui}")
+    return np.floor(np.asarray(instants, dtype=float) / ui + 0.5).astype(int)
+
+
 def data_delay(instants, samples, bits, ui, warmup=40, longest=120):
-    """Bit delay D, in UI, such that the sample at instant t belongs to sent bit round(t / ui) - D.
+    """Bit delay D, in UI, such that the sample at instant t belongs to sent bit bit_slot(t) - D.
 
     D is the one that best correlates the samples with the sent symbols.
     """
@@ -178,7 +189,7 @@ def data_delay(instants, samples, bits, ui, warmup=40, longest=120):
         raise ValueError("instants and samples differ in length")
     best = None
     for delay in range(longest + 1):
-        index = np.round(instants / ui).astype(int) - delay
+        index = bit_slot(instants, ui) - delay
         keep = (index >= warmup) & (index < symbols.size)
         if keep.sum() < MIN_COMPARED:
             continue
@@ -193,7 +204,7 @@ def data_delay(instants, samples, bits, ui, warmup=40, longest=120):
 def labelled(instants, bits, delay, ui, warmup=40):
     """Mask of the instants that belong to a sent bit past warm-up, and those bits."""
     bits = as_bits(bits, "bits")
-    index = np.round(np.asarray(instants, dtype=float) / ui).astype(int) - delay
+    index = bit_slot(instants, ui) - delay
     keep = (index >= warmup) & (index < bits.size)
     return keep, bits[index[keep]]
 
@@ -203,3 +214,45 @@ def interleave(even, odd, read_even, read_odd):
     tagged = sorted([(instant, 0) for instant in even] + [(instant, 1) for instant in odd])
     return np.array([read_odd(instant) if phase else read_even(instant) for instant, phase in tagged],
                     dtype=np.uint8)
+
+
+# LATENCY AND ERROR BITS
+
+def word_latency(edges, shift, t0, ui, word_bits=WORD_BITS):
+    """Latency in UI from the start of a driver bit to the word clock edge that presents it in bit 0 of a word.
+
+    Word j is presented at edges[j] and its bit 0 is received bit j * word_bits, which is sent bit
+    j * word_bits - shift, driven from t0 + (j * word_bits - shift) * ui. The median over the words whose
+    bit 0 was sent is returned.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0 or not np.isfinite(edges).all():
+        raise ValueError("need a finite, non-empty 1-D array of word clock edges")
+    if shift < 0 or not ui > 0:
+        raise ValueError("shift must not be negative and ui must be positive")
+    sent = np.arange(edges.size) * word_bits - shift
+    keep = sent >= 0
+    if not keep.any():
+        raise ValueError("no word holds a sent bit in its bit 0")
+    return float(np.median((edges[keep] - (t0 + sent[keep] * ui)) / ui))
+
+
+def compare_error_bits(levels, error_bits, threshold, guard):
+    """Mismatches and compared count of error decisions against the slicer input that they judged.
+
+    An error bit must be 1 where the level is above threshold + guard and 0 below threshold - guard. Levels
+    within the guard band, NaN levels (no sample) and unsettled bits (-1) are not compared, except that an
+    unsettled bit outside the guard band counts as a mismatch.
+    """
+    levels = np.asarray(levels, dtype=float)
+    error_bits = np.asarray(error_bits)
+    if levels.shape != error_bits.shape or levels.ndim != 1:
+        raise ValueError("levels and error bits must be 1-D arrays of one length")
+    if not np.isin(error_bits, (-1, 0, 1)).all():
+        raise ValueError("error bits must be 0, 1 or -1 (unsettled)")
+    if not guard >= 0 or not np.isfinite(threshold):
+        raise ValueError("guard must not be negative and the threshold must be finite")
+    judged = np.isfinite(levels) & (np.abs(levels - threshold) > guard)
+    expected = (levels > threshold).astype(int)
+    mismatches = int(np.count_nonzero(judged & (error_bits != expected)))
+    return mismatches, int(np.count_nonzero(judged))

@@ -19,11 +19,17 @@ PARENTS = ["allpass_core", "summer", "dlev", "divider", "demux", "lane"]
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
+OUTPUT = re.compile(r"^\s*(?:wrdata|write)\s+([^\s$]+)", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:\S.*)?$")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def output_files(text):
+    """Files that a deck writes with wrdata or write, in its own folder."""
+    return sorted(set(OUTPUT.findall(text)))
 
 
 def write_spiceinit(folder):
@@ -80,11 +86,18 @@ def render(template, folder, header, netlist=None, values=None, behavioural=(), 
 
 
 def run(deck, folder, timeout=3600):
-    """Run one deck in batch mode; any ngspice error or a missing run is a failure."""
+    """Run one deck in batch mode; any ngspice error, a missing run or a missing output file is a failure.
+
+    The files that the deck writes are deleted first, so a failed run can't leave an older file to be read.
+    """
     folder = Path(folder)
     write_spiceinit(folder)
     env = dict(os.environ, OMP_NUM_THREADS="1")
     log = folder / (Path(deck).stem + ".log")
+    outputs = output_files((folder / Path(deck).name).read_text())
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    log.unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", str(Path(deck).name)], cwd=folder, env=env,
                               capture_output=True, text=True, timeout=timeout)
@@ -96,6 +109,9 @@ def run(deck, folder, timeout=3600):
                         line, re.I) and "errors =" not in line]
     if done.returncode != 0 or bad:
         raise SimulationError(f"{deck}: ngspice failed (exit {done.returncode}): {bad[:3]} see {log}")
+    missing = [name for name in outputs if not (folder / name).is_file()]
+    if missing:
+        raise SimulationError(f"{deck}: ngspice wrote no {', '.join(missing)}, see {log}")
     return done.stdout
 
 

@@ -266,3 +266,67 @@ def test_plot_eye_garbled_raises(tmp_path):
         plot_eye(t, v, UI, 0.5 * UI, tmp_path / "eye.png", "too short", fold_ui=3)
     with pytest.raises(ValueError):
         plot_eye(t[:50], v[:50], UI, 0.5 * UI, tmp_path / "eye.png", "too short")
+
+
+# BIT SLOTS
+
+def test_bit_slot_half_way_goes_to_later_slot():
+    from filpass.measure import bit_slot
+    ui = 625e-12
+    assert bit_slot(np.array([0.5, 1.5, 2.5, 3.49, 3.51]) * ui, ui).tolist() == [1, 2, 3, 3, 4]
+
+
+def test_labels_of_half_way_instants_differ():
+    from filpass.measure import labelled
+    ui = 625e-12
+    bits = np.array([0, 1, 0, 1, 1, 0], dtype=np.uint8)
+    keep, labels = labelled(np.array([1.5, 2.5, 3.5]) * ui, bits, 0, ui, warmup=0)
+    assert keep.all() and labels.tolist() == [0, 1, 1]
+
+
+def test_bit_slot_garbled_ui_raises():
+    from filpass.measure import bit_slot
+    with pytest.raises(ValueError):
+        bit_slot([1e-9], 0.0)
+
+
+# LATENCY AND ERROR BITS
+
+def test_word_latency_known():
+    from filpass.measure import word_latency
+    ui, t0 = 625e-12, 1e-9
+    edges = t0 + (10 + 8 * np.arange(6)) * ui
+    assert word_latency(edges, 3, t0, ui) == pytest.approx(13.0)
+    assert word_latency(edges, 0, t0, ui) == pytest.approx(10.0)
+
+
+def test_word_latency_garbled_raises():
+    from filpass.measure import word_latency
+    with pytest.raises(ValueError):
+        word_latency([], 0, 0.0, 625e-12)
+    with pytest.raises(ValueError):
+        word_latency([1e-9, np.nan], 0, 0.0, 625e-12)
+    with pytest.raises(ValueError):
+        word_latency([1e-9], 20, 0.0, 625e-12)
+
+
+def test_error_bits_known():
+    from filpass.measure import compare_error_bits
+    levels = np.array([0.30, 0.10, 0.205, 0.26, np.nan, 0.12])
+    bits = np.array([1, 0, 0, 1, 1, 1])
+    assert compare_error_bits(levels, bits, 0.2, 0.01) == (1, 4)
+
+
+def test_error_bits_sign_swap_caught():
+    from filpass.measure import compare_error_bits
+    levels = np.array([0.30, 0.10, 0.26, 0.05])
+    assert compare_error_bits(levels, np.array([0, 1, 0, 1]), 0.2, 0.01) == (4, 4)
+    assert compare_error_bits(levels, np.array([1, -1, 1, 0]), 0.2, 0.01) == (1, 4)
+
+
+def test_error_bits_garbled_raises():
+    from filpass.measure import compare_error_bits
+    with pytest.raises(ValueError):
+        compare_error_bits([0.1, 0.2], [1], 0.0, 0.01)
+    with pytest.raises(ValueError):
+        compare_error_bits([0.1], [2], 0.0, 0.01)
