@@ -1,0 +1,279 @@
+// Bring-up sequencer with a time-out on every step, band watch and allpass freeze.
+module sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        tick,         // 100 MHz enable
+  input  logic        restart,
+  // calibration and nulling
+  output logic        cal_start,
+  input  logic        cal_done,
+  input  logic        cal_pinned_top,
+  input  logic        cal_pinned_bottom,
+  output logic        ofs_start,
+  output logic        ofs_second,
+  input  logic        ofs_done,
+  output logic        short_sum,
+  output logic        short_ap,
+  // phase
+  output logic        coarse_start,
+  input  logic        coarse_done,
+  input  logic [5:0]  best_dlev,
+  output logic        fine_enable,
+  output logic        phase_request,
+  input  logic        hold,
+  // loops
+  output logic        init,
+  output logic        freeze_ap,
+  output logic        freeze_taps,
+  output logic        freeze_dlev,
+  input  logic [4:0]  ap,
+  output logic        ap_load,
+  output logic [4:0]  ap_load_code,
+  output logic [2:0]  gm,
+  output logic        hist_clear,
+  output logic        hist_sample,
+  output logic        hist_find,
+  input  logic        hist_full,
+  input  logic        hist_found,
+  input  logic [4:0]  hist_best,
+  // status
+  output logic        done,
+  output logic [3:0]  step,
+  output logic [3:0]  fail_step,
+  output logic [3:0]  flags,        // {no_signal, ap_end, term_bottom, term_top}
+  output logic [3:0]  band_steps,
+  output logic [15:0] train_ticks
+);
+
+  // STEPS
+  localparam logic [3:0] SETTLE = 4'd1, CAL = 4'd2, OFFSET1 = 4'd3, OFFSET2 = 4'd4,
+                         ACQUIRE = 4'd5, ADAPT = 4'd6, TAPS = 4'd7, FREEZE = 4'd8,
+                         DONE = 4'd9, HALT = 4'd10;
+
+  // TIMES IN 100 MHZ TICKS
+  localparam int SETTLE_TICKS = 200;
+  localparam int CAL_LIMIT = 200;
+  localparam int OFFSET1_LIMIT = 1200;
+  localparam int OFFSET2_LIMIT = 400;
+  localparam int ACQUIRE_LIMIT = 1200;
+  localparam int ADAPT_LIMIT = 3800;
+  localparam int TAPS_TICKS = 500;
+  localparam int FREEZE_TICKS = 100;
+  localparam int HIST_START = 1000;   // histogram samples from here on
+  localparam int HIST_PERIOD = 4;     // ticks between samples, 8 words
+  localparam int REST_TICKS = 200;    // allpass at an end this long steps the band
+
+  localparam logic [5:0] SIGNAL_MIN = 6'd6;   // best dLev below this means no far-end signal
+  localparam logic [4:0] AP_START = 5'd16;
+  localparam logic [2:0] GM_START = 3'd4;
+
+  logic [11:0] timer;
+  logic [7:0]  rest;
+  logic [1:0]  sample_phase;
+  logic        finding;
+  logic [4:0]  ap_last;
+
+  assign short_sum = (step == OFFSET1);
+  assign short_ap = (step == OFFSET2);
+  assign fine_enable = (step == ADAPT) && !finding;
+  assign done = (step == DONE) || (step == HALT);
+
+  logic at_end;
+  assign at_end = (ap == 5'd0) || (ap == 5'd31);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step <= SETTLE;
+      timer <= '0;
+      rest <= '0;
+      sample_phase <= '0;
+      finding <= 1'b0;
+      ap_last <= AP_START;
+      fail_step <= '0;
+      flags <= '0;
+      band_steps <= '0;
+      train_ticks <= '0;
+      gm <= GM_START;
+      init <= 1'b0;
+      cal_start <= 1'b0;
+      ofs_start <= 1'b0;
+      ofs_second <= 1'b0;
+      coarse_start <= 1'b0;
+      phase_request <= 1'b0;
+      freeze_ap <= 1'b1;
+      freeze_taps <= 1'b1;
+      freeze_dlev <= 1'b1;
+      ap_load <= 1'b0;
+      ap_load_code <= AP_START;
+      hist_clear <= 1'b0;
+      hist_sample <= 1'b0;
+      hist_find <= 1'b0;
+    end else begin
+      init <= 1'b0;
+      cal_start <= 1'b0;
+      ofs_start <= 1'b0;
+      coarse_start <= 1'b0;
+      phase_request <= 1'b0;
+      ap_load <= 1'b0;
+      hist_clear <= 1'b0;
+      hist_sample <= 1'b0;
+      hist_find <= 1'b0;
+
+      if (restart) begin
+        step <= SETTLE;
+        timer <= '0;
+        fail_step <= '0;
+        flags <= '0;
+        band_steps <= '0;
+        train_ticks <= '0;
+        gm <= GM_START;
+        init <= 1'b1;
+        finding <= 1'b0;
+        freeze_ap <= 1'b1;
+        freeze_taps <= 1'b1;
+        freeze_dlev <= 1'b1;
+      end else begin
+        if (tick && !done && train_ticks != 16'hffff) train_ticks <= train_ticks + 1'b1;
+        if (tick) timer <= timer + 1'b1;
+
+        case (step)
+          SETTLE: begin
+            if (tick && timer == 12'(SETTLE_TICKS - 1)) begin
+              step <= CAL;
+              timer <= '0;
+              cal_start <= 1'b1;
+            end
+          end
+
+          CAL: begin
+            if (cal_done) begin
+              // a reference outside the trim range leaves the nominal code and goes on
+              if (cal_pinned_top || cal_pinned_bottom) fail_step <= CAL;
+              flags[0] <= cal_pinned_top;
+              flags[1] <= cal_pinned_bottom;
+              step <= OFFSET1;
+              timer <= '0;
+              ofs_start <= 1'b1;
+              ofs_second <= 1'b0;
+            end else if (timer == 12'(CAL_LIMIT)) begin
+              fail_step <= CAL;
+              step <= HALT;
+            end
+          end
+
+          OFFSET1: begin
+            if (ofs_done) begin
+              step <= OFFSET2;
+              timer <= '0;
+              ofs_start <= 1'b1;
+              ofs_second <= 1'b1;
+            end else if (timer == 12'(OFFSET1_LIMIT)) begin
+              fail_step <= OFFSET1;
+              step <= HALT;
+            end
+          end
+
+          OFFSET2: begin
+            if (ofs_done) begin
+              step <= ACQUIRE;
+              timer <= '0;
+              coarse_start <= 1'b1;
+              freeze_taps <= 1'b0;
+              freeze_dlev <= 1'b0;
+            end else if (timer == 12'(OFFSET2_LIMIT)) begin
+              fail_step <= OFFSET2;
+              step <= HALT;
+            end
+          end
+
+          ACQUIRE: begin
+            if (coarse_done) begin
+              if (best_dlev < SIGNAL_MIN) begin
+                flags[3] <= 1'b1;
+                fail_step <= ACQUIRE;
+                step <= HALT;
+                freeze_taps <= 1'b1;
+                freeze_dlev <= 1'b1;
+              end else begin
+                step <= ADAPT;
+                timer <= '0;
+                freeze_ap <= 1'b0;
+                phase_request <= 1'b1;
+                hist_clear <= 1'b1;
+                rest <= '0;
+              end
+            end else if (timer == 12'(ACQUIRE_LIMIT)) begin
+              fail_step <= ACQUIRE;
+              step <= HALT;
+            end
+          end
+
+          ADAPT: begin
+            if (ap != ap_last) phase_request <= 1'b1;
+
+            // BAND WATCH
+            if (tick && !hold && !finding) begin
+              if (!at_end) begin
+                rest <= '0;
+              end else if (rest != 8'(REST_TICKS)) begin
+                rest <= rest + 1'b1;
+              end else if ((ap == 5'd31 && gm != 3'd0) || (ap == 5'd0 && gm != 3'd7)) begin
+                // higher gm raises the pole frequency, a higher code lowers it
+                gm <= (ap == 5'd31) ? gm - 1'b1 : gm + 1'b1;
+                band_steps <= band_steps + 1'b1;
+                rest <= '0;
+                hist_clear <= 1'b1;
+                phase_request <= 1'b1;
+              end
+            end
+
+            // HISTOGRAM AND ALLPASS FREEZE
+            if (tick && !hold && !finding && timer >= 12'(HIST_START)) begin
+              sample_phase <= sample_phase + 1'b1;
+              if (sample_phase == 2'(HIST_PERIOD - 1)) hist_sample <= 1'b1;
+            end
+            if (!finding && hist_full && timer >= 12'(HIST_START) && !hold) begin
+              finding <= 1'b1;
+              hist_find <= 1'b1;
+            end
+            if (hist_found) begin
+              finding <= 1'b0;
+              ap_load <= 1'b1;
+              ap_load_code <= hist_best;
+              freeze_ap <= 1'b1;
+              flags[2] <= (hist_best == 5'd0) || (hist_best == 5'd31);
+              step <= TAPS;
+              timer <= '0;
+            end else if (timer == 12'(ADAPT_LIMIT)) begin
+              fail_step <= ADAPT;
+              step <= HALT;
+              freeze_ap <= 1'b1;
+              freeze_taps <= 1'b1;
+              freeze_dlev <= 1'b1;
+            end
+          end
+
+          TAPS: begin
+            if (tick && timer == 12'(TAPS_TICKS - 1)) begin
+              step <= FREEZE;
+              timer <= '0;
+              freeze_taps <= 1'b1;
+              freeze_dlev <= 1'b1;
+            end
+          end
+
+          FREEZE: begin
+            if (tick && timer == 12'(FREEZE_TICKS - 1)) begin
+              step <= DONE;
+              timer <= '0;
+            end
+          end
+
+          default: timer <= '0;
+        endcase
+        ap_last <= ap;
+      end
+    end
+  end
+
+endmodule
