@@ -42,3 +42,135 @@ def run_cases(build_dir, cases, extra_env=None):
             entry = json.loads(line)
             records[entry["case"]] = entry
     return records
+
+
+# EXPECTED OUTCOMES
+BUDGET_US = {"settle": 2, "termination": 2, "offset_summer": 12, "offset_allpass": 4, "acquire": None,
+             "adapt": 50, "taps": 5, "freeze": 1}
+TRAIN_LIMIT_US = 100.0
+
+
+def completes(result, status="none", flags=()):
+    return [
+        ("ends done", result["step"] == "done"),
+        (f"status {status}", result["status"] == status),
+        (f"flags {list(flags)}", sorted(result["flags"]) == sorted(flags)),
+        ("within 100 us", result["train_us"] <= TRAIN_LIMIT_US),
+    ]
+
+
+def nominal_termination(result, flag):
+    return completes(result, "termination", [flag]) + [("termination at code 16", result["codes"]["t"] == 16)]
+
+
+def checks_for(case, result):
+    codes = result["codes"]
+    if case == "normal":
+        prbs = result.get("prbs7", {})
+        return completes(result) + [
+            ("allpass inside its range", 0 < codes["ap"] < 31),
+            ("tap1 adapted", codes["tap1"] > 0),
+            ("dlev adapted", codes["dlev"] >= 6),
+            ("PRBS7 checker locked", prbs.get("locked") is True),
+            ("PRBS7 error-free", prbs.get("errors") == 0),
+            ("PRBS7 bits compared", prbs.get("bits", 0) >= 4000),
+        ]
+    if case in ("rext_high", "comparator_stuck_0"):
+        return nominal_termination(result, "term_bottom")
+    if case in ("rext_low", "comparator_stuck_1"):
+        return nominal_termination(result, "term_top")
+    if case == "no_signal":
+        return [
+            ("halts", result["step"] == "halt"),
+            ("status acquire", result["status"] == "acquire"),
+            ("flags ['no_signal']", result["flags"] == ["no_signal"]),
+            ("within 100 us", result["train_us"] <= TRAIN_LIMIT_US),
+        ]
+    if case == "ap_shift_high":
+        return completes(result, "none", ["ap_end"]) + [
+            ("gm band stepped down to 0", codes["gm"] == 0), ("allpass at 31", codes["ap"] == 31)]
+    if case == "ap_shift_low":
+        return completes(result, "none", ["ap_end"]) + [
+            ("gm band stepped up to 7", codes["gm"] == 7), ("allpass at 0", codes["ap"] == 0)]
+    raise KeyError(case)
+
+
+CASES = ["normal", "rext_high", "rext_low", "no_signal", "ap_shift_high", "ap_shift_low",
+         "comparator_stuck_0", "comparator_stuck_1"]
+
+
+def step_times(result):
+    """Time spent in each step, from the recorded step entries."""
+    entries = [(entry["time_us"], entry["step"]) for entry in result["steps"]]
+    times = {}
+    for (start, step), (end, _) in zip(entries, entries[1:] + [(result["sim_us"], None)]):
+        if step in ("done", "halt"):
+            continue
+        times[step] = times.get(step, 0.0) + end - start
+    return times
+
+
+def print_budget(result):
+    times = step_times(result)
+    print("step             used_us  budget_us")
+    for step, budget in BUDGET_US.items():
+        shown = "(in adapt)" if budget is None else f"{budget:g}"
+        print(f"{step:<16} {times.get(step, 0.0):7.2f}  {shown}")
+    print(f"{'total':<16} {result['train_us']:7.2f}  {TRAIN_LIMIT_US:g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=str(ROOT / "build" / "logic" / "bench"))
+    parser.add_argument("--cases", default=",".join(CASES))
+    args = parser.parse_args(argv)
+    cases = [case for case in args.cases.split(",") if case]
+    unknown = [case for case in cases if case not in CASES]
+    if unknown:
+        raise SystemExit(f"unknown cases {unknown}")
+
+    build_dir = Path(args.dir).resolve()
+    records = run_cases(build_dir, ["reset_outputs", *cases])
+
+    failures = 0
+    reset = records.get("reset")
+    if reset is None:
+        print("reset: no result")
+        unknown_outputs = 1
+        failures += 1
+    else:
+        unknown_outputs = reset["unknown_outputs"]
+        print(f"reset: unknown output bits {reset['per_output']}")
+
+    for case in cases:
+        result = records.get(case)
+        if result is None:
+            print(f"{case}: no result (the cocotb test failed or crashed)")
+            failures += 1
+            continue
+        failed = [name for name, ok in checks_for(case, result) if not ok]
+        failures += len(failed)
+        codes = " ".join(f"{key}={value}" for key, value in result["codes"].items())
+        print(f"{case}: {'pass' if not failed else 'FAIL ' + ', '.join(failed)}")
+        print(f"  step {result['step']}, status {result['status']}, flags {result['flags'] or 'none'}, "
+              f"{result['train_us']} us; {codes}")
+        if "prbs7" in result:
+            print(f"  PRBS7 on the trained codes: {result['prbs7']}")
+        if case == "normal":
+            (build_dir / "normal.json").write_text(json.dumps(result, indent=1) + "\n")
+            print_budget(result)
+
+    normal = records.get("normal")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    print(f"cpu_s = {cpu:.1f}")
+    if normal is not None:
+        print(f"train_us = {normal['train_us']}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    print(f"failures = {failures}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
