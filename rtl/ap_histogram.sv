@@ -35,7 +35,7 @@ module ap_histogram (
   end
 
   // SCAN
-  // ties keep the lower code
+  // ties keep the lower code, and an empty histogram keeps the present code
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       scanning <= 1'b0;
@@ -48,7 +48,7 @@ module ap_histogram (
       if (find && !scanning) begin
         scanning <= 1'b1;
         index <= '0;
-        best <= '0;
+        best <= code;
         best_count <= '0;
       end else if (scanning) begin
         if (visits[index] > best_count) begin

@@ -101,32 +101,33 @@ module filpass_logic (
     .vote_ap, .vote_tap1, .vote_tap2, .vote_tap3, .vote_dlev, .ones, .hits
   );
 
-  logic hold_all;
-  assign hold_all = hold;
+  // the allpass counter is 6 bits like the others and saturates at 31
+  logic [5:0] ap_count;
+  assign ap = ap_count[4:0];
 
-  lms_engine #(.WIDTH(5), .MAX_CODE(31), .RESET_CODE(16)) engine_ap (
-    .clk(clk200), .rst_n, .load(init || ap_load), .load_code(init ? 5'd16 : ap_load_code),
-    .freeze(freeze_ap || hold_all || freeze_force[0]), .vote(vote_ap), .code(ap), .stepped()
+  lms_engine #(.WIDTH(6), .MAX_CODE(31), .RESET_CODE(16)) engine_ap (
+    .clk(clk200), .rst_n, .load(init || ap_load), .load_code(init ? 6'd16 : {1'b0, ap_load_code}),
+    .freeze(freeze_ap || hold || freeze_force[0]), .vote(vote_ap), .code(ap_count), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap1 (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_taps || hold_all || freeze_force[1]), .vote(vote_tap1), .code(tap1), .stepped()
+    .freeze(freeze_taps || hold || freeze_force[1]), .vote(vote_tap1), .code(tap1), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap2 (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_taps || hold_all || freeze_force[2]), .vote(vote_tap2), .code(tap2), .stepped()
+    .freeze(freeze_taps || hold || freeze_force[2]), .vote(vote_tap2), .code(tap2), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap3 (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_taps || hold_all || freeze_force[3]), .vote(vote_tap3), .code(tap3), .stepped()
+    .freeze(freeze_taps || hold || freeze_force[3]), .vote(vote_tap3), .code(tap3), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_dlev (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_dlev || hold_all || freeze_force[4]), .vote(vote_dlev), .code(dlev), .stepped()
+    .freeze(freeze_dlev || hold || freeze_force[4]), .vote(vote_dlev), .code(dlev), .stepped()
   );
 
   ap_histogram visits (

@@ -72,6 +72,7 @@ module sequencer (
   logic [1:0]  sample_phase;
   logic        finding;
   logic [4:0]  ap_last;
+  logic        stepped_down, stepped_up;
 
   assign short_sum = (step == OFFSET1);
   assign short_ap = (step == OFFSET2);
@@ -89,6 +90,8 @@ module sequencer (
       sample_phase <= '0;
       finding <= 1'b0;
       ap_last <= AP_START;
+      stepped_down <= 1'b0;
+      stepped_up <= 1'b0;
       fail_step <= '0;
       flags <= '0;
       band_steps <= '0;
@@ -125,6 +128,8 @@ module sequencer (
         fail_step <= '0;
         flags <= '0;
         band_steps <= '0;
+        stepped_down <= 1'b0;
+        stepped_up <= 1'b0;
         train_ticks <= '0;
         gm <= GM_START;
         init <= 1'b1;
@@ -217,9 +222,13 @@ module sequencer (
                 rest <= '0;
               end else if (rest != 8'(REST_TICKS)) begin
                 rest <= rest + 1'b1;
-              end else if ((ap == 5'd31 && gm != 3'd0) || (ap == 5'd0 && gm != 3'd7)) begin
-                // higher gm raises the pole frequency, a higher code lowers it
+              end else if ((ap == 5'd31 && gm != 3'd0 && !stepped_up) ||
+                           (ap == 5'd0 && gm != 3'd7 && !stepped_down)) begin
+                // Higher gm raises the pole frequency and a higher code lowers it. The band never
+                // reverses, so a loop that wanders between the ends can't step it back and forth.
                 gm <= (ap == 5'd31) ? gm - 1'b1 : gm + 1'b1;
+                if (ap == 5'd31) stepped_down <= 1'b1;
+                else stepped_up <= 1'b1;
                 band_steps <= band_steps + 1'b1;
                 rest <= '0;
                 hist_clear <= 1'b1;
@@ -232,9 +241,11 @@ module sequencer (
               sample_phase <= sample_phase + 1'b1;
               if (sample_phase == 2'(HIST_PERIOD - 1)) hist_sample <= 1'b1;
             end
-            if (!finding && hist_full && timer >= 12'(HIST_START) && !hold) begin
+            // a time-out freezes at the partial histogram and names the step, training goes on
+            if (!finding && !hold && ((hist_full && timer >= 12'(HIST_START)) || timer >= 12'(ADAPT_LIMIT))) begin
               finding <= 1'b1;
               hist_find <= 1'b1;
+              if (!hist_full) fail_step <= ADAPT;
             end
             if (hist_found) begin
               finding <= 1'b0;
@@ -244,12 +255,6 @@ module sequencer (
               flags[2] <= (hist_best == 5'd0) || (hist_best == 5'd31);
               step <= TAPS;
               timer <= '0;
-            end else if (timer == 12'(ADAPT_LIMIT)) begin
-              fail_step <= ADAPT;
-              step <= HALT;
-              freeze_ap <= 1'b1;
-              freeze_taps <= 1'b1;
-              freeze_dlev <= 1'b1;
             end
           end
 

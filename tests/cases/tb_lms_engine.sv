@@ -4,23 +4,23 @@ module tb_lms_engine;
 
   logic clk = 1'b0, rst_n = 1'b0, freeze = 1'b0, load = 1'b0;
   logic signed [2:0] vote = 3'sd0;
-  logic [4:0] ap;
+  logic [5:0] ap;
   logic [5:0] tap;
   int wraps = 0, frozen_moves = 0, top_ap = 0, top_tap = 0, bottom = 99, steps_to_first = 0;
 
-  lms_engine #(.WIDTH(5), .MAX_CODE(31), .RESET_CODE(16)) engine_ap (
-    .clk, .rst_n, .load, .load_code(5'd16), .freeze, .vote, .code(ap), .stepped());
+  lms_engine #(.WIDTH(6), .MAX_CODE(31), .RESET_CODE(16)) engine_ap (
+    .clk, .rst_n, .load, .load_code(6'd16), .freeze, .vote, .code(ap), .stepped());
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap (
     .clk, .rst_n, .load, .load_code(6'd0), .freeze, .vote, .code(tap), .stepped());
 
   always #2.5 clk = !clk;
 
-  logic [4:0] ap_last;
+  logic [5:0] ap_last;
   logic [5:0] tap_last;
   always @(posedge clk) begin
     ap_last <= ap;
     tap_last <= tap;
-    if (rst_n && ((ap_last == 5'd31 && ap == 5'd0) || (ap_last == 5'd0 && ap == 5'd31))) wraps++;
+    if (rst_n && ((ap_last == 6'd31 && ap == 6'd0) || (ap_last == 6'd0 && ap == 6'd31))) wraps++;
     if (rst_n && ((tap_last == 6'd63 && tap == 6'd0) || (tap_last == 6'd0 && tap == 6'd63))) wraps++;
   end
 
@@ -43,7 +43,7 @@ module tb_lms_engine;
     vote = -3'sd2;
     repeat (100) begin
       @(negedge clk);
-      if (ap != 5'd31 || tap != 6'd63) frozen_moves++;
+      if (ap != 6'd31 || tap != 6'd63) frozen_moves++;
     end
     freeze = 1'b0;
     repeat (400) begin
