@@ -79,8 +79,11 @@ module sequencer (
   assign fine_enable = (step == ADAPT) && !finding;
   assign done = (step == DONE) || (step == HALT);
 
-  logic at_end;
-  assign at_end = (ap == 5'd0) || (ap == 5'd31);
+  // resting within one code of an end counts, so a loop dithering there still steps the band
+  logic at_top, at_bottom, at_end;
+  assign at_top = (ap >= 5'd30);
+  assign at_bottom = (ap <= 5'd1);
+  assign at_end = at_top || at_bottom;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -222,12 +225,12 @@ module sequencer (
                 rest <= '0;
               end else if (rest != 8'(REST_TICKS)) begin
                 rest <= rest + 1'b1;
-              end else if ((ap == 5'd31 && gm != 3'd0 && !stepped_up) ||
-                           (ap == 5'd0 && gm != 3'd7 && !stepped_down)) begin
+              end else if ((at_top && gm != 3'd0 && !stepped_up) ||
+                           (at_bottom && gm != 3'd7 && !stepped_down)) begin
                 // Higher gm raises the pole frequency and a higher code lowers it. The band never
                 // reverses, so a loop that wanders between the ends can't step it back and forth.
-                gm <= (ap == 5'd31) ? gm - 1'b1 : gm + 1'b1;
-                if (ap == 5'd31) stepped_down <= 1'b1;
+                gm <= at_top ? gm - 1'b1 : gm + 1'b1;
+                if (at_top) stepped_down <= 1'b1;
                 else stepped_up <= 1'b1;
                 band_steps <= band_steps + 1'b1;
                 rest <= '0;

@@ -101,7 +101,8 @@ def normal_result(**changes):
               "step": "done", "status": "none", "flags": [], "train_us": 60.0, "sim_us": 60.0,
               "steps": [{"time_us": 0.05, "step": "settle"}, {"time_us": 2.0, "step": "termination"},
                         {"time_us": 3.0, "step": "offset_summer"}, {"time_us": 60.0, "step": "done"}],
-              "prbs7": {"locked": True, "errors": 0, "bits": 9000}}
+              "prbs7": {"locked": True, "errors": 0, "bits": 9000},
+              "wraps": {"ap": 0, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 0}}
     result.update(changes)
     return result
 
@@ -117,6 +118,11 @@ def test_normal_case_passes_and_each_fault_fails():
     assert failed("normal", normal_result(prbs7={"locked": True, "errors": 2, "bits": 9000})) == \
         ["PRBS7 error-free"]
     assert "PRBS7 checker locked" in failed("normal", normal_result(prbs7={}))
+    assert failed("normal", normal_result(wraps={"ap": 1, "tap1": 0})) == ["no code wrapped"]
+    assert failed("normal", normal_result(wraps={})) == ["no code wrapped"]
+    result = normal_result()
+    del result["wraps"]
+    assert failed("normal", result) == ["no code wrapped"]
 
 
 def test_termination_cases_need_their_own_flag():

@@ -16,6 +16,8 @@ CAL_CLK_BIT = CODE_BITS
 STEPS = {1: "settle", 2: "termination", 3: "offset_summer", 4: "offset_allpass", 5: "acquire",
          6: "adapt", 7: "taps", 8: "freeze", 9: "done", 10: "halt"}
 FLAG_NAMES = ["term_top", "term_bottom", "ap_end", "no_signal"]
+# a code that jumps from one end of its range to the other has wrapped
+WRAPPED = {"ap": 31, "tap1": 63, "tap2": 63, "tap3": 63, "dlev": 63}
 
 REG_STATUS = 0x01
 REG_FLAGS = 0x02
@@ -85,6 +87,7 @@ class LaneLoop:
         self.codes = {}
         self.trace = []
         self.steps = []
+        self.wraps = {name: 0 for name in WRAPPED}
 
     async def cycle(self):
         await FallingEdge(self.dut.clk200)
@@ -93,7 +96,11 @@ class LaneLoop:
         codes = value & ((1 << CODE_BITS) - 1)
         if codes != self.last_codes:
             self.last_codes = codes
+            previous = self.codes
             self.codes = decode_codes(codes)
+            for name, span in WRAPPED.items():
+                if previous and abs(self.codes[name] - previous[name]) == span:
+                    self.wraps[name] += 1
             self.lane.set_codes(**self.codes)
         if cal_clk and not self.cal_clk:
             self.dut.cal_out.value = int(self.lane.comparator(self.rext_ohm))
@@ -131,6 +138,7 @@ class LaneLoop:
             "status": "none" if status["fail_step"] == 0 else STEPS.get(status["fail_step"], "unknown"),
             "flags": flag_names(status["flags"]),
             "train_us": round(train_ticks * TICK_US, 2),
+            "wraps": dict(self.wraps),
             "sim_us": round(self.time_us(), 3),
             "steps": [{"time_us": t, "step": STEPS.get(s, str(s))} for t, s in self.steps],
             "trace": self.trace,

@@ -10,6 +10,9 @@ from pathlib import Path
 
 from cocotb_tools.runner import get_runner
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from lane_loop import WRAPPED  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
@@ -64,6 +67,12 @@ def nominal_termination(result, flag):
 
 
 def checks_for(case, result):
+    wraps = result.get("wraps", {})
+    unwrapped = set(WRAPPED) <= set(wraps) and not any(wraps.values())
+    return [("no code wrapped", unwrapped)] + case_checks(case, result)
+
+
+def case_checks(case, result):
     codes = result["codes"]
     if case == "normal":
         prbs = result.get("prbs7", {})
