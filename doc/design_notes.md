@@ -57,3 +57,10 @@ Failures met while each block was sized on its own bench, before it went into th
 - Clock buffer: a skewed first inverter gave 52.4 % duty and 30 ps of skew. Equal widths give 50.3 % and 4 ps.
 - Demux: the first testbench took 16 CPU minutes at typical. It was cut to 56 ns, and the error bits are held once per word instead of in full chains.
 - Termination: an NMOS trim switch at vtt of 0.6 V has little gate drive and 0.6 V of body bias, and needed about twice the capacitance. A PMOS switch alone lost the top of the range at slow when vtt fell. The legs now use transmission gates, whose conductance holds as vtt moves, at the cost of 59 fF per side (the input capacitance is over its budget, listed in signoff/pending).
+
+## Training logic
+
+- The first compile failed in Icarus because `bins` (a histogram array) and `checker` (an instance name) are SystemVerilog keywords. They are now `visits` and `pattern_check`.
+- The planted fault with the allpass counter saturating at 63 instead of 31 passed every end-state check. A counter pushed past 31 wraps the 5-bit code to 0 but then climbs on to 63, which reads as 31 again, so the final codes, flags and gm band were those of the clean design. The logic bench now watches every code change and fails a case in which any code jumps from one end of its range to the other.
+- The band watch first required the allpass code to stay exactly at 0 or 31 for 2 µs. A loop that dithers between 30 and 31 restarted that timer on every step, so the band stepped once in 20 µs and the adapt step ran into its time-out. Resting within one code of an end now counts. The band also never reverses within a run, so a code that wanders between the ends can't step it back and forth.
+- An adapt time-out first halted training with every loop frozen. It now freezes the allpass at its most visited code so far, names the step in STATUS and goes on, so the lane is left with usable codes.
