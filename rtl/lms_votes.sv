@@ -35,8 +35,9 @@ module lms_votes #(
   endfunction
 
   // VOTES
-  // e(n)*d(n+1) > 0 means a positive first precursor at the sampling instant. On the model
-  // a higher allpass code (lower pole frequency) lowers that precursor, so it raises the code.
+  // e(n)*d(n+1) > 0 means a positive first precursor at the sampling instant. On the nominal
+  // model a higher allpass code (lower pole frequency) delays the pulse by about one phase code
+  // and lowers that precursor at a held phase, so a positive vote raises the code.
   logic signed [2:0] precursor;
   assign precursor = agree(d_now, err, d_next);
   assign vote_ap   = AP_RAISE_ON_POSITIVE ? precursor : -precursor;

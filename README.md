@@ -144,7 +144,7 @@ Training starts at reset release (or a restart written to CONTROL) and walks thr
 - **Termination.** The search starts at code 16 and keeps each trial bit (16, 8, 4, 2, 1) while the comparator says that the replica is still above rext/10. A decision is the majority of three cal_clk strobes, taken 80 ns after a code change. A last decision at the result finds a reference outside the trim range. If the replica is still high at code 31 (term_top) or still low at code 0 (term_bottom), the flag is set, STATUS names the termination step, t returns to the nominal code 16 and training goes on. The logic can't tell a stuck comparator from such a reference, and both end the same way.
 - **Offsets.** Both summers are searched at once, ofs_e on the even bits w0, w2, w4, w6 and ofs_o on the odd bits. At each trial the data bits of a window are counted after 8 words of settling, and a majority of ones (offset above zero) moves the code down, otherwise up, by 16, 8, 4, 2, 1 and 1. The first pass starts at 32 and counts 1024 bits a slicer per trial. The second pass starts at the first result and counts 384 bits, so the code then also nulls the allpass offset.
 - **Votes.** An error sample is used only when its data bit is 1, and e is +1 when the slicer input was above +dLev. dLev moves with e(n), tap k with e(n)·d(n-k) and the allpass with e(n)·d(n+1). err0 pairs with w0 and err1 with w1, so d(n-1), d(n-2) and d(n-3) may come from the previous word. Each engine sums the net vote of a word into a 4-bit pre-counter that starts at 8. Eight net votes one way step the 6-bit counter and restart the pre-counter. The counter saturates at 31 for the allpass and at 63 for the taps and dLev, and never wraps. A freeze bit holds counter and pre-counter.
-- **Allpass direction.** A positive e(n)·d(n+1) means a positive first precursor at the sampling instant. On the model a higher code (lower pole frequency) lowers that precursor, so a positive vote raises the code. The sign is fixed in rtl/lms_votes.sv.
+- **Allpass direction.** A positive e(n)·d(n+1) means a positive first precursor at the sampling instant. On the nominal model a higher code (lower pole frequency) delays the pulse by about one phase code (20 ps) and lowers that precursor at a held phase, so a positive vote raises the code. The sign is fixed in rtl/lms_votes.sv.
 - **Phase.** In the acquire step the phase is stepped over one UI in 8 positions of 4 codes (78 ps) with dLev and the taps adapting, and the position with the largest dLev is kept. A best dLev under 6 codes means no signal at the far end: the no_signal flag is set and training halts in the acquire step. During adaptation a probe runs after each change of the allpass code or gm band, at most once every 300 words (1.5 µs), so the allpass loop moves first and the two loops do not chase each other. A probe holds every loop and dLev, moves the phase 2 codes early and then 2 codes late, and counts the error-slicer hits among 96 error samples on ones at each side. The side with more hits has the larger equalised cursor, and the phase moves one code toward it (two codes for a difference over 24 hits, none under 6). The probe therefore centres the sampling instant on the cursor peak rather than nulling h(-1), which is left to the allpass loop.
 - **Band watch.** The allpass code is watched through the adapt step. When it has rested for 2 µs within one code of an end, the gm band steps (code near 31: band down, code near 0: band up, since a higher gm raises the pole frequency and a higher code lowers it). The histogram restarts and a phase probe follows, while dLev and the taps keep their values. The band never reverses its direction within one training run and stops at 0 and 7.
 - **Allpass freeze.** From 10 µs into the adapt step the allpass code is sampled every 8 words into a 32-bin histogram. When it holds 256 samples (10.24 µs), the code freezes at the most visited bin (the lower code on a tie). A code frozen at 0 or 31 sets the ap_end flag. If the histogram is not full at the adapt time-out, the code freezes at its most visited bin so far, STATUS names the adapt step and training goes on.
