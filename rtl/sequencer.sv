@@ -248,7 +248,7 @@ module sequencer (
             if (!finding && !hold && ((hist_full && timer >= 12'(HIST_START)) || timer >= 12'(ADAPT_LIMIT))) begin
               finding <= 1'b1;
               hist_find <= 1'b1;
-              if (!hist_full) fail_step <= ADAPT;
+              if (!hist_full && fail_step == 4'd0) fail_step <= ADAPT;
             end
             if (hist_found) begin
               finding <= 1'b0;
