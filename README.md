@@ -165,6 +165,8 @@ Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typica
 | ap_shift_high | ap_shift=+40 | done, status none, gm band stepped down to 0, allpass frozen at 31, flag ap_end |
 | ap_shift_low | ap_shift=-40 | done, status none, gm band stepped up to 7, allpass frozen at 0, flag ap_end |
 
+On the nominal typical model the bench does not pass yet (`signoff sim signoff/filpass.toml logic --corner tt`: failures = 6, unknown_outputs = 0, train_us = 67.36, 65 CPU s). The termination, comparator and no-signal cases end as listed. The normal case trains to PRBS7 without error (4736 bits compared after lock) but ends with status adapt, because the allpass code drifts upward, the band steps from 4 to 2 and the histogram does not fill before the adapt time-out. On that model the first precursor at the cursor peak stays between 21 and 32 mV at every code of band 4 while the code moves the pulse by about 20 ps, so e(n)·d(n+1) has no null for the allpass loop to settle on. The two ap_shift cases fail for the same reason.
+
 ### Benches and harness
 
 | Command | What it does |

@@ -64,3 +64,4 @@ Failures met while each block was sized on its own bench, before it went into th
 - The planted fault with the allpass counter saturating at 63 instead of 31 passed every end-state check. A counter pushed past 31 wraps the 5-bit code to 0 but then climbs on to 63, which reads as 31 again, so the final codes, flags and gm band were those of the clean design. The logic bench now watches every code change and fails a case in which any code jumps from one end of its range to the other.
 - The band watch first required the allpass code to stay exactly at 0 or 31 for 2 µs. A loop that dithers between 30 and 31 restarted that timer on every step, so the band stepped once in 20 µs and the adapt step ran into its time-out. Resting within one code of an end now counts. The band also never reverses within a run, so a code that wanders between the ends can't step it back and forth.
 - An adapt time-out first halted training with every loop frozen. It now freezes the allpass at its most visited code so far, names the step in STATUS and goes on, so the lane is left with usable codes.
+- On the nominal typical model the allpass loop does not settle. At the cursor peak h(-1) stays between 21 and 32 mV at every code of band 4, and a code step mostly delays the pulse by about one phase code, so e(n)·d(n+1) keeps one sign, the code drifts to the top and the band steps until the adapt time-out. The cases with the optimum beyond an end fail for the same reason. This is not fixed yet. The allpass loop needs an error that has a null on this model (for instance the eye or dLev against the code at a centred phase), or the allpass needs a code range over which h(-1) at the peak changes sign.
