@@ -13,6 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 AC_DECK = ROOT / "benches" / "decks" / "allpass_ac.sp"
 TRAN_DECK = ROOT / "benches" / "decks" / "allpass_tran.sp"
 DATA_FILE = "allpass_ac.dat"
+BANDS_DECK = ROOT / "benches" / "decks" / "allpass_bands_ac.sp"
+BANDS_FILE = "allpass_bands_ac.dat"
+BANDS = 8
 
 BAND = (50e6, 800e6)
 NOMINAL = (450e6, 1.3e9, 0.9)  # real pole, pair frequency, pair Q
@@ -219,3 +222,81 @@ def linearity_figures(printed):
     large = printed["ap_large_out"] / printed["ap_large_in"]
     return dict(ap_compression_db=20 * math.log10(large / small), ap_large_gain_db=20 * math.log10(large),
                 ap_thd_pct=printed["ap_large_thd"])
+
+
+# EVERY BAND, SUMMER-LOADED
+def read_bands(path):
+    """Read frequency, band, code, real and imaginary part rows into {band: {code: (f, H)}}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no AC data")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields or not re.match(r"^[-+0-9.]", fields[0]):
+            continue
+        try:
+            values = [float(x) for x in fields]
+        except ValueError as exc:
+            raise MeasurementError(f"{path}:{number}: unreadable row") from exc
+        if len(values) != 5 or not all(math.isfinite(x) for x in values):
+            raise MeasurementError(f"{path}:{number}: expected five finite numbers")
+        rows.append(values)
+    if not rows:
+        raise MeasurementError(f"{path}: no data rows")
+    data = np.array(rows)
+    bands = {}
+    for band in np.unique(data[:, 1]):
+        part = data[data[:, 1] == band]
+        sweep = {}
+        for code in np.unique(part[:, 2]):
+            rows_code = part[part[:, 2] == code]
+            order = np.argsort(rows_code[:, 0])
+            sweep[int(round(code))] = (rows_code[order, 0], rows_code[order, 3] + 1j * rows_code[order, 4])
+        bands[int(round(band))] = sweep
+    return bands
+
+
+def summarize_bands(bands, nominal=NOMINAL_BAND):
+    """Row figures over every band and code: the smallest tuning ratio, the largest step, the worst flatness
+    and gain; delays and the nominal code at the nominal band."""
+    if sorted(bands) != list(range(BANDS)):
+        raise MeasurementError(f"bands {sorted(bands)} measured, expected 0..{BANDS - 1}")
+    per_band = {band: summarize(sweep) for band, sweep in bands.items()}
+    figures = dict(per_band[nominal])
+    figures.pop("table")
+    figures["ap_tuning_ratio"] = min(result["ap_tuning_ratio"] for result in per_band.values())
+    figures["ap_step_pct"] = max(result["ap_step_pct"] for result in per_band.values())
+    figures["ap_flatness_db"] = max(result["ap_flatness_db"] for result in per_band.values())
+    figures["ap_gain_db"] = max((result["ap_gain_db"] for result in per_band.values()), key=abs)
+    figures["ap_fit_rms_rad"] = max(result["ap_fit_rms_rad"] for result in per_band.values())
+    for band, result in per_band.items():
+        figures[f"ap_flatness_band{band}_db"] = result["ap_flatness_db"]
+        figures[f"ap_gain_band{band}_db"] = result["ap_gain_db"]
+        figures[f"ap_tuning_ratio_band{band}"] = result["ap_tuning_ratio"]
+    return figures
+
+
+def measure_bands(run_folder, header, netlist=None, load_ohm=50.0, load_ff=170.0):
+    """AC of the allpass at every code of every band, loaded per side by the summers' series R and C.
+
+    Returns the row figures and, as responses, {(band, code): (f, H)}."""
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / BANDS_FILE
+    if data.exists():
+        data.unlink()
+    if not (load_ohm >= 0 and load_ff > 0):
+        raise MeasurementError(f"summer load {load_ohm} ohm, {load_ff} fF is not a load")
+    deck = spice.render(BANDS_DECK, folder, header, netlist,
+                        values={"LOAD_OHM": f"{load_ohm:.4g}", "LOAD_F": f"{load_ff:.4g}f"})
+    printed = spice.figures(spice.run(deck, folder))
+    if "ap_idd_ma" not in printed:
+        raise MeasurementError("AC deck printed no supply current")
+    bands = read_bands(data)
+    figures = summarize_bands(bands)
+    figures["ap_power_mw"] = printed["ap_idd_ma"] * printed["ap_vdd"]
+    figures["ap_vtt_v"] = printed["ap_vtt"]
+    figures["ap_out_cm_v"] = printed["ap_out_cm"]
+    figures["responses"] = {(band, code): value for band, sweep in bands.items() for code, value in sweep.items()}
+    return figures

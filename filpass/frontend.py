@@ -5,6 +5,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from filpass import spice
 
 DECKS = spice.ROOT / "benches" / "decks"
@@ -12,6 +14,12 @@ DECKS = spice.ROOT / "benches" / "decks"
 CIN_NAMES = ("c_in_ff", "c_in_p_ff", "c_in_n_ff", "pad_power_mw")
 TERM_NAMES = ("term_code16_ohm", "term_min_ohm", "term_max_ohm", "term_step_pct", "term_switch_share_pct")
 POSITIVE = ("c_in_ff", "c_in_p_ff", "c_in_n_ff", "term_code16_ohm", "term_min_ohm", "term_max_ohm")
+TERM_CODES = 32
+CHAIN_DECK = DECKS / "frontend_ac.sp"
+CHAIN_DATA = "frontend_ac.dat"
+CHAIN_COLUMNS = ("frequency", "fe_re", "fe_im", "sum_re", "sum_im", "load_re", "load_im", "ap_re", "ap_im")
+LOAD_FREQUENCY = 800e6
+SUMMER_FIT = 3e9
 
 
 class MeasurementError(ValueError):
@@ -39,16 +47,100 @@ def pick(text, names):
     return figures
 
 
+def term_table(text):
+    """Resistance per code, the mean of both sides, from the term_p_K and term_n_K lines."""
+    names = [f"term_{side}_{code}" for code in range(TERM_CODES) for side in "pn"]
+    found = pick(text, names)
+    return [(found[f"term_p_{code}"] + found[f"term_n_{code}"]) / 2 for code in range(TERM_CODES)]
+
+
 def measure_frontend(run_folder, header, netlist=None):
-    """Run pad_cin.sp and termination_tb.sp at one corner and return their figures."""
+    """Run pad_cin.sp and termination_tb.sp at one corner and return their figures.
+
+    term_table holds the resistance per side at every code."""
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
     for deck, names in (("pad_cin.sp", CIN_NAMES), ("termination_tb.sp", TERM_NAMES)):
         rendered = spice.render(DECKS / deck, folder, header, netlist)
-        figures.update(pick(spice.run(rendered, folder), names))
+        text = spice.run(rendered, folder)
+        figures.update(pick(text, names))
+        if deck == "termination_tb.sp":
+            figures["term_table"] = term_table(text)
     if figures["term_min_ohm"] > figures["term_max_ohm"]:
         raise MeasurementError(f"termination range inverted: {figures['term_min_ohm']} > {figures['term_max_ohm']}")
+    return figures
+
+
+# CHAIN AC
+def read_chain(path):
+    """Columns of frontend_ac.dat as arrays: frequency and the complex hfe, hsum, yload and hap."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no chain AC data")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != list(CHAIN_COLUMNS):
+        raise MeasurementError(f"{path}: header is not {' '.join(CHAIN_COLUMNS)}")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as exc:
+        raise MeasurementError(f"{path}: unreadable row") from exc
+    if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(CHAIN_COLUMNS) or not np.isfinite(data).all():
+        raise MeasurementError(f"{path}: expected at least 10 finite rows of {len(CHAIN_COLUMNS)} numbers")
+    if not (np.diff(data[:, 0]) > 0).all():
+        raise MeasurementError(f"{path}: frequencies do not rise")
+    return {"frequency": data[:, 0], "frontend": data[:, 1] + 1j * data[:, 2], "summer": data[:, 3] + 1j * data[:, 4],
+            "load": data[:, 5] + 1j * data[:, 6], "allpass": data[:, 7] + 1j * data[:, 8]}
+
+
+def series_load(frequency, admittance, at=LOAD_FREQUENCY):
+    """Series R and C per side that match an input admittance at one frequency."""
+    y = np.interp(at, frequency, admittance.real) + 1j * np.interp(at, frequency, admittance.imag)
+    z = 1 / y
+    if not z.imag < 0:
+        raise MeasurementError(f"summer input is not capacitive at {at:g} Hz")
+    return max(float(z.real), 0.0), float(-1 / (2 * np.pi * at * z.imag))
+
+
+def single_pole(frequency, response, top=SUMMER_FIT):
+    """Gain and time constant of g / (1 + j w tau) fitted to a response up to top."""
+    keep = frequency <= top
+    if keep.sum() < 5:
+        raise MeasurementError("too few points to fit the summer pole")
+    w = 2 * np.pi * frequency[keep]
+    h = response[keep]
+    gain = float(abs(h[0]))
+    if not gain > 0 or h[0].real <= 0:
+        raise MeasurementError("summer output inverted or dead at low frequency")
+    # g / h - 1 = j w tau, least squares on the imaginary part
+    ratio = gain / h - 1
+    tau = float(np.dot(w, ratio.imag) / np.dot(w, w))
+    if not tau > 0:
+        raise MeasurementError("summer has no falling pole")
+    return gain, tau
+
+
+def chain_figures(chain, printed):
+    if "chain_noise_mv" not in printed:
+        raise MeasurementError("chain deck printed no noise")
+    load_ohm, load_f = series_load(chain["frequency"], chain["load"])
+    gain, tau = single_pole(chain["frequency"], chain["summer"])
+    return {"summer_load_ff": load_f * 1e15, "summer_load_ohm": load_ohm, "summer_ac_gain": gain,
+            "summer_ac_tau_ps": tau * 1e12, "chain_noise_mv": printed["chain_noise_mv"]}
+
+
+def measure_chain(run_folder, header, netlist=None):
+    """Front end, summer transfer, summer input load and chain noise; chain holds the arrays."""
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = folder / CHAIN_DATA
+    if data.exists():
+        data.unlink()
+    deck = spice.render(CHAIN_DECK, folder, header, netlist)
+    printed = spice.figures(spice.run(deck, folder))
+    chain = read_chain(data)
+    figures = chain_figures(chain, printed)
+    figures["chain"] = chain
     return figures
 
 

@@ -7,7 +7,8 @@ import numpy as np
 from filpass import spice
 
 DECKS = spice.ROOT / "benches" / "decks"
-DECK_NAMES = ("summer_tb", "summer_step", "summer_sweep", "summer_start")
+DECK_NAMES = ("summer_tb", "summer_step", "summer_sweep")
+START_DECK = "summer_start"
 
 # Step windows of summer_step.sp: input step at 0.5 ns, tap 1 step at 2 ns, end at 3.5 ns
 INPUT_WINDOW = (0.45e-9, 1.95e-9)
@@ -160,6 +161,17 @@ def measure_summer(run_folder, header, netlist=None):
         if point[name] is not None:
             found[f"summer_in_5pct_{name[:3]}_mv"] = 1e3 * point[name]
     return found
+
+
+def measure_start(run_folder, header, netlist=None):
+    """Bias start-up on a supply ramp, a sweep outside the blocks bench."""
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = spice.render(DECKS / f"{START_DECK}.sp", folder, header, netlist)
+    found = spice.figures(spice.run(deck, folder))
+    if "bias_start_ns" not in found:
+        raise ValueError("start-up deck printed no bias_start_ns")
+    return {"bias_start_ns": found["bias_start_ns"]}
 
 
 def main(argv=None):

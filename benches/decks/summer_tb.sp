@@ -1,4 +1,4 @@
-* Summer and dLev block, DC and small-signal figures
+* Summer and dLev block, DC figures
 .include @HEADER@
 .include @CELLS@
 
@@ -154,11 +154,5 @@ print ofs_lsb_mv ofs_zero_mv ofs_min_mv ofs_max_mv ofs_dnl_lsb
 print dlev_lsb_mv dlev_fs_mv dlev_zero_mv dlev_dnl0_lsb dlev_cm_v dlev_cm_shift_mv dlev_cm_offset_mv
 print summer_power_mw bias_power_mw dlev_power_mw dac_bias_power_mw
 print summer_current_ma dlev_current_ua bias_current_ua
-ac lin 1 1e7 1e7
-let summer_gain = real(v(fs1p)-v(fs1n))
-print summer_gain
-ac lin 1 1e9 1e9
-let summer_cin_ff = -1e15*imag(i(vip))/(2*pi*1e9*0.5)
-print summer_cin_ff
 .endc
 .end

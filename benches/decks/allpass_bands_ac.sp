@@ -1,0 +1,83 @@
+* allpass_core AC response at every capacitor code of every gm band, loaded by both summer inputs
+* The load per side is the series R and C that match the input admittance of both summers at 800 MHz,
+* measured by frontend_ac.sp at the same corner. Each response H = v(outp,outn)/v(inp,inn) is appended
+* to allpass_bands_ac.dat as frequency, band, code, real part, imaginary part.
+
+.include @HEADER@
+.include @CELLS@
+
+.csparam supply_v={vdd}
+
+* SUPPLY AND CONTROL
+vdd vdd 0 {vdd}
+vshort short_ap 0 0
+vgm0 gm0 0 0
+vgm1 gm1 0 0
+vgm2 gm2 0 {vdd}
+vap0 ap0 0 0
+vap1 ap1 0 0
+vap2 ap2 0 0
+vap3 ap3 0 0
+vap4 ap4 0 0
+
+* AC-COUPLED SOURCE, 50 OHM PER SIDE, TERMINATED TO VTT
+vsrc src 0 dc 0 ac 1
+esp srcp 0 src 0 0.5
+esn srcn 0 src 0 -0.5
+rsp srcp cpl_p 50
+rsn srcn cpl_n 50
+ccp cpl_p inp 1u
+ccn cpl_n inn 1u
+rtp inp vtt 50
+rtn inn vtt 50
+
+* DEVICE UNDER TEST AND BOTH SUMMER INPUTS
+xap inp inn outp outn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd 0 allpass_core
+rloadp outp loadp @LOAD_OHM@
+cloadp loadp 0 @LOAD_F@
+rloadn outn loadn @LOAD_OHM@
+cloadn loadn 0 @LOAD_F@
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+shell rm -f allpass_bands_ac.dat
+set supply = "$&supply_v"
+
+* OPERATING POINT AT BAND 4, CODE 0
+op
+let ap_vdd = v(vdd)
+let ap_idd_ma = -i(vdd)*1000
+let ap_vtt = v(vtt)
+let ap_out_cm = (v(outp)+v(outn))/2
+print ap_vdd ap_idd_ma ap_vtt ap_out_cm
+destroy all
+
+* SWEEPS
+foreach b 0 1 2 3 4 5 6 7
+  let bandv = $b
+  alter vgm0 dc = $supply*(bandv % 2)
+  alter vgm1 dc = $supply*(floor(bandv/2) % 2)
+  alter vgm2 dc = $supply*(floor(bandv/4) % 2)
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let codev = $c
+    alter vap0 dc = $supply*(codev % 2)
+    alter vap1 dc = $supply*(floor(codev/2) % 2)
+    alter vap2 dc = $supply*(floor(codev/4) % 2)
+    alter vap3 dc = $supply*(floor(codev/8) % 2)
+    alter vap4 dc = $supply*(floor(codev/16) % 2)
+    ac dec 25 5e6 10e9
+    let h = (v(outp)-v(outn))/(v(inp)-v(inn))
+    let band_col = real(h)*0+$b
+    let code_col = real(h)*0+$c
+    let hr = real(h)
+    let hi = imag(h)
+    wrdata allpass_bands_ac.dat band_col code_col hr hi
+    set appendwrite
+    destroy all
+  end
+end
+.endc
+
+.end

@@ -1,0 +1,94 @@
+* Front end and summer AC, summer input load and chain noise, allpass at band 4 and code 16
+* frontend_ac.dat holds frequency and the real and imaginary parts of the driver open circuit to the pads
+* (hfe), the allpass output to the even summer output (hsum), and the input admittance of both summers
+* per side (yload), and the allpass with the real summers as a check of the load network (hap).
+
+.include @HEADER@
+.include @CELLS@
+.include @ROOT@/channel/channel.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vddap vddap 0 {vdd}                                  ; allpass only
+vhi hi 0 {vdd}
+vlo lo 0 0
+vgm0 gm0 0 0
+vgm1 gm1 0 0
+vgm2 gm2 0 {vdd}
+vap0 ap0 0 0
+vap1 ap1 0 0
+vap2 ap2 0 0
+vap3 ap3 0 0
+vap4 ap4 0 {vdd}
+
+* DRIVER, 1 V DIFFERENTIAL OPEN CIRCUIT, 50 OHM PER SIDE, AC COUPLED
+vsrc src 0 dc 0 ac 1
+esp srcp 0 src 0 0.5
+esn srcn 0 src 0 -0.5
+rsp srcp cplp 50
+rsn srcn cpln 50
+ccp cplp txp 100n
+ccn cpln txn 100n
+xchannel txp txn rxp rxn channel
+
+* PADS AND TERMINATION AT CODE 16
+xpadp rxp vdd 0 pad_esd
+xpadn rxn vdd 0 pad_esd
+xterm rxp rxn vtt lo lo lo lo hi vdd 0 termination
+
+* ALLPASS
+xap rxp rxn app apn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 lo vddap 0 allpass_core
+
+* BOTH SUMMERS BEHIND A CURRENT SENSE
+vsensep app sump 0
+vsensen apn sumn 0
+
+* SUMMERS, TAPS AT CODE 32 WITH FIXED DECISIONS, OFFSET AT CODE 32
+xbias nbias vdd 0 bias
+xsume sump sumn sum_ep sum_en hi lo lo hi hi lo
++ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo nbias vdd 0 summer
+xsumo sump sumn sum_op sum_on lo hi hi lo lo hi
++ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo nbias vdd 0 summer
+
+* SLICER LOADS
+.subckt slicer_load p n
+xgp p 0 cparasitic c=16f ; two StrongARM input gates
+xgn n 0 cparasitic c=16f
+xwp p 0 cparasitic c=15f ; wiring
+xwn n 0 cparasitic c=15f
+.ends slicer_load
+xle sum_ep sum_en slicer_load
+xlo sum_op sum_on slicer_load
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* TRANSFERS
+ac lin 2000 5e6 10e9
+let vin = v(rxp)-v(rxn)
+let vap = v(app)-v(apn)
+let hfe = vin/v(src)
+let hsum = (v(sum_ep)-v(sum_en))/vap
+let yload = (i(vsensep)-i(vsensen))/vap
+let hap = vap/vin
+let fe_re = real(hfe)
+let fe_im = imag(hfe)
+let sum_re = real(hsum)
+let sum_im = imag(hsum)
+let load_re = real(yload)
+let load_im = imag(yload)
+let ap_re = real(hap)
+let ap_im = imag(hap)
+wrdata frontend_ac.dat fe_re fe_im sum_re sum_im load_re load_im ap_re ap_im
+destroy all
+
+* NOISE AT THE EVEN SUMMER OUTPUT
+noise v(sum_ep,sum_en) vsrc dec 20 1e6 20e9
+setplot noise2
+let chain_noise_mv = 1000*onoise_total
+print chain_noise_mv
+.endc
+
+.end

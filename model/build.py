@@ -1,0 +1,89 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from filpass import allpass, frontend, slicer, summer
+from model import corner as corners
+
+SLICER_NOISE_MV = 1.0
+
+
+def measure(folder, header, netlist=None):
+    """The block runs that the model needs at one corner, merged into one dict of figures and arrays."""
+    folder = Path(folder)
+    figures = {}
+    figures.update(frontend.measure_frontend(folder / "frontend", header, netlist))
+    figures.update(frontend.measure_chain(folder / "chain", header, netlist))
+    figures.update(allpass.measure_bands(folder / "allpass", header, netlist,
+                                         figures["summer_load_ohm"], figures["summer_load_ff"]))
+    figures.update(summer.measure_summer(folder / "summer", header, netlist))
+    figures.update(slicer.measure_slicer(folder / "slicer", header, netlist))
+    figures["summer_gain"] = figures["summer_ac_gain"]
+    figures["summer_cin_ff"] = figures["summer_load_ff"] / 2
+    return figures
+
+
+def assemble(name, figures, run=""):
+    """The CornerModel of one corner from the figures and arrays of measure()."""
+    chain = figures["chain"]
+    responses = figures["responses"]
+    grid = None
+    table = {}
+    for key, (f, h) in responses.items():
+        if grid is None:
+            grid = f
+        elif f.shape != grid.shape or not np.allclose(f, grid, rtol=1e-9):
+            raise corners.CornerError(f"allpass response {key} is on its own frequency grid")
+        table[key] = h
+    where = f" ({run})" if run else ""
+    sources = {
+        "frontend": f"benches/decks/frontend_ac.sp{where}: channel, pads, termination code 16, allpass band 4 "
+                    "code 16, both summers",
+        "allpass": f"benches/decks/allpass_bands_ac.sp{where}: every band and code, loaded by "
+                   f"{figures['summer_load_ohm']:.1f} ohm and {figures['summer_load_ff']:.1f} fF per side",
+        "summer": f"benches/decks/frontend_ac.sp{where}: single pole fitted up to 3 GHz",
+        "taps_dlev_offset": f"benches/decks/summer_tb.sp{where}: operating point, slicer loads",
+        "clock_delay": f"benches/decks/clock_delay.sp{where}: data step swept across the clock edge",
+        "slicer_offset": f"benches/decks/strongarm_tb.sp{where}: threshold bisection",
+        "noise": f"benches/decks/frontend_ac.sp{where}: .noise at the summer output, 1 MHz to 20 GHz",
+        "slicer_noise": f"assumed {SLICER_NOISE_MV} mV rms, not simulated",
+        "termination": f"benches/decks/termination_tb.sp{where}: mean of both sides per code",
+    }
+    return corners.CornerModel(
+        name=name, ui=625e-12, clock_delay_ps=figures["clock_delay_ps"],
+        freq_fe=chain["frequency"], frontend=chain["frontend"], freq_ap=grid, allpass=table,
+        summer_gain=figures["summer_ac_gain"], summer_tau_ps=figures["summer_ac_tau_ps"],
+        tap_lsb_mv=[figures["tap1_lsb_mv"], figures["tap2_lsb_mv"], figures["tap3_lsb_mv"]],
+        dlev_lsb_mv=figures["dlev_lsb_mv"], dlev_zero_mv=figures["dlev_zero_mv"],
+        offset_lsb_mv=figures["ofs_lsb_mv"], slicer_offset_mv=-figures["slicer_offset_mv"],
+        noise_mv=figures["chain_noise_mv"], slicer_noise_mv=SLICER_NOISE_MV, term_ohm=figures["term_table"],
+        ap_offset_mv=0.0,
+        data_delay_ps=figures.get("data_delay_ps", 0.0), sources=sources)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the model's block decks at one corner and write its JSON")
+    parser.add_argument("--header", required=True, help="corner header, as signoff writes it")
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--netlist", help="leaf netlist in place of circuits/")
+    parser.add_argument("--name", default="tt")
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    figures = measure(Path(args.dir).resolve(), args.header, args.netlist)
+    figures["data_delay_ps"] = figures["ap_delay_ps"] + np.log(2) * figures["summer_tau_ps"]
+    run = f"{args.name} run in {args.dir}"
+    model = assemble(args.name, figures, run)
+    corners.save(model, args.out,
+                 generator=f"written by python -m model.build --header {args.header} --dir {args.dir} "
+                           f"--name {args.name}, do not edit")
+    for key in ("clock_delay_ps", "summer_gain", "summer_tau_ps", "chain_noise_mv", "ap_flatness_db"):
+        value = figures.get(key)
+        if isinstance(value, float):
+            print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
