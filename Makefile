@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks channel codes plots test pytest signoff pending clean
+.PHONY: all venv lane blocks channel codes model sweeps plots test pytest signoff pending clean
 
 all: test
 
@@ -32,9 +32,19 @@ lane: $(PY)
 blocks: $(PY)
 	signoff sim signoff/filpass.toml blocks --corner tt
 
+# the model's typical parameters, from its own block runs
+BLOCKS_HEADER ?= build/signoff/filpass.sim.blocks/spec/blocks/tt/header.spice
+model: $(PY)
+	$(PY) -m model.build --header $(BLOCKS_HEADER) --dir build/model_tt --name tt --out model/nominal_tt.json
+
+# sweeps that the blocks bench leaves out
+sweeps: $(PY)
+	$(PY) benches/sweeps.py --header $(BLOCKS_HEADER) --dir build/sweeps --clock-delay-ps 284.2
+
 plots: $(PY)
 	$(PY) channel/plot_loss.py
 	$(PY) benches/plot_eye.py
+	$(PY) benches/plot_margin.py --codes benches/codes_tt.toml --out doc/plots/margin_tt.png
 
 # TESTS AND SIGN-OFF
 pytest: $(PY)

@@ -223,27 +223,37 @@ def run_lane(env, codes, behavioural=(), demux=True, bits_sent=SENT_BITS):
 
 
 # BLOCKS
-def run_blocks(env):
-    from filpass import allpass, demux, frontend, slicer, summer
-    figures = {}
-    parts = {
-        "frontend": frontend.measure_frontend,
-        "allpass": allpass.measure_allpass,
-        "summer": summer.measure_summer,
-        "slicer": slicer.measure_slicer,
-        "demux": demux.measure_demux,
-    }
-    for name, function in parts.items():
-        folder = env["folder"] / name
-        folder.mkdir(exist_ok=True)
-        figures.update(function(folder, env["header"], env["netlist"]))
-    figures.update(loop.measure_tap1_loop(env["folder"] / "loop", env["header"], env["netlist"],
-                                          figures["clock_delay_ps"]))
+def run_blocks(env, codes=None):
+    """Block figures at one corner and the corner's model, saved as corner_model.json in the run folder.
+
+    The model margin is taken at codes (the lane codes file when none are given)."""
+    from filpass import demux
+    from model import build, stateye
+    from model import corner as corners
+    from model.eye import lane_codes, phase_code
+
+    figures = build.measure(env["folder"], env["header"], env["netlist"])
+    folder = env["folder"] / "demux"
+    folder.mkdir(exist_ok=True)
+    figures.update(demux.measure_demux(folder, env["header"], env["netlist"]))
 
     # pad to summer output, at the allpass code nearest the plan's poles: allpass group delay and the summer's
     # single-pole delay to 50 %
     figures["data_delay_ps"] = figures["ap_delay_ps"] + math.log(2) * figures["summer_tau_ps"]
-    return {name: value for name, value in figures.items() if isinstance(value, (int, float))}
+
+    # MODEL
+    model = build.assemble(env["name"], figures, run=f"blocks {env['name']}")
+    corners.save(model, env["folder"] / "corner_model.json",
+                 generator=f"written by benches/lane.py blocks at corner {env['name']}")
+    codes = dict(load_codes() if codes is None else codes)
+    if "phase" not in codes:
+        codes["phase"] = phase_code(codes["phase_ps"])
+    noise, jitter = stateye.assumptions(model)
+    figures["margin_mv"] = stateye.margin(model, lane_codes(codes))
+    figures["model_noise_mv"] = noise
+    figures["model_jitter_ps"] = jitter
+    return {name: value for name, value in figures.items()
+            if isinstance(value, (int, float)) and not isinstance(value, bool)}
 
 
 def energy(figures):

@@ -284,8 +284,6 @@ def measure_bands(run_folder, header, netlist=None, load_ohm=50.0, load_ff=170.0
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / BANDS_FILE
-    if data.exists():
-        data.unlink()
     if not (load_ohm >= 0 and load_ff > 0):
         raise MeasurementError(f"summer load {load_ohm} ohm, {load_ff} fF is not a load")
     deck = spice.render(BANDS_DECK, folder, header, netlist,

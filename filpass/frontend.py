@@ -134,8 +134,6 @@ def measure_chain(run_folder, header, netlist=None):
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / CHAIN_DATA
-    if data.exists():
-        data.unlink()
     deck = spice.render(CHAIN_DECK, folder, header, netlist)
     printed = spice.figures(spice.run(deck, folder))
     chain = read_chain(data)

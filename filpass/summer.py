@@ -133,6 +133,21 @@ def compression_point(x, y, limit=COMPRESSION):
     return {"worst": min(found), "negative": negative, "positive": positive, "gain": slope}
 
 
+def tanh_limit(x, y):
+    """Output limit L of y - y(0) = L tanh(g x / L), g the slope at zero, fitted by least squares."""
+    x, (y,) = checked(x, y, least=5)
+    point = compression_point(x, y)
+    gain = point["gain"]
+    y0 = np.interp(0.0, x, y)
+    swing = np.max(np.abs(gain * x))
+    limits = np.geomspace(0.5, 20, 2000) * swing
+    errors = [np.sum((y - y0 - limit * np.tanh(gain * x / limit)) ** 2) for limit in limits]
+    best = int(np.argmin(errors))
+    if best in (0, limits.size - 1):
+        raise ValueError("no tanh limit within the fit range")
+    return float(abs(limits[best]))
+
+
 # BENCHES
 
 def measure_summer(run_folder, header, netlist=None):
@@ -157,6 +172,7 @@ def measure_summer(run_folder, header, netlist=None):
     x, (vin, vout) = read_wrdata(folder / "summer_sweep.txt", 2)
     point = compression_point(vin, vout)
     found["summer_in_5pct_mv"] = 1e3 * point["worst"]
+    found["summer_limit_mv"] = 1e3 * tanh_limit(vin, vout)
     for name in ("negative", "positive"):
         if point[name] is not None:
             found[f"summer_in_5pct_{name[:3]}_mv"] = 1e3 * point[name]

@@ -1,3 +1,5 @@
+import math
+
 import numpy as np
 
 from model import pulse
@@ -77,6 +79,7 @@ class LaneModel:
         self.taps = np.array([codes["tap1"] * corner.tap_lsb_mv[0], codes["tap2"] * corner.tap_lsb_mv[1],
                               codes["tap3"] * corner.tap_lsb_mv[2]]) * 1e-3
         self.level = corner.dlev_mv(codes["dlev"]) * 1e-3
+        self.limit = corner.summer_limit_mv * 1e-3
         self.sigma = corner.total_noise_mv() * 1e-3 if self.noise else 0.0
 
     # SYMBOLS
@@ -114,6 +117,8 @@ class LaneModel:
             if self.signal:
                 low = s - self.last
                 value = float(np.dot(self.reversed, self.symbols[low:s - self.first + 1])) if low >= 0 else 0.0
+                if self.limit:
+                    value = self.limit * math.tanh(value / self.limit)
             value -= float(np.dot(self.taps, self.decisions[s - 3:s][::-1]))
             value += self.offset[k & 1] + noise[k]
             decision = value > 0

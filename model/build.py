@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from filpass import allpass, frontend, slicer, summer
+from filpass import allpass, frontend, slicer, spice, summer
 from model import corner as corners
 
 SLICER_NOISE_MV = 1.0
@@ -43,7 +43,8 @@ def assemble(name, figures, run=""):
                     "code 16, both summers",
         "allpass": f"benches/decks/allpass_bands_ac.sp{where}: every band and code, loaded by "
                    f"{figures['summer_load_ohm']:.1f} ohm and {figures['summer_load_ff']:.1f} fF per side",
-        "summer": f"benches/decks/frontend_ac.sp{where}: single pole fitted up to 3 GHz",
+        "summer": f"benches/decks/frontend_ac.sp{where}: single pole fitted up to 3 GHz; limit from a tanh fit "
+                  "to summer_sweep.sp",
         "taps_dlev_offset": f"benches/decks/summer_tb.sp{where}: operating point, slicer loads",
         "clock_delay": f"benches/decks/clock_delay.sp{where}: data step swept across the clock edge",
         "slicer_offset": f"benches/decks/strongarm_tb.sp{where}: threshold bisection",
@@ -55,12 +56,21 @@ def assemble(name, figures, run=""):
         name=name, ui=625e-12, clock_delay_ps=figures["clock_delay_ps"],
         freq_fe=chain["frequency"], frontend=chain["frontend"], freq_ap=grid, allpass=table,
         summer_gain=figures["summer_ac_gain"], summer_tau_ps=figures["summer_ac_tau_ps"],
+        summer_limit_mv=figures["summer_limit_mv"],
         tap_lsb_mv=[figures["tap1_lsb_mv"], figures["tap2_lsb_mv"], figures["tap3_lsb_mv"]],
         dlev_lsb_mv=figures["dlev_lsb_mv"], dlev_zero_mv=figures["dlev_zero_mv"],
         offset_lsb_mv=figures["ofs_lsb_mv"], slicer_offset_mv=-figures["slicer_offset_mv"],
         noise_mv=figures["chain_noise_mv"], slicer_noise_mv=SLICER_NOISE_MV, term_ohm=figures["term_table"],
         ap_offset_mv=0.0,
         data_delay_ps=figures.get("data_delay_ps", 0.0), sources=sources)
+
+
+def reuse_log(deck, folder, timeout=None):
+    """The output of an earlier run of deck, from its log; a deck without a log fails."""
+    log = Path(folder) / (Path(deck).stem + ".log")
+    if not log.is_file():
+        raise spice.SimulationError(f"{log}: no earlier run to reuse")
+    return log.read_text()
 
 
 def main(argv=None):
@@ -70,15 +80,21 @@ def main(argv=None):
     parser.add_argument("--netlist", help="leaf netlist in place of circuits/")
     parser.add_argument("--name", default="tt")
     parser.add_argument("--out", required=True)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read each deck's output from its log in --dir instead of running ngspice again")
     args = parser.parse_args(argv)
+    if args.reuse:
+        spice.run = reuse_log
     figures = measure(Path(args.dir).resolve(), args.header, args.netlist)
     figures["data_delay_ps"] = figures["ap_delay_ps"] + np.log(2) * figures["summer_tau_ps"]
     run = f"{args.name} run in {args.dir}"
     model = assemble(args.name, figures, run)
+    reuse = " --reuse" if args.reuse else ""
     corners.save(model, args.out,
                  generator=f"written by python -m model.build --header {args.header} --dir {args.dir} "
-                           f"--name {args.name}, do not edit")
-    for key in ("clock_delay_ps", "summer_gain", "summer_tau_ps", "chain_noise_mv", "ap_flatness_db"):
+                           f"--name {args.name}{reuse}, do not edit")
+    for key in ("clock_delay_ps", "summer_gain", "summer_tau_ps", "summer_limit_mv", "chain_noise_mv",
+                "ap_flatness_db", "ap_gain_db"):
         value = figures.get(key)
         if isinstance(value, float):
             print(f"{key} = {value:.6g}")

@@ -32,7 +32,7 @@ def slicer_samples(corner, bits, codes, instants):
     lag = instants[:, None] - t0 - np.arange(count)[None, :] * ui
     inside = (lag >= 0) & (lag <= time[-1])
     values = np.where(inside, np.interp(np.clip(lag, 0, time[-1]), time, response), 0.0)
-    signal = values @ symbols
+    signal = corner.compress(values @ symbols)
     if codes["short"] or codes["short_ap"]:
         signal[:] = 0.0
 

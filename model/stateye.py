@@ -22,16 +22,16 @@ def assumptions(corner, noise_mv=None, jitter_ps_rms=None):
     return noise, jitter
 
 
-def residual(corner, codes, offset_s):
-    """Cursor and the ISI terms left at one instant after the DFE, in volts."""
+def isi_terms(corner, codes, offset_s):
+    """Cursor, the first three postcursors, the DFE tap weights and every other ISI term at one instant (V)."""
     q, first = pulse.samples(corner, codes["gm"], min(max(codes["ap"], 0), 31), offset_s)
-    cursor_index = int(np.argmax(q))
-    cursor = float(q[cursor_index])
-    rest = q.copy()
-    for k, (name, lsb) in enumerate(zip(("tap1", "tap2", "tap3"), corner.tap_lsb_mv), 1):
-        if cursor_index + k < rest.size:
-            rest[cursor_index + k] -= codes[name] * lsb * 1e-3
-    return cursor, np.delete(rest, cursor_index)
+    index = int(np.argmax(q))
+    taps = np.array([codes[name] * lsb * 1e-3 for name, lsb in zip(("tap1", "tap2", "tap3"), corner.tap_lsb_mv)])
+    post = np.zeros(3)
+    span = q[index + 1:index + 4]
+    post[:span.size] = span
+    rest = np.concatenate([q[:index], q[index + 4:]])
+    return float(q[index]), post, taps, rest
 
 
 def _shift_add(pdf, shift_bins):
@@ -51,35 +51,48 @@ def _shift_add(pdf, shift_bins):
     return out
 
 
+def _deposit(target, index, weight):
+    whole = np.floor(index).astype(int)
+    part = index - whole
+    np.add.at(target, whole, weight * (1 - part))
+    np.add.at(target, whole + 1, weight * part)
+
+
+PATTERNS = [np.array(bits) for bits in np.array(np.meshgrid([-1, 1], [-1, 1], [-1, 1])).T.reshape(-1, 3)]
+
+
 def slicer_tails(corner, codes, offset_s, offset_v, noise_v, jitter_s, ber):
-    """Levels (V) that the ones stay above and the zeros stay below with probability 1 - ber each."""
-    span = 0.0
+    """Levels (V) that the ones stay above and the zeros stay below with probability 1 - ber each.
+
+    Decisions are taken as correct, so the DFE subtracts its taps for the sent bits. The summer limit acts
+    on the signal before the taps, which are currents into its output."""
     instants = [(0.0, 1.0)]
     if jitter_s > 0:
         nodes, weights = np.polynomial.hermite_e.hermegauss(JITTER_POINTS)
         instants = list(zip(nodes * jitter_s, weights / weights.sum()))
-    terms = []
-    for delta, weight in instants:
-        cursor, isi = residual(corner, codes, offset_s + delta)
-        terms.append((weight, cursor, isi))
-        span = max(span, abs(cursor) + float(np.abs(isi).sum()))
-    # every fractional shift can spread the density by one more bin
-    span += SPAN_SIGMA * noise_v + abs(offset_v) + (max(isi.size for _, _, isi in terms) + 10) * BIN_V
+    terms = [(weight, *isi_terms(corner, codes, offset_s + delta)) for delta, weight in instants]
+    span = max(abs(cursor) + np.abs(post).sum() + np.abs(taps).sum() + np.abs(rest).sum() + rest.size * BIN_V
+               for _, cursor, post, taps, rest in terms)
+    span += SPAN_SIGMA * noise_v + abs(offset_v) + 20 * BIN_V
     bins = int(np.ceil(span / BIN_V))
     levels = np.arange(-bins, bins + 1) * BIN_V
     ones = np.zeros(levels.size)
     zeros = np.zeros(levels.size)
-    for weight, cursor, isi in terms:
-        pdf = np.zeros(levels.size)
-        pdf[bins] = 1.0
-        for h in isi:
+    for weight, cursor, post, taps, rest in terms:
+        reach = int(np.ceil((np.abs(rest).sum() + rest.size * BIN_V) / BIN_V)) + 2
+        pdf = np.zeros(2 * reach + 1)
+        pdf[reach] = 1.0
+        for h in rest:
             if h != 0:
                 pdf = _shift_add(pdf, abs(h) / BIN_V)
+        keep = pdf > 0
+        spread = (np.arange(pdf.size)[keep] - reach) * BIN_V
+        mass = pdf[keep] * weight / len(PATTERNS)
         for sign, target in ((1, ones), (-1, zeros)):
-            x = (sign * cursor + offset_v) / BIN_V
-            whole = int(np.floor(x))
-            part = x - whole
-            target += weight * ((1 - part) * np.roll(pdf, whole) + part * np.roll(pdf, whole + 1))
+            for bits in PATTERNS:
+                linear = sign * cursor + float(post @ bits) + spread
+                out = corner.compress(linear) - float(taps @ bits) + offset_v
+                _deposit(target, (out - levels[0]) / BIN_V, mass)
     if noise_v > 0:
         reach = int(np.ceil(SPAN_SIGMA * noise_v / BIN_V))
         edges = (np.arange(-reach, reach + 2) - 0.5) * BIN_V

@@ -198,3 +198,12 @@ def test_corner_with_a_missing_allpass_code_fails(tmp_path):
 def test_nominal_corner_loads():
     model = corner.nominal()
     assert model.name == "tt" and 200 < model.clock_delay_ps < 400
+
+
+def test_summer_limit_acts_alike_in_both_eyes():
+    model = with_pulse(flat_corner(summer_limit_mv=300.0), KNOWN)
+    codes = dict(ap=16, gm=4, phase=0, **TAPS)
+    even, odd = eye.model_eye(model, prbs.prbs7(260), codes, 1e-9 + OFFSET)
+    margin = stateye.margin(model, codes, noise_mv=0, jitter_ps_rms=0)
+    assert margin == pytest.approx(min(even, odd), abs=0.3)
+    assert margin < 2e3 * (0.2 - 0.02 - 0.01) - 20

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from filpass.summer import compression_point, crossing, read_wrdata, step_figures
+from filpass.summer import compression_point, crossing, read_wrdata, step_figures, tanh_limit
 
 # tanh(u) / u = 0.95, solved independently of the code under test
 TANH_5PCT = brentq(lambda u: np.tanh(u) / u - 0.95, 0.1, 1.0)
@@ -135,3 +135,9 @@ def test_garbled_wrdata_fails(tmp_path, text, vectors):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_wrdata(tmp_path / "absent.txt", 2)
+
+
+def test_tanh_limit_of_a_known_summer():
+    x = np.linspace(-0.25, 0.25, 201)
+    assert tanh_limit(x, 0.6 * np.tanh(1.6 * x / 0.6) - 0.38) == pytest.approx(0.6, rel=0.01)
+    assert tanh_limit(x, 0.3 * np.tanh(1.6 * x / 0.3)) == pytest.approx(0.3, rel=0.01)
