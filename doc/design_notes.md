@@ -57,3 +57,27 @@ Failures met while each block was sized on its own bench, before it went into th
 - Clock buffer: a skewed first inverter gave 52.4 % duty and 30 ps of skew. Equal widths give 50.3 % and 4 ps.
 - Demux: the first testbench took 16 CPU minutes at typical. It was cut to 56 ns, and the error bits are held once per word instead of in full chains.
 - Termination: an NMOS trim switch at vtt of 0.6 V has little gate drive and 0.6 V of body bias, and needed about twice the capacitance. A PMOS switch alone lost the top of the range at slow when vtt fell. The legs now use transmission gates, whose conductance holds as vtt moves, at the cost of 59 fF per side (the input capacitance is over its budget, listed in signoff/pending).
+
+## Model
+
+The model (model/) builds the pulse response of one corner from that corner's block runs. The driver symbol (0.9 V for one UI with 100 ps linear edges, half the 1.8 Vppd open-circuit swing) passes through the front end, the allpass at the chosen band and code, and the summer, and an inverse FFT on a 2.5 ps grid gives p(t) at the slicer input. A slicer sample is y_n = sum_k a_(n-k) p(t_n - t0 - k UI), limited by the summer, less the DFE taps on the model's own decisions, plus offset and noise. The instants are those of the lane bench, the bench phase plus the measured clock delay.
+
+| Parameter | Source at each corner |
+|---|---|
+| Front end, driver open circuit to allpass input | frontend_ac.sp: channel, pads, termination at code 16, allpass at band 4 code 16, both summers, 5 MHz steps to 10 GHz |
+| Allpass at every code of every band | allpass_bands_ac.sp, loaded per side by the series R and C that match both summer inputs at 800 MHz (48 ohm and 170 fF at tt) |
+| Summer gain and time constant | single pole fitted to the summer transfer of frontend_ac.sp up to 3 GHz (1.587 and 44 ps at tt) |
+| Summer limit | tanh fitted to the DC transfer of summer_sweep.sp (603 mV at the output at tt) |
+| Tap, dLev and offset steps | summer_tb.sp operating point with slicer loads |
+| Clock delay | clock_delay.sp, data step swept across the clock edge |
+| Slicer offset | strongarm_tb.sp threshold bisection |
+| Noise | .noise of frontend_ac.sp at the summer output, 1 MHz to 20 GHz (2.69 mV rms at tt), and 1 mV rms assumed for the StrongARM |
+| Termination per code | termination_tb.sp, the mean of both sides |
+
+The statistical eye takes the decisions as correct, so the DFE subtracts its taps for the sent bits. It adds Gaussian noise of the rms above and a random sampling jitter of 2 ps rms (assumed, seven Gauss-Hermite points), and reports twice the smaller distance of the ones' and zeros' levels at 1e-12 from the slicer threshold, on the worse slicer. The allpass input-referred offset is zero until the offset bench measures it. The termination code changes only the calibration comparator, not the pulse.
+
+We tried to take the slicer noise from .noise with the clock held high at the balanced point, but the latch sets the gain there and the input-referred density (366 nV/rtHz) says nothing about a clocked decision, so the slicer noise stays an assumption.
+
+- With both summers as the load (170 fF and 48 ohm per side instead of 40 fF), the allpass at tt loses more in band and is less flat: 1.43 dB flatness and -1.14 dB gain at band 4 against 0.75 dB and -0.19 dB before, and the worst band (0) reaches 2.52 dB and -2.54 dB. The flatness row now fails at tt. The output node needs more drive (xgo, xgff) or less summer input capacitance, which is a block redesign.
+- The first chain deck ran every band and code with the real summers and took about 8 s per AC sweep, because every operating point after an alter fell back to gmin stepping in the summers' tail bias. The allpass sweep now carries the summers' measured input network instead, and the summers stay in the single front-end run. The allpass with that network and with the real summers agree at band 4 code 16 (see the chain deck's hap).
+- Model eye against the transistor eye at tt, over the 260 PRBS7 bits, codes and instants of the lane run: even 262.4 mV against 263.7 mV, odd 237.7 mV against 252.2 mV, an error of 5.8 %. The summer limit moves the model eye by less than 0.5 mV, because the inner edge of the eye is set by patterns near zero.
