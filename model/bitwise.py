@@ -75,7 +75,7 @@ class LaneModel:
         if not codes["short"]:
             gain = abs(corner.allpass[(codes["gm"], code)][0]) * corner.summer_gain
             allpass = corner.ap_offset_mv * gain
-        self.offset = np.array([corner.offset_mv(codes["ofse"]), corner.offset_mv(codes["ofso"])]) * 1e-3 + allpass * 1e-3
+        self.offset = (np.array([corner.offset_mv(codes["ofse"]), corner.offset_mv(codes["ofso"])]) + allpass) * 1e-3
         self.taps = np.array([codes["tap1"] * corner.tap_lsb_mv[0], codes["tap2"] * corner.tap_lsb_mv[1],
                               codes["tap3"] * corner.tap_lsb_mv[2]]) * 1e-3
         self.level = corner.dlev_mv(codes["dlev"]) * 1e-3
