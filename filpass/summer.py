@@ -7,7 +7,8 @@ import numpy as np
 from filpass import spice
 
 DECKS = spice.ROOT / "benches" / "decks"
-DECK_NAMES = ("summer_tb", "summer_step", "summer_sweep", "summer_start")
+DECK_NAMES = ("summer_tb", "summer_step", "summer_sweep")
+START_DECK = "summer_start"
 
 # Step windows of summer_step.sp: input step at 0.5 ns, tap 1 step at 2 ns, end at 3.5 ns
 INPUT_WINDOW = (0.45e-9, 1.95e-9)
@@ -132,6 +133,21 @@ def compression_point(x, y, limit=COMPRESSION):
     return {"worst": min(found), "negative": negative, "positive": positive, "gain": slope}
 
 
+def tanh_limit(x, y):
+    """Output limit L of y - y(0) = L tanh(g x / L), g the slope at zero, fitted by least squares."""
+    x, (y,) = checked(x, y, least=5)
+    point = compression_point(x, y)
+    gain = point["gain"]
+    y0 = np.interp(0.0, x, y)
+    swing = np.max(np.abs(gain * x))
+    limits = np.geomspace(0.5, 20, 2000) * swing
+    errors = [np.sum((y - y0 - limit * np.tanh(gain * x / limit)) ** 2) for limit in limits]
+    best = int(np.argmin(errors))
+    if best in (0, limits.size - 1):
+        raise ValueError("no tanh limit within the fit range")
+    return float(abs(limits[best]))
+
+
 # BENCHES
 
 def measure_summer(run_folder, header, netlist=None):
@@ -156,10 +172,22 @@ def measure_summer(run_folder, header, netlist=None):
     x, (vin, vout) = read_wrdata(folder / "summer_sweep.txt", 2)
     point = compression_point(vin, vout)
     found["summer_in_5pct_mv"] = 1e3 * point["worst"]
+    found["summer_limit_mv"] = 1e3 * tanh_limit(vin, vout)
     for name in ("negative", "positive"):
         if point[name] is not None:
             found[f"summer_in_5pct_{name[:3]}_mv"] = 1e3 * point[name]
     return found
+
+
+def measure_start(run_folder, header, netlist=None):
+    """Bias start-up on a supply ramp, a sweep outside the blocks bench."""
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = spice.render(DECKS / f"{START_DECK}.sp", folder, header, netlist)
+    found = spice.figures(spice.run(deck, folder))
+    if "bias_start_ns" not in found:
+        raise ValueError("start-up deck printed no bias_start_ns")
+    return {"bias_start_ns": found["bias_start_ns"]}
 
 
 def main(argv=None):

@@ -65,3 +65,27 @@ Failures met while each block was sized on its own bench, before it went into th
 - The band watch first required the allpass code to stay exactly at 0 or 31 for 2 µs. A loop that dithers between 30 and 31 restarted that timer on every step, so the band stepped once in 20 µs and the adapt step ran into its time-out. Resting within one code of an end now counts. The band also never reverses within a run, so a code that wanders between the ends can't step it back and forth.
 - An adapt time-out first halted training with every loop frozen. It now freezes the allpass at its most visited code so far, names the step in STATUS and goes on, so the lane is left with usable codes.
 - On the nominal typical model the allpass loop does not settle. At the cursor peak h(-1) stays between 21 and 32 mV at every code of band 4, and a code step mostly delays the pulse by about one phase code, so e(n)·d(n+1) keeps one sign, the code drifts to the top and the band steps until the adapt time-out. The cases with the optimum beyond an end fail for the same reason. This is not fixed yet. The allpass loop needs an error that has a null on this model (for instance the eye or dLev against the code at a centred phase), or the allpass needs a code range over which h(-1) at the peak changes sign.
+
+## Model
+
+The model (model/) builds the pulse response of one corner from that corner's block runs. The driver symbol (0.9 V for one UI with 100 ps linear edges, half the 1.8 Vppd open-circuit swing) passes through the front end, the allpass at the chosen band and code, and the summer, and an inverse FFT on a 2.5 ps grid gives p(t) at the slicer input. A slicer sample is y_n = sum_k a_(n-k) p(t_n - t0 - k UI), limited by the summer, less the DFE taps on the model's own decisions, plus offset and noise. The instants are those of the lane bench, the bench phase plus the measured clock delay.
+
+| Parameter | Source at each corner |
+|---|---|
+| Front end, driver open circuit to allpass input | frontend_ac.sp: channel, pads, termination at code 16, allpass at band 4 code 16, both summers, 5 MHz steps to 10 GHz |
+| Allpass at every code of every band | allpass_bands_ac.sp, loaded per side by the series R and C that match both summer inputs at 800 MHz (48 ohm and 170 fF at tt) |
+| Summer gain and time constant | single pole fitted to the summer transfer of frontend_ac.sp up to 3 GHz (1.587 and 44 ps at tt) |
+| Summer limit | tanh fitted to the DC transfer of summer_sweep.sp (603 mV at the output at tt) |
+| Tap, dLev and offset steps | summer_tb.sp operating point with slicer loads |
+| Clock delay | clock_delay.sp, data step swept across the clock edge |
+| Slicer offset | strongarm_tb.sp threshold bisection |
+| Noise | .noise of frontend_ac.sp at the summer output, 1 MHz to 20 GHz (2.69 mV rms at tt), and 1 mV rms assumed for the StrongARM |
+| Termination per code | termination_tb.sp, the mean of both sides |
+
+The statistical eye takes the decisions as correct, so the DFE subtracts its taps for the sent bits. It adds Gaussian noise of the rms above and a random sampling jitter of 2 ps rms (assumed, seven Gauss-Hermite points), and reports twice the smaller distance of the ones' and zeros' levels at 1e-12 from the slicer threshold, on the worse slicer. The allpass input-referred offset is zero until the offset bench measures it. The termination code changes only the calibration comparator, not the pulse.
+
+We tried to take the slicer noise from .noise with the clock held high at the balanced point, but the latch sets the gain there and the input-referred density (366 nV/rtHz) says nothing about a clocked decision, so the slicer noise stays an assumption.
+
+- With both summers as the load (170 fF and 48 ohm per side instead of 40 fF), the allpass at tt loses more in band and is less flat: 1.43 dB flatness and -1.14 dB gain at band 4 against 0.75 dB and -0.19 dB before, and the worst band (0) reaches 2.52 dB and -2.54 dB. The flatness row now fails at tt. The output node needs more drive (xgo, xgff) or less summer input capacitance, which is a block redesign.
+- The first chain deck ran every band and code with the real summers and took about 8 s per AC sweep, because every operating point after an alter fell back to gmin stepping in the summers' tail bias. The allpass sweep now carries the summers' measured input network instead, and the summers stay in the single front-end run. The allpass with that network and with the real summers agree at band 4 code 16 (see the chain deck's hap).
+- Model eye against the transistor eye at tt, over the 260 PRBS7 bits, codes and instants of the lane run: even 262.4 mV against 263.7 mV, odd 237.7 mV against 252.2 mV, an error of 5.8 %. The summer limit moves the model eye by less than 0.5 mV, because the inner edge of the eye is set by patterns near zero.
