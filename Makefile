@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks channel codes model sweeps plots test pytest signoff pending clean
+.PHONY: all venv lane blocks channel model sweeps plots test pytest signoff pending clean
 
 all: test
 
@@ -15,15 +15,9 @@ $(PY): requirements.txt
 
 venv: $(PY)
 
-# CHANNEL AND CODES
+# CHANNEL
 channel: $(PY)
 	$(PY) channel/gen_channel.py
-
-# tap and dLev LSBs and the clock delay are the blocks bench's figures at typical
-TT_HEADER ?= build/signoff/filpass.sim.lane/spec/lane/tt/header.spice
-codes: $(PY)
-	$(PY) benches/derive_codes.py --header $(TT_HEADER) --start benches/codes_tt.toml \
-	  --tap-lsb-mv 2.88 1.91 1.27 --dlev-lsb-mv 6.40 --clock-delay-ps 284.2 --ap-codes 2-9
 
 # BENCHES AT TYPICAL
 lane: $(PY)
@@ -41,10 +35,12 @@ model: $(PY)
 sweeps: $(PY)
 	$(PY) benches/sweeps.py --header $(BLOCKS_HEADER) --dir build/sweeps --clock-delay-ps 284.2
 
+# plots from the last `make lane` run
+LANE_RUN ?= build/signoff/filpass.sim.lane/spec/lane/tt
 plots: $(PY)
 	$(PY) channel/plot_loss.py
-	$(PY) benches/plot_eye.py
-	$(PY) benches/plot_margin.py --codes benches/codes_tt.toml --out doc/plots/margin_tt.png
+	$(PY) benches/plot_eye.py --run $(LANE_RUN)
+	$(PY) benches/plot_margin.py --run $(LANE_RUN) --out doc/plots/margin_tt.png
 
 # TESTS AND SIGN-OFF
 pytest: $(PY)

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
-"""Filpass command bench: `blocks` measures every block at a corner, `lane` runs the whole transistor lane."""
+"""Filpass command bench: `blocks` measures the blocks at a corner and trains the logic on that corner's model,
+`lane` goes on to run the whole transistor lane on the codes that the logic found."""
 
 import argparse
+import json
 import math
 import os
 import resource
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -14,15 +17,19 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from filpass import loop, measure, prbs, spice, stimulus  # noqa: E402
+from filpass import measure, prbs, spice, stimulus  # noqa: E402
 
 UI = 625e-12
 CLOCK_PERIOD = 2 * UI
 BIT_RATE = 1 / UI
 SENT_BITS = 260
 WARMUP_BITS = 40
-CODES = ROOT / "benches" / "codes_tt.toml"
 DRIVER_T0 = 1e-9       # start of bit 0 at the driver, stimulus.driver_lines
+PHASE_BASE_PS = 1250.0  # bench clock phase at phase code 0
+PHASE_STEP_PS = 1250.0 / 64
+LANE_SEED = 0b0110101  # judged PRBS7 run; training sees PRBS15 on the model
+TRAIN_SEED = 1
+AP_TOP = 31
 ERROR_GUARD_MV = 10.0  # error-slicer offset and kickback; closer levels are not judged
 
 BUSES = {"t": ("t", 5), "ap": ("ap", 5), "gm": ("gm", 3), "tap1": ("tap1_", 6), "tap2": ("tap2_", 6),
@@ -55,7 +62,7 @@ def corner(args):
     return {"header": header, "netlist": netlist, "folder": folder, "vdd": vdd, "name": name}
 
 
-def load_codes(path=CODES):
+def load_codes(path):
     with open(path, "rb") as handle:
         codes = tomllib.load(handle)
     missing = [key for key in list(BUSES) + list(FLAGS) + ["phase_ps", "clock_delay_ps"] if key not in codes]
@@ -230,8 +237,8 @@ def slicer_bits(wave, time, even, odd):
     return measure.interleave(even, odd, reader("v(xlane.d_e)"), reader("v(xlane.d_o)"))
 
 
-def run_lane(env, codes, behavioural=(), demux=True, bits_sent=SENT_BITS):
-    bits = prbs.prbs7(bits_sent)
+def run_lane(env, codes, behavioural=(), demux=True, bits_sent=SENT_BITS, dlev_mv=None):
+    bits = prbs.prbs7(bits_sent, LANE_SEED)
     stop = bits_sent * UI + 40 * UI
     probes = SUMMER_NODES + (WORD_NODES if demux else SLICER_NODES)
     extra = "\n".join(f".param {key}={value}" for key, value in codes.items()
@@ -246,44 +253,128 @@ def run_lane(env, codes, behavioural=(), demux=True, bits_sent=SENT_BITS):
     if "supply_current" not in found:
         raise spice.SimulationError("lane deck printed no supply current")
     wave = read_wrdata(env["folder"] / "lane.dat")
-    figures = lane_figures(wave, codes, bits, stop, demux=demux)
+    figures = lane_figures(wave, codes, bits, stop, demux=demux, dlev_mv=dlev_mv)
     figures["lane_power_mw"] = -1e3 * found["supply_current"] * env["vdd"]
     figures["cpu_s_per_bit"] = cpu / (stop / UI)
+    figures["_bits"] = bits
+    figures["_stop"] = stop
     return figures
 
 
-# BLOCKS
-def run_blocks(env, codes=None):
-    """Block figures at one corner and the corner's model, saved as corner_model.json in the run folder.
+# BLOCKS, MODEL AND TRAINING
+def run_blocks(env, lane=False):
+    """Block figures at one corner, the corner's model (corner_model.json in the run folder) and the codes
+    that the logic finds on it.
 
-    The model margin is taken at codes (the lane codes file when none are given)."""
+    The lane bench needs only the model's block runs, so it skips the demux bench and the energy sum."""
     from filpass import demux
-    from model import build, stateye
+    from model import build
     from model import corner as corners
-    from model.eye import lane_codes, phase_code
 
     figures = build.measure(env["folder"], env["header"], env["netlist"])
-    folder = env["folder"] / "demux"
-    folder.mkdir(exist_ok=True)
-    figures.update(demux.measure_demux(folder, env["header"], env["netlist"]))
+    if not lane:
+        folder = env["folder"] / "demux"
+        folder.mkdir(exist_ok=True)
+        figures.update(demux.measure_demux(folder, env["header"], env["netlist"]))
 
     # pad to summer output, at the allpass code nearest the plan's poles: allpass group delay and the summer's
     # single-pole delay to 50 %
     figures["data_delay_ps"] = figures["ap_delay_ps"] + math.log(2) * figures["summer_tau_ps"]
 
     # MODEL
-    model = build.assemble(env["name"], figures, run=f"blocks {env['name']}")
-    corners.save(model, env["folder"] / "corner_model.json",
-                 generator=f"written by benches/lane.py blocks at corner {env['name']}")
-    codes = dict(load_codes() if codes is None else codes)
-    if "phase" not in codes:
-        codes["phase"] = phase_code(codes["phase_ps"])
+    model = build.assemble(env["name"], figures, run=f"{'lane' if lane else 'blocks'} {env['name']}")
+    path = env["folder"] / "corner_model.json"
+    corners.save(model, path, generator=f"written by benches/lane.py at corner {env['name']}")
+
+    # TRAINING
+    training = train(env, path)
+    codes = trained_codes(training, figures["clock_delay_ps"])
+    figures.update(training_figures(training, model, codes))
+    return numbers(figures), model, codes
+
+
+def train(env, corner_path, seed=TRAIN_SEED):
+    """The RTL trained in Icarus on the corner's model; a training that does not complete fails the bench."""
+    out = env["folder"] / "training.json"
+    out.unlink(missing_ok=True)
+    command = [sys.executable, str(ROOT / "benches" / "logic" / "train.py"), "--corner", str(corner_path),
+               "--out", str(out), "--seed", str(seed), "--dir", str(env["folder"] / "logic")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (env["folder"] / "training.log").write_text(done.stdout + done.stderr)
+    if not out.is_file():
+        raise SystemExit(f"training wrote no result, see {env['folder'] / 'training.log'}")
+    result = json.loads(out.read_text())
+    if done.returncode != 0:
+        raise SystemExit(f"training did not complete: step {result.get('step')}, status {result.get('status')}")
+    return result
+
+
+def trained_codes(training, clock_delay_ps):
+    """Lane codes from a training result: the logic's codes, its phase as a bench phase and the clock delay
+    measured at this corner."""
+    codes = {key: int(value) for key, value in training["codes"].items()}
+    missing = [key for key in list(BUSES) + list(FLAGS) + ["phase"] if key not in codes]
+    if missing:
+        raise SystemExit(f"training result has no {missing}")
+    if codes["short"] or codes["short_ap"]:
+        raise SystemExit("training left an input short closed")
+    codes["phase_ps"] = PHASE_BASE_PS + codes["phase"] * PHASE_STEP_PS
+    codes["clock_delay_ps"] = clock_delay_ps
+    return codes
+
+
+def training_figures(training, model, codes):
+    from model import stateye
+    from model.eye import lane_codes
     noise, jitter = stateye.assumptions(model)
-    figures["margin_mv"] = stateye.margin(model, lane_codes(codes))
-    figures["model_noise_mv"] = noise
-    figures["model_jitter_ps"] = jitter
+    flags = training.get("flags") or []
+    figures = {f"code_{key}": codes[key] for key in list(BUSES) + ["phase"]}
+    figures.update(train_us=float(training["train_us"]),
+                   ap_code_headroom=min(codes["ap"], AP_TOP - codes["ap"]),
+                   ap_end_flag=int("ap_end" in flags),
+                   margin_mv=stateye.margin(model, lane_codes(codes)),
+                   model_noise_mv=noise, model_jitter_ps=jitter)
+    return figures
+
+
+def run_codes(folder):
+    """The lane codes of an earlier blocks or lane run, from its training result and corner model."""
+    from model import corner as corners
+    folder = Path(folder)
+    training = json.loads((folder / "training.json").read_text())
+    model = corners.load(folder / "corner_model.json")
+    return trained_codes(training, model.clock_delay_ps), model
+
+
+def numbers(figures):
     return {name: value for name, value in figures.items()
             if isinstance(value, (int, float)) and not isinstance(value, bool)}
+
+
+def model_figures(model, codes, bits, stop, transistor):
+    """Model eye over the same bits, codes and instants as the transistor run, and its error per slicer."""
+    from model.eye import model_eye
+    first = (codes["phase_ps"] + codes["clock_delay_ps"]) * 1e-12
+    even, odd = model_eye(model, bits, codes, first, stop)
+    errors = [abs(mine - theirs) / abs(theirs) * 100 for mine, theirs in
+              ((even, transistor["eye_height_even_mv"]), (odd, transistor["eye_height_odd_mv"]))]
+    return {"model_eye_even_mv": even, "model_eye_odd_mv": odd, "model_eye_mv": min(even, odd),
+            "model_error_pct": max(errors)}
+
+
+def check_words(env, words):
+    """The transistor words through the RTL packer and PRBS7 checker."""
+    path = env["folder"] / "words.txt"
+    path.write_text("".join(f"{word}\n" for word in words))
+    command = [sys.executable, str(ROOT / "benches" / "logic" / "check_words.py"), str(path),
+               "--dir", str(env["folder"] / "checker")]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (env["folder"] / "checker.log").write_text(done.stdout + done.stderr)
+    found = spice.figures(done.stdout)
+    missing = [name for name in ("checker_errors", "checker_bits", "checker_locked") if name not in found]
+    if done.returncode != 0 or missing:
+        raise SystemExit(f"word checker failed (exit {done.returncode}, missing {missing}), see checker.log")
+    return found
 
 
 def energy(figures):
@@ -300,19 +391,30 @@ def main(argv=None):
     parser.add_argument("bench", choices=["blocks", "lane", "behavioural"])
     parser.add_argument("--header", help="corner header while designing (signoff sets SIGNOFF_HEADER)")
     parser.add_argument("--dir", default="build/lane", help="run folder while designing")
-    parser.add_argument("--codes", default=str(CODES))
+    parser.add_argument("--codes", help="codes file of a behavioural design run")
     parser.add_argument("--behavioural", default="", help="comma-separated blocks to take from the bench folder")
     parser.add_argument("--no-demux", action="store_true", help="read bits at the slicers")
     args = parser.parse_args(argv)
     env = corner(args)
-    codes = load_codes(args.codes)
-    figures = {}
     if args.bench == "blocks":
-        figures = run_blocks(env)
+        figures, _, _ = run_blocks(env)
         figures["energy_pj_per_bit"] = energy(figures)
+    elif args.bench == "lane":
+        blocks, model, codes = run_blocks(env, lane=True)
+        figures = {name: blocks[name] for name in blocks
+                   if name.startswith("code_") or name in ("train_us", "ap_code_headroom", "ap_end_flag",
+                                                            "clock_delay_ps", "margin_mv")}
+        lane = run_lane(env, codes, dlev_mv=model.dlev_mv(codes["dlev"]))
+        figures.update(model_figures(model, codes, lane.pop("_bits"), lane.pop("_stop"), lane))
+        checker = check_words(env, lane.pop("_words"))
+        figures.update(lane)
+        figures.update(checker_errors=checker["checker_errors"], checker_bits=checker["checker_bits"],
+                       checker_locked=checker["checker_locked"])
     else:
+        if not args.codes:
+            raise SystemExit("a behavioural run needs --codes")
         behavioural = tuple(name for name in args.behavioural.split(",") if name)
-        figures = run_lane(env, codes, behavioural=behavioural, demux=not args.no_demux)
+        figures = run_lane(env, load_codes(args.codes), behavioural=behavioural, demux=not args.no_demux)
     for name, value in figures.items():
         if not name.startswith("_"):
             print(f"{name} = {value:.6g}")

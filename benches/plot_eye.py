@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,14 +15,13 @@ from filpass import eyeplot  # noqa: E402
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default="build/signoff/filpass.sim.lane/spec/lane/tt", help="lane run folder")
-    parser.add_argument("--codes", default=str(lane.CODES))
+    parser.add_argument("--run", default="build/signoff/filpass.sim.lane/spec/lane/tt",
+                        help="lane run folder with lane.dat, training.json and corner_model.json")
     parser.add_argument("--out", default="doc/plots/eye_tt.png")
     parser.add_argument("--title", default="Even data-slicer input, transistor lane, typical (schematic)")
     args = parser.parse_args(argv)
 
-    with open(args.codes, "rb") as handle:
-        codes = tomllib.load(handle)
+    codes, _ = lane.run_codes(args.run)
     wave = lane.read_wrdata(Path(args.run) / "lane.dat")
     time = wave["time"]
     diff = wave["v(xlane.sum_ep)"] - wave["v(xlane.sum_en)"]

@@ -3,7 +3,6 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -13,25 +12,23 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from model import corner as corners  # noqa: E402
 from model import pulse, stateye  # noqa: E402
-from model.eye import lane_codes, phase_code  # noqa: E402
+from model.eye import lane_codes  # noqa: E402
+
+import lane  # noqa: E402
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", required=True, help="TOML codes file, phase as phase or phase_ps")
-    parser.add_argument("--corner", help="corner_model.json of a blocks run (default: the typical model)")
+    parser.add_argument("--run", required=True,
+                        help="blocks or lane run folder with training.json and corner_model.json")
     parser.add_argument("--out", default="doc/plots/margin_tt.png")
     args = parser.parse_args(argv)
 
-    with open(args.codes, "rb") as handle:
-        codes = tomllib.load(handle)
-    if "phase" not in codes:
-        codes["phase"] = phase_code(codes["phase_ps"])
+    codes, model = lane.run_codes(args.run)
     codes = lane_codes(codes)
-    model = corners.load(args.corner) if args.corner else corners.nominal()
     noise, jitter = stateye.assumptions(model)
     scan = stateye.scan(model, codes)
     phases = [phase for phase, _ in scan]
