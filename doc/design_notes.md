@@ -89,3 +89,13 @@ We tried to take the slicer noise from .noise with the clock held high at the ba
 - With both summers as the load (170 fF and 48 ohm per side instead of 40 fF), the allpass at tt loses more in band and is less flat: 1.43 dB flatness and -1.14 dB gain at band 4 against 0.75 dB and -0.19 dB before, and the worst band (0) reaches 2.52 dB and -2.54 dB. The flatness row now fails at tt. The output node needs more drive (xgo, xgff) or less summer input capacitance, which is a block redesign.
 - The first chain deck ran every band and code with the real summers and took about 8 s per AC sweep, because every operating point after an alter fell back to gmin stepping in the summers' tail bias. The allpass sweep now carries the summers' measured input network instead, and the summers stay in the single front-end run. The allpass with that network and with the real summers agree at band 4 code 16 (see the chain deck's hap).
 - Model eye against the transistor eye at tt, over the 260 PRBS7 bits, codes and instants of the lane run: even 262.4 mV against 263.7 mV, odd 237.7 mV against 252.2 mV, an error of 5.8 %. The summer limit moves the model eye by less than 0.5 mV, because the inner edge of the eye is set by patterns near zero.
+
+## Allpass loop and code headroom
+
+The row on allpass code headroom (at least one code from either end after adaptation) is not met. Three loop designs were tried on the typical model, each reviewed or run, and none leaves the code inside the range, because the allpass of this lane adds precursor at every code.
+
+1. The plan's loops (allpass on e(n)·d(n+1), phase centred on the largest dLev). At the cursor peak h(-1) stays between 21 and 32 mV at every code of band 4, and a code step mostly delays the pulse by about 20 ps, which the phase request takes back. The sign-sign vote keeps one sign, the code rails at 31 and the band steps down, toward the worst eye (logic bench on the nominal model, 6 failures). h0 is flat within one dLev step over ±60 ps, so the phase probe also wanders.
+2. A weighted precursor h(-1) + 2 h(-2) for the allpass, which has a null near code 9 to 15 in every band. A review of it showed that the null is not the best eye (226 against 240 mV at band 4), that the phase still wanders so the null moves with it, and that the sign-sign vote on d(n+2) carries no information while |h(-2)| < |h(-1)|, so the loop rails as before. It was not built.
+3. The phase on e(n)·d(n+1), which nulls h(-1) and gains 42 mV of eye over peak centring, and the allpass on e(n)·d(n+2), which nulls h(-2) where it can. A second review confirmed a single stable phase null per UI. h(-2) is negative at every code of every band at that phase (about -2 mV at code 0 to -20 mV at code 28 in band 4), so the code falls to 0, the band steps up to 7 and the end flag is raised. This is the built design, and it lands on the best eye of the model (287 mV peak-distortion eye at band 7, code 0).
+
+The best figure is 0 LSB at every corner. The headroom can only come from the allpass itself: its range must include the code where h(-2) changes sign at the h(-1) null, which needs less dispersion at the low end of the range (higher pole frequencies) or a pole placement that delays the upper band more than the lower one. This goes with the allpass redesign for the crossed corners.
