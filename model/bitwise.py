@@ -35,7 +35,8 @@ def check_codes(codes):
 class LaneModel:
     """The lane bit by bit: pulse samples of the corner, the DFE on its own decisions, offset and noise."""
 
-    def __init__(self, corner, seed=1, noise=True, pattern="prbs15", comparator_stuck=None, ap_shift=0):
+    def __init__(self, corner, seed=1, noise=True, pattern="prbs15", comparator_stuck=None, ap_shift=0,
+                 precursor_mv=0.0):
         if pattern is not None and pattern not in PATTERNS:
             raise ValueError(f"pattern {pattern!r} is not one of {sorted(PATTERNS)} or None")
         if comparator_stuck not in (None, 0, 1):
@@ -45,12 +46,14 @@ class LaneModel:
         self.pattern = pattern
         self.comparator_stuck = comparator_stuck
         self.ap_shift = int(ap_shift)
+        self.precursor = float(precursor_mv) * 1e-3
         self.codes = dict(DEFAULTS)
         self.random = np.random.default_rng(seed)
         self.state = (1 << PATTERNS[pattern][0]) - 1 if pattern else 0
         self.symbols = np.zeros(BUFFER)
         self.decisions = np.zeros(BUFFER)
         self.filled = 0                # symbols generated, by buffer position
+        self.inputs_mv = np.zeros(WORD)  # slicer inputs of the last word
         self.sample = 64               # buffer position of the next sample
         self.samples_cache = {}
         self._update()
@@ -70,6 +73,7 @@ class LaneModel:
             q, first = pulse.samples(corner, codes["gm"], code, pulse.instant(corner, codes["phase"]))
             self.samples_cache[key] = (q[::-1].copy(), first, first + q.size - 1)
         self.reversed, self.first, self.last = self.samples_cache[key]
+        self.cursor = self.last - int(np.argmax(self.reversed))
         self.signal = not (codes["short"] or codes["short_ap"]) and self.pattern is not None
         allpass = 0.0
         if not codes["short"]:
@@ -107,7 +111,7 @@ class LaneModel:
     def next_word(self):
         if self.sample + WORD - self.first + 4096 >= BUFFER:
             self._rebase()
-        self._symbols_up_to(self.sample + WORD - 1 - self.first)
+        self._symbols_up_to(self.sample + WORD - 1 - min(self.first, self.cursor - 2))
         noise = self.random.standard_normal(WORD) * self.sigma if self.sigma else np.zeros(WORD)
         word = 0
         errors = 0
@@ -119,8 +123,11 @@ class LaneModel:
                 value = float(np.dot(self.reversed, self.symbols[low:s - self.first + 1])) if low >= 0 else 0.0
                 if self.limit:
                     value = self.limit * math.tanh(value / self.limit)
+                # a channel with more precursor, after the summer limit so that it adds exactly
+                value += self.precursor * self.symbols[s - self.cursor + 2]
             value -= float(np.dot(self.taps, self.decisions[s - 3:s][::-1]))
             value += self.offset[k & 1] + noise[k]
+            self.inputs_mv[k] = value * 1e3
             decision = value > 0
             self.decisions[s] = 1.0 if decision else -1.0
             word |= int(decision) << k

@@ -56,18 +56,15 @@ module filpass_logic (
 
   // CONTROL
   logic restart, check_clear, loopback;
-  logic [4:0] freeze_force;
+  logic [5:0] freeze_force;         // {phase, dlev, tap3, tap2, tap1, ap}
   logic init;
   logic cal_start, cal_done, pinned_top, pinned_bottom;
   logic ofs_start, ofs_second, ofs_done;
-  logic coarse_start, coarse_done, fine_enable, phase_request, hold;
-  logic [5:0] best_dlev;
-  logic [7:0] phase_moves;
-  logic freeze_ap, freeze_taps, freeze_dlev;
-  logic ap_load;
-  logic [4:0] ap_load_code;
-  logic hist_clear, hist_sample, hist_find, hist_full, hist_found;
-  logic [4:0] hist_best;
+  logic freeze_ap, freeze_phase, freeze_taps, freeze_dlev;
+  logic ap_load, phase_load;
+  logic [5:0] load_code;
+  logic hist_phase, hist_clear, hist_sample, hist_find, hist_full, hist_found;
+  logic [5:0] hist_best;
   logic [3:0] band_steps;
   logic [15:0] train_ticks;
 
@@ -75,9 +72,9 @@ module filpass_logic (
     .clk(clk200), .rst_n, .tick, .restart,
     .cal_start, .cal_done, .cal_pinned_top(pinned_top), .cal_pinned_bottom(pinned_bottom),
     .ofs_start, .ofs_second, .ofs_done, .short_sum, .short_ap,
-    .coarse_start, .coarse_done, .best_dlev, .fine_enable, .phase_request, .hold,
-    .init, .freeze_ap, .freeze_taps, .freeze_dlev, .ap, .ap_load, .ap_load_code, .gm,
-    .hist_clear, .hist_sample, .hist_find, .hist_full, .hist_found, .hist_best,
+    .init, .freeze_ap, .freeze_phase, .freeze_taps, .freeze_dlev, .ap, .dlev,
+    .ap_load, .phase_load, .load_code, .gm,
+    .hist_phase, .hist_clear, .hist_sample, .hist_find, .hist_full, .hist_found, .hist_best,
     .done, .step, .fail_step, .flags, .band_steps, .train_ticks
   );
 
@@ -93,51 +90,54 @@ module filpass_logic (
   );
 
   // ADAPTATION
-  logic signed [2:0] vote_ap, vote_tap1, vote_tap2, vote_tap3, vote_dlev;
-  logic [1:0] ones, hits;
+  logic signed [2:0] vote_phase, vote_ap, vote_tap1, vote_tap2, vote_tap3, vote_dlev;
 
   lms_votes votes (
     .word(word_now), .word_prev, .err(err_now),
-    .vote_ap, .vote_tap1, .vote_tap2, .vote_tap3, .vote_dlev, .ones, .hits
+    .vote_phase, .vote_ap, .vote_tap1, .vote_tap2, .vote_tap3, .vote_dlev
   );
 
-  // the allpass counter is 6 bits like the others and saturates at 31
+  // the phase is circular, a null one UI away is the same instant with the slicers swapped
+  lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0), .WRAP(1'b1)) engine_phase (
+    .clk(clk200), .rst_n, .load(init || phase_load), .load_code(init ? 6'd0 : load_code),
+    .freeze(freeze_phase || freeze_force[5]), .vote(vote_phase), .code(phase), .stepped()
+  );
+
+  // The allpass counter is 6 bits like the others and saturates at 31. It steps at most once
+  // in 64 words, so the phase loop can follow the pulse delay that each code step brings.
   logic [5:0] ap_count;
   assign ap = ap_count[4:0];
 
-  lms_engine #(.WIDTH(6), .MAX_CODE(31), .RESET_CODE(16)) engine_ap (
-    .clk(clk200), .rst_n, .load(init || ap_load), .load_code(init ? 6'd16 : {1'b0, ap_load_code}),
-    .freeze(freeze_ap || hold || freeze_force[0]), .vote(vote_ap), .code(ap_count), .stepped()
+  lms_engine #(.WIDTH(6), .MAX_CODE(31), .RESET_CODE(16), .MIN_GAP(64)) engine_ap (
+    .clk(clk200), .rst_n, .load(init || ap_load), .load_code(init ? 6'd16 : load_code),
+    .freeze(freeze_ap || freeze_force[0]), .vote(vote_ap), .code(ap_count), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap1 (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_taps || hold || freeze_force[1]), .vote(vote_tap1), .code(tap1), .stepped()
+    .freeze(freeze_taps || freeze_force[1]), .vote(vote_tap1), .code(tap1), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap2 (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_taps || hold || freeze_force[2]), .vote(vote_tap2), .code(tap2), .stepped()
+    .freeze(freeze_taps || freeze_force[2]), .vote(vote_tap2), .code(tap2), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap3 (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_taps || hold || freeze_force[3]), .vote(vote_tap3), .code(tap3), .stepped()
+    .freeze(freeze_taps || freeze_force[3]), .vote(vote_tap3), .code(tap3), .stepped()
   );
 
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_dlev (
     .clk(clk200), .rst_n, .load(init), .load_code(6'd0),
-    .freeze(freeze_dlev || hold || freeze_force[4]), .vote(vote_dlev), .code(dlev), .stepped()
+    .freeze(freeze_dlev || freeze_force[4]), .vote(vote_dlev), .code(dlev), .stepped()
   );
 
-  ap_histogram visits (
-    .clk(clk200), .rst_n, .clear(hist_clear || init), .sample(hist_sample), .code(ap),
+  // one histogram serves both freezes, the allpass first and then the phase
+  code_histogram visits (
+    .clk(clk200), .rst_n, .clear(hist_clear || init), .sample(hist_sample),
+    .code(hist_phase ? phase : {1'b0, ap}),
     .find(hist_find), .full(hist_full), .found(hist_found), .best(hist_best)
-  );
-
-  phase_ctrl phase_loop (
-    .clk(clk200), .rst_n, .init, .coarse_start, .fine_enable, .request(phase_request),
-    .dlev, .ones, .hits, .phase, .hold, .coarse_done, .best_dlev, .moves(phase_moves)
   );
 
   // WORDS AND PRBS7
@@ -160,7 +160,7 @@ module filpass_logic (
   registers register_file (
     .clk(clk200), .rst_n, .addr(reg_addr), .write(reg_write), .wdata(reg_wdata), .rdata(reg_rdata),
     .restart, .check_clear, .loopback, .freeze_force,
-    .done, .step, .fail_step, .flags, .band_steps, .phase_moves, .train_ticks,
+    .done, .step, .fail_step, .flags, .band_steps, .train_ticks,
     .term, .ap, .gm, .tap1, .tap2, .tap3, .dlev, .ofs_e, .ofs_o, .phase,
     .locked, .errors(check_errors), .compared(check_bits)
   );

@@ -10,14 +10,13 @@ module registers (
   output logic        restart,
   output logic        check_clear,
   output logic        loopback,
-  output logic [4:0]  freeze_force, // {dlev, tap3, tap2, tap1, ap}
+  output logic [5:0]  freeze_force, // {phase, dlev, tap3, tap2, tap1, ap}
   // status
   input  logic        done,
   input  logic [3:0]  step,
   input  logic [3:0]  fail_step,
   input  logic [3:0]  flags,
   input  logic [3:0]  band_steps,
-  input  logic [7:0]  phase_moves,
   input  logic [15:0] train_ticks,
   // codes
   input  logic [4:0]  term,
@@ -55,7 +54,7 @@ module registers (
         restart <= wdata[0];
         check_clear <= wdata[1];
         loopback <= wdata[2];
-        freeze_force <= wdata[8:4];
+        freeze_force <= wdata[9:4];
       end
     end
   end
@@ -66,14 +65,14 @@ module registers (
 
   always_comb begin
     case (addr)
-      CONTROL:         rdata = {7'b0, freeze_force, 1'b0, loopback, 2'b0};
+      CONTROL:         rdata = {6'b0, freeze_force, 1'b0, loopback, 2'b0};
       STATUS:          rdata = {7'b0, done, fail_step, step};
       FLAGS:           rdata = {band_steps, 8'b0, flags};
       TERM_AP:         rdata = {3'b0, gm, ap, term};
       TAPS12:          rdata = {2'b0, tap2, 2'b0, tap1};
       TAP3_DLEV:       rdata = {2'b0, dlev, 2'b0, tap3};
       OFFSETS:         rdata = {2'b0, ofs_o, 2'b0, ofs_e};
-      PHASE:           rdata = {phase_moves, 2'b0, phase};
+      PHASE:           rdata = {10'b0, phase};
       TRAIN_TIME:      rdata = train_ticks;
       CHECK_STATUS:    rdata = {15'b0, locked};
       CHECK_ERRORS:    rdata = errors;

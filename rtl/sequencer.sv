@@ -1,4 +1,4 @@
-// Bring-up sequencer with a time-out on every step, band watch and allpass freeze.
+// Bring-up sequencer with a time-out on every step, band watch and the freezes in order.
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
@@ -14,28 +14,26 @@ module sequencer (
   input  logic        ofs_done,
   output logic        short_sum,
   output logic        short_ap,
-  // phase
-  output logic        coarse_start,
-  input  logic        coarse_done,
-  input  logic [5:0]  best_dlev,
-  output logic        fine_enable,
-  output logic        phase_request,
-  input  logic        hold,
   // loops
   output logic        init,
   output logic        freeze_ap,
+  output logic        freeze_phase,
   output logic        freeze_taps,
   output logic        freeze_dlev,
   input  logic [4:0]  ap,
+  input  logic [5:0]  dlev,
   output logic        ap_load,
-  output logic [4:0]  ap_load_code,
+  output logic        phase_load,
+  output logic [5:0]  load_code,
   output logic [2:0]  gm,
+  // histogram
+  output logic        hist_phase,   // histogram on the phase, else on the allpass code
   output logic        hist_clear,
   output logic        hist_sample,
   output logic        hist_find,
   input  logic        hist_full,
   input  logic        hist_found,
-  input  logic [4:0]  hist_best,
+  input  logic [5:0]  hist_best,
   // status
   output logic        done,
   output logic [3:0]  step,
@@ -47,43 +45,46 @@ module sequencer (
 
   // STEPS
   localparam logic [3:0] SETTLE = 4'd1, CAL = 4'd2, OFFSET1 = 4'd3, OFFSET2 = 4'd4,
-                         ACQUIRE = 4'd5, ADAPT = 4'd6, TAPS = 4'd7, FREEZE = 4'd8,
-                         DONE = 4'd9, HALT = 4'd10;
+                         ACQUIRE = 4'd5, ADAPT = 4'd6, PHASE = 4'd7, TAPS = 4'd8,
+                         FREEZE = 4'd9, DONE = 4'd10, HALT = 4'd11;
 
   // TIMES IN 100 MHZ TICKS
   localparam int SETTLE_TICKS = 200;
   localparam int CAL_LIMIT = 200;
   localparam int OFFSET1_LIMIT = 1200;
   localparam int OFFSET2_LIMIT = 400;
-  localparam int ACQUIRE_LIMIT = 1200;
-  localparam int ADAPT_LIMIT = 3800;
+  localparam int ACQUIRE_TICKS = 400;
+  localparam int ADAPT_LIMIT = 4800;
+  localparam int PHASE_LIMIT = 1200;
   localparam int TAPS_TICKS = 500;
   localparam int FREEZE_TICKS = 100;
-  localparam int HIST_START = 1000;   // histogram samples from here on
+  localparam int HIST_START = 600;    // allpass histogram from here on in the adapt step
   localparam int HIST_PERIOD = 4;     // ticks between samples, 8 words
   localparam int REST_TICKS = 200;    // allpass at an end this long steps the band
 
-  localparam logic [5:0] SIGNAL_MIN = 6'd6;   // best dLev below this means no far-end signal
+  localparam logic [5:0] SIGNAL_MIN = 6'd6;   // dLev below this means no far-end signal
   localparam logic [4:0] AP_START = 5'd16;
   localparam logic [2:0] GM_START = 3'd4;
 
-  logic [11:0] timer;
+  logic [12:0] timer;
   logic [7:0]  rest;
   logic [1:0]  sample_phase;
   logic        finding;
-  logic [4:0]  ap_last;
   logic        stepped_down, stepped_up;
 
   assign short_sum = (step == OFFSET1);
   assign short_ap = (step == OFFSET2);
-  assign fine_enable = (step == ADAPT) && !finding;
   assign done = (step == DONE) || (step == HALT);
+  assign hist_phase = (step == PHASE);
 
   // resting within one code of an end counts, so a loop dithering there still steps the band
   logic at_top, at_bottom, at_end;
   assign at_top = (ap >= 5'd30);
   assign at_bottom = (ap <= 5'd1);
   assign at_end = at_top || at_bottom;
+
+  logic sampling;
+  assign sampling = ((step == ADAPT && timer >= 13'(HIST_START)) || step == PHASE) && !finding;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -92,7 +93,6 @@ module sequencer (
       rest <= '0;
       sample_phase <= '0;
       finding <= 1'b0;
-      ap_last <= AP_START;
       stepped_down <= 1'b0;
       stepped_up <= 1'b0;
       fail_step <= '0;
@@ -104,13 +104,13 @@ module sequencer (
       cal_start <= 1'b0;
       ofs_start <= 1'b0;
       ofs_second <= 1'b0;
-      coarse_start <= 1'b0;
-      phase_request <= 1'b0;
       freeze_ap <= 1'b1;
+      freeze_phase <= 1'b1;
       freeze_taps <= 1'b1;
       freeze_dlev <= 1'b1;
       ap_load <= 1'b0;
-      ap_load_code <= AP_START;
+      phase_load <= 1'b0;
+      load_code <= '0;
       hist_clear <= 1'b0;
       hist_sample <= 1'b0;
       hist_find <= 1'b0;
@@ -118,9 +118,8 @@ module sequencer (
       init <= 1'b0;
       cal_start <= 1'b0;
       ofs_start <= 1'b0;
-      coarse_start <= 1'b0;
-      phase_request <= 1'b0;
       ap_load <= 1'b0;
+      phase_load <= 1'b0;
       hist_clear <= 1'b0;
       hist_sample <= 1'b0;
       hist_find <= 1'b0;
@@ -138,15 +137,22 @@ module sequencer (
         init <= 1'b1;
         finding <= 1'b0;
         freeze_ap <= 1'b1;
+        freeze_phase <= 1'b1;
         freeze_taps <= 1'b1;
         freeze_dlev <= 1'b1;
       end else begin
         if (tick && !done && train_ticks != 16'hffff) train_ticks <= train_ticks + 1'b1;
         if (tick) timer <= timer + 1'b1;
 
+        // HISTOGRAM SAMPLES
+        if (tick && sampling) begin
+          sample_phase <= sample_phase + 1'b1;
+          if (sample_phase == 2'(HIST_PERIOD - 1)) hist_sample <= 1'b1;
+        end
+
         case (step)
           SETTLE: begin
-            if (tick && timer == 12'(SETTLE_TICKS - 1)) begin
+            if (tick && timer == 13'(SETTLE_TICKS - 1)) begin
               step <= CAL;
               timer <= '0;
               cal_start <= 1'b1;
@@ -163,7 +169,7 @@ module sequencer (
               timer <= '0;
               ofs_start <= 1'b1;
               ofs_second <= 1'b0;
-            end else if (timer == 12'(CAL_LIMIT)) begin
+            end else if (timer == 13'(CAL_LIMIT)) begin
               fail_step <= CAL;
               step <= HALT;
             end
@@ -175,7 +181,7 @@ module sequencer (
               timer <= '0;
               ofs_start <= 1'b1;
               ofs_second <= 1'b1;
-            end else if (timer == 12'(OFFSET1_LIMIT)) begin
+            end else if (timer == 13'(OFFSET1_LIMIT)) begin
               fail_step <= OFFSET1;
               step <= HALT;
             end
@@ -185,42 +191,38 @@ module sequencer (
             if (ofs_done) begin
               step <= ACQUIRE;
               timer <= '0;
-              coarse_start <= 1'b1;
+              freeze_phase <= 1'b0;
               freeze_taps <= 1'b0;
               freeze_dlev <= 1'b0;
-            end else if (timer == 12'(OFFSET2_LIMIT)) begin
+            end else if (timer == 13'(OFFSET2_LIMIT)) begin
               fail_step <= OFFSET2;
               step <= HALT;
             end
           end
 
+          // phase, taps and dLev adapt, and a dLev still near zero means no far-end signal
           ACQUIRE: begin
-            if (coarse_done) begin
-              if (best_dlev < SIGNAL_MIN) begin
+            if (tick && timer == 13'(ACQUIRE_TICKS - 1)) begin
+              timer <= '0;
+              if (dlev < SIGNAL_MIN) begin
                 flags[3] <= 1'b1;
                 fail_step <= ACQUIRE;
                 step <= HALT;
+                freeze_phase <= 1'b1;
                 freeze_taps <= 1'b1;
                 freeze_dlev <= 1'b1;
               end else begin
                 step <= ADAPT;
-                timer <= '0;
                 freeze_ap <= 1'b0;
-                phase_request <= 1'b1;
                 hist_clear <= 1'b1;
                 rest <= '0;
               end
-            end else if (timer == 12'(ACQUIRE_LIMIT)) begin
-              fail_step <= ACQUIRE;
-              step <= HALT;
             end
           end
 
           ADAPT: begin
-            if (ap != ap_last) phase_request <= 1'b1;
-
             // BAND WATCH
-            if (tick && !hold && !finding) begin
+            if (tick && !finding) begin
               if (!at_end) begin
                 rest <= '0;
               end else if (rest != 8'(REST_TICKS)) begin
@@ -230,22 +232,25 @@ module sequencer (
                 // Higher gm raises the pole frequency and a higher code lowers it. The band never
                 // reverses, so a loop that wanders between the ends can't step it back and forth.
                 gm <= at_top ? gm - 1'b1 : gm + 1'b1;
-                if (at_top) stepped_down <= 1'b1;
-                else stepped_up <= 1'b1;
+                // A step down at the top restarts the code at 16, which has about the delay of
+                // code 31 one band higher. Kept at 31, the pulse would move by up to 11 phase
+                // codes, too far for the phase loop to follow while the eye is closed.
+                if (at_top) begin
+                  stepped_down <= 1'b1;
+                  ap_load <= 1'b1;
+                  load_code <= 6'(AP_START);
+                end else begin
+                  stepped_up <= 1'b1;
+                end
                 band_steps <= band_steps + 1'b1;
                 rest <= '0;
                 hist_clear <= 1'b1;
-                phase_request <= 1'b1;
               end
             end
 
-            // HISTOGRAM AND ALLPASS FREEZE
-            if (tick && !hold && !finding && timer >= 12'(HIST_START)) begin
-              sample_phase <= sample_phase + 1'b1;
-              if (sample_phase == 2'(HIST_PERIOD - 1)) hist_sample <= 1'b1;
-            end
+            // ALLPASS FREEZE
             // a time-out freezes at the partial histogram and names the step, training goes on
-            if (!finding && !hold && ((hist_full && timer >= 12'(HIST_START)) || timer >= 12'(ADAPT_LIMIT))) begin
+            if (!finding && ((hist_full && timer >= 13'(HIST_START)) || timer >= 13'(ADAPT_LIMIT))) begin
               finding <= 1'b1;
               hist_find <= 1'b1;
               if (!hist_full && fail_step == 4'd0) fail_step <= ADAPT;
@@ -253,16 +258,35 @@ module sequencer (
             if (hist_found) begin
               finding <= 1'b0;
               ap_load <= 1'b1;
-              ap_load_code <= hist_best;
+              load_code <= hist_best;
               freeze_ap <= 1'b1;
-              flags[2] <= (hist_best == 5'd0) || (hist_best == 5'd31);
+              flags[2] <= (hist_best == 6'd0) || (hist_best == 6'd31);
+              hist_clear <= 1'b1;
+              step <= PHASE;
+              timer <= '0;
+            end
+          end
+
+          // PHASE FREEZE
+          PHASE: begin
+            // the allpass histogram still reads full on the first cycle, before its clear lands
+            if (!finding && ((hist_full && timer != '0) || timer >= 13'(PHASE_LIMIT))) begin
+              finding <= 1'b1;
+              hist_find <= 1'b1;
+              if (!hist_full && fail_step == 4'd0) fail_step <= PHASE;
+            end
+            if (hist_found) begin
+              finding <= 1'b0;
+              phase_load <= 1'b1;
+              load_code <= hist_best;
+              freeze_phase <= 1'b1;
               step <= TAPS;
               timer <= '0;
             end
           end
 
           TAPS: begin
-            if (tick && timer == 12'(TAPS_TICKS - 1)) begin
+            if (tick && timer == 13'(TAPS_TICKS - 1)) begin
               step <= FREEZE;
               timer <= '0;
               freeze_taps <= 1'b1;
@@ -271,7 +295,7 @@ module sequencer (
           end
 
           FREEZE: begin
-            if (tick && timer == 12'(FREEZE_TICKS - 1)) begin
+            if (tick && timer == 13'(FREEZE_TICKS - 1)) begin
               step <= DONE;
               timer <= '0;
             end
@@ -279,7 +303,6 @@ module sequencer (
 
           default: timer <= '0;
         endcase
-        ap_last <= ap;
       end
     end
   end

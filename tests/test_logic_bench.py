@@ -96,14 +96,30 @@ def test_status_bus_decodes_and_names_flags():
 
 # OUTCOME CHECKS
 def normal_result(**changes):
-    result = {"codes": {"t": 15, "ap": 9, "gm": 4, "tap1": 30, "tap2": 12, "tap3": 5, "dlev": 30, "ofse": 30,
-                        "ofso": 33, "phase": 20, "short": 0, "short_ap": 0},
-              "step": "done", "status": "none", "flags": [], "train_us": 60.0, "sim_us": 60.0,
+    result = {"codes": {"t": 15, "ap": 0, "gm": 7, "tap1": 47, "tap2": 30, "tap3": 24, "dlev": 35, "ofse": 30,
+                        "ofso": 33, "phase": 9, "short": 0, "short_ap": 0},
+              "step": "done", "status": "none", "flags": ["ap_end"], "train_us": 60.0, "sim_us": 60.0,
               "steps": [{"time_us": 0.05, "step": "settle"}, {"time_us": 2.0, "step": "termination"},
                         {"time_us": 3.0, "step": "offset_summer"}, {"time_us": 60.0, "step": "done"}],
               "prbs7": {"locked": True, "errors": 0, "bits": 9000},
+              "model": {"null_distance": 0.55,
+                        "h": {"-2": -0.9, "-1": 2.0, "0": 220.3, "1": 132.7, "2": 56.9, "3": 30.1},
+                        "trained": {"0": 224.0, "1": 135.4, "2": 57.4, "3": 30.4},
+                        "lsb": {"0": 6.4, "1": 2.88, "2": 1.91, "3": 1.27}},
               "wraps": {"ap": 0, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 0}}
     result.update(changes)
+    return result
+
+
+def with_model(result, **changes):
+    model = json.loads(json.dumps(result["model"]))
+    for key, value in changes.items():
+        if key in model:
+            model[key] = value
+        else:
+            group, name = key.split("_", 1)
+            model[group][name] = value
+    result["model"] = model
     return result
 
 
@@ -114,7 +130,7 @@ def failed(case, result):
 def test_normal_case_passes_and_each_fault_fails():
     assert failed("normal", normal_result()) == []
     assert failed("normal", normal_result(train_us=100.5)) == ["within 100 us"]
-    assert failed("normal", normal_result(flags=["ap_end"])) == ["flags []"]
+    assert failed("normal", normal_result(flags=[])) == ["flags ['ap_end']"]
     assert failed("normal", normal_result(prbs7={"locked": True, "errors": 2, "bits": 9000})) == \
         ["PRBS7 error-free"]
     assert "PRBS7 checker locked" in failed("normal", normal_result(prbs7={}))
@@ -125,11 +141,56 @@ def test_normal_case_passes_and_each_fault_fails():
     assert failed("normal", result) == ["no code wrapped"]
 
 
+def test_normal_case_needs_the_band_top_and_the_allpass_bottom():
+    result = normal_result()
+    result["codes"].update(gm=6)
+    assert failed("normal", result) == ["gm band stepped up to 7"]
+    result["codes"].update(gm=7, ap=2)
+    assert failed("normal", result) == ["allpass at code 1 or below"]
+
+
+def test_trained_codes_are_held_against_the_model():
+    assert failed("normal", with_model(normal_result(), null_distance=2.5)) == \
+        ["phase within 2 codes of the h(-1) null"]
+    # three LSB of tap1 is 8.64 mV, either side
+    assert failed("normal", with_model(normal_result(), trained_1=132.7 + 8.5)) == []
+    assert failed("normal", with_model(normal_result(), trained_1=132.7 + 8.8)) == ["tap1 within 3 LSB of h1"]
+    assert failed("normal", with_model(normal_result(), trained_1=132.7 - 8.8)) == ["tap1 within 3 LSB of h1"]
+    # a tap at half its value, or a dLev one sign off
+    assert failed("normal", with_model(normal_result(), trained_3=15.0)) == ["tap3 within 3 LSB of h3"]
+    assert failed("normal", with_model(normal_result(), trained_0=-224.0)) == ["dLev within 2 LSB of h0"]
+    result = normal_result()
+    del result["model"]
+    assert len(failed("normal", result)) == 5
+
+
+def test_precursor_cases():
+    result = normal_result(flags=[])
+    result["codes"].update(ap=14, gm=4)
+    assert failed("precursor", result) == []
+    result["codes"].update(ap=30)
+    assert failed("precursor", result) == ["allpass inside 2..29"]
+    result["codes"].update(ap=14)
+    assert failed("precursor", with_model(result, **{"h_-2": 2.9})) == []
+    assert failed("precursor", with_model(result, **{"h_-2": -3.5})) == ["h(-2) within 3.0 mV of zero"]
+    high = normal_result()
+    high["codes"].update(ap=31, gm=0)
+    assert failed("precursor_high", high) == []
+    high["codes"].update(ap=30)
+    assert failed("precursor_high", high) == ["allpass at 31"]
+
+
+def test_prbs7_training_allows_only_the_allpass_flag():
+    assert failed("prbs7", normal_result()) == []
+    assert failed("prbs7", normal_result(flags=[])) == []
+    assert failed("prbs7", normal_result(flags=["ap_end", "no_signal"])) == ["flags ['ap_end']"]
+
+
 def test_termination_cases_need_their_own_flag():
-    result = normal_result(status="termination", flags=["term_top"])
+    result = normal_result(status="termination", flags=["term_top", "ap_end"])
     result["codes"]["t"] = 16
     assert failed("rext_low", result) == []
-    assert failed("rext_high", result) == ["flags ['term_bottom']"]
+    assert failed("rext_high", result) == ["flags ['term_bottom', 'ap_end']"]
 
 
 def test_step_times_from_entries():

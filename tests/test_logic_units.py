@@ -27,6 +27,15 @@ def test_lms_counters_saturate_at_their_own_range(tmp_path):
     assert figures["wraps"] == 0
 
 
+def test_circular_code_wraps_both_ways_and_slow_code_keeps_its_gap(tmp_path):
+    figures = simulate(tmp_path, "tb_lms_engine.sv", "tb_lms_engine", ["lms_engine"])
+    # 101 steps up from 0 pass 63 once (to 37), and 100 steps down from there pass 0 once
+    assert figures["phase_up_wraps"] == 1 and figures["phase_down_wraps"] == 1
+    # one step in 65 cycles at most, so 6 up and 6 down over the 808 cycles that move it
+    assert 64 <= figures["slow_gap"] <= 66
+    assert 10 <= figures["slow_steps"] <= 14
+
+
 @pytest.mark.parametrize("target, code", [(20, 19), (5, 4), (12, 11)])
 def test_termination_search_finds_the_switch_point(tmp_path, target, code):
     figures = simulate(tmp_path, "tb_term_cal.sv", "tb_term_cal", ["term_cal"], f"+target={target}")

@@ -14,7 +14,7 @@ CODE_BITS = sum(width for _, width in FIELDS)
 CAL_CLK_BIT = CODE_BITS
 
 STEPS = {1: "settle", 2: "termination", 3: "offset_summer", 4: "offset_allpass", 5: "acquire",
-         6: "adapt", 7: "taps", 8: "freeze", 9: "done", 10: "halt"}
+         6: "adapt", 7: "phase", 8: "taps", 9: "freeze", 10: "done", 11: "halt"}
 FLAG_NAMES = ["term_top", "term_bottom", "ap_end", "no_signal"]
 # a code that jumps from one end of its range to the other has wrapped
 WRAPPED = {"ap": 31, "tap1": 63, "tap2": 63, "tap3": 63, "dlev": 63}

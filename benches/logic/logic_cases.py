@@ -62,11 +62,13 @@ CASES = {
     "rext_high": {"rext_ohm": 800.0},
     "rext_low": {"rext_ohm": 300.0},
     "no_signal": {"lane": {"pattern": None}},
-    "ap_shift_high": {"lane": {"ap_shift": 40}},
-    "ap_shift_low": {"lane": {"ap_shift": -40}},
+    "precursor": {"lane": {"precursor_mv": 10.0}},
+    "precursor_high": {"lane": {"precursor_mv": 40.0}},
+    "prbs7": {"lane": {"pattern": "prbs7"}},
     "comparator_stuck_0": {"lane": {"comparator_stuck": 0}},
     "comparator_stuck_1": {"lane": {"comparator_stuck": 1}},
 }
+PRBS7_CASES = {"normal", "precursor", "precursor_high", "prbs7"}
 LIMIT_US = 110.0
 PRBS7_WORDS = 600
 
@@ -85,10 +87,26 @@ async def train_case(dut, name, seed=1):
     await reset(dut)
     loop = LaneLoop(dut, lane, setup.get("rext_ohm", REXT_NOMINAL))
     result = await loop.train(LIMIT_US)
-    if name == "normal" and result["step"] == "done":
-        checker = LaneModel(corner, seed=seed + 100, pattern="prbs7")
+    if name in PRBS7_CASES and result["step"] == "done":
+        result["model"] = model_figures(corner, result["codes"], setup.get("lane", {}))
+        checker = LaneModel(corner, seed=seed + 100, **{**setup.get("lane", {}), "pattern": "prbs7"})
         result["prbs7"] = await loop.check_prbs7(checker, PRBS7_WORDS)
     record(name, **result)
+
+
+def model_figures(corner, codes, lane):
+    """The model's pulse at the trained codes against what the loops found."""
+    import reference
+    band, code, phase = codes["gm"], codes["ap"], codes["phase"]
+    taps = reference.effective_taps(corner, band, code, phase, pattern=lane.get("pattern", "prbs15"),
+                                    precursor_mv=lane.get("precursor_mv", 0.0))
+    return {
+        "null_distance": round(reference.null_distance(corner, band, code, phase), 3),
+        "h": {str(k): round(value, 2) for k, value in sorted(taps.items())},
+        "trained": {"0": round(corner.dlev_mv(codes["dlev"]), 2),
+                    **{str(k): round(codes[f"tap{k}"] * corner.tap_lsb_mv[k - 1], 2) for k in (1, 2, 3)}},
+        "lsb": {"0": corner.dlev_lsb_mv, **{str(k): corner.tap_lsb_mv[k - 1] for k in (1, 2, 3)}},
+    }
 
 
 def make_case(name):

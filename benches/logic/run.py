@@ -48,9 +48,13 @@ def run_cases(build_dir, cases, extra_env=None):
 
 
 # EXPECTED OUTCOMES
-BUDGET_US = {"settle": 2, "termination": 2, "offset_summer": 12, "offset_allpass": 4, "acquire": None,
-             "adapt": 50, "taps": 5, "freeze": 1}
+BUDGET_US = {"settle": 2, "termination": 2, "offset_summer": 12, "offset_allpass": 4, "acquire": 4,
+             "adapt": 48, "phase": 12, "taps": 5, "freeze": 1}
 TRAIN_LIMIT_US = 100.0
+NULL_CODES = 2.0
+TAP_LSBS = 3
+DLEV_LSBS = 2
+H2_NULL_MV = 3.0
 
 
 def completes(result, status="none", flags=()):
@@ -63,7 +67,9 @@ def completes(result, status="none", flags=()):
 
 
 def nominal_termination(result, flag):
-    return completes(result, "termination", [flag]) + [("termination at code 16", result["codes"]["t"] == 16)]
+    # the nominal model always ends with the allpass at its bottom end, which flags ap_end
+    return completes(result, "termination", [flag, "ap_end"]) + \
+        [("termination at code 16", result["codes"]["t"] == 16)]
 
 
 def checks_for(case, result):
@@ -72,18 +78,41 @@ def checks_for(case, result):
     return [("no code wrapped", unwrapped)] + case_checks(case, result)
 
 
+def trained_like_the_model(result):
+    """Phase at an h(-1) null, taps and dLev at the model's pulse, PRBS7 clean on the trained codes."""
+    model = result.get("model", {})
+    h, trained, lsb = model.get("h", {}), model.get("trained", {}), model.get("lsb", {})
+    prbs = result.get("prbs7", {})
+
+    def near(key, steps):
+        return key in h and key in trained and key in lsb and abs(trained[key] - h[key]) <= steps * lsb[key]
+
+    return [
+        ("phase within 2 codes of the h(-1) null", model.get("null_distance", 99.0) <= NULL_CODES),
+        *[(f"tap{k} within {TAP_LSBS} LSB of h{k}", near(str(k), TAP_LSBS)) for k in (1, 2, 3)],
+        (f"dLev within {DLEV_LSBS} LSB of h0", near("0", DLEV_LSBS)),
+        ("PRBS7 checker locked", prbs.get("locked") is True),
+        ("PRBS7 error-free", prbs.get("errors") == 0),
+        ("PRBS7 bits compared", prbs.get("bits", 0) >= 4000),
+    ]
+
+
 def case_checks(case, result):
     codes = result["codes"]
     if case == "normal":
-        prbs = result.get("prbs7", {})
-        return completes(result) + [
-            ("allpass inside its range", 0 < codes["ap"] < 31),
-            ("tap1 adapted", codes["tap1"] > 0),
-            ("dlev adapted", codes["dlev"] >= 6),
-            ("PRBS7 checker locked", prbs.get("locked") is True),
-            ("PRBS7 error-free", prbs.get("errors") == 0),
-            ("PRBS7 bits compared", prbs.get("bits", 0) >= 4000),
-        ]
+        return completes(result, "none", ["ap_end"]) + trained_like_the_model(result) + [
+            ("gm band stepped up to 7", codes["gm"] == 7), ("allpass at code 1 or below", codes["ap"] <= 1)]
+    if case == "precursor":
+        h2 = result.get("model", {}).get("h", {}).get("-2")
+        return completes(result) + trained_like_the_model(result) + [
+            ("allpass inside 2..29", 2 <= codes["ap"] <= 29), ("gm band unchanged", codes["gm"] == 4),
+            (f"h(-2) within {H2_NULL_MV} mV of zero", h2 is not None and abs(h2) <= H2_NULL_MV)]
+    if case == "precursor_high":
+        return completes(result, "none", ["ap_end"]) + trained_like_the_model(result) + [
+            ("gm band stepped down to 0", codes["gm"] == 0), ("allpass at 31", codes["ap"] == 31)]
+    if case == "prbs7":
+        return completes(result, "none", [flag for flag in result["flags"] if flag == "ap_end"]) + \
+            trained_like_the_model(result)
     if case in ("rext_high", "comparator_stuck_0"):
         return nominal_termination(result, "term_bottom")
     if case in ("rext_low", "comparator_stuck_1"):
@@ -95,16 +124,10 @@ def case_checks(case, result):
             ("flags ['no_signal']", result["flags"] == ["no_signal"]),
             ("within 100 us", result["train_us"] <= TRAIN_LIMIT_US),
         ]
-    if case == "ap_shift_high":
-        return completes(result, "none", ["ap_end"]) + [
-            ("gm band stepped down to 0", codes["gm"] == 0), ("allpass at 31", codes["ap"] == 31)]
-    if case == "ap_shift_low":
-        return completes(result, "none", ["ap_end"]) + [
-            ("gm band stepped up to 7", codes["gm"] == 7), ("allpass at 0", codes["ap"] == 0)]
     raise KeyError(case)
 
 
-CASES = ["normal", "rext_high", "rext_low", "no_signal", "ap_shift_high", "ap_shift_low",
+CASES = ["normal", "precursor", "precursor_high", "prbs7", "rext_high", "rext_low", "no_signal",
          "comparator_stuck_0", "comparator_stuck_1"]
 
 
@@ -123,8 +146,7 @@ def print_budget(result):
     times = step_times(result)
     print("step             used_us  budget_us")
     for step, budget in BUDGET_US.items():
-        shown = "(in adapt)" if budget is None else f"{budget:g}"
-        print(f"{step:<16} {times.get(step, 0.0):7.2f}  {shown}")
+        print(f"{step:<16} {times.get(step, 0.0):7.2f}  {budget:g}")
     print(f"{'total':<16} {result['train_us']:7.2f}  {TRAIN_LIMIT_US:g}")
 
 
@@ -163,6 +185,12 @@ def main(argv=None):
         print(f"{case}: {'pass' if not failed else 'FAIL ' + ', '.join(failed)}")
         print(f"  step {result['step']}, status {result['status']}, flags {result['flags'] or 'none'}, "
               f"{result['train_us']} us; {codes}")
+        if "model" in result:
+            model = result["model"]
+            pairs = ", ".join(f"{name} {model['trained'][key]:.1f}/{model['h'][key]:.1f}"
+                              for name, key in (("dLev", "0"), ("tap1", "1"), ("tap2", "2"), ("tap3", "3")))
+            print(f"  model at the trained codes: phase {model['null_distance']:.2f} codes from the h(-1) null, "
+                  f"h(-1) {model['h']['-1']:.1f} mV, h(-2) {model['h']['-2']:.1f} mV; trained/model mV {pairs}")
         if "prbs7" in result:
             print(f"  PRBS7 on the trained codes: {result['prbs7']}")
         if case == "normal":

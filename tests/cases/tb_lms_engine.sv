@@ -1,4 +1,4 @@
-// Unit testbench: the LMS counters saturate at their own range and hold when frozen.
+// Unit testbench: LMS counters saturate at their own range, wrap when circular, hold when frozen.
 `timescale 1ns / 1ps
 module tb_lms_engine;
 
@@ -6,14 +6,37 @@ module tb_lms_engine;
   logic signed [2:0] vote = 3'sd0;
   logic [5:0] ap;
   logic [5:0] tap;
+  logic [5:0] phase;
+  logic [5:0] slow;
   int wraps = 0, frozen_moves = 0, top_ap = 0, top_tap = 0, bottom = 99, steps_to_first = 0;
+  int phase_up_wraps = 0, phase_down_wraps = 0, slow_steps = 0, slow_gap = 9999, since_slow = 0;
 
   lms_engine #(.WIDTH(6), .MAX_CODE(31), .RESET_CODE(16)) engine_ap (
     .clk, .rst_n, .load, .load_code(6'd16), .freeze, .vote, .code(ap), .stepped());
   lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0)) engine_tap (
     .clk, .rst_n, .load, .load_code(6'd0), .freeze, .vote, .code(tap), .stepped());
 
+  lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0), .WRAP(1'b1)) engine_phase (
+    .clk, .rst_n, .load, .load_code(6'd0), .freeze, .vote, .code(phase), .stepped());
+  lms_engine #(.WIDTH(6), .MAX_CODE(63), .RESET_CODE(0), .MIN_GAP(64)) engine_slow (
+    .clk, .rst_n, .load, .load_code(6'd0), .freeze, .vote, .code(slow), .stepped());
+
   always #2.5 clk = !clk;
+
+  logic [5:0] phase_last;
+  logic [5:0] slow_last;
+  always @(posedge clk) begin
+    phase_last <= phase;
+    slow_last <= slow;
+    if (rst_n && phase_last == 6'd63 && phase == 6'd0) phase_up_wraps++;
+    if (rst_n && phase_last == 6'd0 && phase == 6'd63) phase_down_wraps++;
+    since_slow++;
+    if (rst_n && slow != slow_last) begin
+      if (slow_steps > 0 && since_slow < slow_gap) slow_gap = since_slow;
+      slow_steps++;
+      since_slow = 0;
+    end
+  end
 
   logic [5:0] ap_last;
   logic [5:0] tap_last;
@@ -58,6 +81,10 @@ module tb_lms_engine;
     $display("bottom_ap = %0d", bottom);
     $display("frozen_moves = %0d", frozen_moves);
     $display("wraps = %0d", wraps);
+    $display("phase_up_wraps = %0d", phase_up_wraps);
+    $display("phase_down_wraps = %0d", phase_down_wraps);
+    $display("slow_steps = %0d", slow_steps);
+    $display("slow_gap = %0d", slow_gap);
     $finish;
   end
 

@@ -1,32 +1,32 @@
-// Visit histogram of the allpass code and its most visited bin.
-module ap_histogram (
+// Visit histogram of a 6-bit code and its most visited bin.
+module code_histogram (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       clear,
   input  logic       sample,
-  input  logic [4:0] code,
-  input  logic       find,          // starts the 32-cycle scan
+  input  logic [5:0] code,
+  input  logic       find,          // starts the 64-cycle scan
   output logic       full,          // 256 samples since the last clear
   output logic       found,         // one-cycle pulse, best valid
-  output logic [4:0] best
+  output logic [5:0] best
 );
 
   localparam int SAMPLES = 256;
 
-  logic [8:0] visits [32];
+  logic [8:0] visits [64];
   logic [8:0] count;
   logic       scanning;
-  logic [4:0] index;
+  logic [5:0] index;
   logic [8:0] best_count;
 
   assign full = (count == 9'(SAMPLES));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      for (int i = 0; i < 32; i++) visits[i] <= '0;
+      for (int i = 0; i < 64; i++) visits[i] <= '0;
       count <= '0;
     end else if (clear) begin
-      for (int i = 0; i < 32; i++) visits[i] <= '0;
+      for (int i = 0; i < 64; i++) visits[i] <= '0;
       count <= '0;
     end else if (sample && !full && !scanning) begin
       visits[code] <= visits[code] + 1'b1;
@@ -56,7 +56,7 @@ module ap_histogram (
           best_count <= visits[index];
         end
         index <= index + 1'b1;
-        if (index == 5'd31) begin
+        if (index == 6'd63) begin
           scanning <= 1'b0;
           found <= 1'b1;
         end
