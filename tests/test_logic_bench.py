@@ -106,7 +106,8 @@ def normal_result(**changes):
                         "h": {"-2": -0.9, "-1": 2.0, "0": 220.3, "1": 132.7, "2": 56.9, "3": 30.1},
                         "trained": {"0": 224.0, "1": 135.4, "2": 57.4, "3": 30.4},
                         "lsb": {"0": 6.4, "1": 2.88, "2": 1.91, "3": 1.27}},
-              "wraps": {"ap": 0, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 0}}
+              "wraps": {"ap": 0, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 0},
+              "trace": [{"time_us": 0.25, "ap": 16}]}
     result.update(changes)
     return result
 
@@ -208,3 +209,15 @@ def test_trace_without_points_fails(tmp_path):
     path.write_text("{not json")
     with pytest.raises(json.JSONDecodeError):
         plot_training.load_trace(path)
+
+
+def test_harness_exit_follows_status_not_flags():
+    import train
+    record = normal_result()
+    assert train.trained(train.result_file(record))
+    assert not train.trained(train.result_file(normal_result(status="adapt")))
+    assert not train.trained(train.result_file(normal_result(step="halt", status="acquire")))
+    shorted = normal_result()
+    shorted["codes"] = {**shorted["codes"], "short_ap": 1}
+    assert not train.trained(train.result_file(shorted))
+    assert train.result_file(record)["model"]["null_distance"] == 0.55

@@ -27,6 +27,7 @@ def result_file(record):
         "flags": record["flags"],
         "steps": record["steps"],
         "prbs7": record.get("prbs7"),
+        "model": record.get("model"),
         "trace": record["trace"],
     }
 

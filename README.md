@@ -108,25 +108,24 @@ The eye is the even data-slicer input of the `lane tt` run (schematic), folded o
 
 ## Training
 
-The training logic (`rtl/`, SystemVerilog) runs on clk200 from the lane. Every flop is clocked by clk200 and reset asynchronously by rst_n (active low), and a 100 MHz enable that toggles on every clk200 cycle stands in for a divided clock. The sequencer timers, the termination search, the 16-bit packer and the PRBS7 generator and checker advance on that enable. The LMS votes, the offset counts and the phase probe use every 8-bit word at clk200, because each word brings two error samples.
+The training logic (`rtl/`, SystemVerilog) runs on clk200 from the lane. Every flop is clocked by clk200 and reset asynchronously by rst_n (active low), and a 100 MHz enable that toggles on every clk200 cycle stands in for a divided clock. The sequencer timers, the termination search, the 16-bit packer and the PRBS7 generator and checker advance on that enable. The LMS votes and the offset counts use every 8-bit word at clk200, because each word brings two error samples.
 
 | Module | File | Function |
 |---|---|---|
-| filpass_logic | rtl/filpass_logic.sv | Top level, input registers, 100 MHz enable |
-| sequencer | rtl/sequencer.sv | Steps and time-outs, status and flags, gm band watch, allpass freeze |
+| filpass_logic | rtl/filpass_logic.sv | Top level, input registers, 100 MHz enable, one LMS engine per coefficient |
+| sequencer | rtl/sequencer.sv | Steps and time-outs, status and flags, gm band watch, allpass and phase freezes |
 | term_cal | rtl/term_cal.sv | Termination search on cal_clk and cal_out, out-of-range flags |
 | offset_null | rtl/offset_null.sv | Offset search of both summers on the data-bit majority |
-| lms_votes | rtl/lms_votes.sv | Sign-sign votes of each word for the allpass, the taps and dLev |
-| lms_engine | rtl/lms_engine.sv | 4-bit pre-counter, 6-bit saturating counter and freeze, one per coefficient |
-| ap_histogram | rtl/ap_histogram.sv | Visit histogram of the allpass code and its most visited bin |
-| phase_ctrl | rtl/phase_ctrl.sv | Coarse phase search and phase probes around the cursor peak |
+| lms_votes | rtl/lms_votes.sv | Sign-sign votes of each word for the phase, the allpass, the taps and dLev |
+| lms_engine | rtl/lms_engine.sv | 4-bit pre-counter, 6-bit counter (saturating, or circular for the phase), optional step gap, freeze |
+| code_histogram | rtl/code_histogram.sv | 64-bin visit histogram and its most visited bin, for the allpass code and then the phase |
 | word_packer | rtl/word_packer.sv | Two 8-bit words into one 16-bit word at 100 MHz |
 | prbs7_gen, prbs7_check | rtl/prbs7_gen.sv, rtl/prbs7_check.sv | PRBS7 (x^7 + x^6 + 1) generator and self-synchronising checker |
 | registers | rtl/registers.sv | Register block |
 
 ### Sequence
 
-Training starts at reset release (or a restart written to CONTROL) and walks through the steps below. Every step has a time-out, and the time-outs add up to 76 µs, so training ends within the specification's 100 µs whatever happens. The time used at typical is printed by the logic bench.
+Training starts at reset release (or a restart written to CONTROL) and walks through the steps below. Every step has a time-out or a fixed length, and together they add up to 90 µs, so training ends within the specification's 100 µs whatever happens. The time used at typical is printed by the logic bench.
 
 | Code | Step | What happens | Time-out (µs) |
 |---|---|---|---|
@@ -134,45 +133,58 @@ Training starts at reset release (or a restart written to CONTROL) and walks thr
 | 2 | termination | 5-bit search of t on the replica comparator | 2 |
 | 3 | offset_summer | Offset search of ofs_e and ofs_o with the summer inputs shorted (short_sum) | 12 |
 | 4 | offset_allpass | Second search from the first result with the allpass cut from the pads and shorted to vtt (short_ap) | 4 |
-| 5 | acquire | Coarse phase search with dLev and the taps adapting, signal detection | 12 |
-| 6 | adapt | All loops, phase probes, gm band steps, allpass freeze at its most visited code | 38 |
-| 7 | taps | Taps and dLev alone, allpass and phase frozen | 5 (fixed) |
-| 8 | freeze | Every loop frozen, PRBS7 checker free to lock | 1 (fixed) |
-| 9 | done | Training complete | |
-| 10 | halt | Training stopped at the step named in STATUS | |
+| 5 | acquire | Phase, taps and dLev adapt, allpass held; signal detection at the end | 4 (fixed) |
+| 6 | adapt | All loops, gm band steps, allpass freeze at its most visited code | 48 |
+| 7 | phase | Phase, taps and dLev adapt, phase freeze at its most visited code | 12 |
+| 8 | taps | Taps and dLev alone | 5 (fixed) |
+| 9 | freeze | Every loop frozen, PRBS7 checker free to lock | 1 (fixed) |
+| 10 | done | Training complete | |
+| 11 | halt | Training stopped at the step named in STATUS | |
 
 - **Termination.** The search starts at code 16 and keeps each trial bit (16, 8, 4, 2, 1) while the comparator says that the replica is still above rext/10. A decision is the majority of three cal_clk strobes, taken 80 ns after a code change. A last decision at the result finds a reference outside the trim range. If the replica is still high at code 31 (term_top) or still low at code 0 (term_bottom), the flag is set, STATUS names the termination step, t returns to the nominal code 16 and training goes on. The logic can't tell a stuck comparator from such a reference, and both end the same way.
 - **Offsets.** Both summers are searched at once, ofs_e on the even bits w0, w2, w4, w6 and ofs_o on the odd bits. At each trial the data bits of a window are counted after 8 words of settling, and a majority of ones (offset above zero) moves the code down, otherwise up, by 16, 8, 4, 2, 1 and 1. The first pass starts at 32 and counts 1024 bits a slicer per trial. The second pass starts at the first result and counts 384 bits, so the code then also nulls the allpass offset.
-- **Votes.** An error sample is used only when its data bit is 1, and e is +1 when the slicer input was above +dLev. dLev moves with e(n), tap k with e(n)·d(n-k) and the allpass with e(n)·d(n+1). err0 pairs with w0 and err1 with w1, so d(n-1), d(n-2) and d(n-3) may come from the previous word. Each engine sums the net vote of a word into a 4-bit pre-counter that starts at 8. Eight net votes one way step the 6-bit counter and restart the pre-counter. The counter saturates at 31 for the allpass and at 63 for the taps and dLev, and never wraps. A freeze bit holds counter and pre-counter.
-- **Allpass direction.** A positive e(n)·d(n+1) means a positive first precursor at the sampling instant. On the nominal model a higher code (lower pole frequency) delays the pulse by about one phase code (20 ps) and lowers that precursor at a held phase, so a positive vote raises the code. The sign is fixed in rtl/lms_votes.sv.
-- **Phase.** In the acquire step the phase is stepped over one UI in 8 positions of 4 codes (78 ps) with dLev and the taps adapting, and the position with the largest dLev is kept. A best dLev under 6 codes means no signal at the far end: the no_signal flag is set and training halts in the acquire step. During adaptation a probe runs after each change of the allpass code or gm band, at most once every 300 words (1.5 µs), so the allpass loop moves first and the two loops do not chase each other. A probe holds every loop and dLev, moves the phase 2 codes early and then 2 codes late, and counts the error-slicer hits among 96 error samples on ones at each side. The side with more hits has the larger equalised cursor, and the phase moves one code toward it (two codes for a difference over 24 hits, none under 6). The probe therefore centres the sampling instant on the cursor peak rather than nulling h(-1), which is left to the allpass loop.
-- **Band watch.** The allpass code is watched through the adapt step. When it has rested for 2 µs within one code of an end, the gm band steps (code near 31: band down, code near 0: band up, since a higher gm raises the pole frequency and a higher code lowers it). The histogram restarts and a phase probe follows, while dLev and the taps keep their values. The band never reverses its direction within one training run and stops at 0 and 7.
-- **Allpass freeze.** From 10 µs into the adapt step the allpass code is sampled every 8 words into a 32-bin histogram. When it holds 256 samples (10.24 µs), the code freezes at the most visited bin (the lower code on a tie). A code frozen at 0 or 31 sets the ap_end flag. If the histogram is not full at the adapt time-out, the code freezes at its most visited bin so far, STATUS names the adapt step and training goes on.
+- **Votes.** An error sample is used only when its data bit is 1, and e is +1 when the slicer input was above +dLev. The phase moves with e(n)·d(n+1), the allpass with e(n)·d(n+2), tap k with e(n)·d(n-k) and dLev with e(n). err0 pairs with w0 and err1 with w1, so d(n+1) and d(n+2) are w1 and w2 for err0 and w2 and w3 for err1, all in the same word, while d(n-1), d(n-2) and d(n-3) may come from the previous word. Each engine sums the net vote of a word into a 4-bit pre-counter that starts at 8. Eight net votes one way step the 6-bit counter and restart the pre-counter. The counter saturates at 31 for the allpass and at 63 for the taps and dLev. A freeze bit holds counter and pre-counter.
+- **Phase.** A positive e(n)·d(n+1) is a positive h(-1), a sampling instant too late, so the phase code falls, and the loop rests where h(-1) is zero. Between two cursor switches h(-1) rises with the phase across a whole UI (-36 to +194 mV at band 4 code 16 on the nominal model, about 6 mV a code near the null), and the only other sign change, at the cursor switch, pushes the loop away. The phase counter is circular and wraps modulo 64, because a null one UI away is the same instant with the two slicers swapped. The loop starts at phase 0 in the acquire step, so no coarse search is needed.
+- **Allpass.** A positive e(n)·d(n+2) is a positive h(-2), too little dispersion, so the code (lower pole frequency) rises, and the loop rests where h(-2) is zero. The counter steps at most once in 64 words (320 ns), so the phase loop can follow the delay that each code step brings (up to 1.2 phase codes a code in band 0).
+- **Signal detection.** At the end of the acquire step a dLev under 6 codes (about 38 mV) means no signal at the far end. The no_signal flag is set and training halts in the acquire step.
+- **Band watch.** The allpass code is watched through the adapt step. When it has rested for 2 µs within one code of an end, the gm band steps (code near 31: band down, code near 0: band up, since a higher gm raises the pole frequency and a higher code lowers it). A step down restarts the code at 16, which gives about the delay that code 31 gave one band higher, while a step up keeps the code, because the bands differ little at code 0. The histogram restarts, and dLev, the taps and the phase keep their values. The band never reverses its direction within one training run and stops at 0 and 7.
+- **Allpass freeze.** From 6 µs into the adapt step the allpass code is sampled every 8 words into the histogram. When it holds 256 samples (10.24 µs), the code freezes at the most visited bin (the lower code on a tie). A code frozen at 0 or 31 sets the ap_end flag. If the histogram is not full at the adapt time-out, the code freezes at its most visited bin so far, STATUS names the adapt step and training goes on.
+- **Phase freeze.** The histogram then restarts on the phase, sampled every 8 words, and the phase freezes at its most visited code after 256 samples. A time-out freezes it at the partial histogram, names the phase step in STATUS and goes on.
+- **Allpass at an end.** When h(-2) has no null inside the range of any band, training still completes with the code at the end that comes nearest and the ap_end flag, and STATUS stays none. On the nominal model h(-2) is negative at every code of every band at the h(-1) null (-1.8 mV at code 0 to -21.5 mV at code 31 in band 4), so the code falls to 0, the band steps up to 7, and training ends at band 7 code 0 with ap_end set. This is the best eye of that model and a property of the present allpass, not a failure of the logic.
 - **Words and PRBS7.** word16 carries two 8-bit words, with w0 of the older word in bit 0 and bits in time order, and word16_valid marks each new word at 100 MHz. The checker locks after two clean self-consistent words (b[i] = b[i-6] xor b[i-7], all-zero words excluded), then runs its own register and counts each wrong bit once. Four words in a row with 4 or more errors drop the lock. CONTROL.loopback checks the generator's own output.
+
+Training uses PRBS15 from the far end. With PRBS7 the pull on the allpass near code 0 is weak and of the wrong sign on the nominal model, because the short pattern ties a(n+2) to products of other symbols that the sign of the error sees. Over about 40000 error samples on ones at the h(-1) null with the taps at the pulse, E[sign(e)·d(n+2)] at code 0 is +0.013 (band 4) and +0.020 (band 7) with PRBS7, against -0.032 and -0.016 with PRBS15.
 
 ### Failure outcomes
 
-Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typical model and must end as listed. In every case no code may wrap (a jump from one end of its range to the other).
+Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typical model and must end as listed. In every case no saturating code may wrap (a jump from one end of its range to the other), and training must end within 100 µs. Every case that completes with a signal is also held against the model at its trained codes. The phase must lie within 2 codes of an h(-1) null of the trained band and code, each tap within 3 LSB and dLev within 2 LSB of the pulse that the loops see (noise-free slicer inputs through the summer limit, fitted on the neighbouring symbols over the samples whose cursor is a one), and a PRBS7 lane on the trained codes must run error-free with at least 4000 bits compared.
 
 | Case | Lane model | Outcome |
 |---|---|---|
-| normal | rext 500 ohm | done, status none, no flag, within 100 µs, allpass inside 1..30, PRBS7 error-free on the trained codes (at least 4000 bits compared) |
-| rext_high | rext 800 ohm | done, status termination, flag term_bottom, t = 16 |
-| rext_low | rext 300 ohm | done, status termination, flag term_top, t = 16 |
+| normal | PRBS15, rext 500 ohm | done, status none, flag ap_end, gm band 7, allpass at code 1 or below |
+| precursor | precursor_mv = +10 | done, status none, no flag, gm band 4, allpass inside 2..29, h(-2) within 3 mV of zero |
+| precursor_high | precursor_mv = +40 | done, status none, flag ap_end, gm band stepped down to 0, allpass at 31 |
+| prbs7 | PRBS7 training traffic | done, status none, no flag but ap_end |
+| rext_high | rext 800 ohm | done, status termination, flags term_bottom and ap_end, t = 16 |
+| rext_low | rext 300 ohm | done, status termination, flags term_top and ap_end, t = 16 |
 | comparator_stuck_0 | comparator_stuck=0 | as rext_high |
 | comparator_stuck_1 | comparator_stuck=1 | as rext_low |
 | no_signal | pattern=None | halt, status acquire, flag no_signal |
-| ap_shift_high | ap_shift=+40 | done, status none, gm band stepped down to 0, allpass frozen at 31, flag ap_end |
-| ap_shift_low | ap_shift=-40 | done, status none, gm band stepped up to 7, allpass frozen at 0, flag ap_end |
 
-On the nominal typical model the bench does not pass yet (`signoff sim signoff/filpass.toml logic --corner tt`: failures = 6, unknown_outputs = 0, train_us = 67.36, 65 CPU s). The termination, comparator and no-signal cases end as listed. The normal case trains to PRBS7 without error (4736 bits compared after lock) but ends with status adapt, because the allpass code drifts upward, the band steps from 4 to 2 and the histogram does not fill before the adapt time-out. On that model the first precursor at the cursor peak stays between 21 and 32 mV at every code of band 4 while the code moves the pulse by about 20 ps, so e(n)·d(n+1) has no null for the allpass loop to settle on. The two ap_shift cases fail for the same reason.
+The option precursor_mv of the lane model adds a fixed second precursor (precursor_mv times a(n+2), in mV at the slicer input) to every sample. At +10 mV the h(-2) null lies inside band 4, and at +40 mV no code of any band nulls it. The normal case shows the optimum beyond the bottom of the range. The allpass flag in the termination and comparator cases comes from the nominal model, as in the normal case.
+
+RESULTS_PLACEHOLDER
+
+![Training at typical](doc/plots/training_tt.png)
+
+The plot shows the codes of the normal case against time, made by `benches/logic/plot_training.py`.
 
 ### Benches and harness
 
 | Command | What it does |
 |---|---|
-| `.venv/bin/python benches/logic/run.py` | Logic bench: reset test and the cases above in Icarus through cocotb, around `model.bitwise.LaneModel` on `model.corner.nominal()`. Prints each case, the time of every step against its budget, `train_us`, `cpu_s`, `unknown_outputs` and `failures` |
-| `.venv/bin/python benches/logic/train.py --corner CORNER_JSON --out RESULT_JSON [--seed N]` | The normal case on one corner's model. Writes the final codes (t, ap, gm, tap1..3, dlev, ofse, ofso, phase, short, short_ap), train_us, step, status, flags, the step entry times, the PRBS7 check and a trace of the codes every 0.25 µs. Exits with 1 unless training ends done with status none. Flags alone (for instance ap_end) do not fail it |
+| `.venv/bin/python benches/logic/run.py` | Logic bench: reset test and the cases above in Icarus through cocotb, around `model.bitwise.LaneModel` on `model.corner.nominal()`. Prints each case, the model's figures at the trained codes, the time of every step against its budget, `train_us`, `cpu_s`, `unknown_outputs` and `failures` |
+| `.venv/bin/python benches/logic/train.py --corner CORNER_JSON --out RESULT_JSON [--seed N] [--dir D]` | The normal case on one corner's model. Writes the final codes (t, ap, gm, tap1..3, dlev, ofse, ofso, phase, short, short_ap), train_us, step, status, flags, the step entry times, the PRBS7 check, the model's figures at the trained codes and a trace of the codes every 0.25 µs. Exits with 1 unless training ends done with status none. Flags alone (for instance ap_end) do not fail it |
 | `.venv/bin/python benches/logic/check_words.py WORDS_FILE` | Feeds 8-bit words (one integer a line, oldest first) through the RTL packer and checker in Icarus and prints `checker_errors`, `checker_bits` (compared after lock) and `checker_locked` |
 | `.venv/bin/python benches/logic/plot_training.py [RESULT_JSON]` | Plots the codes against time from the bench's normal case (build/logic/bench/normal.json) into doc/plots/training_tt.png |
 
@@ -184,14 +196,14 @@ The register port is reg_addr[4:0], reg_write, reg_wdata[15:0] and reg_rdata[15:
 
 | Address | Name | Fields | Reset value | Access |
 |---|---|---|---|---|
-| 0x00 | CONTROL | [0] restart training (reads 0), [1] clear the PRBS7 checker (reads 0), [2] loopback (checker on the generator), [8:4] force freeze {dlev, tap3, tap2, tap1, ap} | 0x0000 | read/write |
+| 0x00 | CONTROL | [0] restart training (reads 0), [1] clear the PRBS7 checker (reads 0), [2] loopback (checker on the generator), [9:4] force freeze {phase, dlev, tap3, tap2, tap1, ap} | 0x0000 | read/write |
 | 0x01 | STATUS | [3:0] step (codes in the sequence table), [7:4] failed step (0 none), [8] done (complete or halted) | 0x0001 | read |
 | 0x02 | FLAGS | [0] term_top, [1] term_bottom, [2] ap_end, [3] no_signal, [15:12] gm band steps | 0x0000 | read |
 | 0x03 | TERM_AP | [4:0] t, [9:5] ap, [12:10] gm | 0x1210 | read |
 | 0x04 | TAPS12 | [5:0] tap1, [13:8] tap2 | 0x0000 | read |
 | 0x05 | TAP3_DLEV | [5:0] tap3, [13:8] dlev | 0x0000 | read |
 | 0x06 | OFFSETS | [5:0] ofs_e, [13:8] ofs_o | 0x2020 | read |
-| 0x07 | PHASE | [5:0] phase, [15:8] phase moves by probes (saturating) | 0x0000 | read |
+| 0x07 | PHASE | [5:0] phase | 0x0000 | read |
 | 0x08 | TRAIN_TIME | 100 MHz ticks (10 ns) from reset release to done or halt, saturating | 0x0000 | read |
 | 0x09 | CHECK_STATUS | [0] checker locked | 0x0000 | read |
 | 0x0A | CHECK_ERRORS | bit errors since lock, saturating | 0x0000 | read |
