@@ -134,7 +134,7 @@ module filpass_logic (
   );
 
   // one histogram serves both freezes, the allpass first and then the phase
-  code_histogram visits (
+  code_histogram histogram (
     .clk(clk200), .rst_n, .clear(hist_clear || init), .sample(hist_sample),
     .code(hist_phase ? phase : {1'b0, ap}),
     .find(hist_find), .full(hist_full), .found(hist_found), .best(hist_best)

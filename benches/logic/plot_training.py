@@ -14,7 +14,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 SHOWN = [("ap", "allpass code"), ("gm", "gm band"), ("tap1", "tap 1"), ("tap2", "tap 2"), ("tap3", "tap 3"),
          ("dlev", "dLev"), ("phase", "phase"), ("ofse", "offset even"), ("ofso", "offset odd")]
-MARKED = {"offset_summer", "offset_allpass", "acquire", "adapt", "taps", "done"}
+MARKED = {"offset_summer", "offset_allpass", "acquire", "adapt", "phase", "taps", "done"}
 
 
 def load_trace(path):
@@ -26,7 +26,7 @@ def load_trace(path):
 
 
 def plot(data, trace, out, title):
-    figure, axis = plt.subplots(figsize=(7.0, 3.6), dpi=90)
+    figure, axis = plt.subplots(figsize=(8.0, 3.6), dpi=90)
     time = [point["time_us"] for point in trace]
     for key, label in SHOWN:
         axis.step(time, [point[key] for point in trace], where="post", label=label, linewidth=1.0)
@@ -39,7 +39,8 @@ def plot(data, trace, out, title):
     axis.set_ylabel("code")
     axis.set_ylim(0, 66)
     axis.set_title(title, fontsize=9)
-    axis.legend(fontsize=6, ncol=5, loc="lower right")
+    # beside the axes, because the allpass code and the gm band run along the bottom
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)

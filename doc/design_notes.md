@@ -65,7 +65,7 @@ Failures met while each block was sized on its own bench, before it went into th
 - The band watch first required the allpass code to stay exactly at 0 or 31 for 2 µs. A loop that dithers between 30 and 31 restarted that timer on every step, so the band stepped once in 20 µs and the adapt step ran into its time-out. Resting within one code of an end now counts. The band also never reverses within a run, so a code that wanders between the ends can't step it back and forth.
 - An adapt time-out first halted training with every loop frozen. It now freezes the allpass at its most visited code so far, names the step in STATUS and goes on, so the lane is left with usable codes.
 - On the nominal typical model the allpass loop does not settle. At the cursor peak h(-1) stays between 21 and 32 mV at every code of band 4, and a code step mostly delays the pulse by about one phase code, so e(n)·d(n+1) keeps one sign, the code drifts to the top and the band steps until the adapt time-out. The cases with the optimum beyond an end fail for the same reason. The loop change below fixes it.
-- We changed the loops after the plan's loops were run on the nominal model, and the change was reviewed. The phase now nulls h(-1) by sign-sign LMS on e(n)·d(n+1) and wraps modulo 64, because h(-1) rises monotonically across a UI between cursor switches and the best eye of that model lies near its null, 60 to 100 ps before the cursor peak. The statistical eye with the taps at the pulse is 130.6 mV at band 4 code 16 with the phase one code past the null, against 115.0 mV with the phase on the peak, and 166.1 mV against 151.5 mV at band 7 code 0. The allpass now nulls h(-2) with e(n)·d(n+2), since a code step mostly delays the pulse and the phase loop takes that up. It freezes first, then the phase, then the taps and dLev run alone. The coarse phase search and the probes are gone, and the phase loop starts at code 0 in the acquire step.
+- We changed the loops after the plan's loops were run on the nominal model, and the change was reviewed. The phase now nulls h(-1) by sign-sign LMS on e(n)·d(n+1) and wraps modulo 64, because h(-1) rises monotonically across a UI between cursor switches and the best eye of that model lies near its null, 60 to 100 ps before the cursor peak. The statistical eye with the taps at the pulse is largest within two phase codes of the null, 130.6 mV against 115.0 mV with the phase on the peak at band 4 code 16, and 166.1 mV against 151.5 mV at band 7 code 0. The allpass now nulls h(-2) with e(n)·d(n+2), since a code step mostly delays the pulse and the phase loop takes that up. It freezes first, then the phase, then the taps and dLev run alone. The coarse phase search and the probes are gone, and the phase loop starts at code 0 in the acquire step.
 - On the nominal model h(-2) is negative at every code of every band at the h(-1) null, so the normal case ends at band 7 code 0 with ap_end. That is the best eye of this model and a property of the present allpass. A channel with more precursor (precursor_mv = +10 in the lane model) puts the null inside band 4, and the loop rests there (code 20, h(-2) at -1.2 mV).
 - With a second precursor of +40 mV the first run lost the phase after the band step from 1 to 0 at code 31. That step moves the h(-1) null by 11 phase codes (215 ps), which left the sampling instant just ahead of the cursor switch, where the eye is closed and e(n)·d(n+1) has a false rest point. A step down now restarts the allpass at code 16, whose delay in the lower band is about that of code 31 one band higher (137 ps before the peak at band 0 code 16 and band 1 code 31).
 - In the same case the allpass then climbed at about one code in 100 ns under its strong pull, and in band 0 each code moves the null by 1.2 phase codes, so the phase fell behind past the cursor switch and the code ran back down to 20. The allpass counter now steps at most once in 64 words (320 ns). In the normal case its descent averages about 100 words a step, so it hardly slows that.
