@@ -173,7 +173,20 @@ Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typica
 
 The option precursor_mv of the lane model adds a fixed second precursor (precursor_mv times a(n+2), in mV at the slicer input) to every sample. At +10 mV the h(-2) null lies inside band 4, and at +40 mV no code of any band nulls it. The normal case shows the optimum beyond the bottom of the range. The allpass flag in the termination and comparator cases comes from the nominal model, as in the normal case.
 
-RESULTS_PLACEHOLDER
+On the nominal typical model every case ends as listed (`signoff sim signoff/filpass.toml logic --corner tt`: failures = 0, unknown_outputs = 0, train_us = 62.95, 81 CPU s for the whole bench). The normal case ends at band 7 code 0 with phase 9, 0.55 codes from the h(-1) null (h(-1) = 2.0 mV against h0 = 220 mV), taps 47, 30 and 24 (135, 57 and 30 mV against 133, 57 and 30 mV of the pulse) and dLev 35, and PRBS7 runs on those codes without error (4736 bits compared). The precursor case rests at band 4 code 20, where h(-2) is -1.2 mV. The precursor_high case takes longest (72.35 µs), because the band steps four times and the code climbs from 16 to 31 after each step.
+
+| Step | Used in the normal case (µs) | Time-out (µs) |
+|---|---|---|
+| settle | 1.95 | 2 |
+| termination | 1.10 | 2 |
+| offset_summer | 7.95 | 12 |
+| offset_allpass | 3.20 | 4 |
+| acquire | 3.95 | 4 |
+| adapt | 28.20 | 48 |
+| phase | 10.55 | 12 |
+| taps | 5.00 | 5 |
+| freeze | 1.00 | 1 |
+| total | 62.95 | 90 |
 
 ![Training at typical](doc/plots/training_tt.png)
 
