@@ -112,3 +112,200 @@ plan are numbered 13 onwards.
      - The allpass counter is watched throughout adaptation, the band is stepped whenever it rests at an end, and a
        code still at an end before freezing raises a flag.
      - Not built yet: the logic bench.
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read block by block, its benches were rerun on a clean clone, and each block's bench
+was run at four crossings of the specification's ranges beyond the three locked corners (ss at 1.14 V and -40 °C,
+ff at 1.14 V and 105 °C, tt with res wcs and cap bcs, ss at 1.26 V and -40 °C). The whole lane was not run at a
+crossing. A last reading of the changed plan added cases 30 to 34.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - At ss, 1.14 V, -40 °C the inverter gm cells starve. The regulated rail pins 36 mV under the supply, the
+       allpass draws 0.89 mA against 3.52 mA at tt and turns low-pass (-7.5 dB at 800 MHz). The gm band spans
+       1.375:1 at most and can't recover a rail limited by the supply.
+     - blocks the lane at a legal operating point
+     - A transconductor that reaches its gm with headroom there, still pseudo-differential, for example NMOS-input
+       cells with PMOS loads under a common-mode loop and a constant-gm replica that also sets vtt.
+     - Not built yet: the allpass redesign for the crossings. Its run is the allpass AC at every code at that
+       crossing in ``crossings``.
+   * - 18
+     - The allpass AC bench loaded each output with 40 fF while the two summers present about 2 x 84 fF. With the
+       real load the flatness is 1.65 dB at tt and 2.85 dB at slow.
+     - binding row misjudged
+     - The allpass AC bench is loaded by both real summer inputs. The output stage is resized for it with the
+       allpass redesign.
+     - ``blocks`` runs the allpass AC with both summers as its load at every code of every gm band. The resized
+       output stage is not built yet (``allpass_flatness`` stays in signoff/pending).
+   * - 19
+     - The series input switches lose 0.67 dB at 800 MHz at slow, and with the input buffer the front end droops
+       1.6 dB from 50 to 800 MHz. Code 31 adds a 0.6 dB bump near 200 MHz.
+     - binding row at slow
+     - The isolation switch leaves the signal path during data, or is bootstrapped.
+     - Not built yet: the allpass redesign. Flatness at slow and at the crossings covers it.
+   * - 20
+     - At ss, 1.14 V, -40 °C the clock buffer takes 562 ps, the slicer 574 ps, the clock-delay window fails and the
+       demux finds no operating point. The divider has no reset.
+     - blocks the lane at a legal operating point
+     - A divider reset, bench windows that follow the measured delays, and a clock path and slicer fast enough for
+       the tap-1 loop there.
+     - Not built yet: the clock path and slicer repair. The leaner demux was run at that crossing (design notes).
+   * - 21
+     - At ss, 1.14 V, -40 °C the termination reaches only 57.3 ohm at code 31, so calibration can't reach
+       53.5 ohm.
+     - binding row at a legal operating point
+     - A lower fixed leg and wider or boosted trim switches, counted against the input capacitance.
+     - Not built yet: the termination redesign and its replica. The search and its out-of-range flag are in the
+       logic and its bench.
+   * - 22
+     - At ff, 1.14 V, 105 °C the summer output common mode falls to 0.51 V and it compresses at 65 mV, because the
+       bias current goes as 1/(mu R^2) while the loads go as R.
+     - loses the eye at a legal operating point
+     - Tail and DAC currents that track the load resistor, or an output common-mode loop.
+     - Not built yet: the summer repair. Its run is the summer bench in ``crossings``.
+   * - 23
+     - The summer input short is about 2 kohm against about 1.3 kohm of allpass output, so the first nulling pass
+       sees half of the allpass offset.
+     - loses offset margin
+     - A wider short, or a short at a lower-impedance node.
+     - Not built yet: the offset bench, both passes.
+   * - 24
+     - The lane ran on codes fitted by least squares to the same 260 typical bits that the PRBS rows judged, and
+       slow and fast reused them.
+     - PRBS rows not honest
+     - The logic trains on the model of each corner, and the judged run starts the PRBS at a state that training
+       never saw.
+     - ``lane`` at every corner trains the logic on that corner's model and runs the transistors on its codes.
+   * - 25
+     - latency_ui was counted from the first word clock edge, not from the channel input.
+     - wrong figure
+     - Latency from the start of the driver's bit to the word clock edge that presents it.
+     - Known-answer test of the lane figures.
+   * - 26
+     - Flatness was measured at gm band 4 only, and the gain beside it was not judged.
+     - row covers less than it says
+     - AC at every capacitor code of every gm band that training can select, with flatness and in-band gain both
+       printed.
+     - ``blocks``.
+   * - 27
+     - The lane cost 5.7 to 6.0 CPU s per bit and CI took 34 minutes. The demux held 628 of the lane's 1477
+       transistors, the solver was Sparse and a 10 ps cap set the step count.
+     - CI over its aim
+     - KLU, a step cap chosen by measurement, a leaner demux, and a target of 2.5 CPU s per bit.
+     - ``lane`` prints ``cpu_s_per_bit``.
+   * - 28
+     - A phase loop that nulls h(-1) would fight the allpass loop, which nulls h(-1) too.
+     - training does not converge
+     - The phase request centres the sampling instant on the peak of the equalised cursor (largest dLev), and the
+       allpass nulls h(-1) there.
+     - ``logic`` training trace with both loops running.
+   * - 29
+     - Labels rounded half to even at exactly half a UI, stale output files could be read in design runs, and the
+       Makefile passed with no configuration.
+     - minor
+     - Slots are floored with an explicit half-UI offset, every deck's output files are deleted before it runs and
+       a run that leaves one missing fails, and the Makefile fails when it finds no configuration.
+     - Measurement tests.
+   * - 30
+     - The CI table booked 15 CPU minutes for the lane at three corners, while 2.5 s per bit alone is 31 and the
+       lane bench repeats its block runs and training at each corner.
+     - CI over its limit, worse on 2 cores
+     - The CI table is redone from measured costs, the blocks bench keeps only what the rows and the model need,
+       and full sweeps are make targets.
+     - ``.ci/run`` prints its CPU time.
+   * - 31
+     - The model was to take the allpass AC from the bench loaded by 40 fF while the lane has both summers. At slow
+       that is 1.8 dB of in-band gain, more than the model-agreement limit.
+     - model row unmeetable
+     - The summer-loaded allpass AC at every code of every band comes with the model.
+     - ``blocks`` and ``lane``, ``model_error_pct``.
+   * - 32
+     - The offset bench was to run the logic's nulling with the far end transmitting, 16 µs of lane time per
+       sample.
+     - offset row unmeetable in CI
+     - Continuous-time parts settle by operating point and only the slicer runs in transient, with the logic's
+       search order and rule. The far-end coupling is shown on one sample per corner.
+     - Not built yet: the ``offset`` bench.
+   * - 33
+     - A fault aimed at the stretch row margin_1e12 fails nothing, and train_us is capped by the sequencer's own
+       time-outs.
+     - fault check cannot pass
+     - The circuit fault on the model targets allpass_code_headroom. The other faults target cheap checks.
+     - The faults check of ``signoff run``.
+   * - 34
+     - A configuration must include a locked limits file of its own name, so crossing rows had no legal home.
+     - crossing rows impossible
+     - crossings.limits.toml is locked with two crossings and the block rows only.
+     - Not built yet: signoff/crossings.toml, which comes with the corner repairs.
+
+Review of the training loops
+----------------------------
+
+The plan's allpass and phase loops were run around the typical model in the logic bench and did not settle. Two
+changed loop designs were then reviewed in turn by reviewers who had no part in them, with worked cases on the
+typical model. The built design is the second one. Cases 35 to 41 come from that run and the two reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 35
+     - With the phase centred on the largest dLev, h(-1) at the cursor peak stays 21 to 32 mV at every code of
+       band 4, so the allpass loop on e(n)·d(n+1) never rests. The code rails at 31 and the band steps down, where
+       the eye closes. h0 is flat within one dLev step over ±60 ps, so the phase probe wanders.
+     - training does not converge
+     - The phase nulls h(-1) by sign-sign LMS on e(n)·d(n+1), and the allpass nulls h(-2) on e(n)·d(n+2).
+     - ``logic``, normal case (phase within 2 codes of the model's h(-1) null).
+   * - 36
+     - A weighted precursor h(-1) + 2 h(-2) for the allpass has a null inside the range, but the sign-sign vote
+       on d(n+2) carries nothing while \|h(-2)\| < \|h(-1)\|, the null moves with the wandering phase, and it
+       costs 14 to 29 mV of eye against the best code.
+     - training does not converge
+     - Not built.
+     - None needed.
+   * - 37
+     - h(-2) is negative at every code of every band at the h(-1) null, also with the poles scaled by 0.8 and 1.2,
+       so the allpass rails at code 0 of band 7 by construction and the headroom row fails.
+     - binding row
+     - The allpass range must include the h(-2) null, which is a circuit change for the allpass redesign. Until
+       then the end flag is raised and the row is listed with its three attempts.
+     - ``blocks`` prints ``ap_code_headroom`` and ``ap_end_flag`` at every corner.
+   * - 38
+     - With PRBS7 training traffic the pull on the allpass near code 0 is close to zero, so the band watch is
+       left to chance.
+     - training outcome depends on the pattern
+     - Training runs on PRBS15 from the far end. A PRBS7 case is kept.
+     - ``logic``, prbs7 case.
+   * - 39
+     - A phase frozen mid-dither rests one or two codes off the null about 16 % of the time and loses 23 to 41 mV.
+     - loses margin
+     - The phase freezes at its most visited code over its last 256 updates, after the allpass and before the
+       taps and dLev run alone.
+     - ``logic``, normal case.
+   * - 40
+     - A phase counter that saturates sticks at 0 when it starts past the null, where the eye is closed.
+     - training diverges
+     - The phase wraps modulo 64, because a null one UI away is the same point with the slicers swapped.
+     - ``logic``, every signal case.
+   * - 41
+     - Under a strong pull the allpass moved the h(-1) null faster than the phase loop followed, and a band step
+       down at code 31 moved the null by 11 phase codes onto a false rest point.
+     - training diverges
+     - The allpass takes at most one step per 64 words, and a band step down restarts the code at 16, which has
+       about the delay of code 31 one band up.
+     - ``logic``, precursor_high case.
