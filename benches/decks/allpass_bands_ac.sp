@@ -6,6 +6,10 @@
 .include @HEADER@
 .include @CELLS@
 
+* The gm bias regulator needs a start near its typical rail. Without it, direct Newton fails at every
+* code and each operating point falls back to gmin stepping.
+.nodeset v(xap.vgm)=1.1 v(xap.vrep)=1.09
+
 .csparam supply_v={vdd}
 
 * SUPPLY AND CONTROL

@@ -57,7 +57,7 @@ let inp_high = cm + vin/2
 let inp_low = cm - vin/2
 alter @vdatap[pulse] = [ $&inp_low $&inp_high 0.85n 60p 60p 1.19n 2.5n ]
 alter @vdatan[pulse] = [ $&inp_high $&inp_low 0.85n 60p 60p 1.19n 2.5n ]
-tran 2p 5.1n
+tran 5p 5.1n
 let half = 0.5*v(vdd)[0]
 let clock = v(clk800p) - v(clk800n)
 meas tran t_cross_3 when clock=0 rise=3

@@ -31,7 +31,7 @@ xpins_o ck_o 0 cparasitic c=30f
 
 .control
 set num_threads=1
-tran 2p 6.45n
+tran 5p 6.45n
 let half = 0.5*v(vbuffer)[0]
 let low = 0.2*v(vbuffer)[0]
 let high = 0.8*v(vbuffer)[0]

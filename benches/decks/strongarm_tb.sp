@@ -59,7 +59,7 @@ xcin_tone cin_tone cin_ref cin_ref cin_ref clock_tone q_tone qb_tone vdd 0 stron
 
 .control
 set num_threads=1
-tran 2p 8.8n
+tran 5p 8.8n
 
 * RESOLUTION
 let half = 0.5*v(vdut)[0]

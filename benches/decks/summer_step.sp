@@ -39,7 +39,7 @@ xwp outp vss cparasitic c=15f ; wiring
 xwn outn vss cparasitic c=15f
 
 .control
-tran 1p 3.5n
+tran 5p 3.5n
 let vin_diff = v(inp)-v(inn)
 let vout_diff = v(outp)-v(outn)
 let vtap = v(d1p)-v(d1n)
