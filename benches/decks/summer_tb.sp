@@ -2,9 +2,6 @@
 .include @HEADER@
 .include @CELLS@
 
-* KLU, because Sparse spends about 27 s of the typical run reordering the matrix of 17 summers.
-.options klu
-
 .param vcm=0.6
 
 * SUPPLIES AND BIAS

@@ -89,3 +89,30 @@ We tried to take the slicer noise from .noise with the clock held high at the ba
 - With both summers as the load (170 fF and 48 ohm per side instead of 40 fF), the allpass at tt loses more in band and is less flat: 1.43 dB flatness and -1.14 dB gain at band 4 against 0.75 dB and -0.19 dB before, and the worst band (0) reaches 2.52 dB and -2.54 dB. The flatness row now fails at tt. The output node needs more drive (xgo, xgff) or less summer input capacitance, which is a block redesign.
 - The first chain deck ran every band and code with the real summers and took about 8 s per AC sweep, because every operating point after an alter fell back to gmin stepping in the summers' tail bias. The allpass sweep now carries the summers' measured input network instead, and the summers stay in the single front-end run. The allpass with that network and with the real summers agree at band 4 code 16 (see the chain deck's hap).
 - Model eye against the transistor eye at tt, over the 260 PRBS7 bits, codes and instants of the lane run: even 262.4 mV against 263.7 mV, odd 237.7 mV against 252.2 mV, an error of 5.8 %. The summer limit moves the model eye by less than 0.5 mV, because the inner edge of the eye is set by patterns near zero.
+
+## Blocks bench cost
+
+The block runs that the corner model needs (model.build.measure) took about 400 CPU seconds at typical. We timed each deck at typical before and after the changes below, with two runs sharing the machine each time, so the figures carry about 15 % of load noise.
+
+| Deck | Before (CPU s) | After (CPU s) | Change |
+|---|---|---|---|
+| pad_cin | 2 | 1 | none |
+| termination_tb | 18 | 15 | none |
+| frontend_ac | 43 | 21 | nodeset on the allpass bias rail |
+| allpass_bands_ac | 105 | 22 | nodeset on the allpass bias rail |
+| summer_tb | 66 | 66 | none (KLU gave 32, see below) |
+| summer_step | 29 | 6 | 5 ps step instead of 1 ps |
+| summer_sweep | 3 | 2 | none |
+| strongarm_tb | 35 | 21 | 5 ps step instead of 2 ps in the main transient |
+| clock_tb | 22 | 6 | 5 ps step instead of 2 ps |
+| clock_delay | 79 | 43 | 5 ps step instead of 2 ps in the clock-to-q run |
+| Total | 401 | about 203 | |
+
+- Every allpass operating point fell back to gmin stepping (193 of 257 at typical), because direct Newton does not find the regulated gm rail from zero. A nodeset of 1.1 V on vgm and 1.09 V on vrep lets it converge directly in about 30 iterations at every band and code, at slow as well.
+- The summer operating point with its 17 summers spends 27 s in the Sparse reordering alone, and KLU takes summer_tb from 66 to 32 s at typical with the same figures. At fast, KLU reports a singular matrix at the bias start-up device (xbias.xs1), so summer_tb keeps Sparse. KLU can't run .noise either, and it made the small decks slower.
+- In the transient decks the step limit, not the edges, set the number of time points. A 20 ps step in the clock_delay probes moved the clock delay by 2.4 ps, so the probes keep their 10 ps.
+- The AC grids are unchanged. The 2000 points of frontend_ac cost about 9 s and the noise sweep about 16 s, and the operating point of each allpass AC run costs more than its 83 frequencies.
+
+Tolerance: every figure within 1 % or within 2 ps and 0.5 mV of the run before. At typical the largest changes were clock_skew_ps (4.05 to 3.98 ps), tap1_tau_ps (+0.11 ps), tap1_settle90_ps (+0.24 ps), ap_gain_band1_db (0.2 %) and slicer_cin_ff (0.13 %). The clock delay (284.16 ps), slicer offset, thresholds, tap, dLev and offset steps, termination table and front-end arrays are the same to 0.02 % or better. The allpass responses moved by at most 0.57 % (band 1), so the model's pulse responses moved by at most 0.65 mV on a 223 mV peak (band 1) and by a median of 0.05 mV over every band and code. These figures are from the run with KLU in summer_tb, whose operating point agreed with Sparse to 10 µV at every node.
+
+At slow the same decks (with KLU) took 272 CPU s. At fast the allpass sweep took 48 s, so the nodeset does not hold the fast rail as well, and the run stopped at summer_tb with KLU. The fast corner has not been run since, and no slow or fast run was made before the changes.
