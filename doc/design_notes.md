@@ -115,4 +115,4 @@ The block runs that the corner model needs (model.build.measure) took about 400 
 
 Tolerance: every figure within 1 % or within 2 ps and 0.5 mV of the run before. At typical the largest changes were clock_skew_ps (4.05 to 3.98 ps), tap1_tau_ps (+0.11 ps), tap1_settle90_ps (+0.24 ps), ap_gain_band1_db (0.2 %) and slicer_cin_ff (0.13 %). The clock delay (284.16 ps), slicer offset, thresholds, tap, dLev and offset steps, termination table and front-end arrays are the same to 0.02 % or better. The allpass responses moved by at most 0.57 % (band 1), so the model's pulse responses moved by at most 0.65 mV on a 223 mV peak (band 1) and by a median of 0.05 mV over every band and code. These figures are from the run with KLU in summer_tb, whose operating point agreed with Sparse to 10 µV at every node.
 
-At slow the same decks (with KLU) took 272 CPU s. At fast the allpass sweep took 48 s, so the nodeset does not hold the fast rail as well, and the run stopped at summer_tb with KLU. The fast corner has not been run since, and no slow or fast run was made before the changes.
+At slow the same decks (with KLU) took 272 CPU s. At fast the allpass sweep took 48 s because 32 of its 257 operating points still fell back to gmin stepping, and the run stopped at summer_tb with KLU. The fast corner has not been run since, and no slow or fast run was made before the changes.
