@@ -1,6 +1,6 @@
 # Filpass
 
-Filpass is one NRZ receive lane at 1.6 Gb/s for the host-side electrical interface of an optical module, in SG13G2 CMOS at 1.2 V. It takes a differential signal at its pads and delivers 8-bit words at 200 MHz (the 16-bit packing at 100 MHz is logic that is not built yet). The forward equaliser is a third-order gm-C allpass built from pseudo-differential inverter transconductors. It reshapes the phase of the channel's pulse to remove precursor ISI without boosting noise. A half-rate decision-feedback equaliser with three taps, the first one direct, cancels the postcursors.
+Filpass is one NRZ receive lane at 1.6 Gb/s for the host-side electrical interface of an optical module, in SG13G2 CMOS at 1.2 V. It takes a differential signal at its pads and delivers 8-bit words at 200 MHz, which the training logic packs into 16-bit words at 100 MHz. The forward equaliser is a third-order gm-C allpass built from pseudo-differential inverter transconductors. It reshapes the phase of the channel's pulse to remove precursor ISI without boosting noise. A half-rate decision-feedback equaliser with three taps, the first one direct, cancels the postcursors.
 
 ```
                  bench driver (50 ohm/side, 1.8 Vppd open circuit, 60 ps)       clk800p/n (50 ohm/side, 60 ps)
@@ -13,7 +13,9 @@ Filpass is one NRZ receive lane at 1.6 Gb/s for the host-side electrical interfa
                                                           tap 1 crosses directly between the phases
 ```
 
-Every block of the data path is a hand-written SPICE subcircuit of kit devices in `circuits/`, one block a file, with the reason for each size beside the device. `circuits/lane.spice` connects them and holds no device of its own. Behavioural stand-ins used while closing the lane live in `benches/behavioural/` and are never reached from `circuits/`.
+Every block of the data path is a hand-written SPICE subcircuit of kit devices in `circuits/`, one block a file, with the reason for each size beside the device. `circuits/lane.spice` connects them and holds no device of its own. Behavioural stand-ins used while closing the lane live in `benches/behavioural/` and are never reached from `circuits/`. The training logic is synthesisable SystemVerilog in `rtl/`, and the statistical and bit-by-bit model is Python in `model/`.
+
+The lane trains itself. At every corner the bench first runs the block simulations that the model needs, builds that corner's model from them, and lets the RTL train on it in Icarus. The transistor lane then runs on the codes and the clock phase that the logic found.
 
 ## Results
 
@@ -82,14 +84,24 @@ The Makefile builds a Python virtual environment in `.venv` from `requirements.t
 | Command | What it does |
 |---|---|
 | `make lane` | `signoff sim signoff/filpass.toml lane --corner tt` |
-| `make blocks` | every block's own bench at typical, and the energy sum |
+| `make blocks` | the blocks bench at typical: block figures, model, training, energy |
+| `make model` | rewrites `model/nominal_tt.json` from a typical blocks run |
+| `make sweeps` | the tap-1 loop, summer start-up and allpass linearity runs that the blocks bench leaves out |
 | `make channel` | regenerates `channel/channel.spice` and `channel/channel.s4p` |
-| `make codes` | derives the provisional codes (below) |
-| `make plots` | the PNG plots in `doc/plots/` |
+| `make plots` | the PNG plots in `doc/plots/` from the last `make lane` run |
 
-## Codes
+## Training at each corner
 
-The training logic is not built yet, so the lane runs on provisional codes in `benches/codes_tt.toml`. They were found in two steps. First `benches/derive_codes.py` runs the whole transistor lane at typical with a lone one among zeros, at every allpass code, and reads the pulse at the even summer output. It keeps the allpass code with the smallest first precursor against its cursor, sets the taps to zero-forcing values of the first three postcursors and dLev to the cursor, and leaves the termination at code 16 and both offsets at mid code. The bench phase is chosen so that the slicers' effective sampling instant (the clock crossing plus the measured clock delay) falls on the cursor. That pulse is taken with the clock held and read too little first postcursor, so `benches/fit_codes.py` then fits the symbol weights of a whole PRBS7 lane run at typical by least squares at each slicer's instants, moves the phase to null the first precursor and raises each tap by what it left. The file says which script wrote it. The same codes are used at the slow and fast corners until the logic finds its own there.
+Bench `blocks` and bench `lane` are one script, `benches/lane.py`. At its corner it runs the block decks that the model needs (front end with the channel, allpass AC at every capacitor code of every gm band loaded by both summer inputs, summer, DAC steps, slicer and clock path), builds the corner model (`corner_model.json` in the run folder) and runs `benches/logic/train.py`, which closes the loops of the RTL around the bit-by-bit model of that corner with PRBS15 from the far end. The trained codes and the requested phase are printed (`code_*`), with `train_us`, `ap_code_headroom` and the model's vertical margin at 1e-12 at those codes (`margin_mv`, with 2.9 mV rms of noise and 2 ps rms of jitter assumed, printed as `model_noise_mv` and `model_jitter_ps`). Bench `blocks` adds the demux bench and the energy sum.
+
+Bench `lane` then runs the whole transistor lane on the trained codes with the bench clock at 1.25 ns plus the phase code times 19.53 ps. It sends 260 PRBS7 bits from the seed 0110101, so the judged bits are none that training saw, and compares them after 40 warm-up bits. The eye is read at each slicer's own instant, the clock crossing plus the clock delay measured at that corner in the same run. The bench also prints:
+
+- the model eye over exactly the same bits, codes and instants, without noise, and `model_error_pct`, the larger of the two slicers' errors against the transistor eye;
+- `error_bit_mismatches` and `error_bits_compared`, the error bits of the words against the slicer input less dLev at the instant that they judged (levels within 10 mV of dLev are not judged);
+- `checker_errors` and `checker_bits`, the words sent through the RTL packer and PRBS7 checker in Icarus;
+- `latency_ui`, from the start of a bit at the driver to the word clock edge that presents it in bit 0 of a word, and `cpu_s_per_bit`.
+
+Termination and both offsets stay at their nominal codes on the transistors (16, 32 and 32), because the transistor replica and the offset mismatch bench are not built yet. The logic's own termination search and offset passes run on the model, which has no mismatch.
 
 ## Channel and bench
 
@@ -104,7 +116,7 @@ The eye is the even data-slicer input of the `lane tt` run (schematic), folded o
 ## Documents
 
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
-- `doc/design_notes.md`: each design failure met, with its cause and fix.
+- `doc/design_notes.md`: each design failure met, with its cause and fix, and the model's sources and assumptions.
 
 ## Training
 
