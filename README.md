@@ -47,6 +47,19 @@ The lane runs use the typical codes at every corner. The lane bench reads the ey
 
 A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared.
 
+## Training at each corner
+
+Bench `blocks` and bench `lane` are one script, `benches/lane.py`. At its corner it runs the block decks that the model needs (front end with the channel, allpass AC at every capacitor code of every gm band loaded by both summer inputs, summer, DAC steps, slicer and clock path), builds the corner model (`corner_model.json` in the run folder) and runs `benches/logic/train.py`, which closes the loops of the RTL around the bit-by-bit model of that corner with PRBS15 from the far end. The trained codes and the requested phase are printed (`code_*`), with `train_us`, `ap_code_headroom` and the model's vertical margin at 1e-12 at those codes (`margin_mv`, with 2.9 mV rms of noise and 2 ps rms of jitter assumed, printed as `model_noise_mv` and `model_jitter_ps`). Bench `blocks` adds the demux bench and the energy sum.
+
+Bench `lane` then runs the whole transistor lane on the trained codes with the bench clock at 1.25 ns plus the phase code times 19.53 ps. It sends 260 PRBS7 bits from the seed 0110101, so the judged bits are none that training saw, and compares them after 40 warm-up bits. The eye is read at each slicer's own instant, the clock crossing plus the clock delay measured at that corner in the same run. The bench also prints:
+
+- the model eye over exactly the same bits, codes and instants, without noise, and `model_error_pct`, the larger of the two slicers' errors against the transistor eye;
+- `error_bit_mismatches` and `error_bits_compared`, the error bits of the words against the slicer input less dLev at the instant that they judged (levels within 10 mV of dLev are not judged);
+- `checker_errors` and `checker_bits`, the words sent through the RTL packer and PRBS7 checker in Icarus;
+- `latency_ui`, from the start of a bit at the driver to the word clock edge that presents it in bit 0 of a word, and `cpu_s_per_bit`.
+
+Termination and both offsets stay at their nominal codes on the transistors (16, 32 and 32), because the transistor replica and the offset mismatch bench are not built yet. The logic's own termination search and offset passes run on the model, which has no mismatch.
+
 ## Lane ports
 
 | Port | Direction | Description |
@@ -66,59 +79,7 @@ A short transient proves no low error rate, and ngspice's devices are silent in 
 
 The termination replica and its comparator (rext, cal_clk, cal_out) come with the calibration work.
 
-## Sign-off
-
-The project is judged by `signoff`, a tool that it needs and does not contain. `signoff run signoff/filpass.toml` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits, which stand in `signoff/filpass.limits.toml` (a copy of the locked file, never edited). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
-
-## Setting up and running
-
-On a fresh machine with the tools of the kit installed (ngspice 45, the SG13G2 PDK under `$PDK_ROOT`, `signoff`):
-
-```
-make lane    # the whole transistor lane at typical, with its results
-make test    # pytest, then signoff run on every configuration, then signoff/pending
-```
-
-The Makefile builds a Python virtual environment in `.venv` from `requirements.txt` (numpy, scipy, scikit-rf, cocotb, pytest, matplotlib, all served as named). `.ci/run` calls `make test`.
-
-| Command | What it does |
-|---|---|
-| `make lane` | `signoff sim signoff/filpass.toml lane --corner tt` |
-| `make blocks` | the blocks bench at typical: block figures, model, training, energy |
-| `make model` | rewrites `model/nominal_tt.json` from a typical blocks run |
-| `make sweeps` | the tap-1 loop, summer start-up and allpass linearity runs that the blocks bench leaves out |
-| `make channel` | regenerates `channel/channel.spice` and `channel/channel.s4p` |
-| `make plots` | the PNG plots in `doc/plots/` from the last `make lane` run |
-
-## Training at each corner
-
-Bench `blocks` and bench `lane` are one script, `benches/lane.py`. At its corner it runs the block decks that the model needs (front end with the channel, allpass AC at every capacitor code of every gm band loaded by both summer inputs, summer, DAC steps, slicer and clock path), builds the corner model (`corner_model.json` in the run folder) and runs `benches/logic/train.py`, which closes the loops of the RTL around the bit-by-bit model of that corner with PRBS15 from the far end. The trained codes and the requested phase are printed (`code_*`), with `train_us`, `ap_code_headroom` and the model's vertical margin at 1e-12 at those codes (`margin_mv`, with 2.9 mV rms of noise and 2 ps rms of jitter assumed, printed as `model_noise_mv` and `model_jitter_ps`). Bench `blocks` adds the demux bench and the energy sum.
-
-Bench `lane` then runs the whole transistor lane on the trained codes with the bench clock at 1.25 ns plus the phase code times 19.53 ps. It sends 260 PRBS7 bits from the seed 0110101, so the judged bits are none that training saw, and compares them after 40 warm-up bits. The eye is read at each slicer's own instant, the clock crossing plus the clock delay measured at that corner in the same run. The bench also prints:
-
-- the model eye over exactly the same bits, codes and instants, without noise, and `model_error_pct`, the larger of the two slicers' errors against the transistor eye;
-- `error_bit_mismatches` and `error_bits_compared`, the error bits of the words against the slicer input less dLev at the instant that they judged (levels within 10 mV of dLev are not judged);
-- `checker_errors` and `checker_bits`, the words sent through the RTL packer and PRBS7 checker in Icarus;
-- `latency_ui`, from the start of a bit at the driver to the word clock edge that presents it in bit 0 of a word, and `cpu_s_per_bit`.
-
-Termination and both offsets stay at their nominal codes on the transistors (16, 32 and 32), because the transistor replica and the offset mismatch bench are not built yet. The logic's own termination search and offset passes run on the model, which has no mismatch.
-
-## Channel and bench
-
-The channel is the project's own model and no compliance with a standard is claimed. `channel/gen_channel.py` writes a coupled RLGC ladder with skin and dielectric branches, two via stubs and an edge connector, with 14.0 dB of differential loss at 800 MHz between 100 ohm ports and 200 fF per side at the driver end, and a Touchstone file of the same network for board teams. The bench driver is 50 ohm per side with a 1.8 Vppd open-circuit swing and 60 ps (20 to 80 %) edges, AC coupled so that the line sits at the lane's vtt. The clock is 800 MHz differential through 50 ohm per side with 60 ps edges, its phase a bench parameter.
-
-![Channel loss](doc/plots/channel_loss.png)
-
-![Eye at typical](doc/plots/eye_tt.png)
-
-The eye is the even data-slicer input of the `lane tt` run (schematic), folded on its sampling instant, made by `benches/plot_eye.py`.
-
-## Documents
-
-- `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
-- `doc/design_notes.md`: each design failure met, with its cause and fix, and the model's sources and assumptions.
-
-## Training
+## Training logic
 
 The training logic (`rtl/`, SystemVerilog) runs on clk200 from the lane. Every flop is clocked by clk200 and reset asynchronously by rst_n (active low), and a 100 MHz enable that toggles on every clk200 cycle stands in for a divided clock. The sequencer timers, the termination search, the 16-bit packer and the PRBS7 generator and checker advance on that enable. The LMS votes and the offset counts use every 8-bit word at clk200, because each word brings two error samples.
 
@@ -234,3 +195,42 @@ The register port is reg_addr[4:0], reg_write, reg_wdata[15:0] and reg_rdata[15:
 | 0x0A | CHECK_ERRORS | bit errors since lock, saturating | 0x0000 | read |
 | 0x0B | CHECK_BITS_LOW | bits compared since lock, [15:0] | 0x0000 | read |
 | 0x0C | CHECK_BITS_HIGH | bits compared since lock, [31:16] | 0x0000 | read |
+
+## Channel and bench
+
+The channel is the project's own model and no compliance with a standard is claimed. `channel/gen_channel.py` writes a coupled RLGC ladder with skin and dielectric branches, two via stubs and an edge connector, with 14.0 dB of differential loss at 800 MHz between 100 ohm ports and 200 fF per side at the driver end, and a Touchstone file of the same network for board teams. The bench driver is 50 ohm per side with a 1.8 Vppd open-circuit swing and 60 ps (20 to 80 %) edges, AC coupled so that the line sits at the lane's vtt. The clock is 800 MHz differential through 50 ohm per side with 60 ps edges, its phase a bench parameter.
+
+![Channel loss](doc/plots/channel_loss.png)
+
+![Eye at typical](doc/plots/eye_tt.png)
+
+The eye is the even data-slicer input of the `lane tt` run (schematic), folded on its sampling instant, made by `benches/plot_eye.py`.
+
+## Sign-off
+
+The project is judged by `signoff`, a tool that it needs and does not contain. `signoff run signoff/filpass.toml` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits, which stand in `signoff/filpass.limits.toml` (a copy of the locked file, never edited). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+
+## Setting up and running
+
+On a fresh machine with the tools of the kit installed (ngspice 45, the SG13G2 PDK under `$PDK_ROOT`, `signoff`):
+
+```
+make lane    # the whole transistor lane at typical, with its results
+make test    # pytest, then signoff run on every configuration, then signoff/pending
+```
+
+The Makefile builds a Python virtual environment in `.venv` from `requirements.txt` (numpy, scipy, scikit-rf, cocotb, pytest, matplotlib, all served as named). `.ci/run` calls `make test`.
+
+| Command | What it does |
+|---|---|
+| `make lane` | `signoff sim signoff/filpass.toml lane --corner tt` |
+| `make blocks` | the blocks bench at typical: block figures, model, training, energy |
+| `make model` | rewrites `model/nominal_tt.json` from a typical blocks run |
+| `make sweeps` | the tap-1 loop, summer start-up and allpass linearity runs that the blocks bench leaves out |
+| `make channel` | regenerates `channel/channel.spice` and `channel/channel.s4p` |
+| `make plots` | the PNG plots in `doc/plots/` from the last `make lane` run |
+
+## Documents
+
+- `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
+- `doc/design_notes.md`: each design failure met, with its cause and fix, and the model's sources and assumptions.
