@@ -91,6 +91,34 @@ def lane_deck(bits, codes, vdd, stop, probes, extra="", clocked=True):
         clock = stimulus.clock_lines("clk", "clk800p", "clk800n", phase_s=phase, stop=stop)
     else:
         clock = "vclkp clk800p 0 dc 0.4\nvclkn clk800n 0 dc 0.8\n"
+
+    # PWL sources as B-sources of time
+    # ngspice sets a breakpoint at every PWL corner and restarts after it at a tenth of the step, which
+    # cost a quarter of the lane's time points. A B-source gives the same waveform and sets none. It
+    # extends its last segment, so the last level is repeated far beyond the stop time.
+    def without_breakpoints(text):
+        out, pairs, head = [], None, None
+        for line in text.splitlines():
+            fields = line.split()
+            if pairs is None and len(fields) == 4 and line.startswith("v") and fields[3] == "pwl(":
+                head, pairs = fields[:3], []
+            elif pairs is not None and fields == ["+", ")"]:
+                pairs.append((float(pairs[-1][0]) + 1e-3, pairs[-1][1]))
+                out.append(f"b{head[0][1:]} {head[1]} {head[2]} v=pwl(time,")
+                for start in range(0, len(pairs), 6):
+                    comma = "," if start + 6 < len(pairs) else ""
+                    out.append("+ " + ", ".join(f"{time}, {level}" for time, level in pairs[start:start + 6]) + comma)
+                out.append("+ )")
+                pairs = None
+            elif pairs is not None:
+                numbers = fields[1:]
+                pairs += list(zip(numbers[0::2], numbers[1::2]))
+            else:
+                out.append(line)
+        if pairs is not None:
+            raise ValueError("unterminated PWL source")
+        return "\n".join(out) + "\n"
+
     lines = [
         "Filpass lane, PRBS7 through the channel",
         ".include @HEADER@",
@@ -99,23 +127,25 @@ def lane_deck(bits, codes, vdd, stop, probes, extra="", clocked=True):
         f"vsupply vdd 0 dc {vdd}",
         "",
         "* DRIVER AND CHANNEL",
-        stimulus.driver_lines(bits, "drv", "txp", "txn"),
+        without_breakpoints(stimulus.driver_lines(bits, "drv", "txp", "txn")),
         "xchannel txp txn rxp rxn channel",
         "",
         "* CLOCK",
-        clock,
+        without_breakpoints(clock),
         "",
         "* CODES",
         *code_sources(codes, vdd),
         "",
         "xlane " + " ".join(lane_ports()) + " lane",
         extra,
-        "* Gear integration and a looser relative tolerance take the whole lane from about 15 to about 6.5",
-        "* CPU seconds per simulated bit at typical; the eye moves by a few mV at most.",
-        ".options reltol=3e-3 method=gear",
+        "* SOLVER",
+        "* Gear integration, reltol=3e-3, KLU and a 25 ps step cap; see the lane cost notes for the eye change.",
+        "* The demux flip-flops have dynamic nodes with no DC path, so a 1 Tohm shunt on every node keeps",
+        "* the operating-point matrix from going singular under KLU.",
+        ".options klu reltol=3e-3 method=gear abstol=1e-9 vntol=1e-4 trtol=15 rshunt=1e12",
         ".control",
         "set num_threads=1",
-        f"tran 5p {stop:.4e} 0 10p",
+        f"tran 5p {stop:.4e} 0 25p",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata lane.dat " + " ".join(f"v({node})" for node in probes),

@@ -1,8 +1,8 @@
 .subckt divider ck div2 div4 vdd vss
 
 * DIVIDE BY 2
-* No reset. A slave stalled at its metastable point leaves qb about 50 mV under the master
-* threshold at every corner, so the master resolves and the divider starts at the first clock edge.
+* No reset. Each stage feeds its own dynamic qb back to d, and whatever state the operating point
+* leaves resolves at the first clock edge, at every corner and supply-temperature crossing tried.
 xhalf div2b ck div2 div2b vdd vss tspc_flipflop
 
 * DIVIDE BY 4

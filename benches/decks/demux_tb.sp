@@ -46,6 +46,9 @@ rdt dt_source dt 1k
 xflop dt ckt qt qtb vddc 0 flipflop
 xflopload qt 0 cparasitic c=2f ; next stage input and wiring
 
+* The TSPC flip-flops have dynamic nodes with no DC path. At ss and -40 C their leakage is too small
+* to define them and the operating point ends in NaN, so every node gets a 1 Tohm shunt.
+.options rshunt=1e12
 .tran 50p @STOP@
 
 .control
