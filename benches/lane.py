@@ -139,7 +139,7 @@ def lane_deck(bits, codes, vdd, stop, probes, extra="", clocked=True):
         "xlane " + " ".join(lane_ports()) + " lane",
         extra,
         "* SOLVER",
-        "* Gear integration, reltol=3e-3, KLU and a 25 ps step cap; see the lane cost notes for the eye change.",
+        "* Gear integration, reltol=3e-3, KLU and a 25 ps step cap (design notes, Lane cost, for the eye change).",
         "* The demux flip-flops have dynamic nodes with no DC path, so a 1 Tohm shunt on every node keeps",
         "* the operating-point matrix from going singular under KLU.",
         ".options klu reltol=3e-3 method=gear abstol=1e-9 vntol=1e-4 trtol=15 rshunt=1e12",

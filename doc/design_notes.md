@@ -57,3 +57,42 @@ Failures met while each block was sized on its own bench, before it went into th
 - Clock buffer: a skewed first inverter gave 52.4 % duty and 30 ps of skew. Equal widths give 50.3 % and 4 ps.
 - Demux: the first testbench took 16 CPU minutes at typical. It was cut to 56 ns, and the error bits are held once per word instead of in full chains.
 - Termination: an NMOS trim switch at vtt of 0.6 V has little gate drive and 0.6 V of body bias, and needed about twice the capacitance. A PMOS switch alone lost the top of the range at slow when vtt fell. The legs now use transmission gates, whose conductance holds as vtt moves, at the cost of 59 fF per side (the input capacitance is over its budget, listed in signoff/pending).
+
+## Lane cost
+
+The whole transistor lane cost 6.65 CPU s per simulated bit at typical (reference run of the lane bench, 300 UI), and it must cost at most 2.5 s at every corner. Device evaluation is most of it, so we cut both the number of transistors and the number of solver iterations.
+
+- The demux and its dividers now use `tspc_flipflop`, an 11-transistor true-single-phase-clock flip-flop (three stages and a q inverter), in place of the 24-transistor static flip-flop. The demux and dividers fell from 628 to 290 transistors and the lane from 1477 to 1139. The tap-3 retiming flip-flops keep the static cell. The TSPC input and clock devices are sized so that the slicer latches and the clock buffer see the loads of the old cell (ck_e 27.7 fF against 28.2 fF at typical).
+- The lane deck runs with KLU and a 25 ps step cap. On a 48 UI slice KLU alone gave the same samples as Sparse, and the 20 and 25 ps caps moved the slicer-input samples by the same amount, so the larger cap was taken.
+- A PWL source sets a breakpoint at every corner, and ngspice restarts after each one at a tenth of the previous step. With three corners per UI from the driver and the clock, a quarter of the time points were these restarts. The deck now writes the same waveforms as B-sources of time, which set no breakpoints (time points on the slice fell from 1962 to 1510 at a 20 ps cap).
+- abstol=1e-9, vntol=1e-4 and trtol=15 saved another 12 % of the iterations and moved the samples by 1.8 mV at most (1.2 mV rms).
+
+The step cap was chosen on a 48 UI slice of the lane deck at typical, with the slicer-input samples from 16 UI on compared against the reference deck (Sparse, 10 ps cap, static demux). A 15 ps cap was not run with the final deck.
+
+| Slice (48 UI) | Time points | Newton iterations | Largest sample change even / odd |
+|---|---|---|---|
+| KLU, 10 ps, static demux | 3493 | 12785 | 0.0 / 0.0 mV |
+| KLU, 20 ps, static demux | 2030 | not counted | 5.5 / 5.7 mV |
+| KLU, 10 ps, TSPC demux | 3493 | 12410 | 7.2 / 6.2 mV |
+| KLU, 20 ps, TSPC demux | 2035 | 8330 | 10.4 / 10.0 mV |
+| Same, abstol=1e-9 and vntol=1e-4 | 2036 | 7809 | 10.4 / 10.0 mV |
+| Same, trtol=15 | 1962 | 7367 | 10.9 / 10.0 mV |
+| abstol and vntol as above, 25 ps | 1861 | 7551 | 11.2 / 10.8 mV |
+| B-sources, abstol, vntol and trtol as above, 20 ps | 1510 | 6299 | 13.1 / 10.6 mV |
+| Same, 25 ps (the lane deck) | 1210 | 5615 | 11.4 / 10.5 mV |
+
+| Run (typical, 300 UI) | Transistors | CPU s per bit | Eye even / odd | Eye width |
+|---|---|---|---|---|
+| Reference deck (Sparse, 10 ps, static demux) | 1477 | 6.65 | 263.8 / 252.2 mV | 0.707 UI |
+| KLU, 25 ps, B-sources, TSPC demux (first sizing) | 1139 | 2.12 | 268.7 / 259.5 mV | 0.720 UI |
+| Same, TSPC loads matched | 1139 | 1.92 | 268.7 / 259.6 mV | 0.721 UI |
+
+Both new runs made no error in 220 compared bits, with the same 16 UI latency as the reference. The slicer-input samples moved by 5.5 mV rms and 9.4 mV at most, and the eye opened by 5 mV (even) and 7 mV (odd), because the ones rose by about 4 mV and the zeros fell by about 6.5 mV. On the 48 UI slice the 20 ps cap alone moved the samples by about 3 mV in that direction and the TSPC demux at a 10 ps cap by 1 to 3 mV, so both contribute. Matching the TSPC input and clock loads to the old cell left the eye where it was. The CPU figures were taken while other simulations shared the machine, so they can vary by about 10 %.
+
+The demux bench passes (80 bits, no error, divider running from the first edge) at typical, slow and fast, and also at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C. At ff, 1.26 V, 105 C, where the dynamic nodes leak fastest, the word outputs stay within 12 mV of the rails over the whole 2.5 ns low phase of clk200. The word clock rises 430 ps after ck_e at typical (580 ps at slow, 290 ps at fast), between the even chain's change at about 100 ps and the odd chain's at about 730 ps.
+
+Failures met on the way:
+
+- The first KLU slice with the TSPC demux stopped on `singular matrix` warnings at node `y` of an even flip-flop during the operating point. TSPC nodes have no DC path in some clock states, and with only leakage to hold them KLU reports the matrix as singular. The lane deck now sets `rshunt=1e12`, and its operating point converges by source stepping (about 50 s, 0.17 s per bit over 300 UI).
+- The demux bench at ss, 1.14 V, -40 C ended its operating point in NaN with Sparse for the same reason, as the leakage there is far smaller. The bench now sets `rshunt=1e12` too, and every deck that includes `tspc_flipflop` must do the same.
+- Raising the cap to 25 ps without the B-sources gave 3 % fewer iterations and twice the rejected time points, because the restarts after each breakpoint still set the step count.
