@@ -87,7 +87,16 @@ The step cap was chosen on a 48 UI slice of the lane deck at typical, with the s
 | KLU, 25 ps, B-sources, TSPC demux (first sizing) | 1139 | 2.12 | 268.7 / 259.5 mV | 0.720 UI |
 | Same, TSPC loads matched | 1139 | 1.92 | 268.7 / 259.6 mV | 0.721 UI |
 
-Both new runs made no error in 220 compared bits, with the same 16 UI latency as the reference. The slicer-input samples moved by 5.5 mV rms and 9.4 mV at most, and the eye opened by 5 mV (even) and 7 mV (odd), because the ones rose by about 4 mV and the zeros fell by about 6.5 mV. On the 48 UI slice the 20 ps cap alone moved the samples by about 3 mV in that direction and the TSPC demux at a 10 ps cap by 1 to 3 mV, so both contribute. Matching the TSPC input and clock loads to the old cell left the eye where it was. The CPU figures were taken while other simulations shared the machine, so they can vary by about 10 %.
+The final deck at the other corners, with the typical codes (benches/codes_tt.toml):
+
+| Corner | Errors / compared bits | CPU s per bit | Eye even / odd | Eye width |
+|---|---|---|---|---|
+| slow (ss, 1.14 V, 105 C) | 0 / 220 | 1.80 | -50.3 / -61.7 mV | 0 UI |
+| fast (ff, 1.26 V, -40 C) | 0 / 220 | 1.99 | 268.4 / 254.6 mV | 0.745 UI |
+
+The slow eye is still read at the typical clock delay (listed in signoff/pending), as it was with the reference deck.
+
+Both typical runs made no error in 220 compared bits, with the same 16 UI latency as the reference. The slicer-input samples moved by 5.5 mV rms and 9.4 mV at most, and the eye opened by 5 mV (even) and 7 mV (odd), because the ones rose by about 4 mV and the zeros fell by about 6.5 mV. On the 48 UI slice the 20 ps cap alone moved the samples by about 3 mV in that direction and the TSPC demux at a 10 ps cap by 1 to 3 mV, so both contribute. Matching the TSPC input and clock loads to the old cell left the eye where it was. The CPU figures were taken while other simulations shared the machine, so they can vary by about 10 %.
 
 The demux bench passes (80 bits, no error, divider running from the first edge) at typical, slow and fast, and also at ss, 1.14 V, -40 C and at ff, 1.14 V, 105 C. At ff, 1.26 V, 105 C, where the dynamic nodes leak fastest, the word outputs stay within 12 mV of the rails over the whole 2.5 ns low phase of clk200. The word clock rises 430 ps after ck_e at typical (580 ps at slow, 290 ps at fast), between the even chain's change at about 100 ps and the odd chain's at about 730 ps.
 
