@@ -439,7 +439,9 @@ def main(argv=None):
         checker = check_words(env, lane.pop("_words"))
         figures.update(lane)
         figures.update(checker_errors=checker["checker_errors"], checker_bits=checker["checker_bits"],
-                       checker_locked=checker["checker_locked"])
+                       checker_locked=checker["checker_locked"],
+                       checker_agrees=int(checker["checker_locked"] == 1
+                                          and checker["checker_errors"] == lane["errors"]))
     else:
         if not args.codes:
             raise SystemExit("a behavioural run needs --codes")
