@@ -29,6 +29,7 @@ PHASE_BASE_PS = 1250.0  # bench clock phase at phase code 0
 PHASE_STEP_PS = 1250.0 / 64
 LANE_SEED = 0b0110101  # judged PRBS7 run; training sees PRBS15 on the model
 TRAIN_SEED = 1
+NOMINAL_TRIM = {"t": 16, "ofse": 32, "ofso": 32}
 AP_TOP = 31
 ERROR_GUARD_MV = 10.0  # error-slicer offset and kickback; closer levels are not judged
 
@@ -341,13 +342,19 @@ def train(env, corner_path, seed=TRAIN_SEED):
 
 def trained_codes(training, clock_delay_ps):
     """Lane codes from a training result: the logic's codes, its phase as a bench phase and the clock delay
-    measured at this corner."""
+    measured at this corner.
+
+    Termination and offsets take their nominal codes, because the model has no transistor replica and no
+    mismatch, so the logic's search on it says nothing about the transistors' own trim.
+    """
     codes = {key: int(value) for key, value in training["codes"].items()}
     missing = [key for key in list(BUSES) + list(FLAGS) + ["phase"] if key not in codes]
     if missing:
         raise SystemExit(f"training result has no {missing}")
     if codes["short"] or codes["short_ap"]:
         raise SystemExit("training left an input short closed")
+    codes["logic_t"], codes["logic_ofse"], codes["logic_ofso"] = codes["t"], codes["ofse"], codes["ofso"]
+    codes.update(NOMINAL_TRIM)
     codes["phase_ps"] = PHASE_BASE_PS + codes["phase"] * PHASE_STEP_PS
     codes["clock_delay_ps"] = clock_delay_ps
     return codes
@@ -358,7 +365,7 @@ def training_figures(training, model, codes):
     from model.eye import lane_codes
     noise, jitter = stateye.assumptions(model)
     flags = training.get("flags") or []
-    figures = {f"code_{key}": codes[key] for key in list(BUSES) + ["phase"]}
+    figures = {f"code_{key}": codes[key] for key in list(BUSES) + ["phase", "logic_t", "logic_ofse", "logic_ofso"]}
     figures.update(train_us=float(training["train_us"]),
                    ap_code_headroom=min(codes["ap"], AP_TOP - codes["ap"]),
                    ap_end_flag=int("ap_end" in flags),

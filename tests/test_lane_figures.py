@@ -119,3 +119,31 @@ def test_energy_missing_block_fails():
     del powers["clock_power_mw"]
     with pytest.raises(KeyError):
         lane.energy(powers)
+
+
+# TRAINED CODES
+
+TRAINING = {"codes": {"t": 30, "ap": 7, "gm": 4, "tap1": 49, "tap2": 31, "tap3": 24, "dlev": 38, "ofse": 29,
+                      "ofso": 35, "phase": 9, "short": 0, "short_ap": 0}}
+
+
+def test_trained_codes_known():
+    codes = lane.trained_codes(TRAINING, 195.0)
+    assert codes["phase_ps"] == pytest.approx(1250.0 + 9 * 1250.0 / 64)
+    assert codes["clock_delay_ps"] == 195.0
+    assert (codes["t"], codes["ofse"], codes["ofso"]) == (16, 32, 32)
+    assert (codes["logic_t"], codes["logic_ofse"], codes["logic_ofso"]) == (30, 29, 35)
+    assert (codes["ap"], codes["gm"], codes["tap1"], codes["dlev"]) == (7, 4, 49, 38)
+
+
+def test_trained_codes_with_a_short_closed_fail():
+    training = {"codes": dict(TRAINING["codes"], short_ap=1)}
+    with pytest.raises(SystemExit):
+        lane.trained_codes(training, 195.0)
+
+
+def test_trained_codes_missing_fail():
+    codes = dict(TRAINING["codes"])
+    del codes["phase"]
+    with pytest.raises(SystemExit):
+        lane.trained_codes({"codes": codes}, 195.0)
