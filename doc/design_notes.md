@@ -179,3 +179,9 @@ Failures met on the way:
 - The first KLU slice with the TSPC demux stopped on `singular matrix` warnings at node `y` of an even flip-flop during the operating point. TSPC nodes have no DC path in some clock states, and with only leakage to hold them KLU reports the matrix as singular. The lane deck now sets `rshunt=1e12`, and its operating point converges by source stepping (about 50 s, 0.17 s per bit over 300 UI).
 - The demux bench at ss, 1.14 V, -40 C ended its operating point in NaN with Sparse for the same reason, as the leakage there is far smaller. The bench now sets `rshunt=1e12` too, and every deck that includes `tspc_flipflop` must do the same.
 - Raising the cap to 25 ps without the B-sources gave 3 % fewer iterations and twice the rejected time points, because the restarts after each breakpoint still set the step count.
+
+## Faults
+
+The planted fault `ap_msb_plate_grounded` wires the bottom plates of the 16-LSB bit of `cap_array` to vss instead of to their switch nodes. The plate is then always in, so allpass codes 0 to 15 give the capacitance of codes 16 to 31 and the poles sit lower at every code. We ran the blocks bench at fast (ff, 1.26 V, -40 C) on a patched copy. The training ended at allpass code 0 of gm band 7 with the end flag raised, against code 7 of band 4 in the clean design, so the code headroom fell from 7 to 0 LSB and the row is missed. The same run also missed the tuning ratio (1.34 against 2.15) and the pole step (35.1 % at the code 15 to 16 step, against 5.14 %).
+
+Another candidate drew the always-on unit of the gm band DAC as one reference unit instead of four. It is not used, because the blocks bench at fast stopped in the allpass band sweep (phase residual 0.536 rad against the fit's 0.05 rad limit) before any training, and a bench crash is no catch.
