@@ -202,12 +202,43 @@ def measure_allpass(run_folder, header, netlist=None, band=NOMINAL_BAND):
     return figures
 
 
-def measure_linearity(run_folder, header, netlist=None, band=NOMINAL_BAND, code=12):
-    """Gain of a 400 mV differential sine against a small one, from the transient deck."""
+def measure_linearity(run_folder, header, netlist=None, band=NOMINAL_BAND, code=12, load_ohm=50.0, load_ff=170.0):
+    """Gain of a 400 mV differential sine against a small one, from the transient deck, with the summers'
+    series R and C as the load."""
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = spice.render(TRAN_DECK, folder, header, netlist, values={"GMCODE": band_bits(band), "APCODE": int(code)})
-    return linearity_figures(spice.figures(spice.run(deck, folder)))
+    if not (load_ohm >= 0 and load_ff > 0):
+        raise MeasurementError(f"summer load {load_ohm} ohm, {load_ff} fF is not a load")
+    deck = spice.render(TRAN_DECK, folder, header, netlist,
+                        values={"GMCODE": band_bits(band), "APCODE": int(code),
+                                "LOAD_OHM": f"{load_ohm:.4g}", "LOAD_F": f"{load_ff:.4g}f"})
+    figures = linearity_figures(spice.figures(spice.run(deck, folder)))
+    figures["ap_limit_mv"] = 1e3 * sine_tanh_limit(figures["ap_large_in_v"], figures["ap_compression_db"])
+    return figures
+
+
+def sine_tanh_limit(amplitude, compression_db):
+    """Limit L of L tanh(x / L) whose fundamental gain for a sine of the given peak amplitude is
+    compression_db below the small-signal gain."""
+    if not (amplitude > 0 and math.isfinite(compression_db) and compression_db < 0):
+        raise MeasurementError(f"no compression to fit: {compression_db} dB at {amplitude} V")
+    target = 10 ** (compression_db / 20)
+    phase = np.linspace(0, 2 * np.pi, 512, endpoint=False)
+    wave = np.sin(phase)
+
+    def gain(limit):
+        return 2 * np.mean(limit * np.tanh(amplitude * wave / limit) * wave) / amplitude
+
+    low, high = amplitude * 1e-2, amplitude * 1e3
+    if not gain(low) < target < gain(high):
+        raise MeasurementError(f"{compression_db} dB at {amplitude} V is outside the tanh range")
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        if gain(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
 
 
 def linearity_figures(printed):
@@ -221,7 +252,7 @@ def linearity_figures(printed):
     small = printed["ap_small_out"] / printed["ap_small_in"]
     large = printed["ap_large_out"] / printed["ap_large_in"]
     return dict(ap_compression_db=20 * math.log10(large / small), ap_large_gain_db=20 * math.log10(large),
-                ap_thd_pct=printed["ap_large_thd"])
+                ap_thd_pct=printed["ap_large_thd"], ap_large_in_v=printed["ap_large_in"])
 
 
 # EVERY BAND, SUMMER-LOADED

@@ -84,6 +84,7 @@ class LaneModel:
                               codes["tap3"] * corner.tap_lsb_mv[2]]) * 1e-3
         self.level = corner.dlev_mv(codes["dlev"]) * 1e-3
         self.limit = corner.summer_limit_mv * 1e-3
+        self.ap_limit = corner.ap_limit_mv * 1e-3 * corner.summer_gain
         self.sigma = corner.total_noise_mv() * 1e-3 if self.noise else 0.0
 
     # SYMBOLS
@@ -121,6 +122,8 @@ class LaneModel:
             if self.signal:
                 low = s - self.last
                 value = float(np.dot(self.reversed, self.symbols[low:s - self.first + 1])) if low >= 0 else 0.0
+                if self.ap_limit:
+                    value = self.ap_limit * math.tanh(value / self.ap_limit)
                 if self.limit:
                     value = self.limit * math.tanh(value / self.limit)
                 # a channel with more precursor, after the summer limit so that it adds exactly

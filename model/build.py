@@ -8,6 +8,7 @@ from filpass import allpass, frontend, slicer, spice, summer
 from model import corner as corners
 
 SLICER_NOISE_MV = 1.0
+LIMIT_BAND, LIMIT_CODE = 4, 12  # allpass compression taken mid-range
 
 
 def measure(folder, header, netlist=None):
@@ -18,6 +19,8 @@ def measure(folder, header, netlist=None):
     figures.update(frontend.measure_chain(folder / "chain", header, netlist))
     figures.update(allpass.measure_bands(folder / "allpass", header, netlist,
                                          figures["summer_load_ohm"], figures["summer_load_ff"]))
+    figures.update(allpass.measure_linearity(folder / "linearity", header, netlist, band=LIMIT_BAND, code=LIMIT_CODE,
+                                             load_ohm=figures["summer_load_ohm"], load_ff=figures["summer_load_ff"]))
     figures.update(summer.measure_summer(folder / "summer", header, netlist))
     figures.update(slicer.measure_slicer(folder / "slicer", header, netlist))
     figures["summer_gain"] = figures["summer_ac_gain"]
@@ -46,6 +49,8 @@ def assemble(name, figures, run=""):
         "summer": f"benches/decks/frontend_ac.sp{where}: single pole fitted up to 3 GHz; limit from a tanh fit "
                   "to summer_sweep.sp",
         "taps_dlev_offset": f"benches/decks/summer_tb.sp{where}: operating point, slicer loads",
+        "allpass_limit": f"benches/decks/allpass_tran.sp{where}: tanh fitted to the compression of a 400 mV sine "
+                         f"at 100 MHz, band {LIMIT_BAND} code {LIMIT_CODE}, summer load",
         "clock_delay": f"benches/decks/clock_delay.sp{where}: data step swept across the clock edge",
         "slicer_offset": f"benches/decks/strongarm_tb.sp{where}: threshold bisection",
         "noise": f"benches/decks/frontend_ac.sp{where}: .noise at the summer output, 1 MHz to 20 GHz",
@@ -56,7 +61,7 @@ def assemble(name, figures, run=""):
         name=name, ui=625e-12, clock_delay_ps=figures["clock_delay_ps"],
         freq_fe=chain["frequency"], frontend=chain["frontend"], freq_ap=grid, allpass=table,
         summer_gain=figures["summer_ac_gain"], summer_tau_ps=figures["summer_ac_tau_ps"],
-        summer_limit_mv=figures["summer_limit_mv"],
+        summer_limit_mv=figures["summer_limit_mv"], ap_limit_mv=figures["ap_limit_mv"],
         tap_lsb_mv=[figures["tap1_lsb_mv"], figures["tap2_lsb_mv"], figures["tap3_lsb_mv"]],
         dlev_lsb_mv=figures["dlev_lsb_mv"], dlev_zero_mv=figures["dlev_zero_mv"],
         offset_lsb_mv=figures["ofs_lsb_mv"], slicer_offset_mv=-figures["slicer_offset_mv"],

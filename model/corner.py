@@ -36,6 +36,7 @@ class CornerModel:
     ap_offset_mv: float = 0.0      # referred to the allpass input
     slicer_noise_mv: float = 1.0   # assumed, input-referred, rms
     summer_limit_mv: float = 0.0   # tanh limit of the summer output, zero for a linear summer
+    ap_limit_mv: float = 0.0       # tanh limit of the allpass, referred to its input, zero for a linear allpass
     data_delay_ps: float = 0.0
     driver: dict = field(default_factory=lambda: {"swing_open_ppd": 1.8, "edge_2080_ps": 60.0, "t0_s": 1e-9})
     sources: dict = field(default_factory=dict)
@@ -47,12 +48,12 @@ class CornerModel:
     def check(self):
         for name in ("ui", "clock_delay_ps", "summer_gain", "summer_tau_ps", "dlev_lsb_mv", "offset_lsb_mv",
                      "noise_mv", "slicer_noise_mv", "slicer_offset_mv", "dlev_zero_mv", "ap_offset_mv", "data_delay_ps",
-                     "summer_limit_mv"):
+                     "summer_limit_mv", "ap_limit_mv"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise CornerError(f"{name} must be a finite number, got {value!r}")
         if not self.ui > 0 or not self.summer_gain > 0 or self.summer_tau_ps < 0 or self.noise_mv < 0 \
-                or self.slicer_noise_mv < 0 or self.summer_limit_mv < 0:
+                or self.slicer_noise_mv < 0 or self.summer_limit_mv < 0 or self.ap_limit_mv < 0:
             raise CornerError("ui and summer gain must be positive, tau and noise not negative")
         self.freq_fe = _grid(self.freq_fe, "freq_fe")
         self.freq_ap = _grid(self.freq_ap, "freq_ap")
@@ -82,11 +83,16 @@ class CornerModel:
         return self.dlev_zero_mv + code * self.dlev_lsb_mv
 
     def compress(self, volts):
-        """Summer output for its linear output, volts."""
-        if not self.summer_limit_mv:
-            return volts
-        limit = self.summer_limit_mv * 1e-3
-        return limit * np.tanh(np.asarray(volts) / limit)
+        """Slicer input for its linear value, volts: the allpass limit, taken at the summer input, then the
+        summer's own."""
+        volts = np.asarray(volts, dtype=float)
+        if self.ap_limit_mv:
+            limit = self.ap_limit_mv * 1e-3 * self.summer_gain
+            volts = limit * np.tanh(volts / limit)
+        if self.summer_limit_mv:
+            limit = self.summer_limit_mv * 1e-3
+            volts = limit * np.tanh(volts / limit)
+        return volts
 
     def total_noise_mv(self):
         return math.hypot(self.noise_mv, self.slicer_noise_mv)

@@ -150,3 +150,21 @@ def test_linearity_missing_or_bad_amplitude_raises():
     with pytest.raises(allpass.MeasurementError):
         allpass.linearity_figures(dict(ap_small_in=0.04, ap_small_out=0.0, ap_large_in=0.4, ap_large_out=0.2,
                                        ap_large_thd=1.0))
+
+
+# COMPRESSION LIMIT
+
+def test_sine_tanh_limit_recovers_known_limit():
+    import numpy as np
+    limit, amplitude = 0.3, 0.4
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    gain = 2 * np.mean(limit * np.tanh(amplitude * np.sin(phase) / limit) * np.sin(phase)) / amplitude
+    found = allpass.sine_tanh_limit(amplitude, 20 * np.log10(gain))
+    assert found == pytest.approx(limit, rel=1e-3)
+    assert allpass.sine_tanh_limit(amplitude, 20 * np.log10(gain) / 2) > 1.5 * limit
+
+
+@pytest.mark.parametrize("amplitude, compression", [(0.4, 0.5), (0.4, float("nan")), (-0.4, -2.0), (0.4, -80.0)])
+def test_sine_tanh_limit_garbled_raises(amplitude, compression):
+    with pytest.raises(allpass.MeasurementError):
+        allpass.sine_tanh_limit(amplitude, compression)

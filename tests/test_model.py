@@ -207,3 +207,37 @@ def test_summer_limit_acts_alike_in_both_eyes():
     margin = stateye.margin(model, codes, noise_mv=0, jitter_ps_rms=0)
     assert margin == pytest.approx(min(even, odd), abs=0.3)
     assert margin < 2e3 * (0.2 - 0.02 - 0.01) - 20
+
+
+# COMPRESSION
+
+def test_allpass_limit_is_taken_at_the_summer_input():
+    model = flat_corner(summer_gain=2.0, ap_limit_mv=100.0)
+    assert float(model.compress(0.001)) == pytest.approx(0.001, rel=1e-4)
+    assert float(model.compress(10.0)) == pytest.approx(0.2, rel=1e-6)
+    assert float(model.compress(-10.0)) == pytest.approx(-0.2, rel=1e-6)
+
+
+def test_both_limits_compress_in_turn():
+    model = flat_corner(summer_gain=1.0, ap_limit_mv=300.0, summer_limit_mv=200.0)
+    expected = 0.2 * np.tanh(0.3 * np.tanh(0.25 / 0.3) / 0.2)
+    assert float(model.compress(0.25)) == pytest.approx(expected, rel=1e-9)
+
+
+def test_bitwise_lane_applies_the_allpass_limit():
+    plain = with_pulse(flat_corner(), {2: 0.4})
+    limited = with_pulse(flat_corner(ap_limit_mv=200.0), {2: 0.4})
+    levels = []
+    for model in (plain, limited):
+        lane = bitwise.LaneModel(model, noise=False)
+        lane.set_codes(gm=4, ap=16)
+        for _ in range(20):
+            lane.next_word()
+        levels.append(np.max(np.abs(lane.inputs_mv)))
+    assert levels[0] == pytest.approx(400.0, rel=1e-3)
+    assert levels[1] == pytest.approx(200.0 * np.tanh(2.0), rel=1e-3)
+
+
+def test_negative_allpass_limit_fails():
+    with pytest.raises(corner.CornerError):
+        flat_corner(ap_limit_mv=-1.0)

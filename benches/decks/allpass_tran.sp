@@ -37,13 +37,18 @@ rl_n sln inn_l 50
 rtl_p inp_l vtt_l 50
 rtl_n inn_l vtt_l 50
 
-* TWO CORES WITH SUMMER INPUT LOAD
+* TWO CORES
 xsmall inp_s inn_s outp_s outn_s vtt_s ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd 0 allpass_core
 xlarge inp_l inn_l outp_l outn_l vtt_l ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd 0 allpass_core
-cs_p outp_s 0 40f
-cs_n outn_s 0 40f
-cl_p outp_l 0 40f
-cl_n outn_l 0 40f
+* both summer inputs per side, as the series R and C of the AC deck
+rs_lp outp_s sp @LOAD_OHM@
+cs_p sp 0 @LOAD_F@
+rs_ln outn_s sn @LOAD_OHM@
+cs_n sn 0 @LOAD_F@
+rl_lp outp_l lp @LOAD_OHM@
+cl_p lp 0 @LOAD_F@
+rl_ln outn_l ln @LOAD_OHM@
+cl_n ln 0 @LOAD_F@
 
 .control
 set num_threads=1
