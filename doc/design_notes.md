@@ -185,3 +185,8 @@ Failures met on the way:
 The planted fault `ap_msb_plate_grounded` wires the bottom plates of the 16-LSB bit of `cap_array` to vss instead of to their switch nodes. The plate is then always in, so allpass codes 0 to 15 give the capacitance of codes 16 to 31 and the poles sit lower at every code. We ran the blocks bench at fast (ff, 1.26 V, -40 C) on a patched copy. The training ended at allpass code 0 of gm band 7 with the end flag raised, against code 7 of band 4 in the clean design, so the code headroom fell from 7 to 0 LSB and the row is missed. The same run also missed the tuning ratio (1.34 against 2.15) and the pole step (35.1 % at the code 15 to 16 step, against 5.14 %).
 
 Another candidate drew the always-on unit of the gm band DAC as one reference unit instead of four. It is not used, because the blocks bench at fast stopped in the allpass band sweep (phase residual 0.536 rad against the fit's 0.05 rad limit) before any training, and a bench crash is no catch.
+
+## Model against the transistor lane
+
+- With the trained codes (allpass at code 0 of band 7 at tt and slow, code 7 of band 4 at fast, phase at the h(-1) null) the model eye was 23 to 54 % above the transistor eye (lane runs at tt, slow and fast before the allpass limit: 293 against 236 mV, 211 against 137 mV, 303 against 246 mV). A least-squares fit of the sampled slicer inputs on the sent symbols showed every symbol weight of the transistors about 11 % under the model's (cursor 197 against 220 mV at tt), while the taps in mV were the same in both, so on the transistors the taps cancelled 8 to 12 mV more than the postcursors held. The same fit on the first lane's run, whose taps had been fitted to the transistors, gave a cursor of 188 against 219 mV, so the 5.8 % agreement found there came from the model's excess gain and its uncancelled postcursors offsetting each other.
+- The allpass compresses a 400 mV sine at 100 MHz by 2.2 dB at tt (1.8 dB at slow, 2.7 dB at fast, band 4 code 12, summer load), and the lane's pad signal reaches about 300 mV. The model now takes the allpass as a tanh whose limit is fitted to that run (356 mV at tt, 398 mV at slow and 312 mV at fast, referred to the allpass input) and applies it at the summer input before the summer's own limit. Recomputed on the same transistor runs, the model eye came to 241 mV at tt (2.4 %), 166 mV at slow (21 %) and 253 mV at fast (2.9 %). The large-sine deck is now loaded by the summers' series R and C instead of 40 fF.
