@@ -41,9 +41,10 @@ def null_distance(corner, band, code, phase):
 
 
 def effective_taps(corner, band, code, phase, pattern="prbs15", precursor_mv=0.0, symbols=32768):
-    """h(k) in mV as the sign-sign loops see them: noise-free slicer inputs through the summer limit,
+    """h(k) in mV as the sign-sign loops see them: noise-free slicer inputs through the allpass and summer limits,
     least-squares fitted on a(n+2)..a(n-3) over the samples whose cursor symbol is +1 (the error
-    samples on ones). Keys -2..3, with h0 the level that dLev should reach."""
+    samples on ones), then h0..h3 moved to the sign-sign rest point. Keys -2..3, with h0 the level that dLev
+    should reach."""
     from model import bitwise
     q, _ = pulse.samples(corner, band, code, pulse.instant(corner, phase))
     peak = int(np.argmax(q))
@@ -51,14 +52,23 @@ def effective_taps(corner, band, code, phase, pattern="prbs15", precursor_mv=0.0
     a, _ = bitwise.prbs_symbols(order, tap, symbols, (1 << order) - 1)
     index = np.arange(q.size + 2, symbols - 2)
     y = np.array([np.dot(q, a[n - np.arange(q.size)]) for n in index])
-    if corner.summer_limit_mv:
-        limit = corner.summer_limit_mv * 1e-3
-        y = limit * np.tanh(y / limit)
-    y = y * 1e3 + precursor_mv * a[index - peak + 2]
+    y = corner.compress(y) * 1e3 + precursor_mv * a[index - peak + 2]
     ones = a[index - peak] > 0
     keys = [-2, -1, 1, 2, 3]
     columns = [a[index[ones] - peak - k] for k in keys] + [np.ones(int(ones.sum()))]
     fit, *_ = np.linalg.lstsq(np.column_stack(columns), y[ones], rcond=None)
     taps = {k: float(value) for k, value in zip(keys, fit)}
     taps[0] = float(fit[-1])
+
+    # SIGN-SIGN REST POINT
+    # Through the limits the levels are skewed, and sign-sign loops settle where the conditional medians
+    # of the residual agree, not where the least-squares fit puts them, so dLev and the taps move there.
+    symbols = {k: a[index[ones] - peak - k] for k in keys}
+    levels = y[ones] - taps[-2] * symbols[-2] - taps[-1] * symbols[-1]
+    for _ in range(60):
+        residual = levels - taps[0] - sum(taps[k] * symbols[k] for k in (1, 2, 3))
+        taps[0] += float(np.median(residual))
+        for k in (1, 2, 3):
+            residual = levels - taps[0] - sum(taps[j] * symbols[j] for j in (1, 2, 3))
+            taps[k] += float(np.median(residual[symbols[k] > 0]) - np.median(residual[symbols[k] < 0])) / 2
     return taps
