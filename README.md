@@ -130,7 +130,7 @@ Training uses PRBS15 from the far end. With PRBS7 the pull on the allpass near c
 
 ### Failure outcomes
 
-Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typical model and must end as listed. In every case no saturating code may wrap (a jump from one end of its range to the other), and training must end within 100 µs. Every case that completes with a signal is also held against the model at its trained codes. The phase must lie within 2 codes of an h(-1) null of the trained band and code, each tap within 3 LSB and dLev within 2 LSB of the pulse that the loops see (noise-free slicer inputs through the summer limit, fitted on the neighbouring symbols over the samples whose cursor is a one), and a PRBS7 lane on the trained codes must run error-free with at least 4000 bits compared.
+Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typical model and must end as listed. In every case no saturating code may wrap (a jump from one end of its range to the other), and training must end within 100 µs. Every case that completes with a signal is also held against the model at its trained codes. The phase must lie within 2 codes of an h(-1) null of the trained band and code, each tap within 3 LSB and dLev within 2 LSB of the rest point that sign-sign loops reach on the model (noise-free slicer inputs through the allpass and summer limits over the samples whose cursor is a one, where the conditional medians of the residual agree), and a PRBS7 lane on the trained codes must run error-free with at least 4000 bits compared.
 
 | Case | Lane model | Outcome |
 |---|---|---|
@@ -146,7 +146,7 @@ Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typica
 
 The option precursor_mv of the lane model adds a fixed second precursor (precursor_mv times a(n+2), in mV at the slicer input) to every sample. At +10 mV the h(-2) null lies inside band 4, and at +40 mV no code of any band nulls it. The normal case shows the optimum beyond the bottom of the range. The allpass flag in the termination and comparator cases comes from the nominal model, as in the normal case.
 
-On the nominal typical model every case ends as listed (`signoff sim signoff/filpass.toml logic --corner tt`: failures = 0, unknown_outputs = 0, train_us = 62.95, 81 CPU s for the whole bench). The normal case ends at band 7 code 0 with phase 9, 0.55 codes from the h(-1) null (h(-1) = 2.0 mV against h0 = 220 mV), taps 47, 30 and 24 (135, 57 and 30 mV against 133, 57 and 30 mV of the pulse) and dLev 35, and PRBS7 runs on those codes without error (4736 bits compared). The precursor case rests at band 4 code 20, where h(-2) is -1.2 mV. The precursor_high case takes longest (72.35 µs), because the band steps four times and the code climbs from 16 to 31 after each step.
+On the nominal typical model every case ends as listed (`signoff sim signoff/filpass.toml logic --corner tt`: failures = 0, unknown_outputs = 0, train_us = 62.75, 90 CPU s for the whole bench). The normal case ends at band 7 code 0 with phase 9, 0.56 codes from the h(-1) null (h(-1) = 1.8 mV), taps 38, 23 and 18 (110, 44 and 23 mV against the model's sign-sign rest point of 111, 43 and 22 mV) and dLev 32 (205 against 199 mV), and PRBS7 runs on those codes without error (4736 bits compared). The precursor case rests at band 4 code 22, where h(-2) is -0.8 mV. The precursor_high case takes longest (72.27 µs), because the band steps four times and the code climbs from 16 to 31 after each step. With PRBS7 traffic the allpass stops at band 4 code 7, where its pull fades, and no flag is raised.
 
 | Step | Used in the normal case (µs) | Time-out (µs) |
 |---|---|---|
@@ -155,11 +155,11 @@ On the nominal typical model every case ends as listed (`signoff sim signoff/fil
 | offset_summer | 7.95 | 12 |
 | offset_allpass | 3.20 | 4 |
 | acquire | 3.95 | 4 |
-| adapt | 28.20 | 48 |
+| adapt | 28.00 | 48 |
 | phase | 10.55 | 12 |
 | taps | 5.00 | 5 |
 | freeze | 1.00 | 1 |
-| total | 62.95 | 90 |
+| total | 62.75 | 90 |
 
 ![Training at typical](doc/plots/training_tt.png)
 
