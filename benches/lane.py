@@ -230,7 +230,10 @@ def lane_figures(wave, codes, bits, stop, demux=True, dlev_mv=None, guard_mv=ERR
         return figures
     figures["latency_ui"] = measure.word_latency(edges[:len(words)], shift, DRIVER_T0, UI)
     figures["received_words"] = len(words)
-    figures["_words"] = [sum(int(bit > 0) << k for k, bit in enumerate(word)) for word, _ in words]
+    # whole words of sent bits only; the driver holds its last bit after them
+    first = -(-shift // measure.WORD_BITS)
+    last = (len(bits) + shift) // measure.WORD_BITS
+    figures["_words"] = [sum(int(bit > 0) << k for k, bit in enumerate(word)) for word, _ in words[first:last]]
 
     # ERROR BITS AGAINST THE SLICER INPUT
     # err0 of word j judged the even sample of its bit 0, err1 the odd sample of its bit 1.

@@ -147,3 +147,12 @@ def test_trained_codes_missing_fail():
     del codes["phase"]
     with pytest.raises(SystemExit):
         lane.trained_codes({"codes": codes}, 195.0)
+
+
+def test_checker_words_hold_only_sent_bits():
+    wave, codes, bits, stop = synthetic_run()
+    words = lane.lane_figures(wave, codes, bits, stop)["_words"]
+    stream = [(word >> k) & 1 for word in words for k in range(8)]
+    # the first whole word starts at received bit 8, sent bit 8 - SHIFT
+    assert stream == bits[8 - SHIFT:8 - SHIFT + len(stream)].tolist()
+    assert 8 - SHIFT + len(stream) <= len(bits) < 8 - SHIFT + len(stream) + 8
