@@ -19,33 +19,52 @@ The lane trains itself. At every corner the bench first runs the block simulatio
 
 ## Results
 
-Every figure below is from the schematic (kit transistors with junction areas from the kit's pre-layout estimate and estimated wire loads), simulated in ngspice 45. Nothing is extracted yet. The run that made each figure is named beside it.
+Figures marked schematic are from kit transistors with the kit's pre-layout junction areas and estimated wire loads, simulated in ngspice 45. Nothing is extracted yet. Figures marked model come from the corner model that the same run built from its own block simulations, and the training figures from the RTL trained on that model in Icarus.
 
-Runs: `lane tt` is `signoff sim signoff/filpass.toml lane --corner tt`, and `blocks CORNER` the same for bench `blocks`, at the commit that carries this README.
+Runs: `lane` is `signoff sim signoff/filpass.toml lane --corner tt,slow,fast` and `blocks` the same for bench `blocks`, both at the commit that carries this README. `logic` is `signoff sim signoff/filpass.toml logic --corner tt`.
 
 | Figure | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 | 0 | 0 | 0 | lane | schematic |
 | PRBS7 bits compared (260 sent, 40 warm-up) | 127 or more | 220 | 220 | 220 | lane | schematic |
-| Latency, channel input to word (UI) | | 16 | | | lane tt | schematic |
-| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 252 | -59 (see note) | 245 | lane | schematic |
-| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.71 | 0 (see note) | 0.73 | lane | schematic |
-| Energy, summed block by block (pJ/bit) | 20 or less at tt | 6.40 | 5.31 | 7.45 | blocks | schematic |
-| Allpass pole tuning ratio | 2.0 or more | 2.25 | 2.39 | 2.12 | blocks | schematic |
-| Largest allpass pole step (%) | 5 or less | 4.13 | 4.55 | 3.76 | blocks | schematic |
-| Allpass flatness 50 to 800 MHz, worst code (dB) | 1.0 or less | 0.75 | 1.48 | 0.30 | blocks | schematic |
-| Allpass in-band gain, worst code (dB) | | -0.19 | -1.48 | +1.10 | blocks | schematic |
+| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 241 | 185 | 260 | lane | schematic |
+| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.68 | 0.76 | 0.65 | lane | schematic |
+| Model eye, same bits, codes and instants (mV) | | 220 | 165 | 224 | lane | model |
+| Model eye against the transistor eye (%) | 20 or less | 10.8 | 11.1 | 15.2 | lane | model, schematic |
+| Latency, driver bit to the word clock edge that presents it (UI) | | 15.8 | 16.5 | 15.6 | lane | schematic |
+| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 1.92 | 1.78 | 2.02 | lane | |
+| Training time (µs) | 100 or less | 62.8 | 56.9 | 51.4 | lane | model, RTL |
+| Allpass code and gm band after training | | 0, 7 | 0, 7 | 4, 4 | lane | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 0 | 0 | 4 | lane | model, RTL |
+| Taps 1, 2, 3 and dLev after training (codes) | | 38, 23, 18, 32 | 37, 26, 18, 23 | 40, 23, 18, 33 | lane | model, RTL |
+| Bench phase code after training (19.53 ps a step) | | 9 | 17 | 44 | lane | model, RTL |
+| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 96 | 54 | 96 | lane | model |
+| Energy, summed block by block (pJ/bit) | 20 or less at tt | 6.30 | 5.22 | 7.33 | blocks | schematic |
+| Allpass pole tuning ratio, worst band | 2.0 or more | 2.29 | 2.42 | 2.15 | blocks | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.76 | 4.86 | 5.14 | blocks | schematic |
+| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 2.52 | 2.92 | 2.29 | blocks | schematic |
+| Allpass flatness at band 7, worst code (dB) | | 1.16 | 2.45 | 0.71 | blocks | schematic |
+| Allpass in-band gain, worst code of every band (dB) | | -2.54 | -3.62 | -1.48 | blocks | schematic |
 | Clock delay, clk800 crossing to sampling instant (ps) | | 284 | 410 | 195 | blocks | schematic |
-| Data delay, pad to summer output (ps) | | 1159 | 1275 | 1108 | blocks | schematic |
-| Tap-1 loop, odd sampling instant to even summer 90 % (ps) | within 625 | 304 | 415 | 234 | blocks | schematic |
+| Data delay, pad to summer output (ps) | | 1215 | 1370 | 1164 | blocks | schematic |
 | Summer output common mode, every tap at full scale (V) | | 0.73 | 0.64 | 0.81 | blocks | schematic |
 | Summer input at 5 % compression, every tap at full scale (mV) | | 172 | 130 | 170 | blocks | schematic |
 | Input capacitance per side at 800 MHz (fF) | 200 (channel budget) | 206 | 225 | 188 | blocks | schematic |
 | Termination per side at code 16, before calibration (ohm) | 46.5 to 53.5 after calibration | 50.1 | 57.9 | 43.0 | blocks | schematic |
+| Tap-1 loop, odd sampling instant to even summer 90 % (ps) | within 625 | 304 | 415 | 234 | first lane's blocks runs, now `make sweeps` | schematic |
+| Logic bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | logic | RTL, model |
 
-The lane runs use the typical codes at every corner. The lane bench reads the eye at the typical clock delay (284 ps) at every corner, so the slow eye is read about 126 ps early and is not the eye that the slow slicers see, although they made no error. The gm band is held at 4 in every `blocks` run. The termination row of the specification is judged after calibration, which is not built yet, so the figure above is the untrimmed leg. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
+The allpass is judged with both summer inputs as its load at every code of every gm band that training can select, so its flatness and step rows are no longer the band-4 figures with a 40 fF load of the first lane. Training leaves the allpass at the bottom of its range at tt and slow, because this allpass adds a second precursor at every code there (design notes, allpass loop and code headroom). The transistor error bits never rise at tt and fast for slicer inputs up to 268 mV with dLev near 205 mV, while at slow they match the slicer input in all 44 judged samples, so the error slicer's threshold on the transistors sits well above its DAC level (the figures are `error_bit_mismatches` of 4, 0 and 16 out of 42, 44 and 49). The statistical margin at the trained phase is about 20 mV under its best, which lies about four phase codes later than the h(-1) null. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
 
-A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared.
+A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared, and the margin at 1e-12 is a model estimate under the noise and jitter that it states.
+
+![Eye at typical](doc/plots/eye_tt.png)
+
+The eye is the even data-slicer input of the `lane` run at tt (schematic), folded on its sampling instant, made by `benches/plot_eye.py`.
+
+![Model margin at typical](doc/plots/margin_tt.png)
+
+The margin scan is the model of the same run at its trained codes against the bench phase, made by `benches/plot_margin.py`.
 
 ## Training at each corner
 
@@ -202,9 +221,6 @@ The channel is the project's own model and no compliance with a standard is clai
 
 ![Channel loss](doc/plots/channel_loss.png)
 
-![Eye at typical](doc/plots/eye_tt.png)
-
-The eye is the even data-slicer input of the `lane tt` run (schematic), folded on its sampling instant, made by `benches/plot_eye.py`.
 
 ## Sign-off
 

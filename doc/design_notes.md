@@ -190,3 +190,8 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 
 - With the trained codes (allpass at code 0 of band 7 at tt and slow, code 7 of band 4 at fast, phase at the h(-1) null) the model eye was 23 to 54 % above the transistor eye (lane runs at tt, slow and fast before the allpass limit: 293 against 236 mV, 211 against 137 mV, 303 against 246 mV). A least-squares fit of the sampled slicer inputs on the sent symbols showed every symbol weight of the transistors about 11 % under the model's (cursor 197 against 220 mV at tt), while the taps in mV were the same in both, so on the transistors the taps cancelled 8 to 12 mV more than the postcursors held. The same fit on the first lane's run, whose taps had been fitted to the transistors, gave a cursor of 188 against 219 mV, so the 5.8 % agreement found there came from the model's excess gain and its uncancelled postcursors offsetting each other.
 - The allpass compresses a 400 mV sine at 100 MHz by 2.2 dB at tt (1.8 dB at slow, 2.7 dB at fast, band 4 code 12, summer load), and the lane's pad signal reaches about 300 mV. The model now takes the allpass as a tanh whose limit is fitted to that run (356 mV at tt, 398 mV at slow and 312 mV at fast, referred to the allpass input) and applies it at the summer input before the summer's own limit. Recomputed on the same transistor runs, the model eye came to 241 mV at tt (2.4 %), 166 mV at slow (21 %) and 253 mV at fast (2.9 %). The large-sine deck is now loaded by the summers' series R and C instead of 40 fF.
+
+## Error bits on the transistors
+
+- The lane bench compares each error bit of the words with the slicer input that it judged, less dLev from the DAC steps of the same run. At slow every one of 44 judged error bits matched. At tt and fast the error bits never rose, although the slicer input reached 268 mV against a dLev of about 205 mV (4 mismatches of 42 at tt, 16 of 49 at fast). The first lane's run at tt, with the static demux, shows the same, so it is the error slicer and not the leaner demux. The StrongARM bench already shows a reference-pair gain of about 1.14 at a 0.6 V common mode (113.6 mV of threshold for 100 mV of reference), and the summer output sits at 0.73 V at tt and 0.81 V at fast. This is left for the corner repairs, where the error slicer's threshold will be measured at the summer's common mode and taken into the model.
+- The RTL checker first counted 8 to 14 errors on error-free runs, because it was fed the words after the last sent bit, where the driver holds its level. It now gets only the whole words of sent bits, and agrees with the bench's own count.
