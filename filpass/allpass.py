@@ -27,8 +27,8 @@ class MeasurementError(ValueError):
     pass
 
 
-def read_sweep(path):
-    """Read the AC data file: rows of frequency, code, real and imaginary part of H."""
+def read_rows(path, columns):
+    """Numeric rows of an AC data file, each of the given number of finite values; other lines are skipped."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no AC data")
@@ -41,18 +41,27 @@ def read_sweep(path):
             values = [float(x) for x in fields]
         except ValueError as exc:
             raise MeasurementError(f"{path}:{number}: unreadable row") from exc
-        if len(values) != 4 or not all(math.isfinite(x) for x in values):
-            raise MeasurementError(f"{path}:{number}: expected four finite numbers")
+        if len(values) != columns or not all(math.isfinite(x) for x in values):
+            raise MeasurementError(f"{path}:{number}: expected {columns} finite numbers")
         rows.append(values)
     if not rows:
         raise MeasurementError(f"{path}: no data rows")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def by_code(data, code_column):
+    """{code: (f, H)} from rows of frequency, ..., code, real part, imaginary part."""
     sweep = {}
-    for code in np.unique(data[:, 1]):
-        part = data[data[:, 1] == code]
+    for code in np.unique(data[:, code_column]):
+        part = data[data[:, code_column] == code]
         order = np.argsort(part[:, 0])
-        sweep[int(round(code))] = (part[order, 0], part[order, 2] + 1j * part[order, 3])
+        sweep[int(round(code))] = (part[order, 0], part[order, code_column + 1] + 1j * part[order, code_column + 2])
     return sweep
+
+
+def read_sweep(path):
+    """Read the AC data file: rows of frequency, code, real and imaginary part of H."""
+    return by_code(read_rows(path, 4), 1)
 
 
 def check_sweep(sweep):
@@ -258,34 +267,8 @@ def linearity_figures(printed):
 # EVERY BAND, SUMMER-LOADED
 def read_bands(path):
     """Read frequency, band, code, real and imaginary part rows into {band: {code: (f, H)}}."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no AC data")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or not re.match(r"^[-+0-9.]", fields[0]):
-            continue
-        try:
-            values = [float(x) for x in fields]
-        except ValueError as exc:
-            raise MeasurementError(f"{path}:{number}: unreadable row") from exc
-        if len(values) != 5 or not all(math.isfinite(x) for x in values):
-            raise MeasurementError(f"{path}:{number}: expected five finite numbers")
-        rows.append(values)
-    if not rows:
-        raise MeasurementError(f"{path}: no data rows")
-    data = np.array(rows)
-    bands = {}
-    for band in np.unique(data[:, 1]):
-        part = data[data[:, 1] == band]
-        sweep = {}
-        for code in np.unique(part[:, 2]):
-            rows_code = part[part[:, 2] == code]
-            order = np.argsort(rows_code[:, 0])
-            sweep[int(round(code))] = (rows_code[order, 0], rows_code[order, 3] + 1j * rows_code[order, 4])
-        bands[int(round(band))] = sweep
-    return bands
+    data = read_rows(path, 5)
+    return {int(round(band)): by_code(data[data[:, 1] == band], 2) for band in np.unique(data[:, 1])}
 
 
 def summarize_bands(bands, nominal=NOMINAL_BAND):
