@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks channel model sweeps plots test pytest signoff pending clean
+.PHONY: all venv lane blocks logic channel model sweeps plots test pytest signoff pending clean
 
 all: test
 
@@ -25,6 +25,10 @@ lane: $(PY)
 
 blocks: $(PY)
 	signoff sim signoff/filpass.toml blocks --corner tt
+
+logic: $(PY)
+	signoff sim signoff/filpass.toml logic --corner tt
+	$(PY) benches/logic/plot_training.py
 
 # the model's typical parameters, from its own block runs
 BLOCKS_HEADER ?= build/signoff/filpass.sim.blocks/spec/blocks/tt/header.spice

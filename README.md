@@ -228,14 +228,14 @@ The project is judged by `signoff`, a tool that it needs and does not contain. `
 
 ## Setting up and running
 
-On a fresh machine with the tools of the kit installed (ngspice 45, the SG13G2 PDK under `$PDK_ROOT`, `signoff`):
+On a fresh machine with the tools of the kit installed (ngspice 45, the SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog, `signoff`):
 
 ```
 make lane    # the whole transistor lane at typical, with its results
 make test    # pytest, then signoff run on every configuration, then signoff/pending
 ```
 
-The Makefile builds a Python virtual environment in `.venv` from `requirements.txt` (numpy, scipy, scikit-rf, cocotb, pytest, matplotlib, all served as named). `.ci/run` calls `make test`.
+The Makefile builds a Python virtual environment in `.venv` from `requirements.txt` (numpy, scipy, scikit-rf, cocotb, pytest, matplotlib, all served as named). `.ci/run` installs make, git, patch and Icarus when they are missing, calls `make test` and prints the CPU and wall time of the whole run at its end.
 
 | Command | What it does |
 |---|---|
@@ -244,7 +244,8 @@ The Makefile builds a Python virtual environment in `.venv` from `requirements.t
 | `make model` | rewrites `model/nominal_tt.json` from a typical blocks run |
 | `make sweeps` | the tap-1 loop, summer start-up and allpass linearity runs that the blocks bench leaves out |
 | `make channel` | regenerates `channel/channel.spice` and `channel/channel.s4p` |
-| `make plots` | the PNG plots in `doc/plots/` from the last `make lane` run |
+| `make plots` | the channel loss, the eye and the margin scan in `doc/plots/` from the last `make lane` run (`LANE_RUN=` names another run folder) |
+| `make logic` | the logic bench around the nominal model, which also redraws `doc/plots/training_tt.png` |
 
 ## Documents
 
