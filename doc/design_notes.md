@@ -182,7 +182,7 @@ Failures met on the way:
 
 ## Faults
 
-The planted fault `ap_msb_plate_grounded` wires the bottom plates of the 16-LSB bit of `cap_array` to vss instead of to their switch nodes. The plate is then always in, so allpass codes 0 to 15 give the capacitance of codes 16 to 31 and the poles sit lower at every code. We ran the blocks bench at fast (ff, 1.26 V, -40 C) on a patched copy. The training ended at allpass code 0 of gm band 7 with the end flag raised, against code 7 of band 4 in the clean design, so the code headroom fell from 7 to 0 LSB and the row is missed. The same run also missed the tuning ratio (1.34 against 2.15) and the pole step (35.1 % at the code 15 to 16 step, against 5.14 %).
+The planted fault `ap_msb_plate_grounded` wires the bottom plates of the 16-LSB bit of `cap_array` to vss instead of to their switch nodes. The plate is then always in, so allpass codes 0 to 15 give the capacitance of codes 16 to 31 and the poles sit lower at every code. We ran the blocks bench at fast (ff, 1.26 V, -40 C) on a patched copy. The training ended at allpass code 0 of gm band 7 with the end flag raised, against code 7 of band 4 in the clean design, so the code headroom fell from 7 to 0 LSB and the row is missed. That run came before the model took the allpass limit, which moved the clean design's code at fast to 4, and the fault was not run again since then. The faults check of `signoff run` does not count it yet, because the row also fails at tt and slow without the fault. The same run also missed the tuning ratio (1.34 against 2.15) and the pole step (35.1 % at the code 15 to 16 step, against 5.14 %).
 
 Another candidate drew the always-on unit of the gm band DAC as one reference unit instead of four. It is not used, because the blocks bench at fast stopped in the allpass band sweep (phase residual 0.536 rad against the fit's 0.05 rad limit) before any training, and a bench crash is no catch.
 
