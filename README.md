@@ -56,6 +56,8 @@ Runs: `lane` is `signoff sim signoff/filpass.toml lane --corner tt,slow,fast` an
 
 The allpass is judged with both summer inputs as its load at every code of every gm band that training can select, so its flatness and step rows are no longer the band-4 figures with a 40 fF load of the first lane. Training leaves the allpass at the bottom of its range at tt and slow, because this allpass adds a second precursor at every code there (design notes, allpass loop and code headroom). The transistor error bits never rise at tt and fast for slicer inputs up to 268 mV with dLev near 205 mV, while at slow they match the slicer input in all 44 judged samples, so the error slicer's threshold on the transistors sits well above its DAC level (the figures are `error_bit_mismatches` of 4, 0 and 16 out of 42, 44 and 49). The statistical margin at the trained phase is about 20 mV under its best, which lies about four phase codes later than the h(-1) null. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
 
+The whole of CI (`.ci/run` on a clean clone, 8 cores) took 1300 s of wall time and 74 CPU minutes, of which the `signoff run` benches took 883 s and the fault checks 334 s. The lane bench takes about 14 CPU minutes a corner with its model runs and training, the blocks bench about 4.5 and the logic bench 1.5.
+
 A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared, and the margin at 1e-12 is a model estimate under the noise and jitter that it states.
 
 ![Eye at typical](doc/plots/eye_tt.png)
