@@ -10,9 +10,7 @@ from scipy.optimize import least_squares
 from filpass import spice
 
 ROOT = Path(__file__).resolve().parent.parent
-AC_DECK = ROOT / "benches" / "decks" / "allpass_ac.sp"
 TRAN_DECK = ROOT / "benches" / "decks" / "allpass_tran.sp"
-DATA_FILE = "allpass_ac.dat"
 BANDS_DECK = ROOT / "benches" / "decks" / "allpass_bands_ac.sp"
 BANDS_FILE = "allpass_bands_ac.dat"
 BANDS = 8
@@ -57,11 +55,6 @@ def by_code(data, code_column):
         order = np.argsort(part[:, 0])
         sweep[int(round(code))] = (part[order, 0], part[order, code_column + 1] + 1j * part[order, code_column + 2])
     return sweep
-
-
-def read_sweep(path):
-    """Read the AC data file: rows of frequency, code, real and imaginary part of H."""
-    return by_code(read_rows(path, 4), 1)
 
 
 def check_sweep(sweep):
@@ -191,24 +184,6 @@ def band_bits(band):
     if not 0 <= int(band) <= 7:
         raise MeasurementError(f"gm band {band} outside 0..7")
     return int(band)
-
-
-def measure_allpass(run_folder, header, netlist=None, band=NOMINAL_BAND):
-    """Render and run the AC deck at one corner, and return the allpass figures."""
-    folder = Path(run_folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    data = folder / DATA_FILE
-    if data.exists():
-        data.unlink()
-    deck = spice.render(AC_DECK, folder, header, netlist, values={"GMCODE": band_bits(band)})
-    printed = spice.figures(spice.run(deck, folder))
-    if "ap_idd_ma" not in printed:
-        raise MeasurementError("AC deck printed no supply current")
-    figures = summarize(read_sweep(data))
-    figures["ap_power_mw"] = printed["ap_idd_ma"] * printed["ap_vdd"]
-    figures["ap_vtt_v"] = printed["ap_vtt"]
-    figures["ap_out_cm_v"] = printed["ap_out_cm"]
-    return figures
 
 
 def measure_linearity(run_folder, header, netlist=None, band=NOMINAL_BAND, code=12, load_ohm=50.0, load_ff=170.0):

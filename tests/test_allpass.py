@@ -21,10 +21,10 @@ def sweep_of(scales, **kw):
     return {code: (FREQ, ideal(scale, **kw)) for code, scale in enumerate(scales)}
 
 
-def write(path, sweep):
-    lines = [" frequency code hr hi"]
+def write(path, sweep, band=4):
+    lines = [" frequency band code hr hi"]
     for code, (f, h) in sweep.items():
-        lines += [f"{x:.9e} {code} {v.real:.12e} {v.imag:.12e}" for x, v in zip(f, h)]
+        lines += [f"{x:.9e} {band} {code} {v.real:.12e} {v.imag:.12e}" for x, v in zip(f, h)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -85,28 +85,30 @@ def test_worst_flatness_and_gain_picked_in_either_order():
 
 
 def test_file_round_trip(tmp_path):
-    path = tmp_path / allpass.DATA_FILE
+    path = tmp_path / "allpass_bands_ac.dat"
     write(path, sweep_of([1.0, 0.8]))
-    result = allpass.summarize(allpass.read_sweep(path))
+    bands = allpass.read_bands(path)
+    assert list(bands) == [4]
+    result = allpass.summarize(bands[4])
     assert result["ap_tuning_ratio"] == pytest.approx(1.25, rel=1e-4)
 
 
 def test_missing_file_raises(tmp_path):
     with pytest.raises(allpass.MeasurementError):
-        allpass.read_sweep(tmp_path / "absent.dat")
+        allpass.read_bands(tmp_path / "absent.dat")
 
 
 def test_garbled_file_raises(tmp_path):
-    path = tmp_path / allpass.DATA_FILE
-    path.write_text(" frequency code hr hi\n1e6 0 0.5\n")
+    path = tmp_path / "allpass_bands_ac.dat"
+    path.write_text(" frequency band code hr hi\n1e6 4 0 0.5\n")
     with pytest.raises(allpass.MeasurementError):
-        allpass.read_sweep(path)
-    path.write_text("1e6 0 nan 0\n")
+        allpass.read_bands(path)
+    path.write_text("1e6 4 0 nan 0\n")
     with pytest.raises(allpass.MeasurementError):
-        allpass.read_sweep(path)
+        allpass.read_bands(path)
     path.write_text("\n")
     with pytest.raises(allpass.MeasurementError):
-        allpass.read_sweep(path)
+        allpass.read_bands(path)
 
 
 def test_single_code_or_short_sweep_raises():
