@@ -46,13 +46,18 @@ def flag_names(flags):
     return [name for bit, name in enumerate(FLAG_NAMES) if flags >> bit & 1]
 
 
-async def reset(dut, cycles=4):
+def hold_in_reset(dut):
+    """Reset asserted and every other input at a known value."""
     dut.rst_n.value = 0
     dut.lane.value = 0
     dut.cal_out.value = 0
     dut.reg_addr.value = 0
     dut.reg_write.value = 0
     dut.reg_wdata.value = 0
+
+
+async def reset(dut, cycles=4):
+    hold_in_reset(dut)
     cocotb.start_soon(Clock(dut.clk200, PERIOD_NS, unit="ns").start())
     await ClockCycles(dut.clk200, cycles)
     await FallingEdge(dut.clk200)

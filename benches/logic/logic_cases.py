@@ -7,7 +7,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
-from lane_loop import PERIOD_NS, LaneLoop, reset
+from lane_loop import PERIOD_NS, LaneLoop, hold_in_reset, reset
 
 RESULTS = os.environ.get("LOGIC_RESULTS", "logic_results.jsonl")
 
@@ -34,12 +34,7 @@ async def reset_outputs(dut):
         for name in OUTPUTS:
             masks[name] |= unknown_mask(getattr(dut, name))
 
-    dut.rst_n.value = 0
-    dut.lane.value = 0
-    dut.cal_out.value = 0
-    dut.reg_addr.value = 0
-    dut.reg_write.value = 0
-    dut.reg_wdata.value = 0
+    hold_in_reset(dut)
     await Timer(1, unit="ns")
     sample()
     cocotb.start_soon(Clock(dut.clk200, PERIOD_NS, unit="ns").start())
