@@ -147,7 +147,7 @@ Training starts at reset release (or a restart written to CONTROL) and walks thr
 - **Allpass at an end.** When h(-2) has no null inside the range of any band, training still completes with the code at the end that comes nearest and the ap_end flag, and STATUS stays none. On the nominal model h(-2) is negative at every code of every band at the h(-1) null (-1.8 mV at code 0 to -21.5 mV at code 31 in band 4), so the code falls to 0, the band steps up to 7, and training ends at band 7 code 0 with ap_end set. This is the best eye of that model and a property of the present allpass, not a failure of the logic.
 - **Words and PRBS7.** word16 carries two 8-bit words, with w0 of the older word in bit 0 and bits in time order, and word16_valid marks each new word at 100 MHz. The checker locks after two clean self-consistent words (b[i] = b[i-6] xor b[i-7], all-zero words excluded), then runs its own register and counts each wrong bit once. Four words in a row with 4 or more errors drop the lock. CONTROL.loopback checks the generator's own output.
 
-Training uses PRBS15 from the far end. With PRBS7 the pull on the allpass near code 0 is weak and of the wrong sign on the nominal model, because the short pattern ties a(n+2) to products of other symbols that the sign of the error sees. Over about 40000 error samples on ones at the h(-1) null with the taps at the pulse, E[sign(e)·d(n+2)] at code 0 is +0.013 (band 4) and +0.020 (band 7) with PRBS7, against -0.032 and -0.016 with PRBS15.
+Training uses PRBS15 from the far end. With PRBS7 the pull on the allpass near code 0 is weak and of the wrong sign on the nominal model as it stood before it took the allpass limit (linear model), because the short pattern ties a(n+2) to products of other symbols that the sign of the error sees. Over about 40000 error samples on ones at the h(-1) null with the taps at the pulse, E[sign(e)·d(n+2)] at code 0 is +0.013 (band 4) and +0.020 (band 7) with PRBS7, against -0.032 and -0.016 with PRBS15.
 
 ### Failure outcomes
 

@@ -195,3 +195,9 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 
 - The lane bench compares each error bit of the words with the slicer input that it judged, less dLev from the DAC steps of the same run. At slow every one of 44 judged error bits matched. At tt and fast the error bits never rose, although the slicer input reached 268 mV against a dLev of about 205 mV (4 mismatches of 42 at tt, 16 of 49 at fast). The first lane's run at tt, with the static demux, shows the same, so it is the error slicer and not the leaner demux. The StrongARM bench already shows a reference-pair gain of about 1.14 at a 0.6 V common mode (113.6 mV of threshold for 100 mV of reference), and the summer output sits at 0.73 V at tt and 0.81 V at fast. This is left for the corner repairs, where the error slicer's threshold will be measured at the summer's common mode and taken into the model.
 - The RTL checker first counted 8 to 14 errors on error-free runs, because it was fed the words after the last sent bit, where the driver holds its level. It now gets only the whole words of sent bits, and agrees with the bench's own count.
+
+## Training at every corner
+
+- The first lane runs on trained codes stopped at tt and slow on `singular matrix` warnings. The lane's operating point tried gmin stepping first, which hit singular matrices on internal nodes of the TSPC flip-flops and failed before source stepping converged. The run itself had completed, but the bench fails any deck that prints such a line. The lane deck now sets `gminsteps=0`, and its operating point goes straight to source stepping (15 s at tt instead of about 50 s).
+- Those runs also gave the transistors the logic's termination and offset codes (t = 30 at slow, 7 at fast). Those codes came from the model's ideal replica and mismatch-free offsets, not from any transistor calibration, so the lane now keeps 16, 32 and 32 and prints the logic's codes beside them (`code_logic_t`, `code_logic_ofse`, `code_logic_ofso`).
+- Once the nominal model took the allpass limit, the logic bench failed 16 checks, and then 2 after its reference took the limit too. The reference gave each tap the least-squares fit of the compressed slicer inputs, while sign-sign loops settle where the conditional medians of the residual agree, and through the limits those differ by 6 to 8 mV on tap 2. The reference now moves dLev and the taps to that sign-sign rest point, and the bench passes without a wider tolerance.
