@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks logic channel model sweeps plots test pytest signoff pending clean
+.PHONY: all venv lane blocks logic channel model sweeps plots passives crossings test pytest signoff pending clean
 
 all: test
 
@@ -29,6 +29,15 @@ blocks: $(PY)
 logic: $(PY)
 	signoff sim signoff/filpass.toml logic --corner tt
 	$(PY) benches/logic/plot_training.py
+
+# BLOCKS AWAY FROM THE LOCKED CORNERS
+# the crossings that CI also runs, while designing
+crossings: $(PY)
+	signoff sim signoff/crossings.toml blocks --corner slow_cold,fast_hot_low -j 2 --out build/crossings
+
+# passives against transistors, outside CI; the results go into doc/design_notes.md
+passives: $(PY)
+	signoff sim benches/corners/passives.toml blocks --corner res_wcs_cap_bcs,res_bcs_cap_wcs -j 2 --out build/passives
 
 # the model's typical parameters, from its own block runs
 BLOCKS_HEADER ?= build/signoff/filpass.sim.blocks/spec/blocks/tt/header.spice
