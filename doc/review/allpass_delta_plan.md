@@ -1,6 +1,6 @@
 # Allpass, second change (input stage and output path), for review before design work
 
-The allpass on NMOS-input cells (circuits in /work/wt-allpass, notes in its doc/design_notes.md section "Allpass
+The allpass on NMOS-input cells (notes in the design notes, section "Allpass
 across the range") misses flatness (1.40 dB tt, 1.97 slow_cold, 2.17 slow), compresses a 400 mV sine by 8.8 dB
 (fitted limit 119 mV against 356 mV for the old inverter allpass), loses 4 to 6 dB in band, and its gain moves
 about 5 dB over the gm bands. The series input transmission gate has almost no gate drive at slow_cold because
