@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks logic channel model sweeps plots test pytest signoff pending clean
+.PHONY: all venv lane blocks logic offset channel model sweeps plots test pytest signoff pending clean
 
 all: test
 
@@ -29,6 +29,10 @@ blocks: $(PY)
 logic: $(PY)
 	signoff sim signoff/filpass.toml logic --corner tt
 	$(PY) benches/logic/plot_training.py
+
+# the 30 mismatch samples of the offset row at typical
+offset: $(PY)
+	signoff sim signoff/filpass.toml offset --corner tt -j 2 --out build/offset_tt
 
 # the model's typical parameters, from its own block runs
 BLOCKS_HEADER ?= build/signoff/filpass.sim.blocks/spec/blocks/tt/header.spice

@@ -248,6 +248,7 @@ The Makefile builds a Python virtual environment in `.venv` from `requirements.t
 | `make channel` | regenerates `channel/channel.spice` and `channel/channel.s4p` |
 | `make plots` | the channel loss, the eye and the margin scan in `doc/plots/` from the last `make lane` run (`LANE_RUN=` names another run folder) |
 | `make logic` | the logic bench around the nominal model, which also redraws `doc/plots/training_tt.png` |
+| `make offset` | the offset bench on its 30 mismatch samples at typical (`benches/offset.py`, design notes, offset bench) |
 
 ## Documents
 
