@@ -76,7 +76,8 @@ def null_pass(start, decide):
 def threshold_bracket(history):
     """Bounds on a slicer threshold from (input, decision) pairs: a one means the input was above it.
 
-    A missing side stays None. Decisions that contradict each other fail."""
+    A missing side stays None. Where ones lie at or below zeros, the slicer decided both ways within that
+    span, so the bracket is the span itself."""
     above = [value for value, one in history if one]
     below = [value for value, one in history if not one]
     for value in list(above) + list(below):
@@ -85,7 +86,7 @@ def threshold_bracket(history):
     low = max(below) if below else None
     high = min(above) if above else None
     if low is not None and high is not None and low >= high:
-        raise ValueError(f"decisions are not monotonic: zero at {low * 1e3:.3f} mV, one at {high * 1e3:.3f} mV")
+        low, high = high, low
     return low, high
 
 
@@ -505,6 +506,9 @@ def run_sample(session, folder, env, vdd, seed):
         plus, minus = levels("normal", phase, final[index])
         commons[phase] = 0.5 * (plus + minus)
         low, high = threshold_bracket(history[phase])
+        ones = [value for value, one in history[phase] if one]
+        zeros = [value for value, one in history[phase] if not one]
+        figures[f"decided_both_ways_{phase}"] = int(bool(ones and zeros) and min(ones) <= max(zeros))
         low = (high - OPEN_BRACKET) if low is None else low - BRACKET_GUARD
         high = (low + OPEN_BRACKET) if high is None else high + BRACKET_GUARD
         brackets[phase] = [low, high]

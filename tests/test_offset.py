@@ -67,9 +67,14 @@ def test_bracket_from_decisions():
     assert offset.threshold_bracket([(1e-3, 1)]) == (None, 1e-3)
 
 
-def test_contradicting_decisions_fail():
-    with pytest.raises(ValueError):
-        offset.threshold_bracket([(1e-3, 1), (2e-3, 0)])
+def test_decisions_both_ways_span_the_bracket():
+    history = [(1e-3, 1), (2e-3, 0), (5e-3, 1), (-4e-3, 0)]
+    assert offset.threshold_bracket(history) == (1e-3, 2e-3)
+    assert offset.threshold_bracket(list(reversed(history))) == (1e-3, 2e-3)
+    assert offset.threshold_bracket([(3e-3, 1), (3e-3, 0)]) == (3e-3, 3e-3)
+
+
+def test_garbled_decision_input_fails():
     with pytest.raises(ValueError):
         offset.threshold_bracket([(math.nan, 1)])
 
