@@ -201,3 +201,38 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - The first lane runs on trained codes stopped at tt and slow on `singular matrix` warnings. The lane's operating point tried gmin stepping first, which hit singular matrices on internal nodes of the TSPC flip-flops and failed before source stepping converged. The run itself had completed, but the bench fails any deck that prints such a line. The lane deck now sets `gminsteps=0`, and its operating point goes straight to source stepping (15 s at tt instead of about 50 s).
 - Those runs also gave the transistors the logic's termination and offset codes (t = 30 at slow, 7 at fast). Those codes came from the model's ideal replica and mismatch-free offsets, not from any transistor calibration, so the lane now keeps 16, 32 and 32 and prints the logic's codes beside them (`code_logic_t`, `code_logic_ofse`, `code_logic_ofso`).
 - Once the nominal model took the allpass limit, the logic bench failed 16 checks, and then 2 after its reference took the limit too. The reference gave each tap the least-squares fit of the compressed slicer inputs, while sign-sign loops settle where the conditional medians of the residual agree, and through the limits those differ by 6 to 8 mV on tap 2. The reference now moves dLev and the taps to that sign-sign rest point, and the bench passes without a wider tolerance.
+
+## Offset bench
+
+`benches/offset.py` runs the logic's two offset passes on one mismatch sample at one corner, so bench `offset` gives one run a sample. The front end (pads, termination at code 16, allpass at band 4 code 16, both summers with taps at zero, bias) is built from the blocks' ports as the lane connects them and sits behind the quiet driver and the channel. It is only solved at its operating point. The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance, measured in the same front-end run (512 ohm at tt). With the noise-free slicer every bit of a window equals its single decision, so each search step takes one clock cycle for both phases.
+
+| Figure | Meaning |
+|---|---|
+| `offset_mv` | Worst magnitude of `trimmed_even_mv` and `trimmed_odd_mv` |
+| `trimmed_*_mv` | Summer output difference at the final code, no short and the allpass on the pads, less the data slicer's threshold |
+| `summer_pass_*_mv`, `allpass_pass_*_mv` | The same after each pass, in its own configuration |
+| `code_first_*`, `code_*` | Offset codes after the first and the second pass |
+| `slicer_threshold_*_mv` | Data-slicer threshold, bisected at the summer's common mode |
+| `ap_offset_mv`, `ap_gain` | Allpass output difference over its gain, referred to its input |
+| `untrimmed_*_mv` | Slicer-input offset of the summer and allpass at code 32, in each configuration |
+| `cpu_s`, `cpu_front_s`, `cpu_slicers_s` | CPU time of the sample and of its two parts |
+
+- Every full operating point of the front end takes source stepping (3 to 8 s), so the front end is solved three times (normal, summers shorted, allpass shorted) and once more at the final codes. Between them the search takes the offset DAC as linear from code 32 and a 16-LSB step. The trimmed figure comes from the exact operating point, and `dac_model_error_mv` gives its difference from the linear DAC (at most 2.7 mV, at codes near the ends).
+- ngspice restarts its generator from the header's seed at every deck it reads and draws in instance order. A second deck with the same seed gave the slicers the draws of the front end's first devices, and an `.option seed` line after the header changed nothing (identical thresholds with two seeds). The slicer deck now reads a copy of the header with the seed moved by 100003.
+- A slicer that is paused near its threshold sometimes decides both ways at one input level, because the last step of 1 LSB returns to a code already tried. The bench first failed such a sample as non-monotonic. The threshold bracket is now the span of those decisions, and `decided_both_ways_*` marks it.
+- Each new transient of the slicer deck took gmin stepping (2 to 3 s) for its operating point, and with the demux on the slicer outputs about 15 s, so the decisions run in one paused transient. The demux and the summers' tap inputs are left off the slicer outputs, and the summer's own output capacitance is not in the source.
+
+Run `signoff sim signoff/filpass.toml offset --corner tt --out build/offset_tt` (30 samples, schematic, quiet far end):
+
+| Figure at tt, 30 samples | Worst | Mean | Standard deviation |
+|---|---|---|---|
+| `offset_mv` (12 or less) | 64.0 | 28.8 | 25.0 |
+| `ap_offset_mv`, referred to the allpass input | -127.9 (range up to +82.2) | -14.9 | 47.4 |
+| `slicer_threshold_even_mv`, `slicer_threshold_odd_mv` | -87.8, -79.6 | -6.5, 0.2 | 23.3, 26.3 |
+| `untrimmed_even_mv`, normal configuration | -198.6 | -22.0 | 75.0 |
+| `untrimmed_short_even_mv`, summers shorted | -66.5 | -7.2 | 26.8 |
+| `cpu_s` | 46.9 | 39.6 | 5.0 |
+
+- 12 of the 30 samples meet the row. In 25 samples at least one phase ends at code 0 or 63, because the offset DAC spans about 48 mV at the slicer input while the allpass alone puts about 70 mV rms there (its input-referred spread times its gain of about 1.0 and the summer's 1.5), and the data slicer adds about 25 mV rms of its own. The samples whose codes stay inside the range end within 1.3 to 2.2 mV, where the linear DAC of the search can leave the code one step from the best one.
+- The allpass spread was not split by device. Its state ladder is built of minimum-length inverter cells whose diode and crossed cells nearly cancel each other's conductance, which raises the gain from their offsets to the output, so that is where we would look first. For the StrongARM, the kit's threshold coefficient gives about 11 mV rms for its two input pairs alone, so the latch adds the larger part of its 25 mV.
+- A sample costs 30 to 47 CPU s (front end 7 to 13 s, slicers 21 to 34 s), more than the 20 s that were set for it. About 8 s of it is spent reading the two decks and solving the two first operating points.
