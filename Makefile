@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks logic channel model sweeps plots passives crossings test pytest signoff pending clean
+.PHONY: all venv lane blocks logic offset channel model sweeps plots passives crossings test pytest signoff pending clean
 
 all: test
 
@@ -29,6 +29,10 @@ blocks: $(PY)
 logic: $(PY)
 	signoff sim signoff/filpass.toml logic --corner tt
 	$(PY) benches/logic/plot_training.py
+
+# the 30 mismatch samples of the offset row at typical
+offset: $(PY)
+	signoff sim signoff/filpass.toml offset --corner tt -j 2 --out build/offset_tt
 
 # BLOCKS AWAY FROM THE LOCKED CORNERS
 # the crossings that CI also runs, while designing
