@@ -13,7 +13,7 @@ BEHAVIOURAL = ROOT / "benches" / "behavioural"
 
 # Blocks built only from kit devices, in the order a deck needs them.
 # signoff supplies these through $SIGNOFF_NETLIST; the parents below are included by the deck.
-LEAVES = ["pad_esd", "termination", "gm_cell", "cap_array", "gm_bias_dac", "bias",
+LEAVES = ["pad_esd", "termination", "term_replica", "gm_cell", "cap_array", "gm_bias_dac", "bias",
           "current_dac", "strongarm", "clock_buffer", "flipflop", "tspc_flipflop"]
 PARENTS = ["allpass_core", "summer", "dlev", "divider", "demux", "lane"]
 

@@ -1,0 +1,195 @@
+"""Termination calibration on the transistor replica: the logic's search, its decisions and the result."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+from filpass import spice
+
+DECKS = spice.ROOT / "benches" / "decks"
+NOMINAL = 16
+TOP = 31
+STEPS = (5, 4, 3, 2, 1, 0)  # term_cal bit_index: trial bits 5..1, then the final check
+STROBES = 3
+REXT_OHM = 500.0
+OUT_OF_RANGE_OHM = (250.0, 650.0)  # below code 31 and above code 0 at every corner
+TRIM_NAMES = ("term_ohm_p", "term_ohm_n", "term_range_bottom_ohm", "term_range_top_ohm")
+
+STEP_LINE = re.compile(r"^cal_step_(\d)\s*=\s*(.*)$")
+FINAL_LINE = re.compile(r"^cal_final\s*=\s*(.*)$")
+PINNED_LINE = re.compile(r"^cal_pinned\s*=\s*(.*)$")
+
+
+class CalibrationError(ValueError):
+    pass
+
+
+# SEARCH OF THE LOGIC
+def decision(strobes):
+    """Majority of the three strobes, as term_cal counts its votes."""
+    if len(strobes) != STROBES or any(bit not in (0, 1) for bit in strobes):
+        raise CalibrationError(f"need {STROBES} strobe bits, got {strobes}")
+    return sum(strobes) >= 2
+
+
+def next_step(term, result, step, decided):
+    """term_cal's DECIDE state: the next trial code and result, or the final code and its flags at step 0."""
+    if step:
+        if decided:
+            result = term
+        kept = term if decided else result
+        trial = kept if step == 1 else kept | (1 << (step - 2))
+        return trial, result, False, False
+    if term == TOP and decided:
+        return NOMINAL, result, True, False
+    if term == 0 and not decided:
+        return NOMINAL, result, False, True
+    return term, result, False, False
+
+
+def search(decide):
+    """Run the search against decide(code) -> three strobe bits. Returns the trials, final code and flags."""
+    term, result = NOMINAL, 0
+    trials = []
+    top = bottom = False
+    for step in STEPS:
+        strobes = tuple(decide(term))
+        trials.append((term, strobes))
+        term, result, top, bottom = next_step(term, result, step, decision(strobes))
+    return {"trials": trials, "code": term, "pinned_top": top, "pinned_bottom": bottom}
+
+
+def replay(trials):
+    """Check that a deck visited exactly the codes that term_cal would, and return the search result."""
+    if len(trials) != len(STEPS):
+        raise CalibrationError(f"{len(trials)} search steps, term_cal takes {len(STEPS)}")
+    answers = iter(trials)
+
+    def decide(code):
+        visited, strobes = next(answers)
+        if visited != code:
+            raise CalibrationError(f"deck tried code {visited} where term_cal tries {code}")
+        return strobes
+
+    return search(decide)
+
+
+# DECK OUTPUT
+def strobe_bit(level, supply):
+    """A cal_out level at a strobe as a bit; a level within the middle 60 % of the supply is not a decision."""
+    if not math.isfinite(level) or level < -0.2 * supply or level > 1.2 * supply:
+        raise CalibrationError(f"cal_out level {level} V out of range")
+    if 0.2 * supply < level < 0.8 * supply:
+        raise CalibrationError(f"cal_out at {level} V is no decision")
+    return int(level > supply / 2)
+
+
+def read_search(text, supply):
+    """The search steps that term_cal.sp echoes, in its order 5 to 0, with its final code and flags."""
+    steps, final, pinned = {}, None, None
+    for line in text.splitlines():
+        line = line.strip()
+        if match := STEP_LINE.match(line):
+            fields = match.group(2).split()
+            if len(fields) != 1 + STROBES:
+                raise CalibrationError(f"garbled search step: {line!r}")
+            try:
+                code = int(fields[0])
+                levels = [float(field) for field in fields[1:]]
+            except ValueError as exc:
+                raise CalibrationError(f"garbled search step: {line!r}") from exc
+            step = int(match.group(1))
+            if step in steps:
+                raise CalibrationError(f"search step {step} printed twice")
+            steps[step] = (code, tuple(strobe_bit(level, supply) for level in levels))
+        elif match := FINAL_LINE.match(line):
+            try:
+                final = int(match.group(1))
+            except ValueError as exc:
+                raise CalibrationError(f"garbled final code: {line!r}") from exc
+        elif match := PINNED_LINE.match(line):
+            try:
+                pinned = tuple(int(float(field)) for field in match.group(1).split())
+            except ValueError as exc:
+                raise CalibrationError(f"garbled flags: {line!r}") from exc
+    missing = [step for step in STEPS if step not in steps]
+    if missing or final is None or pinned is None or len(pinned) != 2:
+        raise CalibrationError(f"search incomplete: steps {missing} missing, final {final}, flags {pinned}")
+    result = replay([steps[step] for step in STEPS])
+    if result["code"] != final or (int(result["pinned_top"]), int(result["pinned_bottom"])) != pinned:
+        raise CalibrationError(f"deck ended at code {final} with flags {pinned}, term_cal at {result['code']} "
+                               f"with {int(result['pinned_top'])} {int(result['pinned_bottom'])}")
+    return result
+
+
+def read_trim(text):
+    """Resistance of each side at the code and the ends of the trim range, from term_trim.sp."""
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() in TRIM_NAMES:
+            try:
+                found[name.strip()] = float(value)
+            except ValueError as exc:
+                raise CalibrationError(f"garbled figure line: {line!r}") from exc
+    missing = [name for name in TRIM_NAMES if name not in found]
+    if missing:
+        raise CalibrationError(f"figures missing from term_trim.sp: {missing}")
+    bad = [name for name in TRIM_NAMES if not math.isfinite(found[name]) or not 5 < found[name] < 500]
+    if bad:
+        raise CalibrationError(f"termination figures out of range: {[(name, found[name]) for name in bad]}")
+    return found
+
+
+# RUNS
+def supply_of(header):
+    for line in Path(header).read_text().splitlines():
+        if line.strip().lower().startswith(".param vdd="):
+            return float(line.split("=", 1)[1])
+    raise CalibrationError(f"{header} sets no vdd")
+
+
+def calibrate(folder, header, netlist=None, rext_ohm=REXT_OHM):
+    """The search on the transistor replica against rext_ohm at one corner, and the termination at its code."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    supply = supply_of(header)
+    deck = spice.render(DECKS / "term_cal.sp", folder, header, netlist, values={"REXT": rext_ohm})
+    result = read_search(spice.run(deck, folder), supply)
+    code = result["code"]
+    bits = {f"T{bit}": supply if code >> bit & 1 else 0 for bit in range(5)}
+    deck = spice.render(DECKS / "term_trim.sp", folder, header, netlist, values=bits)
+    figures = read_trim(spice.run(deck, folder))
+    figures.update(term_code=code, term_pinned_top=int(result["pinned_top"]),
+                   term_pinned_bottom=int(result["pinned_bottom"]))
+    return figures
+
+
+def out_of_range(folder, header, netlist=None):
+    """Searches against a reference below and above the trim range; each must end on its flag."""
+    low, high = OUT_OF_RANGE_OHM
+    below = calibrate(Path(folder) / "rext_low", header, netlist, low)
+    above = calibrate(Path(folder) / "rext_high", header, netlist, high)
+    return {"term_flag_low_rext": below["term_pinned_top"], "term_flag_high_rext": above["term_pinned_bottom"],
+            "term_flag_low_code": below["term_code"], "term_flag_high_code": above["term_code"]}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="termination calibration on the transistor replica at one corner")
+    parser.add_argument("--header", required=True, help="corner header, as signoff writes it")
+    parser.add_argument("--dir", required=True, help="run folder")
+    parser.add_argument("--out-of-range", action="store_true",
+                        help=f"also search against {OUT_OF_RANGE_OHM[0]:g} and {OUT_OF_RANGE_OHM[1]:g} ohm")
+    args = parser.parse_args(argv)
+    figures = calibrate(Path(args.dir).resolve() / "nominal", args.header)
+    if args.out_of_range:
+        figures.update(out_of_range(Path(args.dir).resolve(), args.header))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
