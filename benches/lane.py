@@ -30,6 +30,7 @@ PHASE_STEP_PS = 1250.0 / 64
 LANE_SEED = 0b0110101  # judged PRBS7 run; training sees PRBS15 on the model
 TRAIN_SEED = 1
 NOMINAL_TRIM = {"t": 16, "ofse": 32, "ofso": 32}
+REXT_OHM = 500.0  # bench reference resistor of the termination calibration
 AP_TOP = 31
 ERROR_GUARD_MV = 10.0  # error-slicer offset and kickback; closer levels are not judged
 
@@ -90,7 +91,8 @@ def lane_ports():
     names = ["rxp", "rxn", "clk800p", "clk800n"]
     for prefix, width in BUSES.values():
         names += [f"{prefix}{bit}" for bit in range(width)]
-    names += list(FLAGS) + [f"w{bit}" for bit in range(8)] + ["err0", "err1", "clk200", "vdd", "0"]
+    names += list(FLAGS) + [f"w{bit}" for bit in range(8)] + ["err0", "err1", "clk200"]
+    names += ["rst", "rext", "cal_clk", "cal_out", "vdd", "0"]
     return names
 
 
@@ -145,6 +147,13 @@ def lane_deck(bits, codes, vdd, stop, probes, extra="", clocked=True):
         "",
         "* CODES",
         *code_sources(codes, vdd),
+        "",
+        "* RESET, REFERENCE RESISTOR AND CALIBRATION STROBE",
+        f"brst_source rst_source 0 v=pwl(time, 0, {vdd}, 2e-9, {vdd}, 2.1e-9, 0, 1, 0)",
+        "rrst rst_source rst 50",
+        f"rext rext 0 {REXT_OHM:g}",
+        "vcal_clk cal_clk_source 0 dc 0",
+        "rcal_clk cal_clk_source cal_clk 50",
         "",
         "xlane " + " ".join(lane_ports()) + " lane",
         extra,
@@ -308,6 +317,7 @@ def run_blocks(env, lane=False):
     from model import corner as corners
 
     figures = build.measure(env["folder"], env["header"], env["netlist"])
+    figures.update(calibrate_termination(env))
     if not lane:
         folder = env["folder"] / "demux"
         folder.mkdir(exist_ok=True)
@@ -325,8 +335,17 @@ def run_blocks(env, lane=False):
     # TRAINING
     training = train(env, path)
     codes = trained_codes(training, figures["clock_delay_ps"])
+    codes["t"] = int(figures["term_code"])
     figures.update(training_figures(training, model, codes))
     return numbers(figures), model, codes
+
+
+# TERMINATION CALIBRATION
+def calibrate_termination(env):
+    """The logic's search on the transistor replica against the bench rext at this corner, and each side's
+    termination at the code it finds. The lane runs on that code."""
+    from filpass import termination
+    return termination.calibrate(env["folder"] / "termination", env["header"], env["netlist"], REXT_OHM)
 
 
 def train(env, corner_path, seed=TRAIN_SEED):
@@ -350,7 +369,8 @@ def trained_codes(training, clock_delay_ps):
     measured at this corner.
 
     Termination and offsets take their nominal codes, because the model has no transistor replica and no
-    mismatch, so the logic's search on it says nothing about the transistors' own trim.
+    mismatch, so the logic's search on it says nothing about the transistors' own trim. run_blocks then sets
+    the termination code found on the transistor replica.
     """
     codes = {key: int(value) for key, value in training["codes"].items()}
     missing = [key for key in list(BUSES) + list(FLAGS) + ["phase"] if key not in codes]
@@ -421,10 +441,11 @@ def check_words(env, words):
 
 def energy(figures):
     """Energy per bit, summed block by block: one allpass, two summers, bias and dlev, four slicers,
-    the clock buffer, the demux with its dividers, two tap-3 flip-flops, and both pads with the termination."""
+    the clock buffer, the demux with its dividers, two tap-3 flip-flops, both pads with the termination, and the
+    termination replica, whose sources run all the time."""
     milliwatts = (figures["ap_power_mw"] + 2 * figures["summer_power_mw"] + figures["dac_bias_power_mw"]
                   + 4 * figures["slicer_power_mw"] + figures["clock_power_mw"] + figures["demux_power_mw"]
-                  + 2 * figures["flipflop_power_mw"] + figures["pad_power_mw"])
+                  + 2 * figures["flipflop_power_mw"] + figures["pad_power_mw"] + figures["term_replica_power_mw"])
     return milliwatts * 1e-3 / BIT_RATE * 1e12
 
 
@@ -462,6 +483,11 @@ def main(argv=None):
     for name, value in figures.items():
         if not name.startswith("_"):
             print(f"{name} = {value:.6g}")
+
+    # both sides under one name, each judged by the termination row
+    for side in ("p", "n"):
+        if f"term_ohm_{side}" in figures:
+            print(f"term_ohm = {figures[f'term_ohm_{side}']:.6g}")
     return 0
 
 

@@ -5,12 +5,16 @@
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5
 + tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + ofse0 ofse1 ofse2 ofse3 ofse4 ofse5 ofso0 ofso1 ofso2 ofso3 ofso4 ofso5 short short_ap
-+ w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss
++ w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 rst rext cal_clk cal_out vdd vss
 
 * PADS AND TERMINATION
 xpadp rxp vdd vss pad_esd
 xpadn rxn vdd vss pad_esd
 xterm rxp rxn vtt t0 t1 t2 t3 t4 vdd vss termination
+
+* TERMINATION CALIBRATION
+xpadr rext vdd vss pad_esd
+xreplica vtt t0 t1 t2 t3 t4 rext cal_clk cal_out vdd vss term_replica
 
 * FORWARD EQUALISER
 xap rxp rxn app apn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd vss allpass_core

@@ -230,18 +230,19 @@ xpre_load_p pre_p vss vss rppd w=0.5u l=28.7u b=0 m=1
 * SECOND STAGE
 * The latch kicks its inputs by about 0.2 V when it fires. Straight on the preamplifier, whose two outputs
 * sit on devices at different operating points, the kick split by 5 mV and moved the threshold by 10 %. This
-* symmetric stage takes the kick and adds a gain of 3.
-xgain_tail gain_tail pref vdd vdd sg13_lv_pmos w=8u l=1u ng=2 ; 40 uA from the reference mirror
-xgain_n gain_n pre_n gain_tail gain_tail sg13_lv_pmos w=4u l=0.5u ng=2 ; own well at the tail
-xgain_p gain_p pre_p gain_tail gain_tail sg13_lv_pmos w=4u l=0.5u ng=2
-xgain_load_n gain_n vss vss rppd w=0.5u l=28.7u b=0 m=1 ; 15 kohm, output common mode 0.3 V
-xgain_load_p gain_p vss vss rppd w=0.5u l=28.7u b=0 m=1
+* symmetric stage takes the kick and adds a gain of about 6 in weak inversion, so that at ff, 105 C the
+* latch still sees 15 mV for a 1 % step of the replica.
+xgain_tail gain_tail pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA from the reference mirror
+xgain_n gain_n pre_n gain_tail gain_tail sg13_lv_pmos w=8u l=0.5u ng=4 ; own well at the tail
+xgain_p gain_p pre_p gain_tail gain_tail sg13_lv_pmos w=8u l=0.5u ng=4
+xgain_load_n gain_n vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm, output common mode 0.3 V
+xgain_load_p gain_p vss vss rppd w=0.5u l=58u b=0 m=1
 
 * LATCH
 * PMOS inputs for the 0.3 V common mode of the second stage. sp wins when gain_n is above gain_p.
 xtail tail strobe_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; evaluates while strobe_b is low
-xin_n dn gain_n tail vdd sg13_lv_pmos w=8u l=0.5u ng=4 ; 0.6 ns with the second-stage load
-xin_p dp gain_p tail vdd sg13_lv_pmos w=8u l=0.5u ng=4
+xin_n dn gain_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 0.6 ns with the second-stage load
+xin_p dp gain_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xlatch_pn sn sp dn vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlatch_pp sp sn dp vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xlatch_nn sn sp vss vss sg13_lv_nmos w=1u l=0.13u ng=1

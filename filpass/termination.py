@@ -86,6 +86,21 @@ def strobe_bit(level, supply):
     return int(level > supply / 2)
 
 
+def read_power(text):
+    """Supply power of the replica with its sources, from term_cal.sp's operating point."""
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() == "term_replica_power_mw":
+            try:
+                power = float(value)
+            except ValueError as exc:
+                raise CalibrationError(f"garbled figure line: {line!r}") from exc
+            if not math.isfinite(power) or not 0 < power < 10:
+                raise CalibrationError(f"replica power {power} mW out of range")
+            return power
+    raise CalibrationError("term_cal.sp printed no replica power")
+
+
 def read_search(text, supply):
     """The search steps that term_cal.sp echoes, in its order 5 to 0, with its final code and flags."""
     steps, final, pinned = {}, None, None
@@ -157,13 +172,15 @@ def calibrate(folder, header, netlist=None, rext_ohm=REXT_OHM):
     folder.mkdir(parents=True, exist_ok=True)
     supply = supply_of(header)
     deck = spice.render(DECKS / "term_cal.sp", folder, header, netlist, values={"REXT": rext_ohm})
-    result = read_search(spice.run(deck, folder), supply)
+    text = spice.run(deck, folder)
+    result = read_search(text, supply)
+    power = read_power(text)
     code = result["code"]
     bits = {f"T{bit}": supply if code >> bit & 1 else 0 for bit in range(5)}
     deck = spice.render(DECKS / "term_trim.sp", folder, header, netlist, values=bits)
     figures = read_trim(spice.run(deck, folder))
     figures.update(term_code=code, term_pinned_top=int(result["pinned_top"]),
-                   term_pinned_bottom=int(result["pinned_bottom"]))
+                   term_pinned_bottom=int(result["pinned_bottom"]), term_replica_power_mw=power)
     return figures
 
 

@@ -69,3 +69,7 @@ def test_unterminated_source_raises(monkeypatch):
     monkeypatch.setattr(lane.stimulus, "driver_lines", lambda *args, **kwargs: "vdrvp a 0 pwl(\n+ 0 0 1e-9 1\n")
     with pytest.raises(ValueError):
         deck(prbs.prbs7(40))
+
+
+def test_calibration_ports_sit_before_the_supplies():
+    assert lane.lane_ports()[-6:] == ["rst", "rext", "cal_clk", "cal_out", "vdd", "0"]

@@ -106,12 +106,13 @@ def test_missing_node_fails():
 # ENERGY
 
 POWERS = {"ap_power_mw": 4.0, "summer_power_mw": 1.0, "dac_bias_power_mw": 0.5, "slicer_power_mw": 0.25,
-          "clock_power_mw": 1.5, "demux_power_mw": 0.8, "flipflop_power_mw": 0.05, "pad_power_mw": 0.01}
+          "clock_power_mw": 1.5, "demux_power_mw": 0.8, "flipflop_power_mw": 0.05, "pad_power_mw": 0.01,
+          "term_replica_power_mw": 0.6}
 
 
 def test_energy_known():
-    # 4 + 2 + 0.5 + 1 + 1.5 + 0.8 + 0.1 + 0.01 = 9.91 mW at 1.6 Gb/s
-    assert lane.energy(POWERS) == pytest.approx(9.91 / 1.6, rel=1e-9)
+    # 4 + 2 + 0.5 + 1 + 1.5 + 0.8 + 0.1 + 0.01 + 0.6 = 10.51 mW at 1.6 Gb/s
+    assert lane.energy(POWERS) == pytest.approx(10.51 / 1.6, rel=1e-9)
 
 
 def test_energy_missing_block_fails():

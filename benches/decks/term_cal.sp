@@ -32,6 +32,8 @@ set num_threads=1
 op
 let supply = v(vdd)
 set supply = "$&supply"
+let term_replica_power_mw = -i(vdd)*v(vdd)*1e3
+print term_replica_power_mw
 
 * SEARCH
 * term_cal: trial code 16, keep each trial bit while the replica is above rext/10, then one check at the
@@ -61,7 +63,7 @@ foreach step 5 4 3 2 1 0
   let level = bit*$supply
   alter vcode0 dc = $&level
   let rest = rest-bit*1
-  tran 0.1n 72n
+  tran 0.05n 72n
   let first = vecmax(v(cal_out)*(time gt 10.5n)*(time lt 11.5n))
   let second = vecmax(v(cal_out)*(time gt 40.5n)*(time lt 41.5n))
   let third = vecmax(v(cal_out)*(time gt 70.5n)*(time lt 71.5n))
