@@ -316,8 +316,9 @@ def run_blocks(env, lane=False):
     from model import build
     from model import corner as corners
 
-    figures = build.measure(env["folder"], env["header"], env["netlist"])
-    figures.update(calibrate_termination(env))
+    calibration = calibrate_termination(env)
+    figures = build.measure(env["folder"], env["header"], env["netlist"], int(calibration["term_code"]))
+    figures.update(calibration)
     if not lane:
         folder = env["folder"] / "demux"
         folder.mkdir(exist_ok=True)

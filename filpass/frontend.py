@@ -15,6 +15,7 @@ CIN_NAMES = ("c_in_ff", "c_in_p_ff", "c_in_n_ff", "pad_power_mw")
 TERM_NAMES = ("term_code16_ohm", "term_min_ohm", "term_max_ohm", "term_step_pct", "term_switch_share_pct")
 POSITIVE = ("c_in_ff", "c_in_p_ff", "c_in_n_ff", "term_code16_ohm", "term_min_ohm", "term_max_ohm")
 TERM_CODES = 32
+TERM_NOMINAL = 16
 CHAIN_DECK = DECKS / "frontend_ac.sp"
 CHAIN_DATA = "frontend_ac.dat"
 CHAIN_COLUMNS = ("frequency", "fe_re", "fe_im", "sum_re", "sum_im", "load_re", "load_im", "ap_re", "ap_im")
@@ -54,15 +55,25 @@ def term_table(text):
     return [(found[f"term_p_{code}"] + found[f"term_n_{code}"]) / 2 for code in range(TERM_CODES)]
 
 
-def measure_frontend(run_folder, header, netlist=None):
-    """Run pad_cin.sp and termination_tb.sp at one corner and return their figures.
+def term_values(code):
+    """Deck fills for a termination code: @T0@ to @T4@ as levels and @TERM_BITS@ as the deck's lo and hi nodes."""
+    if not 0 <= int(code) < TERM_CODES:
+        raise MeasurementError(f"termination code {code} out of range")
+    bits = [int(code) >> bit & 1 for bit in range(5)]
+    values = {f"T{bit}": "{vdd}" if level else "0" for bit, level in enumerate(bits)}
+    values["TERM_BITS"] = " ".join("hi" if level else "lo" for level in bits)
+    return values
+
+
+def measure_frontend(run_folder, header, netlist=None, term_code=TERM_NOMINAL):
+    """Run pad_cin.sp at the termination code and termination_tb.sp at one corner and return their figures.
 
     term_table holds the resistance per side at every code."""
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
     for deck, names in (("pad_cin.sp", CIN_NAMES), ("termination_tb.sp", TERM_NAMES)):
-        rendered = spice.render(DECKS / deck, folder, header, netlist)
+        rendered = spice.render(DECKS / deck, folder, header, netlist, values=term_values(term_code))
         text = spice.run(rendered, folder)
         figures.update(pick(text, names))
         if deck == "termination_tb.sp":
@@ -129,12 +140,13 @@ def chain_figures(chain, printed):
             "summer_ac_tau_ps": tau * 1e12, "chain_noise_mv": printed["chain_noise_mv"]}
 
 
-def measure_chain(run_folder, header, netlist=None):
-    """Front end, summer transfer, summer input load and chain noise; chain holds the arrays."""
+def measure_chain(run_folder, header, netlist=None, term_code=TERM_NOMINAL):
+    """Front end at the termination code, summer transfer, summer input load and chain noise; chain holds the
+    arrays."""
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     data = folder / CHAIN_DATA
-    deck = spice.render(CHAIN_DECK, folder, header, netlist)
+    deck = spice.render(CHAIN_DECK, folder, header, netlist, values=term_values(term_code))
     printed = spice.figures(spice.run(deck, folder))
     chain = read_chain(data)
     figures = chain_figures(chain, printed)

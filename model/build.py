@@ -11,12 +11,14 @@ SLICER_NOISE_MV = 1.0
 LIMIT_BAND, LIMIT_CODE = 4, 12  # allpass compression taken mid-range
 
 
-def measure(folder, header, netlist=None):
-    """The block runs that the model needs at one corner, merged into one dict of figures and arrays."""
+def measure(folder, header, netlist=None, term_code=frontend.TERM_NOMINAL):
+    """The block runs that the model needs at one corner, merged into one dict of figures and arrays.
+
+    The pads and front end are terminated at term_code, the code that calibration found at this corner."""
     folder = Path(folder)
-    figures = {}
-    figures.update(frontend.measure_frontend(folder / "frontend", header, netlist))
-    figures.update(frontend.measure_chain(folder / "chain", header, netlist))
+    figures = {"term_code": term_code}
+    figures.update(frontend.measure_frontend(folder / "frontend", header, netlist, term_code))
+    figures.update(frontend.measure_chain(folder / "chain", header, netlist, term_code))
     figures.update(allpass.measure_bands(folder / "allpass", header, netlist,
                                          figures["summer_load_ohm"], figures["summer_load_ff"]))
     figures.update(allpass.measure_linearity(folder / "linearity", header, netlist, band=LIMIT_BAND, code=LIMIT_CODE,
@@ -42,7 +44,7 @@ def assemble(name, figures, run=""):
         table[key] = h
     where = f" ({run})" if run else ""
     sources = {
-        "frontend": f"benches/decks/frontend_ac.sp{where}: channel, pads, termination code 16, allpass band 4 "
+        "frontend": f"benches/decks/frontend_ac.sp{where}: channel, pads, termination code {figures['term_code']}, allpass band 4 "
                     "code 16, both summers",
         "allpass": f"benches/decks/allpass_bands_ac.sp{where}: every band and code, loaded by "
                    f"{figures['summer_load_ohm']:.1f} ohm and {figures['summer_load_ff']:.1f} fF per side",

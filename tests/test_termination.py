@@ -148,3 +148,15 @@ def test_read_power_known_answer_and_failures():
         termination.read_power("term_replica_power_mw = 0.6x\n")
     with pytest.raises(CalibrationError, match="out of range"):
         termination.read_power("term_replica_power_mw = -0.62\n")
+
+
+def test_term_values_put_bit_0_first():
+    from filpass.frontend import MeasurementError, term_values
+    assert term_values(16)["TERM_BITS"] == "lo lo lo lo hi"
+    six = term_values(6)
+    assert six["TERM_BITS"] == "lo hi hi lo lo"
+    assert (six["T0"], six["T1"], six["T2"], six["T4"]) == ("0", "{vdd}", "{vdd}", "0")
+    with pytest.raises(MeasurementError):
+        term_values(32)
+    with pytest.raises(MeasurementError):
+        term_values(-1)

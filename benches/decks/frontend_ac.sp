@@ -31,10 +31,10 @@ ccp cplp txp 100n
 ccn cpln txn 100n
 xchannel txp txn rxp rxn channel
 
-* PADS AND TERMINATION AT CODE 16
+* PADS AND TERMINATION AT THE CALIBRATED CODE
 xpadp rxp vdd 0 pad_esd
 xpadn rxn vdd 0 pad_esd
-xterm rxp rxn vtt lo lo lo lo hi vdd 0 termination
+xterm rxp rxn vtt @TERM_BITS@ vdd 0 termination
 
 * ALLPASS
 * The nodeset starts the gm bias regulator near its rail, so the operating point needs no gmin stepping.

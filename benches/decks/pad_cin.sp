@@ -10,15 +10,15 @@ xcp inp vss cparasitic c=30f
 xcn inn vss cparasitic c=30f
 .ends allpass_standin
 
-* SUPPLIES AND CODE 16
+* SUPPLIES AND CALIBRATED CODE
 vdd vdd 0 {vdd}
 vddpart vddpart 0 {vdd}
 vtt vtt 0 0.6 ; allpass vtt, held by the bench
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 {vdd}
+vt0 t0 0 @T0@
+vt1 t1 0 @T1@
+vt2 t2 0 @T2@
+vt3 t3 0 @T3@
+vt4 t4 0 @T4@
 
 * LANE FRONT END
 * The pads sit at vtt because the link is AC-coupled, so no DC current flows in the termination.
