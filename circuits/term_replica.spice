@@ -230,8 +230,8 @@ xpre_load_p pre_p vss vss rppd w=0.5u l=28.7u b=0 m=1
 * SECOND STAGE
 * The latch kicks its inputs by about 0.2 V when it fires. Straight on the preamplifier, whose two outputs
 * sit on devices at different operating points, the kick split by 5 mV and moved the threshold by 10 %. This
-* symmetric stage takes the kick and adds a gain of about 6 in weak inversion, so that at ff, 105 C the
-* latch still sees 15 mV for a 1 % step of the replica.
+* symmetric stage takes the kick. At a gain of 1.6 the threshold was still 6 % high at ff, 105 C, so it runs
+* in weak inversion on 30 kohm for a gain of 3.5 at tt.
 xgain_tail gain_tail pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA from the reference mirror
 xgain_n gain_n pre_n gain_tail gain_tail sg13_lv_pmos w=8u l=0.5u ng=4 ; own well at the tail
 xgain_p gain_p pre_p gain_tail gain_tail sg13_lv_pmos w=8u l=0.5u ng=4

@@ -77,7 +77,7 @@ The model (model/) builds the pulse response of one corner from that corner's bl
 
 | Parameter | Source at each corner |
 |---|---|
-| Front end, driver open circuit to allpass input | frontend_ac.sp: channel, pads, termination at code 16, allpass at band 4 code 16, both summers, 5 MHz steps to 10 GHz |
+| Front end, driver open circuit to allpass input | frontend_ac.sp: channel, pads, termination at the code that calibration found on the transistor replica, allpass at band 4 code 16, both summers, 5 MHz steps to 10 GHz |
 | Allpass at every code of every band | allpass_bands_ac.sp, loaded per side by the series R and C that match both summer inputs at 800 MHz (48 ohm and 170 fF at tt) |
 | Summer gain and time constant | single pole fitted to the summer transfer of frontend_ac.sp up to 3 GHz (1.587 and 44 ps at tt) |
 | Summer limit | tanh fitted to the DC transfer of summer_sweep.sp (603 mV at the output at tt) |
@@ -201,3 +201,58 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - The first lane runs on trained codes stopped at tt and slow on `singular matrix` warnings. The lane's operating point tried gmin stepping first, which hit singular matrices on internal nodes of the TSPC flip-flops and failed before source stepping converged. The run itself had completed, but the bench fails any deck that prints such a line. The lane deck now sets `gminsteps=0`, and its operating point goes straight to source stepping (15 s at tt instead of about 50 s).
 - Those runs also gave the transistors the logic's termination and offset codes (t = 30 at slow, 7 at fast). Those codes came from the model's ideal replica and mismatch-free offsets, not from any transistor calibration, so the lane now keeps 16, 32 and 32 and prints the logic's codes beside them (`code_logic_t`, `code_logic_ofse`, `code_logic_ofso`).
 - Once the nominal model took the allpass limit, the logic bench failed 16 checks, and then 2 after its reference took the limit too. The reference gave each tap the least-squares fit of the compressed slicer inputs, while sign-sign loops settle where the conditional medians of the residual agree, and through the limits those differ by 6 to 8 mV on tap 2. The reference now moves dLev and the taps to that sign-sign rest point, and the bench passes without a wider tolerance.
+
+## Termination calibration
+
+Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs. A trim unit is the 1.66 kΩ rppd segment in series with a transmission gate of 4.5 µm NMOS and 5.5 µm PMOS, drawn as five fingers of 0.9 and 1.1 µm, with its source at vtt and the PMOS well at vtt. The weak gate drivers are unchanged. The termination lands on 50 Ω near code 6 at tt, not at code 16, because the trim range is set by the weakest corner.
+
+The logic's search runs on a transistor replica (circuits/term_replica.spice):
+
+- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per unit, leg 0 with half fingers). It returns to vtt itself rather than to a copy, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors (2.9 µA at tt, out of vtt).
+- Two PMOS sources, ten times a 20 µA reference, drive the replica and the rext pad. A 3.2 kΩ rppd in the rext branch sets that source's drain near the replica source's drain.
+- The replica's drop sits at vtt and the rext drop at ground, and two input pairs at those common modes would not have the same gm. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, a symmetric gain stage follows, and a StrongARM and NAND latch hold the decision on cal_out. The phases are made from cal_clk by a chain of long-channel inverters, and the latch fires about 4 ns after the rising edge at tt.
+- cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
+
+benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. That transcription is checked against the RTL in Icarus on twelve decision sequences (tests/test_termination.py). benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV at vtt = 0.6 V) and both ends of the trim range over vtt from 0.40 to 0.65 V. The blocks bench runs both and prints `term_ohm` once for each side. The front-end deck, the pad deck and the lane then use the calibrated code.
+
+| Corner | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
+|---|---|---|---|---|---|---|---|
+| tt | 6 | 50.17 | 56.56 | 34.21 | top | bottom | 0.71 |
+| slow | 12 | 50.92 | 61.52 | 40.07 | top | bottom | 0.54 |
+| fast | 2 | 49.43 | 51.93 | 29.35 | top | bottom | 0.96 |
+| slow_cold | 18 | 51.53 | 61.40 | 48.52 | top | bottom | 0.54 |
+| fast_hot_low | 1 | 50.58 | 51.81 | 29.61 | top | bottom | 0.72 |
+
+These are schematic figures from `python -m filpass.termination --out-of-range` at each corner header (runs build/c4), and the blocks bench at tt (`signoff sim ... blocks --corner tt`, build/term_tt) printed the same 50.17 Ω for both sides. The two sides are identical in the schematic, so they differ only under mismatch, which no run here includes. Each search costs about 33 CPU s, and each out-of-range search another 33 s, so only the 500 Ω search is in the blocks bench. The out-of-range references are 250 and 650 Ω, because 400 Ω (40 Ω a side) is inside the trim range at every corner.
+
+The errors left after calibration:
+
+- Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step above the comparator's threshold. Steps are 1 % at slow_cold and up to 2.5 % at fast.
+- Comparator, systematic: referred to one side, the threshold sits between about 49 Ω (fast, between codes 2 and 3) and 51.3 Ω (slow_cold, between codes 18 and 19). At fast_hot_low the replica at code 2 (49.4 Ω) got strobes 0, 1, 0.
+- Replica against termination: the replica is calibrated at its drop of 70 to 110 mV and the termination is judged at ±10 mV. At slow_cold, where the switches carry 69 % of their leg, the replica at code 16 reads 505 Ω against ten times the 52.5 Ω of a side.
+- Comparator offset under mismatch, an estimate from the kit's threshold mismatch (2.2 mV·µm for one PMOS) and not simulated: the four preamplifier devices give 2.0 mV σ, the second-stage pair 1.6 mV divided by the preamplifier gain of 0.5 (3.1 mV), the latch pair 0.7 mV and the source pair 0.4 mV, about 3.8 mV σ in all, without the degeneration resistors. Against a rext drop of 87 mV at tt that is 4.4 % σ, or 2.2 Ω σ on a side, against ±2.5 % in the budget. The comparator needs chopping or auto-zero, or more gain ahead of the second stage.
+
+Input capacitance per side from pad_cin.sp (schematic, allpass input as its 30 fF stand-in):
+
+| Corner | c_in at code 16 (fF) | c_in at the calibrated code (fF) | Termination alone at code 16 (fF) |
+|---|---|---|---|
+| tt | 239.9 | 279.0 | 93.1 |
+| slow | 263.8 | 278.3 | 105.0 |
+| fast | 219.3 | 277.1 | 84.7 |
+| slow_cold | 276.1 | 271.1 | 121.8 |
+| fast_hot_low | 227.3 | 291.4 | 87.4 |
+
+The pad bench now measures at the calibrated code. The termination carried 59 fF at code 16 before this change, and now carries 93 fF at code 16 and 132 fF at its tt code. An open switch loads the pad with its whole drain capacitance, about 0.42 fF per µm of width. A closed one only loads it with that capacitance times the square of its share of the leg's resistance, so the low codes that tt and the fast corners land on cost the most.
+
+Failures on the way, with cause and fix:
+
+- Range at slow_cold: code 31 reached only 57.3 Ω. At ss, 1.14 V, -40 °C a transmission gate of 1 µm NMOS and 1 µm PMOS conducts 37 µS at vtt = 0.55 V, where both devices sit near threshold (232 µS at tt). The NMOS also carries 0.55 V of body bias. The fixed leg went from 64 to 56.6 Ω, keeping code 0 at 51.8 Ω at fast_hot_low, and the switch went from 5 to 10 µm a unit. Code 31 now reaches 48.5 Ω at the worst vtt. Reaching it with less capacitance needs a gate drive above vdd (a pumped or bootstrapped gate), or a narrower vtt window at slow_cold.
+- Replica fingers: switches of 0.45 µm fingers, a tenth of a unit with four fingers, were weaker at slow_cold than the termination's 1.1 µm fingers (50.7 against 48.6 Ω at code 31). The unit now has five fingers, so every replica leg but leg 0 uses whole termination fingers.
+- The comparator's gate capacitance changed strongly while the sampled pair moved down by vtt and took 5 mV out of a 73 mV drop. The preamplifier gates are now grounded during the move and connected afterwards.
+- A StrongARM straight on the sampling capacitors kicked them by 30 to 100 mV when it fired, and put the threshold 10 % off. A preamplifier on a steady tail now isolates them.
+- The preamplifier in weak inversion sums two pairs whose common modes differ by 11 mV (top-plate parasitics against 2 pF). The exponential made that an 8 % error. Degenerating each device by 20 kΩ brought it under 1 % at tt and both crossings (DC check).
+- The latch kick on the preamplifier outputs split by about 5 mV because those two nodes sit on devices at different operating points. A symmetric gain stage now takes the kick. At a gain of 1.6 the fast_hot_low threshold was still 6 % high, so that stage now runs in weak inversion on 30 kΩ loads (gain 3.5 at tt).
+- At slow_cold the second and third strobes disagreed with the first. The top switches slewed the full vtt after each strobe and left the vtt top 3 mV short after 20 ns. The bottom plate now returns to vtt before the tops reconnect, which lifts them to within millivolts of the last sample.
+- Time step: the latch decisions moved with the step cap. A 0.2 ns cap gave decisions out of order on a trip sweep at tt, and 0.1 ns ended at code 3 (48.3 Ω) at fast where 0.05 ns ends at code 2 (49.4 Ω). The deck runs at 0.05 ns, which agreed with 0.02 ns on a trip sweep at tt with an earlier version of the comparator.
+
+Not run: the lane bench with the calibrated code, the crossings through signoff (there is no crossings configuration yet), mismatch samples of the replica and comparator, and the lane's own vtt from the allpass (every termination deck holds vtt at 0.6 V, and the range deck sweeps it).
