@@ -255,4 +255,6 @@ Failures on the way, with cause and fix:
 - At slow_cold the second and third strobes disagreed with the first. The top switches slewed the full vtt after each strobe and left the vtt top 3 mV short after 20 ns. The bottom plate now returns to vtt before the tops reconnect, which lifts them to within millivolts of the last sample.
 - Time step: the latch decisions moved with the step cap. A 0.2 ns cap gave decisions out of order on a trip sweep at tt, and 0.1 ns ended at code 3 (48.3 Ω) at fast where 0.05 ns ends at code 2 (49.4 Ω). The deck runs at 0.05 ns, which agreed with 0.02 ns on a trip sweep at tt with an earlier version of the comparator.
 
+- Lane operating point: at termination code 6 the lane deck's first direct Newton solve hit a singular matrix on a demux node (xlane.xdmx.xeven2.y), with or without the replica, and the bench fails any run that prints one. Source stepping then converged. The deck now sets `noopiter`, so the operating point goes straight to source stepping, and at tt it is clean at codes 2, 6 and 18 (operating point and 20 ps of transient, 9 s each).
+
 Not run: the lane bench with the calibrated code, the crossings through signoff (there is no crossings configuration yet), mismatch samples of the replica and comparator, and the lane's own vtt from the allpass (every termination deck holds vtt at 0.6 V, and the range deck sweeps it).
