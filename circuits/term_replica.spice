@@ -2,7 +2,7 @@
 
 * The replica is one termination side at ten times the resistance. It returns to vtt itself, so its switches
 * see exactly the termination's gate drive and body bias, and an NMOS sink takes its current back out of vtt.
-* vtt then carries only the mismatch of the two mirrors. The comparator can't compare the replica's drop at
+* vtt then carries only the difference of the two mirrors. The comparator can't compare the replica's drop at
 * vtt with the rext drop at ground through two input pairs at different common modes, because the pairs'
 * gm would differ by tens of percent. Two sampling capacitors therefore move the replica's drop down to
 * ground on every strobe, where a preamplifier with two PMOS input pairs compares it with the rext drop,
@@ -158,7 +158,7 @@ xground_down2 ground_mid clk2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xground_inv_up ground ground_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xground_inv_down ground ground_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* comparator gates on the tops while cal_clk and clk3 are both high, grounded otherwise
+* preamplifier gates on the tops while cal_clk and clk3 are both high, grounded otherwise
 xconnect_up1 connect_b cal_clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xconnect_up2 connect_b clk3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xconnect_down1 connect_b cal_clk connect_mid vss sg13_lv_nmos w=0.6u l=0.13u ng=1
@@ -166,17 +166,17 @@ xconnect_down2 connect_mid clk3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 xconnect_inv_up connect connect_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xconnect_inv_down connect connect_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* comparator strobe, active low, while cal_clk and clk4 are both high
+* latch strobe, active low, while cal_clk and clk4 are both high
 xstrobe_up1 strobe_b cal_clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xstrobe_up2 strobe_b clk4 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xstrobe_down1 strobe_b cal_clk strobe_mid vss sg13_lv_nmos w=2u l=0.13u ng=1
 xstrobe_down2 strobe_mid clk4 vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * SAMPLING CAPACITORS
-* The replica pair's tops track the replica and vtt. Its bottom plate is common, so its
-* switch charge lands on both tops alike and drops out of the difference. The rext pair samples the rext pad
-* and ground the same way but stays at ground, so all four comparator inputs are alike floating 2 pF nodes
-* and share charge alike with the preamplifier gates.
+* The replica pair's tops track the replica and vtt. Its bottom plate is common, so its switch charge lands
+* on both tops alike and drops out of the difference. The rext pair samples the rext pad and ground the same
+* way but stays at ground, so all four inputs are alike floating 2 pF nodes and share charge alike with the
+* preamplifier gates.
 xtop_rep_n rep track_top top_rep vss sg13_lv_nmos w=12u l=0.13u ng=4 ; 3.5 ns with the capacitor at slow_cold
 xtop_rep_p rep track_top_b top_rep vdd sg13_lv_pmos w=18u l=0.13u ng=6
 xtop_vtt_n vtt track_top top_vtt vss sg13_lv_nmos w=12u l=0.13u ng=4 ; equal to the replica side
