@@ -5,6 +5,17 @@
 * wswitch and wdump are the widths of the MSB steering switches, per half.
 .subckt current_dac b0 b1 b2 b3 b4 b5 out dumpa dumpb nbias vdd vss wunit=1u wswitch=1u wdump=1u
 
+* LOCAL BIAS
+* Every source is made of fingers of width wunit/2, and a finger under 1 um carries up to 50 % more or
+* 20 % less than its share of the unit device across the corners. The fingers therefore take their gate
+* from a diode of eight such fingers, fed by a copy of the unit current through a device wide enough to
+* scale by width.
+xfeed feed nbias vss vss sg13_lv_nmos w={4*wunit} l=1u ; eight half LSBs
+xfold feed feed vdd vdd sg13_lv_pmos w={2*wunit} l=1u ; about 7 uA/um, feed sits near 0.6 V
+xcopy lbias feed vdd vdd sg13_lv_pmos w={2*wunit} l=1u ; 1:1 into the local diode
+xlocal lbias lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=8 ; eight source fingers
+xclocal lbias vss cap_cmim w=6u l=6u ; about 70 fF against switch kickback
+
 * CODE INVERTERS
 xp0 c0 b0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static, minimum size
 xn0 c0 b0 vss vss sg13_lv_nmos w=0.15u l=0.13u ; static, minimum size
@@ -20,18 +31,18 @@ xp5 c5 b5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static, minimum size
 xn5 c5 b5 vss vss sg13_lv_nmos w=0.15u l=0.13u ; static, minimum size
 
 * BINARY SOURCES, TWO HALVES PER BIT
-xsa0 ta0 nbias vss vss sg13_lv_nmos w={wunit/2} l=1u ; 1/2 LSB
-xsb0 tb0 nbias vss vss sg13_lv_nmos w={wunit/2} l=1u ; 1/2 LSB
-xsa1 ta1 nbias vss vss sg13_lv_nmos w={wunit} l=1u ; 1 LSB
-xsb1 tb1 nbias vss vss sg13_lv_nmos w={wunit} l=1u ; 1 LSB
-xsa2 ta2 nbias vss vss sg13_lv_nmos w={2*wunit} l=1u ng=2 ; 2 LSB, fingers share drains
-xsb2 tb2 nbias vss vss sg13_lv_nmos w={2*wunit} l=1u ng=2 ; 2 LSB, fingers share drains
-xsa3 ta3 nbias vss vss sg13_lv_nmos w={4*wunit} l=1u ng=4 ; 4 LSB, fingers share drains
-xsb3 tb3 nbias vss vss sg13_lv_nmos w={4*wunit} l=1u ng=4 ; 4 LSB, fingers share drains
-xsa4 ta4 nbias vss vss sg13_lv_nmos w={8*wunit} l=1u ng=8 ; 8 LSB, fingers share drains
-xsb4 tb4 nbias vss vss sg13_lv_nmos w={8*wunit} l=1u ng=8 ; 8 LSB, fingers share drains
-xsa5 ta5 nbias vss vss sg13_lv_nmos w={16*wunit} l=1u ng=16 ; 16 LSB, fingers share drains
-xsb5 tb5 nbias vss vss sg13_lv_nmos w={16*wunit} l=1u ng=16 ; 16 LSB, fingers share drains
+xsa0 ta0 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=1 ; 1/2 LSB
+xsb0 tb0 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=1 ; 1/2 LSB
+xsa1 ta1 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=2 ; 1 LSB
+xsb1 tb1 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=2 ; 1 LSB
+xsa2 ta2 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=4 ; 2 LSB
+xsb2 tb2 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=4 ; 2 LSB
+xsa3 ta3 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=8 ; 4 LSB
+xsb3 tb3 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=8 ; 4 LSB
+xsa4 ta4 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=16 ; 8 LSB
+xsb4 tb4 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=16 ; 8 LSB
+xsa5 ta5 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=32 ; 16 LSB
+xsb5 tb5 lbias vss vss sg13_lv_nmos w={wunit/2} l=1u m=32 ; 16 LSB
 
 * STEERING
 xoa0 out b0 ta0 vss sg13_lv_nmos w={max(wswitch/32, 0.15u)} l=0.13u ; scaled with its bit current

@@ -11,17 +11,42 @@ xwn outn vss cparasitic c=3f ; routing across the tap pairs
 * INPUT PAIR
 xmip outn inp sp vss sg13_lv_nmos w=30u l=0.3u ng=10 ; 0.3 um gives the most current per width at 0.5 V
 xmin outp inn sn vss sg13_lv_nmos w=30u l=0.3u ng=10 ; 0.3 um gives the most current per width at 0.5 V
-xrs sp sn vss rppd w=2u l=0.95u b=0 ; about 160 ohm, gain of 1.55 at typical
-xtp sp ntail vss vss sg13_lv_nmos w=10u l=0.5u m=47 ; 47x the tail diode, about 470 uA
-xtn sn ntail vss vss sg13_lv_nmos w=10u l=0.5u m=47 ; 47x the tail diode, about 470 uA
+xrsp sp tail vss rppd w=5u l=0.95u b=0 ; about 56 ohm a side, gain of 1.5 at typical
+xrsn sn tail vss rppd w=5u l=0.95u b=0 ; about 56 ohm a side, gain of 1.5 at typical
+xtl tail ntail vss vss sg13_lv_nmos w=10u l=0.5u m=12 ; reaches its current in triode down to 40 mV
 
-* TAIL BIAS
-* The tails sit at about 0.12 V with a 0.6 V input common mode, so they run in weak inversion
-* from their own diode instead of the unit device density.
-xtr fold nbias vss vss sg13_lv_nmos w=1u l=1u m=3 ; 3 units
-xtf fold fold vdd vdd sg13_lv_pmos w=2u l=1u ; folds the unit current up
-xtm ntail fold vdd vdd sg13_lv_pmos w=2u l=1u ; 1:1 into the tail diode
-xtd ntail ntail vss vss sg13_lv_nmos w=10u l=0.5u m=1 ; about 1 uA/um, saturated above 0.1 V
+* COMMON-MODE LOOP
+* The loop sets the tail so that the outputs sit at 3/5 of vdd. The loads and every DAC follow the
+* same rppd, so the tail then carries a fixed multiple of the unit current at every corner, and the
+* tail can run into triode at a low input common mode without losing its current. The loop compares
+* half the output common mode with 3/10 of vdd, low enough for a PMOS pair that lets the tail gate
+* swing from near ground at ff, -40 C to 0.8 V.
+xcs1 outp cs1 vss rppd w=0.5u l=38u b=0 ; two 20 kohm segments a side, 1.4 % of gain
+xcs2 cs1 cms vss rppd w=0.5u l=38u b=0
+xcs3 outn cs3 vss rppd w=0.5u l=38u b=0
+xcs4 cs3 cms vss rppd w=0.5u l=38u b=0
+xcs5 cms vss vss rppd w=0.5u l=38u b=0 ; cms is half the output common mode
+xvt1 vdd cv1 vss rppd w=0.5u l=38u b=0 ; 7 segments over 3, cmref = 3/10 vdd
+xvt2 cv1 cv2 vss rppd w=0.5u l=38u b=0
+xvt3 cv2 cv3 vss rppd w=0.5u l=38u b=0
+xvt4 cv3 cv4 vss rppd w=0.5u l=38u b=0
+xvt5 cv4 cv5 vss rppd w=0.5u l=38u b=0
+xvt6 cv5 cv6 vss rppd w=0.5u l=38u b=0
+xvt7 cv6 cmref vss rppd w=0.5u l=38u b=0
+xvb1 cmref cv8 vss rppd w=0.5u l=38u b=0
+xvb2 cv8 cv9 vss rppd w=0.5u l=38u b=0
+xvb3 cv9 vss vss rppd w=0.5u l=38u b=0
+xca cmd cms ctail ctail sg13_lv_pmos w=4u l=0.5u ; sensed common mode
+xcb ntail cmref ctail ctail sg13_lv_pmos w=4u l=0.5u ; reference
+xcc cmd cmd vss vss sg13_lv_nmos w=2u l=1u ; mirror load
+xcd ntail cmd vss vss sg13_lv_nmos w=2u l=1u ; mirror load
+xce cpb nbias vss vss sg13_lv_nmos w=1u l=1u m=4 ; 4 units
+xcf cpb cpb vdd vdd sg13_lv_pmos w=2u l=1u ; folds them up
+xcg ctail cpb vdd vdd sg13_lv_pmos w=2u l=1u ; amplifier tail
+xcl ntail vss cap_cmim w=25u l=25u ; about 1 pF with the tail gates, dominant pole
+* Without a start point the loop's high-impedance nodes make the first Newton matrix singular, and
+* every deck that holds a summer would fall back to gmin stepping.
+.nodeset v(ntail)=0.45 v(cmd)=0.3 v(ctail)=0.9 v(tail)=0.1 v(outp)=0.7 v(outn)=0.7
 
 * INPUT SHORT
 xsi shortb short vss vss sg13_lv_nmos w=0.15u l=0.13u ; static inverter
@@ -38,20 +63,21 @@ xshp inp shortb inn vdd sg13_lv_pmos w=3u l=0.13u ; helps the NMOS, both run nea
 * common mode.
 xt1p outp d1p tap1 vss sg13_lv_nmos w=6u l=0.13u ; keeps the tap node near 0.3 V at full scale
 xt1n outn d1n tap1 vss sg13_lv_nmos w=6u l=0.13u ; keeps the tap node near 0.3 V at full scale
-xdac1 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap1 outp outn nbias vdd vss current_dac wunit=1.54u wswitch=2.5u wdump=1.2u ; 2.9 mV LSB
+xdac1 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap1 outp outn nbias vdd vss current_dac wunit=1.42u wswitch=2.5u wdump=1.2u ; 2.9 mV LSB
 
 * TAP 2
 xt2p outp d2p tap2 vss sg13_lv_nmos w=4u l=0.13u ; 2/3 of tap 1, for 120 mV
 xt2n outn d2n tap2 vss sg13_lv_nmos w=4u l=0.13u ; 2/3 of tap 1, for 120 mV
-xdac2 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2 outp outn nbias vdd vss current_dac wunit=1.05u wswitch=1.8u wdump=0.8u ; 1.9 mV LSB
+xdac2 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2 outp outn nbias vdd vss current_dac wunit=1.01u wswitch=1.8u wdump=0.8u ; 1.9 mV LSB
 
 * TAP 3
 xt3p outp d3p tap3 vss sg13_lv_nmos w=3u l=0.13u ; half of tap 1, for 80 mV
 xt3n outn d3n tap3 vss sg13_lv_nmos w=3u l=0.13u ; half of tap 1, for 80 mV
-xdac3 tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3 outp outn nbias vdd vss current_dac wunit=0.70u wswitch=1.2u wdump=0.6u ; 1.27 mV LSB
+xdac3 tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3 outp outn nbias vdd vss current_dac wunit=0.71u wswitch=1.2u wdump=0.6u ; 1.27 mV LSB
 
 * OFFSET TRIM
 * The extra LSB into outp centres the offset binary code, so code 32 gives zero.
 xdaco ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 outn outp outp nbias vdd vss current_dac wunit=0.38u wswitch=1.2u wdump=1.2u ; 1.5 mV step
-xhalf outp nbias vss vss sg13_lv_nmos w=0.38u l=1u ; one offset LSB
+xhalf outp nbias hs vss sg13_lv_nmos w=0.76u l=1u ; one offset LSB, two in series
+xhalfs hs nbias vss vss sg13_lv_nmos w=0.76u l=1u ; one offset LSB, two in series
 .ends summer
