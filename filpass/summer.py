@@ -190,13 +190,42 @@ def measure_start(run_folder, header, netlist=None):
     return {"bias_start_ns": found["bias_start_ns"]}
 
 
+WINDOW_DECK = "summer_window"
+WINDOW_LEVELS = (0.45, 0.50, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85)
+
+
+def measure_window(run_folder, header, netlist=None):
+    """Gain, 5 % compression input and output common mode at each input common mode of summer_window.sp."""
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = spice.render(DECKS / f"{WINDOW_DECK}.sp", folder, header, netlist)
+    spice.run(deck, folder)
+    rows = []
+    for level in WINDOW_LEVELS:
+        x, (vin, vout, common) = read_wrdata(folder / f"{WINDOW_DECK}_{round(100 * level):02d}.txt", 3)
+        point = compression_point(vin, vout)
+        rows.append({"input_cm_v": level, "gain": point["gain"], "in_5pct_mv": 1e3 * point["worst"],
+                     "out_cm_v": float(np.interp(0.0, vin, common))})
+    return rows
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="summer and dLev figures at one corner")
     parser.add_argument("--header", required=True, help="corner header, as signoff writes it")
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--netlist", help="leaf netlist instead of circuits/")
+    parser.add_argument("--window", action="store_true", help="sweep the input common mode instead")
+    parser.add_argument("--start", action="store_true", help="also run the start-up deck")
     args = parser.parse_args(argv)
-    for name, value in measure_summer(args.dir, args.header, args.netlist).items():
+    if args.window:
+        for row in measure_window(args.dir, args.header, args.netlist):
+            print(f"input_cm_v = {row['input_cm_v']:.2f}  gain = {row['gain']:.4g}  "
+                  f"in_5pct_mv = {row['in_5pct_mv']:.4g}  out_cm_v = {row['out_cm_v']:.4g}")
+        return 0
+    found = measure_summer(args.dir, args.header, args.netlist)
+    if args.start:
+        found.update(measure_start(args.dir, args.header, args.netlist))
+    for name, value in found.items():
         print(f"{name} = {value:g}")
     return 0
 

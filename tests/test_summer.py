@@ -141,3 +141,41 @@ def test_tanh_limit_of_a_known_summer():
     x = np.linspace(-0.25, 0.25, 201)
     assert tanh_limit(x, 0.6 * np.tanh(1.6 * x / 0.6) - 0.38) == pytest.approx(0.6, rel=0.01)
     assert tanh_limit(x, 0.3 * np.tanh(1.6 * x / 0.3)) == pytest.approx(0.3, rel=0.01)
+
+
+# INPUT COMMON-MODE WINDOW
+
+def write_window(folder, skip=None):
+    from filpass import summer
+    x = np.linspace(-0.25, 0.25, 201)
+    for index, level in enumerate(summer.WINDOW_LEVELS):
+        if level == skip:
+            continue
+        scale = 0.1 + 0.02 * index
+        y = 1.5 * scale * np.tanh(x / scale)
+        common = np.full_like(x, 0.6 + level / 10)
+        rows = "".join(f"{a:.8e} {b:.8e} {a:.8e} {c:.8e} {a:.8e} {d:.8e}\n" for a, b, c, d in zip(x, x, y, common))
+        (folder / f"summer_window_{round(100 * level):02d}.txt").write_text(rows)
+
+
+def test_window_rows_follow_each_level(tmp_path, monkeypatch):
+    from filpass import spice, summer
+    monkeypatch.setattr(spice, "render", lambda *args, **kwargs: tmp_path / "deck.sp")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: "")
+    write_window(tmp_path)
+    rows = summer.measure_window(tmp_path, "header")
+    assert [row["input_cm_v"] for row in rows] == list(summer.WINDOW_LEVELS)
+    for index, row in enumerate(rows):
+        scale = 0.1 + 0.02 * index
+        assert row["gain"] == pytest.approx(1.5, rel=0.01)
+        assert row["in_5pct_mv"] == pytest.approx(1e3 * scale * TANH_5PCT, rel=0.02)
+        assert row["out_cm_v"] == pytest.approx(0.6 + row["input_cm_v"] / 10, abs=1e-6)
+
+
+def test_window_with_a_missing_level_fails(tmp_path, monkeypatch):
+    from filpass import spice, summer
+    monkeypatch.setattr(spice, "render", lambda *args, **kwargs: tmp_path / "deck.sp")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: "")
+    write_window(tmp_path, skip=0.65)
+    with pytest.raises(FileNotFoundError):
+        summer.measure_window(tmp_path, "header")

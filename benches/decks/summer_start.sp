@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @CELLS@
 
-.param vcm=0.6
+.param vcm=0.625
 
 * SUPPLY RAMP, 0 TO VDD IN 20 NS
 vdd vdd 0 pwl(0 0 20n 'vdd')
@@ -20,10 +20,20 @@ xsume cm cm ep en vdd lo vdd lo vdd lo
 xsumo cm cm op on vdd lo vdd lo vdd lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd lo nbias vdd vss summer
 xlev lo lo lo lo lo vdd refp refn refcm nbias vdd vss dlev
-xcep ep vss cparasitic c=31f
-xcen en vss cparasitic c=31f
-xcop op vss cparasitic c=31f
-xcon on vss cparasitic c=31f
+
+* SLICER LOAD
+* The data and error slicers of one phase, as in the lane, held in precharge with their clock low
+* through 50 ohm; their reference inputs sit at the summer output common mode.
+vslref slref 0 '0.6*vdd'
+rslck slck 0 50
+xled ep en slref slref slck ledq ledqb vdd 0 strongarm
+xlee ep en slref slref slck leeq leeqb vdd 0 strongarm
+xlod op on slref slref slck lodq lodqb vdd 0 strongarm
+xloe op on slref slref slck loeq loeqb vdd 0 strongarm
+xwep ep vss cparasitic c=15f ; wiring
+xwen en vss cparasitic c=15f
+xwop op vss cparasitic c=15f
+xwon on vss cparasitic c=15f
 
 .control
 tran 0.5n 2u 0 1n

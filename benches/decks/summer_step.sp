@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @CELLS@
 
-.param vcm=0.6
+.param vcm=0.625
 .param step=0.1 ; differential input step
 .param rsource=50 ; stiff source per side, so the figures are the summer alone
 
@@ -33,8 +33,15 @@ xsum inp inn outp outn d1p d1n lo hi lo hi
 + lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo nbias vdd vss summer
 
 * SLICER LOAD
-xgp outp vss cparasitic c=16f ; two StrongARM input gates
-xgn outn vss cparasitic c=16f
+* The data and error slicers of one phase, as in the lane. Their clock is held high through 50 ohm, so
+* the latches have resolved and the input pairs present their largest gate load (6.8 fF against 3.5 fF
+* in precharge at tt); a running clock would put its kickback on the step. The reference inputs sit at
+* the summer output common mode.
+vslref slref 0 '0.6*vdd'
+vslck slcks 0 'vdd'
+rslck slcks slck 50
+xlsd outp outn slref slref slck lsdq lsdqb vdd 0 strongarm
+xlse outp outn slref slref slck lseq lseqb vdd 0 strongarm
 xwp outp vss cparasitic c=15f ; wiring
 xwn outn vss cparasitic c=15f
 

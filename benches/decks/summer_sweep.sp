@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @CELLS@
 
-.param vcm=0.6
+.param vcm=0.625
 
 * SUPPLIES AND BIAS
 vdd vdd 0 'vdd'
@@ -22,8 +22,12 @@ xsum inp inn outp outn hi lo hi lo hi lo
 + hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi lo nbias vdd vss summer
 
 * SLICER LOAD
-xgp outp vss cparasitic c=16f ; two StrongARM input gates
-xgn outn vss cparasitic c=16f
+* The data and error slicers of one phase, as in the lane, held in precharge with their clock low
+* through 50 ohm; their reference inputs sit at the summer output common mode.
+vslref slref 0 '0.6*vdd'
+rslck slck 0 50
+xlsd outp outn slref slref slck lsdq lsdqb vdd 0 strongarm
+xlse outp outn slref slref slck lseq lseqb vdd 0 strongarm
 xwp outp vss cparasitic c=15f ; wiring
 xwn outn vss cparasitic c=15f
 

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @CELLS@
 
-.param vcm=0.6
+.param vcm=0.625
 
 * SUPPLIES AND BIAS
 vdd vdd 0 'vdd'
@@ -70,29 +70,33 @@ xsh shp shn shop shon hi lo hi lo hi lo
 + lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi nbias vdd vss summer
 
 * SLICER LOADS
-.subckt slicer_load p n
-xgp p 0 cparasitic c=16f ; two StrongARM input gates
-xgn n 0 cparasitic c=16f
+* The data and error slicers of one phase, as in the lane, held in precharge with their clock low
+* through 50 ohm; their reference inputs sit at the summer output common mode.
+vslref slref 0 '0.6*vdd'
+rslck slck 0 50
+.subckt slicer_load p n ref clk vdd
+xsd p n ref ref clk dq dqb vdd 0 strongarm
+xse p n ref ref clk eq eqb vdd 0 strongarm
 xwp p 0 cparasitic c=15f ; wiring
 xwn n 0 cparasitic c=15f
 .ends slicer_load
-xlfs1 fs1p fs1n slicer_load
-xlfs0 fs0p fs0n slicer_load
-xlt1a t1ap t1an slicer_load
-xlt1b t1bp t1bn slicer_load
-xlt2a t2ap t2an slicer_load
-xlt2b t2bp t2bn slicer_load
-xlt3a t3ap t3an slicer_load
-xlt3b t3bp t3bn slicer_load
-xlo0 o0p o0n slicer_load
-xlo31 o31p o31n slicer_load
-xlo32 o32p o32n slicer_load
-xlsh shop shon slicer_load
-xlc31a c31ap c31an slicer_load
-xlc31b c31bp c31bn slicer_load
-xlc32a c32ap c32an slicer_load
-xlc32b c32bp c32bn slicer_load
-xlo63 o63p o63n slicer_load
+xlfs1 fs1p fs1n slref slck vdd slicer_load
+xlfs0 fs0p fs0n slref slck vdd slicer_load
+xlt1a t1ap t1an slref slck vdd slicer_load
+xlt1b t1bp t1bn slref slck vdd slicer_load
+xlt2a t2ap t2an slref slck vdd slicer_load
+xlt2b t2bp t2bn slref slck vdd slicer_load
+xlt3a t3ap t3an slref slck vdd slicer_load
+xlt3b t3bp t3bn slref slck vdd slicer_load
+xlo0 o0p o0n slref slck vdd slicer_load
+xlo31 o31p o31n slref slck vdd slicer_load
+xlo32 o32p o32n slref slck vdd slicer_load
+xlsh shop shon slref slck vdd slicer_load
+xlc31a c31ap c31an slref slck vdd slicer_load
+xlc31b c31bp c31bn slref slck vdd slicer_load
+xlc32a c32ap c32an slref slck vdd slicer_load
+xlc32b c32bp c32bn slref slck vdd slicer_load
+xlo63 o63p o63n slref slck vdd slicer_load
 
 * DLEV AT CODES 0, 1 AND 63
 xlev0 lo lo lo lo lo lo l0p l0n l0c nbias vdd_lev vss dlev
