@@ -201,3 +201,44 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - The first lane runs on trained codes stopped at tt and slow on `singular matrix` warnings. The lane's operating point tried gmin stepping first, which hit singular matrices on internal nodes of the TSPC flip-flops and failed before source stepping converged. The run itself had completed, but the bench fails any deck that prints such a line. The lane deck now sets `gminsteps=0`, and its operating point goes straight to source stepping (15 s at tt instead of about 50 s).
 - Those runs also gave the transistors the logic's termination and offset codes (t = 30 at slow, 7 at fast). Those codes came from the model's ideal replica and mismatch-free offsets, not from any transistor calibration, so the lane now keeps 16, 32 and 32 and prints the logic's codes beside them (`code_logic_t`, `code_logic_ofse`, `code_logic_ofso`).
 - Once the nominal model took the allpass limit, the logic bench failed 16 checks, and then 2 after its reference took the limit too. The reference gave each tap the least-squares fit of the compressed slicer inputs, while sign-sign loops settle where the conditional medians of the residual agree, and through the limits those differ by 6 to 8 mV on tap 2. The reference now moves dLev and the taps to that sign-sign rest point, and the bench passes without a wider tolerance.
+
+## Summer across the range
+
+The summers now hold their output common mode at 3/5 of vdd at every corner and crossing. The bias block forces 0.3 vdd across twenty segments of the summer load rppd with a small error amplifier, so the unit current goes as vdd/R and every drop across an rppd load (summers and dLev) is a fixed fraction of vdd. The tap, offset and dLev DACs take that unit current, and a common-mode loop in each summer sets the shared tail of the input pair so that the output common mode meets its target. The loads, taps and offset DAC follow R, so the tail settles at a fixed multiple of the unit current and the linearity holds with it. The input pair now has one tail below two degeneration halves, so the tail may run into triode at a low input common mode without changing the differential gain.
+
+Figures from the schematic, summer decks with the real slicers as the load at an input common mode of 0.625 V (`python -m filpass.summer --start`, runs in build/final of the design worktree):
+
+| Corner | Output CM | 5 % compression, all taps full | Gain (step) | τ | Tap 1 / 2 / 3 full scale | Offset LSB | dLev LSB | Summer power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.722 V | 147 mV | 1.51 | 55.5 ps | 201 / 134 / 90 mV | 1.51 mV | 6.91 mV | 2.27 mW |
+| slow | 0.689 V | 167 mV | 1.36 | 58.3 ps | 179 / 120 / 80 mV | 1.35 mV | 6.34 mV | 1.83 mW |
+| fast | 0.756 V | 132 mV | 1.61 | 55.0 ps | 225 / 150 / 100 mV | 1.71 mV | 7.52 mV | 2.79 mW |
+| slow_cold | 0.689 V | 130 mV | 1.71 | 52.3 ps | 192 / 125 / 82 mV | 1.32 mV | 6.28 mV | 1.87 mW |
+| fast_hot_low | 0.685 V | 134 mV | 1.26 | 56.9 ps | 181 / 123 / 84 mV | 1.47 mV | 6.57 mV | 2.23 mW |
+
+Before the change the same decks gave an output common mode of 0.51 V and 65 mV of compression at fast_hot_low (run with the beta multiplier, 31 fF slicer estimate, input at 0.6 V).
+
+The input common-mode window comes from summer_window.sp (`python -m filpass.summer --window`, design run build/win on the same schematic), a DC sweep with every tap at full scale at input common modes from 0.45 to 0.85 V in 50 mV steps. We count a level as inside when the output common mode is within 10 mV of its target, the gain within 5 % of the corner's best and the 5 % compression input at 115 mV or more.
+
+| Corner | Window |
+|---|---|
+| tt | 0.55 to 0.75 V |
+| slow | 0.60 to 0.75 V |
+| fast | 0.55 to 0.75 V |
+| slow_cold | 0.60 to 0.80 V |
+| fast_hot_low | 0.50 to 0.65 V |
+| Every corner | 0.60 to 0.65 V |
+
+At slow_cold the input pair needs about 0.56 V of gate-source voltage, so below 0.60 V the tail has no headroom and the loop loses the common mode. At fast_hot_low the gate-source voltage is about 0.15 V lower, so above 0.65 V the input device on the low output side leaves saturation when the taps and the input pull the same output down. The output range at 1.14 V sets both ends. An allpass output common mode that follows an NMOS gate-source replica would widen the usable range, because both edges move with the threshold.
+
+Failures met on the way:
+
+- The first V/R bias left the reference 15 to 28 mV above 0.3 vdd, because its NMOS mirror load (L = 1 µm) carried 10 % more current on the output side. A 4 µm mirror and narrower output devices, which bring the two drains within 80 mV, leave 0.2 to 6 mV.
+- With the bias tracking R, the offset LSB still spread from 1.12 to 1.80 mV and the dLev LSB from 5.2 to 7.1 mV. A finger under 1 µm wide carries from 0.78 to 1.52 times its width share of the unit device over the corners (0.19 µm), while a 0.77 µm finger holds within 5 %. Each DAC now takes its gate from a local diode of eight of its own fingers, fed through a device at least 1.5 µm wide, and the spread fell to 1.35 to 1.71 mV. Longer devices were no cure, since a 5.3 µm long device carries 1.38 to 2.16 times its share.
+- The first local bias folded the feed through a 1 µm PMOS, whose drop left the tap-1 feed in triode and cut tap 1 to 114 mV. The fold now scales with the DAC.
+- Split tails in weak inversion need 3 to 4 kT/q of drain voltage (130 mV at 105 C), and their current moved with the input common mode, so the output common mode still ranged from 0.62 to 0.71 V at 1.14 V. The common-mode loop fixed that. Its first NMOS-input amplifier could not pull the tail gate below about 0.42 V, so at fast the output sat 45 mV low. The amplifier now compares half the output common mode with 0.3 vdd on a PMOS pair.
+- Every deck that held a summer then printed a singular-matrix warning from direct Newton, before gmin stepping converged, and the bench counts that line as a failure. A .nodeset inside the summer starts the loop near its operating point. The warning is gone at every corner, and summer_tb converges without gmin stepping except at slow_cold, where it still steps (and takes several CPU minutes with its 34 slicers).
+- Tap ranges now follow vdd (±5 %) and the remaining mirror errors (±4 %). The taps are sized for the slow corner, where tap 1 reaches 179 mV and tap 2 120 mV, so tap 1 is 0.7 % short of 180 mV there. The offset DAC spans ±42 mV at slow_cold and ±43 mV at slow (1.32 and 1.35 mV steps), short of ±48 mV, and ±54 mV at fast. The dLev DAC, sized for the narrow-finger error, now gives 6.9 mV steps at tt instead of 6.3 mV, so its wunit should fall to about 0.52 µm.
+- The time constant is 55 to 59 ps against the 50 ps aim. The common-mode sense resistors and the larger tap sources add output capacitance, and the real slicers add less than the old 16 fF estimate (6.8 fF a slicer with the clock held high, 3.5 fF in precharge at tt).
+
+The summer input short is unchanged and is not fixed. At a 0.6 to 0.65 V common mode a transmission gate driven from 1.14 V has little drive at ss. A 10 µm PMOS at 0.65 V measures 2.9 kΩ at slow_cold and 1.5 kΩ at slow, and a 10 µm NMOS 36 kΩ at slow_cold, so a short of about 150 Ω against the allpass output would need hundreds of micrometres of switch on the allpass output. It needs a boosted gate or a short inside the allpass output stage.
