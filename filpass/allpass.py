@@ -266,6 +266,28 @@ def summarize_bands(bands, nominal=NOMINAL_BAND):
     return figures
 
 
+def operating_figures(printed, nominal=NOMINAL_BAND):
+    """Supply power, common modes and PMOS source headroom from the operating point of every band: the
+    nominal band's power, vtt and output common mode, and the extremes over every band."""
+    names = ("ap_idd_ma_band{}", "ap_vtt_band{}", "ap_out_cm_band{}", "ap_node_cm_min_band{}",
+             "ap_node_cm_max_band{}", "ap_pmos_headroom_band{}")
+    missing = [name.format(band) for band in range(BANDS) for name in names if name.format(band) not in printed]
+    if missing or "ap_vdd" not in printed:
+        raise MeasurementError(f"AC deck printed no {', '.join(missing) or 'ap_vdd'}")
+    vdd = printed["ap_vdd"]
+    figures = {f"ap_power_band{band}_mw": printed[f"ap_idd_ma_band{band}"] * vdd for band in range(BANDS)}
+    figures["ap_power_mw"] = figures[f"ap_power_band{nominal}_mw"]
+    figures["ap_vtt_v"] = printed[f"ap_vtt_band{nominal}"]
+    figures["ap_out_cm_v"] = printed[f"ap_out_cm_band{nominal}"]
+    for key, name in (("ap_vtt", "ap_vtt_band{}"), ("ap_out_cm", "ap_out_cm_band{}")):
+        values = [printed[name.format(band)] for band in range(BANDS)]
+        figures[f"{key}_min_v"], figures[f"{key}_max_v"] = min(values), max(values)
+    figures["ap_node_cm_min_v"] = min(printed[f"ap_node_cm_min_band{band}"] for band in range(BANDS))
+    figures["ap_node_cm_max_v"] = max(printed[f"ap_node_cm_max_band{band}"] for band in range(BANDS))
+    figures["ap_pmos_headroom_v"] = min(printed[f"ap_pmos_headroom_band{band}"] for band in range(BANDS))
+    return figures
+
+
 def measure_bands(run_folder, header, netlist=None, load_ohm=50.0, load_ff=170.0):
     """AC of the allpass at every code of every band, loaded per side by the summers' series R and C.
 
@@ -278,12 +300,8 @@ def measure_bands(run_folder, header, netlist=None, load_ohm=50.0, load_ff=170.0
     deck = spice.render(BANDS_DECK, folder, header, netlist,
                         values={"LOAD_OHM": f"{load_ohm:.4g}", "LOAD_F": f"{load_ff:.4g}f"})
     printed = spice.figures(spice.run(deck, folder))
-    if "ap_idd_ma" not in printed:
-        raise MeasurementError("AC deck printed no supply current")
     bands = read_bands(data)
     figures = summarize_bands(bands)
-    figures["ap_power_mw"] = printed["ap_idd_ma"] * printed["ap_vdd"]
-    figures["ap_vtt_v"] = printed["ap_vtt"]
-    figures["ap_out_cm_v"] = printed["ap_out_cm"]
+    figures.update(operating_figures(printed))
     figures["responses"] = {(band, code): value for band, sweep in bands.items() for code, value in sweep.items()}
     return figures

@@ -37,8 +37,6 @@ xpadn rxn vdd 0 pad_esd
 xterm rxp rxn vtt lo lo lo lo hi vdd 0 termination
 
 * ALLPASS
-* The nodeset starts the gm bias regulator near its rail, so the operating point needs no gmin stepping.
-.nodeset v(xap.vgm)=1.1 v(xap.vrep)=1.09
 xap rxp rxn app apn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 lo vddap 0 allpass_core
 
 * BOTH SUMMERS BEHIND A CURRENT SENSE
