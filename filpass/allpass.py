@@ -16,7 +16,7 @@ BANDS_FILE = "allpass_bands_ac.dat"
 BANDS = 8
 
 BAND = (50e6, 800e6)
-NOMINAL = (450e6, 1.3e9, 0.9)  # real pole, pair frequency, pair Q
+NOMINAL = (480e6, 0.96e9, 0.9)  # real pole, pair frequency, pair Q
 FIT_LIMIT = 2e9
 NOMINAL_BAND = 4
 

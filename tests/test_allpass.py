@@ -6,7 +6,7 @@ from filpass import allpass
 FREQ = np.logspace(np.log10(5e6), np.log10(4e9), 120)
 
 
-def ideal(scale=1.0, pole=450e6, f0=1.3e9, q=0.9, delay=0.0, gain=1.0):
+def ideal(scale=1.0, pole=480e6, f0=0.96e9, q=0.9, delay=0.0, gain=1.0):
     """D(-s)/D(s) with D(s) = (s + p)(s^2 + s w0/q + w0^2), poles multiplied by scale."""
     s = 2j * np.pi * FREQ
     p, w0 = 2 * np.pi * pole * scale, 2 * np.pi * f0 * scale
@@ -36,17 +36,17 @@ def test_ideal_allpass_is_flat_with_unity_gain():
 
 
 def test_low_frequency_delay_of_ideal_allpass():
-    # 2(1/p + 1/(Q w0)) for p = 450 MHz, w0 = 1.3 GHz, Q = 0.9 is 979 ps
+    # 2(1/p + 1/(Q w0)) for p = 480 MHz, w0 = 0.96 GHz, Q = 0.9 is 1031.6 ps
     result = allpass.summarize(sweep_of([1.0, 0.5]))
-    assert result["table"][0]["delay_ps"] == pytest.approx(979.4, rel=2e-3)
-    assert result["table"][1]["delay_ps"] == pytest.approx(2 * 979.4, rel=2e-3)
+    assert result["table"][0]["delay_ps"] == pytest.approx(1031.6, rel=2e-3)
+    assert result["table"][1]["delay_ps"] == pytest.approx(2 * 1031.6, rel=2e-3)
 
 
 def test_fitted_poles_and_nominal_code():
     result = allpass.summarize(sweep_of([1.3, 1.0, 0.8]))
     row = result["table"][1]
-    assert row["pole_mhz"] == pytest.approx(450, rel=1e-4)
-    assert row["f0_mhz"] == pytest.approx(1300, rel=1e-4)
+    assert row["pole_mhz"] == pytest.approx(480, rel=1e-4)
+    assert row["f0_mhz"] == pytest.approx(960, rel=1e-4)
     assert row["q"] == pytest.approx(0.9, rel=1e-4)
     assert result["ap_nominal_code"] == 1
 
@@ -170,3 +170,37 @@ def test_sine_tanh_limit_recovers_known_limit():
 def test_sine_tanh_limit_garbled_raises(amplitude, compression):
     with pytest.raises(allpass.MeasurementError):
         allpass.sine_tanh_limit(amplitude, compression)
+
+
+def operating_point(**changes):
+    printed = {"ap_vdd": 1.2}
+    for band in range(8):
+        printed.update({f"ap_idd_ma_band{band}": 4.0 + band, f"ap_vtt_band{band}": 0.45 + 0.01 * band,
+                        f"ap_out_cm_band{band}": 0.63, f"ap_node_cm_min_band{band}": 0.44 + 0.01 * band,
+                        f"ap_node_cm_max_band{band}": 0.46 + 0.01 * band, f"ap_pmos_headroom_band{band}": 0.3})
+    printed.update(changes)
+    return printed
+
+
+def test_operating_figures_take_band_four_power_and_extremes():
+    result = allpass.operating_figures(operating_point(ap_pmos_headroom_band2=0.12, ap_out_cm_band6=0.70))
+    assert result["ap_power_mw"] == pytest.approx(9.6)
+    assert result["ap_power_band0_mw"] == pytest.approx(4.8)
+    assert result["ap_vtt_v"] == pytest.approx(0.49)
+    assert result["ap_vtt_min_v"] == pytest.approx(0.45)
+    assert result["ap_node_cm_max_v"] == pytest.approx(0.53)
+    assert result["ap_out_cm_max_v"] == pytest.approx(0.70)
+    assert result["ap_pmos_headroom_v"] == pytest.approx(0.12)
+
+
+def test_operating_figures_worst_headroom_in_either_order():
+    low_first = allpass.operating_figures(operating_point(ap_pmos_headroom_band0=0.05, ap_pmos_headroom_band7=0.2))
+    low_last = allpass.operating_figures(operating_point(ap_pmos_headroom_band0=0.2, ap_pmos_headroom_band7=0.05))
+    assert low_first["ap_pmos_headroom_v"] == low_last["ap_pmos_headroom_v"] == pytest.approx(0.05)
+
+
+def test_operating_figures_need_every_band():
+    printed = operating_point()
+    del printed["ap_pmos_headroom_band5"]
+    with pytest.raises(allpass.MeasurementError):
+        allpass.operating_figures(printed)
