@@ -14,10 +14,10 @@ xwv vtt vss cparasitic c=20f ; route to the termination
 * INPUT SWITCHES
 xsn ns short_ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; local inverse of short_ap
 xsp ns short_ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtnp inp ns gp vss sg13_lv_nmos w=4u l=0.13u ng=1 ; transmission gate, opened for the second nulling pass
-xtpp inp short_ap gp vdd sg13_lv_pmos w=8u l=0.13u ng=2
-xtnn inn ns gn vss sg13_lv_nmos w=4u l=0.13u ng=1
-xtpn inn short_ap gn vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xtnp inp ns gp vss sg13_lv_nmos w=6u l=0.13u ng=2 ; transmission gate, opened for the second nulling pass
+xtpp inp short_ap gp vtt sg13_lv_pmos w=12u l=0.13u ng=3 ; well on vtt, no body effect at ss and -40 C
+xtnn inn ns gn vss sg13_lv_nmos w=6u l=0.13u ng=2
+xtpn inn short_ap gn vtt sg13_lv_pmos w=12u l=0.13u ng=3
 xhnp gp short_ap vtt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; shorts the buffer gates to vtt, no signal current
 xhpp gp ns vtt vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xhnn gn short_ap vtt vss sg13_lv_nmos w=0.5u l=0.13u ng=1
