@@ -201,3 +201,32 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - The first lane runs on trained codes stopped at tt and slow on `singular matrix` warnings. The lane's operating point tried gmin stepping first, which hit singular matrices on internal nodes of the TSPC flip-flops and failed before source stepping converged. The run itself had completed, but the bench fails any deck that prints such a line. The lane deck now sets `gminsteps=0`, and its operating point goes straight to source stepping (15 s at tt instead of about 50 s).
 - Those runs also gave the transistors the logic's termination and offset codes (t = 30 at slow, 7 at fast). Those codes came from the model's ideal replica and mismatch-free offsets, not from any transistor calibration, so the lane now keeps 16, 32 and 32 and prints the logic's codes beside them (`code_logic_t`, `code_logic_ofse`, `code_logic_ofso`).
 - Once the nominal model took the allpass limit, the logic bench failed 16 checks, and then 2 after its reference took the limit too. The reference gave each tap the least-squares fit of the compressed slicer inputs, while sign-sign loops settle where the conditional medians of the residual agree, and through the limits those differ by 6 to 8 mV on tap 2. The reference now moves dLev and the taps to that sign-sign rest point, and the bench passes without a wider tolerance.
+
+## Allpass across the range
+
+The allpass now uses pseudo-differential NMOS common-source cells (`gm_cell`, L 0.18 µm, 2 µm fingers) with PMOS sources (L 0.5 µm) from the full supply. Every PMOS source mirrors one diode in `gm_bias_dac`, whose current comes from the constant-gm reference (beta multiplier on rppd with start-up) through the band DAC. The band DAC gives 7 + 2·band half reference units (1:3 in current) and the NMOS widths are fixed, so the node and vtt common modes move with the band. Each state node carries a diode and a cross pair of 1.18 times the diode width, with the same input, diode and cross ratio on x1 and x2. vtt is a diode replica at the cells' density, decoupled by 1.9 pF. The output loads are rppd (about 265 Ω per side) to their midpoint, and a loop holds that midpoint at 0.53·vdd through the output PMOS sources. The input keeps a series transmission gate per side, opened by short_ap, with the buffer gates shorted to vtt behind it.
+
+The state-space sizing was taken from the ideal target (fc/fr 2.0, Q 0.9) and then corrected on the schematic: the phase fit of codes 0, 16 and 31 gives the three pole coefficients, and with the transconductances from the operating point these give the three node capacitances, from which the next widths were set. The capacitor arrays have an LSB of about 14 fF, and only x1 keeps a fixed plate, because x2 and x3 carry enough device capacitance of their own.
+
+Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band), run through filpass.allpass on the new design before the input switch change (tt, slow_cold, fast, fast_hot_low):
+
+| Corner | Ratio | Step (%) | Flatness (dB) | Gain band 0 / 4 / 7 (dB) | Power band 4 (mW) | vtt (V) | Node CM (V) | Output CM (V) | PMOS headroom (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.29 | 4.31 | 1.40 | -7.5 / -3.9 / -2.6 | 10.6 | 0.465 to 0.546 | 0.464 to 0.547 | 0.634 to 0.643 | 0.226 |
+| fast | 2.16 | 3.85 | 1.12 | -5.7 / -2.1 / -0.8 | 11.4 | 0.449 to 0.523 | 0.448 to 0.524 | 0.666 to 0.673 | 0.291 |
+| slow_cold | 2.45 | 4.87 | 5.09 | -8.6 / -7.1 / -6.0 | 6.2 | 0.528 to 0.590 | 0.526 to 0.591 | 0.603 to 0.609 | 0.294 |
+| fast_hot_low | 2.12 | 3.85 | 1.69 | -9.2 / -6.1 / -5.5 | 14.5 | 0.396 to 0.498 | 0.395 to 0.499 | 0.585 to 0.617 | 0.117 |
+
+The power at band 7 is 14.2 mW at tt and 15.4 mW at fast. The in-band gain moves by about 5 dB over the bands, because the output devices follow the band while the rppd load does not.
+
+The h(-2) check put the tt band responses into the nominal typical model (front end, summer and slicer of that model, not of a corner run) and read h(-2) at the h(-1) null for every code. In band 4, h(-2) falls through zero with rising fr between codes 23 and 24, which is the stable rest once the allpass vote is flipped. Bands 0 to 5 hold a stable crossing (codes 6 to 28), bands 6 and 7 none, and the only unstable crossing is at codes 30 and 31 of band 0.
+
+Design failures and attempts:
+
+1. The first cell named its width parameter `w`. Inside the cell, ngspice read `w` in the finger expression as the device width in metres, so every cell was drawn as one finger, which carries about 65 % more current per µm than 2 µm fingers. The node and buffer common modes sat 80 to 120 mV under vtt. The parameter is now `width`.
+2. A replica Q servo was built first: a quarter-size replica of x1 with a 60 nA test current on one side, a comparator pair with a 2:1 width offset, and a shared source node for a trimmed part of the cross pairs. Its operating point latched the replica toward the side without the test current, which the comparator reads as too little cancellation, so the servo drove the trim fully on and held the false state. That state is also reachable at power-up. It was removed. A servo needs a detector of the magnitude of the replica's opening, which was not built. The cross pairs are fixed at 1.18 times the diode, which leaves x1 with a gain of about 31 at tt (ratio of the DC swings of x1 and x2). The gain at the other corners was not measured on the final cell.
+3. Flatness attempt 1 (g0 about 1.2 mS, feedthrough 4 mS, x3 device 10 mS, 200 Ω loads): 1.27 dB at band 4 code 16, tt, with -8.8 dB of gain. The x3 node's own output conductance and the loss of x1 cut the x3 gain from 0.78 to 0.63 of bp, so the two output paths did not balance (1.56 instead of 2).
+4. Attempt 2 (x3 gain 0.8, x3 device 50 µm, feedthrough 20 µm, 265 Ω loads, bp diode 16 µm for a buffer gain of 1.09): 0.75 dB at code 16, but the pole shape moved to fc/fr 3.2 because the fixed plates had been trimmed without knowing the node capacitances.
+5. Attempt 3, sizing from the fitted node capacitances: fr 471 MHz, fc/fr 2.15, Q 0.97 at band 4 code 16, tuning ratio 2.30 and 1.40 dB worst flatness over every code and band at tt. The common path droops by about 0.6 dB at 800 MHz (switch and bp node) plus the output node, and the response falls by 2 to 3 dB from 50 to 800 MHz. This is the committed sizing.
+6. Attempt 4, the x3 output device at 44 µm (path ratio about 1.76) to tilt the response up: 0.32 and 0.63 dB at codes 0 and 16 but 1.45 dB at code 31, and the phase fit no longer found the pole shape. Reverted.
+7. At slow_cold the response was low-pass (-12 dB at 800 MHz). The series switch (NMOS 4 µm, PMOS 8 µm with its well on vdd) has almost no gate drive there, since vtt sits at 0.53 to 0.59 V on a 1.14 V supply. The switch is now NMOS 6 µm and PMOS 12 µm with the well on vtt, which still loses 1.9 dB at 800 MHz in front of the buffer at slow_cold, and its capacitance exceeds the 30 fF of the pad table. The isolation switch must leave the data path, or the pad common mode must move, for this corner to pass.
