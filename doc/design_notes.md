@@ -208,11 +208,12 @@ The allpass now uses pseudo-differential NMOS common-source cells (`gm_cell`, L 
 
 The state-space sizing was taken from the ideal target (fc/fr 2.0, Q 0.9) and then corrected on the schematic: the phase fit of codes 0, 16 and 31 gives the three pole coefficients, and with the transconductances from the operating point these give the three node capacitances, from which the next widths were set. The capacitor arrays have an LSB of about 14 fF, and only x1 keeps a fixed plate, because x2 and x3 carry enough device capacitance of their own.
 
-Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band), run through filpass.allpass on the new design before the input switch change (tt, slow_cold, fast, fast_hot_low):
+Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band), run through filpass.allpass on the design before the input switch change:
 
 | Corner | Ratio | Step (%) | Flatness (dB) | Gain band 0 / 4 / 7 (dB) | Power band 4 (mW) | vtt (V) | Node CM (V) | Output CM (V) | PMOS headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 2.29 | 4.31 | 1.40 | -7.5 / -3.9 / -2.6 | 10.6 | 0.465 to 0.546 | 0.464 to 0.547 | 0.634 to 0.643 | 0.226 |
+| slow | 2.40 | 4.72 | 2.17 | -9.3 / -6.2 / -5.5 | 10.1 | 0.477 to 0.569 | 0.476 to 0.570 | 0.597 to 0.613 | 0.158 |
 | fast | 2.16 | 3.85 | 1.12 | -5.7 / -2.1 / -0.8 | 11.4 | 0.449 to 0.523 | 0.448 to 0.524 | 0.666 to 0.673 | 0.291 |
 | slow_cold | 2.45 | 4.87 | 5.09 | -8.6 / -7.1 / -6.0 | 6.2 | 0.528 to 0.590 | 0.526 to 0.591 | 0.603 to 0.609 | 0.294 |
 | fast_hot_low | 2.12 | 3.85 | 1.69 | -9.2 / -6.1 / -5.5 | 14.5 | 0.396 to 0.498 | 0.395 to 0.499 | 0.585 to 0.617 | 0.117 |
