@@ -230,4 +230,4 @@ Design failures and attempts:
 4. Attempt 2 (x3 gain 0.8, x3 device 50 µm, feedthrough 20 µm, 265 Ω loads, bp diode 16 µm for a buffer gain of 1.09): 0.75 dB at code 16, but the pole shape moved to fc/fr 3.2 because the fixed plates had been trimmed without knowing the node capacitances.
 5. Attempt 3, sizing from the fitted node capacitances: fr 471 MHz, fc/fr 2.15, Q 0.97 at band 4 code 16, tuning ratio 2.30 and 1.40 dB worst flatness over every code and band at tt. The common path droops by about 0.6 dB at 800 MHz (switch and bp node) plus the output node, and the response falls by 2 to 3 dB from 50 to 800 MHz. This is the committed sizing.
 6. Attempt 4, the x3 output device at 44 µm (path ratio about 1.76) to tilt the response up: 0.32 and 0.63 dB at codes 0 and 16 but 1.45 dB at code 31, and the phase fit no longer found the pole shape. Reverted.
-7. At slow_cold the response was low-pass (-12 dB at 800 MHz). The series switch (NMOS 4 µm, PMOS 8 µm with its well on vdd) has almost no gate drive there, since vtt sits at 0.53 to 0.59 V on a 1.14 V supply. The switch is now NMOS 6 µm and PMOS 12 µm with the well on vtt, which still loses 1.9 dB at 800 MHz in front of the buffer at slow_cold, and its capacitance exceeds the 30 fF of the pad table. The isolation switch must leave the data path, or the pad common mode must move, for this corner to pass.
+7. At slow_cold the response was low-pass (-12 dB at 800 MHz). The series switch (NMOS 4 µm, PMOS 8 µm with its well on vdd) has almost no gate drive there, since vtt sits at 0.53 to 0.59 V on a 1.14 V supply. The switch is now NMOS 6 µm and PMOS 12 µm with the well on vtt. The band sweep at slow_cold then gives 1.97 dB flatness, ratio 2.43, step 4.75 % and -7.6 / -4.1 / -2.6 dB of gain at bands 0, 4 and 7, but the switch still loses 1.9 dB at 800 MHz in front of the buffer there, and its capacitance exceeds the 30 fF of the pad table. The isolation switch must leave the data path, or the pad common mode must move, for this corner to pass.
