@@ -222,6 +222,8 @@ The power at band 7 is 14.2 mW at tt and 15.4 mW at fast. The in-band gain moves
 
 The h(-2) check put the tt band responses into the nominal typical model (front end, summer and slicer of that model, not of a corner run) and read h(-2) at the h(-1) null for every code. In band 4, h(-2) falls through zero with rising fr between codes 23 and 24, which is the stable rest once the allpass vote is flipped. Bands 0 to 5 hold a stable crossing (codes 6 to 28), bands 6 and 7 none, and the only unstable crossing is at codes 30 and 31 of band 0.
 
+The blocks bench at tt (signoff sim, schematic, build/ap_tt, still with the old vote sign) gave ratio 2.28, step 4.30 %, flatness 1.36 dB, energy 10.27 pJ/bit and a model margin at 1e-12 of -19 mV. Its large-sine run compresses a 400 mV sine by 8.8 dB (THD 35 %), so the fitted allpass limit is 119 mV against 356 mV for the inverter allpass. On that run's corner model, band 4 again holds the stable crossing at codes 23 and 24. The same check with the nominal typical front end and each corner's allpass puts it at codes 18 and 19 (slow) and 14 and 15 (slow_cold) of band 4. At fast, band 4 has none and band 3 has one at codes 27 and 28. At fast_hot_low, bands 3 to 5 show no stable crossing, so that corner needs a lower band or a lower pole range.
+
 Design failures and attempts:
 
 1. The first cell named its width parameter `w`. Inside the cell, ngspice read `w` in the finger expression as the device width in metres, so every cell was drawn as one finger, which carries about 65 % more current per µm than 2 µm fingers. The node and buffer common modes sat 80 to 120 mV under vtt. The parameter is now `width`.
@@ -231,3 +233,4 @@ Design failures and attempts:
 5. Attempt 3, sizing from the fitted node capacitances: fr 471 MHz, fc/fr 2.15, Q 0.97 at band 4 code 16, tuning ratio 2.30 and 1.40 dB worst flatness over every code and band at tt. The common path droops by about 0.6 dB at 800 MHz (switch and bp node) plus the output node, and the response falls by 2 to 3 dB from 50 to 800 MHz. This is the committed sizing.
 6. Attempt 4, the x3 output device at 44 µm (path ratio about 1.76) to tilt the response up: 0.32 and 0.63 dB at codes 0 and 16 but 1.45 dB at code 31, and the phase fit no longer found the pole shape. Reverted.
 7. At slow_cold the response was low-pass (-12 dB at 800 MHz). The series switch (NMOS 4 µm, PMOS 8 µm with its well on vdd) has almost no gate drive there, since vtt sits at 0.53 to 0.59 V on a 1.14 V supply. The switch is now NMOS 6 µm and PMOS 12 µm with the well on vtt. The band sweep at slow_cold then gives 1.97 dB flatness, ratio 2.43, step 4.75 % and -7.6 / -4.1 / -2.6 dB of gain at bands 0, 4 and 7, but the switch still loses 1.9 dB at 800 MHz in front of the buffer there, and its capacitance exceeds the 30 fF of the pad table. The isolation switch must leave the data path, or the pad common mode must move, for this corner to pass.
+8. The compression above comes from the large-signal loss of the near-cancelled x1 and x2 nodes and the x3 swing (0.8 of bp). It was not worked on.
