@@ -5,59 +5,105 @@
 * band 4 and tt, which puts every node and vtt at the same common mode.
 xbias vpb vbn gm0 gm1 gm2 vdd vss gm_bias_dac
 
+* LADDER BIAS
+* vj is the common mode of every ladder node, an NMOS diode at the cells' density, so the AC-coupled
+* ladder input sits where the nodes sit in every band.
+xjn vj vj vss vss sg13_lv_nmos w=4u l=0.18u ng=2
+xjp vj vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3
+xcj vj vss cap_cmim w=20u l=20u
+
 * VTT REPLICA
-xrn vtt vtt vss vss sg13_lv_nmos w=8u l=0.18u ng=4 ; cell density, so the pads sit at the node common mode
-xrp vtt vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3
+* A PMOS diode at the buffer's density, about 60 uA/um, on a band-independent sink from the constant-gm
+* reference. The pads sit 0.25 to 0.5 V above ground, which gives the series NMOS switch its gate drive.
+xvp vtt vtt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xvn vtt vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 ; about 6 reference units
 xcv vtt vss cap_cmim w=36u l=36u ; 1.9 pF holds vtt against termination currents
 xwv vtt vss cparasitic c=20f ; route to the termination
 
 * INPUT SWITCHES
 xsn ns short_ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; local inverse of short_ap
 xsp ns short_ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtnp inp ns gp vss sg13_lv_nmos w=6u l=0.13u ng=2 ; transmission gate, opened for the second nulling pass
-xtpp inp short_ap gp vtt sg13_lv_pmos w=12u l=0.13u ng=3 ; well on vtt, no body effect at ss and -40 C
-xtnn inn ns gn vss sg13_lv_nmos w=6u l=0.13u ng=2
-xtpn inn short_ap gn vtt sg13_lv_pmos w=12u l=0.13u ng=3
-xhnp gp short_ap vtt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; shorts the buffer gates to vtt, no signal current
-xhpp gp ns vtt vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xhnn gn short_ap vtt vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xhpn gn ns vtt vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtnp inp ns gp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; series switch, opened for the second nulling pass
+xtnn inn ns gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xhnp gp short_ap vtt vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the buffer gates to vtt
+xhnn gn short_ap vtt vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * INPUT BUFFER
-xbuf gp gn bp bn vss gm_cell width=20 ; about 3.3 mS, within the pad table with the switch
-xbufd bp bn bp bn vss gm_cell width=16 ; diode, unity gain
-xbpp bp vpb vdd vdd sg13_lv_pmos w=54u l=0.5u ng=14
-xbpn bn vpb vdd vdd sg13_lv_pmos w=54u l=0.5u ng=14
+* PMOS common source at the replica's density, so each half stays on over +-450 mV differential. The
+* loads go to ground, which keeps the drains far from triode, and the ladder takes bp through capacitors.
+xbpp bp gp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xbpn bn gn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
+xrbp bp vss vss rppd w=2u l=2.6u b=0 ; gain about 0.6
+xrbn bn vss vss rppd w=2u l=2.6u b=0
+
+* LADDER INPUT COUPLING
+* The bias resistors set the high-pass corner near 80 kHz with the coupling and gate capacitance.
+xcip bp ip cap_cmim w=36.5u l=36.5u ; 2 pF
+xcin bn in cap_cmim w=36.5u l=36.5u
+xrip ip vj vss rppd w=0.5u l=1700u b=0 ; about 1 Mohm
+xrin in vj vss rppd w=0.5u l=1700u b=0
 
 * STATE LADDER
 * g0 = 2 pi fr C is about 1.2 mS at code 16 of band 4. x1 and x2 share one ratio of input, diode and cross
 * width, so both nodes keep the same gain over the corners.
-xg12 x2p x2n x1n x1p vss gm_cell width=12.5 ; x2 to x1, crossed
-xg12d x1p x1n x1p x1n vss gm_cell width=7.5 ; diode
-xg12c x1p x1n x1n x1p vss gm_cell width=8.85 ; cross pair, 1.18 of the diode, see the notes
-xp1p x1p vpb vdd vdd sg13_lv_pmos w=43.3u l=0.5u ng=11
-xp1n x1n vpb vdd vdd sg13_lv_pmos w=43.3u l=0.5u ng=11
-xg21 x1p x1n x2p x2n vss gm_cell width=12.5 ; x1 to x2
-xg23 x3p x3n x2n x2p vss gm_cell width=24.1 ; x3 to x2, crossed
-xg23d x2p x2n x2p x2n vss gm_cell width=21.9 ; diode
-xg23c x2p x2n x2n x2p vss gm_cell width=25.9 ; cross pair
-xp2p x2p vpb vdd vdd sg13_lv_pmos w=127u l=0.5u ng=32
-xp2n x2n vpb vdd vdd sg13_lv_pmos w=127u l=0.5u ng=32
-xg32 x2p x2n x3p x3n vss gm_cell width=24.1 ; x2 to x3
-xgin bp bn x3p x3n vss gm_cell width=27.5 ; input into x3, x3 swings 0.8 of bp at DC
-xg32d x3p x3n x3p x3n vss gm_cell width=28.4 ; diode, the damping
-xp3p x3p vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
-xp3n x3n vpb vdd vdd sg13_lv_pmos w=120u l=0.5u ng=30
+xg12 x2p x2n x1n x1p vss gm_cell width=2.59 ; x2 to x1, crossed, x1 scaled to the x3 swing
+xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
+xg12c x1p x1n x1n x1p vss gm_cell width=4.09 ; cross pair, 1.18 of the diode, see the notes
+xp1p x1p vpb vdd vdd sg13_lv_pmos w=30.3u l=0.5u ng=8
+xp1n x1n vpb vdd vdd sg13_lv_pmos w=30.3u l=0.5u ng=8
+xg21 x1p x1n x2p x2n vss gm_cell width=11.14 ; x1 to x2
+xg23 x3p x3n x2n x2p vss gm_cell width=11.87 ; x3 to x2, crossed
+xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
+xg23c x2p x2n x2n x2p vss gm_cell width=11.96 ; cross pair
+xp2p x2p vpb vdd vdd sg13_lv_pmos w=134.7u l=0.5u ng=34
+xp2n x2n vpb vdd vdd sg13_lv_pmos w=134.7u l=0.5u ng=34
+xg32 x2p x2n x3p x3n vss gm_cell width=11.87 ; x2 to x3
+xgin ip in x3p x3n vss gm_cell width=15.39 ; input into x3, x3 swings 0.8 of bp at DC
+xg32d x3p x3n x3p x3n vss gm_cell width=15.89 ; diode, the damping
+xg3k vk3 vk3 x3p x3n vss gm_cell width=7.85 ; common-mode sink, carries the square-law excess of the diode
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=152.2u l=0.5u ng=38
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=152.2u l=0.5u ng=38
+
+* X3 COMMON MODE
+* The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the
+* node's gain at large signal. A loop holds the midpoint of x3 at vj through the sink xg3k.
+xs3p x3p x3c vss rppd w=0.5u l=24u b=0 ; about 14 kohm, 4 % of the damping
+xs3n x3n x3c vss rppd w=0.5u l=24u b=0
+xk3a k3a x3c k3t vss sg13_lv_nmos w=4u l=0.5u ng=2
+xk3b vk3 vj k3t vss sg13_lv_nmos w=4u l=0.5u ng=2
+xk3t k3t vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one reference unit
+xk3m k3a k3a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xk3o vk3 k3a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xck3 vk3 vss cap_cmim w=15u l=15u ; loop compensation
+
+* OUTPUT BIAS
+* The output devices carry a band-independent current, a fixed share of the constant-gm reference, so the
+* output gain is their gm against the rppd load and moves with neither band nor supply.
+xoa pbo vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one reference unit
+xob pbo pbo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xoc vbo pbo vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ; five units into the output diode
+xod vbo vbo vss vss sg13_lv_nmos w=4u l=0.18u ng=2 ; density of the output devices
+xcb vbo vss cap_cmim w=20u l=20u
+
+* OUTPUT COUPLING
+xcfp bp fp cap_cmim w=36.5u l=36.5u ; 2 pF into the feedthrough gates
+xcfn bn fn cap_cmim w=36.5u l=36.5u
+xrfp fp vbo vss rppd w=0.5u l=1700u b=0
+xrfn fn vbo vss rppd w=0.5u l=1700u b=0
+xcop x3p op cap_cmim w=36.5u l=36.5u ; 2 pF into the x3 output gates
+xcon x3n on cap_cmim w=36.5u l=36.5u
+xrop op vbo vss rppd w=0.5u l=1700u b=0
+xron on vbo vss rppd w=0.5u l=1700u b=0
 
 * OUTPUT
 * The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at about 0.53 vdd
 * through the PMOS sources.
-xgff bp bn outn outp vss gm_cell width=20 ; feedthrough, crossed
-xgo x3p x3n outn outp vss gm_cell width=50 ; x3 into the output, 2 gff over the x3 gain
+xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
+xgo op on outn outp vss gm_cell width=67 ; x3 into the output, 2 gff over the x3 gain
 xrlp outp vc vss rppd w=3u l=2.8u b=0 ; about 265 ohm
 xrln outn vc vss rppd w=3u l=2.8u b=0
-xpop outp vo vdd vdd sg13_lv_pmos w=66u l=0.3u ng=16 ; denser than the node sources, less drain per mS
-xpon outn vo vdd vdd sg13_lv_pmos w=66u l=0.3u ng=16
+xpop outp vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
+xpon outn vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
 xrt vdd vref vss rppd w=0.5u l=35u b=0 ; vref about 0.53 vdd
 xrb vref vss vss rppd w=0.5u l=40u b=0
 xcr vref vss cap_cmim w=10u l=10u
@@ -69,11 +115,18 @@ xoo vo os vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xco vo vdd cap_cmim w=20u l=20u ; loop compensation
 
 * INTEGRATING CAPACITORS
-xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=3.06u cl=3.06u wb=11.7u lb=11.7u wsw=1.5u ; LSB about 14 fF
-xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=3.06u cl=3.06u wb=1u lb=1u wsw=1.5u
-xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=3.06u cl=3.06u wb=1u lb=1u wsw=1.5u
+xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=9.16u lb=9.16u wsw=1.05u ; LSB about 10 fF
+xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
+xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
 
 * WIRING
+* MIM bottom plates and their route on the gate side
+xwip ip vss cparasitic c=25f
+xwin in vss cparasitic c=25f
+xwfp fp vss cparasitic c=25f
+xwfn fn vss cparasitic c=25f
+xwop2 op vss cparasitic c=25f
+xwon2 on vss cparasitic c=25f
 xwgp gp vss cparasitic c=5f
 xwgn gn vss cparasitic c=5f
 xwbp bp vss cparasitic c=10f

@@ -74,10 +74,17 @@ def allpass_phase(w, pole, w0, q):
     return -2 * (np.arctan(w / pole) + np.arctan2(w * w0 / q, w0 ** 2 - w ** 2))
 
 
-def group_delay(f, h):
-    """Group delay at the lowest frequency of the sweep."""
-    phase = np.unwrap(np.angle(h[:2]))
-    return -(phase[1] - phase[0]) / (2 * np.pi * (f[1] - f[0]))
+def group_delay(f, h, at=BAND[0]):
+    """Group delay between the first two points at or above the given frequency.
+
+    The input coupling of the allpass is a high-pass near 0.1 MHz, whose phase lead bends the delay at the
+    bottom of the sweep, so the delay is taken at the bottom of the band instead.
+    """
+    start = int(np.searchsorted(f, at))
+    if start + 1 >= len(f):
+        raise MeasurementError(f"no two points above {at:g} Hz")
+    phase = np.unwrap(np.angle(h[start:start + 2]))
+    return -(phase[1] - phase[0]) / (2 * np.pi * (f[start + 1] - f[start]))
 
 
 def magnitude_figures(f, h):

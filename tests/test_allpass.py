@@ -35,11 +35,27 @@ def test_ideal_allpass_is_flat_with_unity_gain():
     assert result["ap_tuning_ratio"] == pytest.approx(1 / 0.9, rel=1e-4)
 
 
-def test_low_frequency_delay_of_ideal_allpass():
-    # 2(1/p + 1/(Q w0)) for p = 480 MHz, w0 = 0.96 GHz, Q = 0.9 is 1031.6 ps
+def test_delay_of_ideal_allpass_at_band_bottom():
+    # p = 480 MHz, w0 = 0.96 GHz, Q = 0.9: 1031.6 ps at DC, 1026.2 ps at 50 MHz, 2022.1 ps at half the poles
     result = allpass.summarize(sweep_of([1.0, 0.5]))
-    assert result["table"][0]["delay_ps"] == pytest.approx(1031.6, rel=2e-3)
-    assert result["table"][1]["delay_ps"] == pytest.approx(2 * 1031.6, rel=2e-3)
+    assert result["table"][0]["delay_ps"] == pytest.approx(1026.2, rel=2e-3)
+    assert result["table"][1]["delay_ps"] == pytest.approx(2022.1, rel=2e-3)
+
+
+def test_delay_ignores_coupling_high_pass():
+    sweep = sweep_of([1.0, 0.5])
+    for code, (f, h) in sweep.items():
+        s = 2j * np.pi * f
+        coupling = (s / (s + 2 * np.pi * 100e3)) ** 3
+        sweep[code] = (f, h * coupling)
+    result = allpass.summarize(sweep)
+    assert result["table"][0]["delay_ps"] == pytest.approx(1026.2, rel=2e-2)
+    assert result["ap_fit_rms_rad"] < 0.05
+
+
+def test_delay_needs_points_above_band_bottom():
+    with pytest.raises(allpass.MeasurementError):
+        allpass.group_delay(np.array([1e6, 2e6, 3e6]), np.array([1, 1, 1], dtype=complex))
 
 
 def test_fitted_poles_and_nominal_code():

@@ -46,8 +46,8 @@ shell rm -f allpass_bands_ac.dat
 set supply = "$&supply_v"
 
 * OPERATING POINT AT EVERY BAND, CODE 0
-* The PMOS headroom is the smallest source-drain voltage less the saturation voltage, over every PMOS
-* source of the signal path.
+* The PMOS headroom is the smallest source-drain voltage less the saturation voltage, over the input
+* buffer and every PMOS source of the signal path.
 foreach b 0 1 2 3 4 5 6 7
   let bandv = $b
   alter vgm0 dc = $supply*(bandv % 2)
@@ -58,8 +58,10 @@ foreach b 0 1 2 3 4 5 6 7
   let ap_idd_ma_band$b = -i(vdd)*1000
   let ap_vtt_band$b = v(vtt)
   let ap_out_cm_band$b = (v(outp)+v(outn))/2
-  let ap_node_cm_min_band$b = min(min(v(xap.bp), v(xap.x1p)), min(v(xap.x2p), v(xap.x3p)))
-  let ap_node_cm_max_band$b = max(max(v(xap.bp), v(xap.x1p)), max(v(xap.x2p), v(xap.x3p)))
+  let ap_node_cm_min_band$b = min(v(xap.x1p), min(v(xap.x2p), v(xap.x3p)))
+  let ap_node_cm_max_band$b = max(v(xap.x1p), max(v(xap.x2p), v(xap.x3p)))
+  let ap_buffer_cm_band$b = (v(xap.bp)+v(xap.bn))/2
+  let ap_output_bias_band$b = v(xap.vbo)
   let h_bp = abs(@n.xap.xbpp.nsg13_lv_pmos[vds]) - abs(@n.xap.xbpp.nsg13_lv_pmos[vdss])
   let h_x1 = abs(@n.xap.xp1p.nsg13_lv_pmos[vds]) - abs(@n.xap.xp1p.nsg13_lv_pmos[vdss])
   let h_x2 = abs(@n.xap.xp2p.nsg13_lv_pmos[vds]) - abs(@n.xap.xp2p.nsg13_lv_pmos[vdss])
@@ -67,6 +69,7 @@ foreach b 0 1 2 3 4 5 6 7
   let h_out = abs(@n.xap.xpop.nsg13_lv_pmos[vds]) - abs(@n.xap.xpop.nsg13_lv_pmos[vdss])
   let ap_pmos_headroom_band$b = min(min(min(h_bp, h_x1), min(h_x2, h_x3)), h_out)
   print ap_idd_ma_band$b ap_vtt_band$b ap_out_cm_band$b ap_node_cm_min_band$b ap_node_cm_max_band$b ap_pmos_headroom_band$b
+  print ap_buffer_cm_band$b ap_output_bias_band$b
   print ap_vdd
   destroy all
 end
