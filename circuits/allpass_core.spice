@@ -31,9 +31,9 @@ xhnn gn short_ap vtt vss sg13_lv_nmos w=1u l=0.13u ng=1
 * INPUT BUFFER
 * PMOS common source at the replica's density, so each half stays on over +-450 mV differential. The
 * loads go to ground, which keeps the drains far from triode, and the ladder takes bp through capacitors.
-xbpp bp gp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xbpn bn gn vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
-xrbp bp vss vss rppd w=2u l=2.6u b=0 ; gain about 0.6
+xbpp bp gp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xbpn bn gn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xrbp bp vss vss rppd w=2u l=2.6u b=0 ; gain about 0.8
 xrbn bn vss vss rppd w=2u l=2.6u b=0
 
 * LADDER INPUT COUPLING
@@ -46,23 +46,23 @@ xrin in vj vss rppd w=0.5u l=1700u b=0
 * STATE LADDER
 * g0 = 2 pi fr C is about 1.2 mS at code 16 of band 4. x1 and x2 share one ratio of input, diode and cross
 * width, so both nodes keep the same gain over the corners.
-xg12 x2p x2n x1n x1p vss gm_cell width=2.59 ; x2 to x1, crossed, x1 scaled to the x3 swing
+xg12 x2p x2n x1n x1p vss gm_cell width=2.38 ; x2 to x1, crossed, x1 scaled to the x3 swing
 xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
-xg12c x1p x1n x1n x1p vss gm_cell width=4.09 ; cross pair, 1.18 of the diode, see the notes
-xp1p x1p vpb vdd vdd sg13_lv_pmos w=30.3u l=0.5u ng=8
-xp1n x1n vpb vdd vdd sg13_lv_pmos w=30.3u l=0.5u ng=8
+xg12c x1p x1n x1n x1p vss gm_cell width=3.84 ; cross pair, 1.11 of the diode, see the notes
+xp1p x1p vpb vdd vdd sg13_lv_pmos w=28.9u l=0.5u ng=7
+xp1n x1n vpb vdd vdd sg13_lv_pmos w=28.9u l=0.5u ng=7
 xg21 x1p x1n x2p x2n vss gm_cell width=11.14 ; x1 to x2
-xg23 x3p x3n x2n x2p vss gm_cell width=11.87 ; x3 to x2, crossed
+xg23 x3p x3n x2n x2p vss gm_cell width=13.4 ; x3 to x2, crossed
 xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
-xg23c x2p x2n x2n x2p vss gm_cell width=11.96 ; cross pair
-xp2p x2p vpb vdd vdd sg13_lv_pmos w=134.7u l=0.5u ng=34
-xp2n x2n vpb vdd vdd sg13_lv_pmos w=134.7u l=0.5u ng=34
-xg32 x2p x2n x3p x3n vss gm_cell width=11.87 ; x2 to x3
-xgin ip in x3p x3n vss gm_cell width=15.39 ; input into x3, x3 swings 0.8 of bp at DC
-xg32d x3p x3n x3p x3n vss gm_cell width=15.89 ; diode, the damping
-xg3k vk3 vk3 x3p x3n vss gm_cell width=7.85 ; common-mode sink, carries the square-law excess of the diode
-xp3p x3p vpb vdd vdd sg13_lv_pmos w=152.2u l=0.5u ng=38
-xp3n x3n vpb vdd vdd sg13_lv_pmos w=152.2u l=0.5u ng=38
+xg23c x2p x2n x2n x2p vss gm_cell width=12.49 ; cross pair, 1.235 of the diode
+xp2p x2p vpb vdd vdd sg13_lv_pmos w=140.7u l=0.5u ng=35
+xp2n x2n vpb vdd vdd sg13_lv_pmos w=140.7u l=0.5u ng=35
+xg32 x2p x2n x3p x3n vss gm_cell width=13.4 ; x2 to x3
+xgin ip in x3p x3n vss gm_cell width=19.6 ; input into x3, x3 swings 0.8 of bp at DC
+xg32d x3p x3n x3p x3n vss gm_cell width=20.25 ; diode, the damping
+xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=187u l=0.5u ng=47
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=187u l=0.5u ng=47
 
 * X3 COMMON MODE
 * The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the
@@ -100,8 +100,8 @@ xron on vbo vss rppd w=0.5u l=1700u b=0
 * through the PMOS sources.
 xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
 xgo op on outn outp vss gm_cell width=67 ; x3 into the output, 2 gff over the x3 gain
-xrlp outp vc vss rppd w=3u l=2.8u b=0 ; about 265 ohm
-xrln outn vc vss rppd w=3u l=2.8u b=0
+xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
+xrln outn vc vss rppd w=3u l=3.2u b=0
 xpop outp vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
 xpon outn vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
 xrt vdd vref vss rppd w=0.5u l=35u b=0 ; vref about 0.53 vdd
