@@ -46,23 +46,23 @@ xrin in vj vss rppd w=0.5u l=1700u b=0
 * STATE LADDER
 * g0 = 2 pi fr C is about 1.2 mS at code 16 of band 4. x1 and x2 share one ratio of input, diode and cross
 * width, so both nodes keep the same gain over the corners.
-xg12 x2p x2n x1n x1p vss gm_cell width=2.38 ; x2 to x1, crossed, x1 scaled to the x3 swing
+xg12 x2p x2n x1n x1p vss gm_cell width=2.6 ; x2 to x1, crossed, x1 scaled to the x3 swing
 xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
 xg12c x1p x1n x1n x1p vss gm_cell width=3.84 ; cross pair, 1.11 of the diode, see the notes
-xp1p x1p vpb vdd vdd sg13_lv_pmos w=28.9u l=0.5u ng=7
-xp1n x1n vpb vdd vdd sg13_lv_pmos w=28.9u l=0.5u ng=7
+xp1p x1p vpb vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=7
+xp1n x1n vpb vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=7
 xg21 x1p x1n x2p x2n vss gm_cell width=11.14 ; x1 to x2
-xg23 x3p x3n x2n x2p vss gm_cell width=13.4 ; x3 to x2, crossed
+xg23 x3p x3n x2n x2p vss gm_cell width=13.96 ; x3 to x2, crossed
 xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
 xg23c x2p x2n x2n x2p vss gm_cell width=12.49 ; cross pair, 1.235 of the diode
-xp2p x2p vpb vdd vdd sg13_lv_pmos w=140.7u l=0.5u ng=35
-xp2n x2n vpb vdd vdd sg13_lv_pmos w=140.7u l=0.5u ng=35
-xg32 x2p x2n x3p x3n vss gm_cell width=13.4 ; x2 to x3
-xgin ip in x3p x3n vss gm_cell width=19.6 ; input into x3, x3 swings 0.8 of bp at DC
-xg32d x3p x3n x3p x3n vss gm_cell width=20.25 ; diode, the damping
+xp2p x2p vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
+xp2n x2n vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
+xg32 x2p x2n x3p x3n vss gm_cell width=13.96 ; x2 to x3
+xgin ip in x3p x3n vss gm_cell width=21.7 ; input into x3, x3 swings 0.8 of bp at DC
+xg32d x3p x3n x3p x3n vss gm_cell width=22.4 ; diode, the damping
 xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
-xp3p x3p vpb vdd vdd sg13_lv_pmos w=187u l=0.5u ng=47
-xp3n x3n vpb vdd vdd sg13_lv_pmos w=187u l=0.5u ng=47
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
 
 * X3 COMMON MODE
 * The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the
