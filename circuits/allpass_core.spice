@@ -115,7 +115,7 @@ xoo vo os vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xco vo vdd cap_cmim w=20u l=20u ; loop compensation
 
 * INTEGRATING CAPACITORS
-xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=9.16u lb=9.16u wsw=1.05u ; LSB about 10 fF
+xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=7.5u lb=7.5u wsw=1.05u ; LSB about 10 fF
 xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
 xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
 
