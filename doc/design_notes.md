@@ -204,25 +204,37 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 
 ## Allpass across the range
 
-The allpass now uses pseudo-differential NMOS common-source cells (`gm_cell`, L 0.18 µm, 2 µm fingers) with PMOS sources (L 0.5 µm) from the full supply. Every PMOS source mirrors one diode in `gm_bias_dac`, whose current comes from the constant-gm reference (beta multiplier on rppd with start-up) through the band DAC. The band DAC gives 7 + 2·band half reference units (1:3 in current) and the NMOS widths are fixed, so the node and vtt common modes move with the band. Each state node carries a diode and a cross pair of 1.18 times the diode width, with the same input, diode and cross ratio on x1 and x2. vtt is a diode replica at the cells' density, decoupled by 1.9 pF. The output loads are rppd (about 265 Ω per side) to their midpoint, and a loop holds that midpoint at 0.53·vdd through the output PMOS sources. The input keeps a series transmission gate per side, opened by short_ap, with the buffer gates shorted to vtt behind it.
+The allpass input is a pseudo-differential PMOS common-source buffer (8 µm, L 0.13 µm, sources at vdd) at about 60 µA/µm, loaded by rppd to ground for a gain of about 0.8. vtt is a PMOS diode at the same density on a sink of six reference units from the constant-gm reference, so it does not move with the band and the pads sit 0.24 to 0.49 V above ground. That gives the NMOS series switch (4 µm, gate at vdd) its drive, and it opens for the second nulling pass while a 1 µm NMOS shorts the buffer gates to vtt. The buffer drains sit near 0.2 V, far below the ladder's common mode, and the ladder input (xgin) and the feedthrough (xgff) take bp through 2 pF cap_cmim. The x3 output devices (xgo) take x3 the same way. Each coupled gate returns to its bias through about 1 MΩ of rppd, which puts the high-pass corner near 80 kHz. The x3 path passes two of these and the feedthrough one, so the response leads by about 1° at 5 MHz. The model holds the magnitude below its 5 MHz point, so it does not see the corner.
 
-The state-space sizing was taken from the ideal target (fc/fr 2.0, Q 0.9) and then corrected on the schematic: the phase fit of codes 0, 16 and 31 gives the three pole coefficients, and with the transconductances from the operating point these give the three node capacitances, from which the next widths were set. The capacitor arrays have an LSB of about 14 fF, and only x1 keeps a fixed plate, because x2 and x3 carry enough device capacitance of their own.
+The ladder keeps the NMOS cells with PMOS sources from the band DAC, but runs at about 30 µA/µm (vj, the ladder common mode, is 0.51 to 0.62 V) and is scaled to a 10 fF LSB. x1 is scaled to the x3 swing, so every state stays under about 0.7 of the input at low frequency. x3 has a common-mode loop of its own: a resistive midpoint (14 kΩ per side), a five-device amplifier against vj and a sink pair (xg3k) that takes the square-law excess of the damping diode. The output devices are biased from a diode fed with five reference units, independent of the band, and drive 300 Ω rppd loads whose midpoint a loop holds at 0.53·vdd through the output PMOS sources.
 
-Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band), run through filpass.allpass on the design before the input switch change:
+Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band, build/dev/p_<corner>), run through filpass.allpass. The linearity row is allpass_tran.sp at band 4 code 12 with the same load (build/dev/lin_<corner>).
 
-| Corner | Ratio | Step (%) | Flatness (dB) | Gain band 0 / 4 / 7 (dB) | Power band 4 (mW) | vtt (V) | Node CM (V) | Output CM (V) | PMOS headroom (V) |
+| Corner | Ratio | Step (%) | Flatness (dB) | Gain band 0 / 4 / 7 (dB) | Power band 0 / 4 / 7 (mW) | vtt (V) | Ladder CM (V) | Output CM (V) | PMOS headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.29 | 4.31 | 1.40 | -7.5 / -3.9 / -2.6 | 10.6 | 0.465 to 0.546 | 0.464 to 0.547 | 0.634 to 0.643 | 0.226 |
-| slow | 2.40 | 4.72 | 2.17 | -9.3 / -6.2 / -5.5 | 10.1 | 0.477 to 0.569 | 0.476 to 0.570 | 0.597 to 0.613 | 0.158 |
-| fast | 2.16 | 3.85 | 1.12 | -5.7 / -2.1 / -0.8 | 11.4 | 0.449 to 0.523 | 0.448 to 0.524 | 0.666 to 0.673 | 0.291 |
-| slow_cold | 2.45 | 4.87 | 5.09 | -8.6 / -7.1 / -6.0 | 6.2 | 0.528 to 0.590 | 0.526 to 0.591 | 0.603 to 0.609 | 0.294 |
-| fast_hot_low | 2.12 | 3.85 | 1.69 | -9.2 / -6.1 / -5.5 | 14.5 | 0.396 to 0.498 | 0.395 to 0.499 | 0.585 to 0.617 | 0.117 |
+| tt | 2.19 | 4.17 | 1.27 | -3.9 / -4.1 / -4.5 | 11.9 / 16.2 / 19.3 | 0.366 | 0.508 to 0.621 | 0.630 | 0.203 |
+| slow | 2.19 | 4.31 | 2.28 | -6.9 / -7.6 / -9.4 | 11.3 / 15.4 / 18.3 | 0.241 | 0.532 to 0.657 | 0.585 | 0.100 |
+| fast | 2.09 | 4.11 | 0.85 | -1.2 / -1.5 / -1.8 | 13.0 / 17.7 / 21.0 | 0.485 | 0.484 to 0.595 | 0.664 | 0.267 |
+| slow_cold | 2.28 | 4.31 | 1.17 | -4.3 / -4.6 / -4.9 | 6.9 / 9.4 / 11.2 | 0.319 | 0.566 to 0.649 | 0.602 | 0.253 |
+| fast_hot_low | 2.03 | 4.31 | 1.96 | -6.6 / -7.5 / -9.3 | 16.4 / 22.3 / 26.3 | 0.309 | 0.450 to 0.594 | 0.556 | 0.108 |
 
-The power at band 7 is 14.2 mW at tt and 15.4 mW at fast. The in-band gain moves by about 5 dB over the bands, because the output devices follow the band while the rppd load does not.
+vtt is the same in every band. The buffer drains sit at 0.13 V (slow_cold) to 0.26 V (fast_hot_low). A 400 mV sine at 100 MHz is compressed by about 1.3 dB at tt (THD 12 %, fitted limit 476 mV) and less at slow (limit 612 mV), against 119 mV before. The input presents 27 fF per side at 800 MHz, and the switch loses 0.03 to 0.04 dB at 800 MHz at the pad common mode at tt, fast and slow_cold. The loss at the top of a full swing was not run on this cell.
 
-The h(-2) check put the tt band responses into the nominal typical model (front end, summer and slicer of that model, not of a corner run) and read h(-2) at the h(-1) null for every code. In band 4, h(-2) falls through zero with rising fr between codes 23 and 24, which is the stable rest once the allpass vote is flipped. Bands 0 to 5 hold a stable crossing (codes 6 to 28), bands 6 and 7 none, and the only unstable crossing is at codes 30 and 31 of band 0.
+The hot corners miss flatness and gain. The output gm against its load falls by about 1 dB at slow (the reference mirror does not follow the L 0.18 µm devices), the drains' conductance takes another part of the load, and the x1 and x2 nodes lose gain (x2 about 7 at fast_hot_low against 20 at tt and 58 at slow_cold), which leaves a dip near the pair frequency. The power at tt band 4 is 16.2 mW, over the 12 mW line, mostly in the output stage (5.2 mA) and the denser ladder.
 
-The blocks bench at tt (signoff sim, schematic, build/ap_tt, still with the old vote sign) gave ratio 2.28, step 4.30 %, flatness 1.36 dB, energy 10.27 pJ/bit and a model margin at 1e-12 of -19 mV. Its large-sine run compresses a 400 mV sine by 8.8 dB (THD 35 %), so the fitted allpass limit is 119 mV against 356 mV for the inverter allpass. On that run's corner model, band 4 again holds the stable crossing at codes 23 and 24. The same check with the nominal typical front end and each corner's allpass puts it at codes 18 and 19 (slow) and 14 and 15 (slow_cold) of band 4. At fast, band 4 has none and band 3 has one at codes 27 and 28. At fast_hot_low, bands 3 to 5 show no stable crossing, so that corner needs a lower band or a lower pole range.
+The h(-2) check puts each corner's band responses into the nominal typical model (front end, summer and slicer of that model) and reads h(-2) at the h(-1) null for every code. A stable crossing (h(-2) falling through zero with rising fr) lies between the listed code and the next.
+
+| Corner | Band 4 | Other bands with a stable crossing |
+|---|---|---|
+| tt | 24 | 0 to 6 (codes 11 to 30) |
+| slow | 21 | 0 to 7 (codes 8 to 29) |
+| fast | none, h(-2) negative above code 6 | 1 (20), 2 (24), 3 (28) |
+| slow_cold | 19 | 0 to 7 (codes 6 to 25) |
+| fast_hot_low | none, unstable at code 3 | 0 (19), 1 (23), 2 (28) |
+
+At fast and fast_hot_low the flipped vote drives the code to 31 in band 4, and training must step down to band 3 or band 2 to find the stable rest.
+
+The blocks bench at tt (signoff sim, schematic, build/ap2_tt, still with the old vote sign) gave ratio 2.19, step 4.17 %, flatness 1.27 dB, energy 13.81 pJ/bit, a model margin at 1e-12 of 107.3 mV (against -19 mV before) and a code headroom of 9 LSB. Its large-sine run gave the same 1.34 dB of compression (THD 12.4 %). The headroom that the flipped vote would leave, read from the crossings above, is 6 codes at tt, 9 at slow and 11 at slow_cold in band 4, and 2 at fast (band 3) and fast_hot_low (band 2). The bench's termination row printed no value (its figure is not printed by any bench), which is not an allpass figure.
 
 Design failures and attempts:
 
@@ -234,3 +246,13 @@ Design failures and attempts:
 6. Attempt 4, the x3 output device at 44 µm (path ratio about 1.76) to tilt the response up: 0.32 and 0.63 dB at codes 0 and 16 but 1.45 dB at code 31, and the phase fit no longer found the pole shape. Reverted.
 7. At slow_cold the response was low-pass (-12 dB at 800 MHz). The series switch (NMOS 4 µm, PMOS 8 µm with its well on vdd) has almost no gate drive there, since vtt sits at 0.53 to 0.59 V on a 1.14 V supply. The switch is now NMOS 6 µm and PMOS 12 µm with the well on vtt. The band sweep at slow_cold then gives 1.97 dB flatness, ratio 2.43, step 4.75 % and -7.6 / -4.1 / -2.6 dB of gain at bands 0, 4 and 7, but the switch still loses 1.9 dB at 800 MHz in front of the buffer there, and its capacitance exceeds the 30 fF of the pad table. The isolation switch must leave the data path, or the pad common mode must move, for this corner to pass.
 8. The compression above comes from the large-signal loss of the near-cancelled x1 and x2 nodes and the x3 swing (0.8 of bp). It was not worked on.
+9. The PMOS buffer, the switch and the AC coupling went in first with the old ladder (about 15 µA/µm) and a 0.8 MHz corner. Code 16 of band 4 gave 0.90 dB flatness at tt with -6.8 dB of gain, and x1 swung 0.85 of the input at low frequency, because g23/g21 set it to 1.9 times x3. x1 is now scaled to the x3 swing (g12 down, g21 up by the same factor).
+10. The phase fit then failed at every code (residual 0.37 to 0.86 rad). Three coupled paths add their phase leads, so the group delay at 5 MHz, from which the fit starts, was off by about a nanosecond. The corner went down to 80 kHz (2 pF, 1 MΩ), and filpass.allpass now reads the delay at the bottom of the band (50 MHz). The fit then holds to 0.02 rad.
+11. Linearity attempt 1: the 400 mV sine came out 0.94 dB larger than the small one (THD 5.6 %), with x3 at 0.86 of the input against 0.45 and its common mode 80 mV low. A common-mode loop on x3 held the common mode within 10 mV but left +0.51 dB. The same loops on x1 and x2 changed nothing and were removed.
+12. The cause is the cells themselves. At 15 µA/µm a cell's gm rises by 8 % at ±100 mV per side (1.3 % at 30 µA/µm), and the ladder's differences (x2 from g21·x1 less g23·x3) magnify it. The ladder moved to about 30 µA/µm (NMOS widths 0.66, PMOS sources 1.31 times), which gave -0.27 dB and 3.2 % THD at 18 mW. Scaling the ladder to a 10 fF LSB brought it to 15 mW.
+13. At 30 µA/µm the 1.18 cross ratio left the x1 node negative at tt and slow_cold and x2 at a gain of 10 (5.4 at fast_hot_low). The cross pairs are now 1.11 (x1) and 1.235 (x2) of their diodes. The node gains are 12 / 25 / 6 (x1) and 20 / 58 / 7.4 (x2) at tt / slow_cold / fast_hot_low.
+14. Gain: buffer 8 µm (0.8) and 300 Ω loads gave -3.5 dB in band at code 16 of band 4 at tt, with a fitted limit of 526 mV.
+15. Feedthrough degeneration (rppd with cap_cmim across, gm·Rs 0.5) to lift the top of the band gave 2.5 to 4.2 dB at codes 0, 16 and 31, because its boost falls inside the allpass transition. Reverted.
+16. A beta multiplier of L 0.18 µm devices for the output bias gave gm·R of 1.56 (slow) to 1.92 (fast) against 1.68 to 1.79 from the reference mirror. Reverted.
+17. Pole shape from the fitted coefficients (damping, x3 input and both x2-x3 cells up about 5 to 10 %, g12 up 9 %): Q 0.93 and fc/fr 2.09 at code 16, flatness 1.17 dB at tt, and a stable h(-2) crossing at codes 23 and 24 of band 4. A smaller fixed plate on x1 then raised the ratio at fast_hot_low from 1.94 to 2.03 and moved the crossing to codes 24 and 25. This is the committed sizing, with the figures above.
+18. Without the x3 common-mode loop (0.5 mA and nine devices less) the fitted limit fell to 309 mV at tt with 25 % THD, so the loop stays.
