@@ -1,8 +1,8 @@
 .subckt allpass_core inp inn outp outn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd vss
 
 * BIAS
-* vpb sets every PMOS source, so every node current follows the band. The NMOS all run near 15 uA/um at
-* band 4 and tt, which puts every node and vtt at the same common mode.
+* vpb sets every ladder PMOS source, so every node current follows the band. The ladder NMOS run near
+* 30 uA/um at band 4 and tt, and every ladder node sits at vj.
 xbias vpb vbn gm0 gm1 gm2 vdd vss gm_bias_dac
 
 * LADDER BIAS
@@ -14,7 +14,7 @@ xcj vj vss cap_cmim w=20u l=20u
 
 * VTT REPLICA
 * A PMOS diode at the buffer's density, about 60 uA/um, on a band-independent sink from the constant-gm
-* reference. The pads sit 0.25 to 0.5 V above ground, which gives the series NMOS switch its gate drive.
+* reference. The pads sit 0.24 to 0.49 V above ground, which gives the series NMOS switch its gate drive.
 xvp vtt vtt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xvn vtt vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 ; about 6 reference units
 xcv vtt vss cap_cmim w=36u l=36u ; 1.9 pF holds vtt against termination currents
@@ -44,8 +44,8 @@ xrip ip vj vss rppd w=0.5u l=1700u b=0 ; about 1 Mohm
 xrin in vj vss rppd w=0.5u l=1700u b=0
 
 * STATE LADDER
-* g0 = 2 pi fr C is about 1.2 mS at code 16 of band 4. x1 and x2 share one ratio of input, diode and cross
-* width, so both nodes keep the same gain over the corners.
+* At 30 uA/um a cell's gm moves by about 1 % over +-100 mV per side, against 8 % at half that density.
+* The cross pairs leave x1 and x2 a gain of 6 to 60 over the corners, see the notes.
 xg12 x2p x2n x1n x1p vss gm_cell width=2.6 ; x2 to x1, crossed, x1 scaled to the x3 swing
 xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
 xg12c x1p x1n x1n x1p vss gm_cell width=3.84 ; cross pair, 1.11 of the diode, see the notes
@@ -58,7 +58,7 @@ xg23c x2p x2n x2n x2p vss gm_cell width=12.49 ; cross pair, 1.235 of the diode
 xp2p x2p vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
 xp2n x2n vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
 xg32 x2p x2n x3p x3n vss gm_cell width=13.96 ; x2 to x3
-xgin ip in x3p x3n vss gm_cell width=21.7 ; input into x3, x3 swings 0.8 of bp at DC
+xgin ip in x3p x3n vss gm_cell width=21.7 ; input into x3, x3 swings about 0.7 of bp at DC
 xg32d x3p x3n x3p x3n vss gm_cell width=22.4 ; diode, the damping
 xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
 xp3p x3p vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
@@ -78,7 +78,7 @@ xck3 vk3 vss cap_cmim w=15u l=15u ; loop compensation
 
 * OUTPUT BIAS
 * The output devices carry a band-independent current, a fixed share of the constant-gm reference, so the
-* output gain is their gm against the rppd load and moves with neither band nor supply.
+* output gain is their gm against the rppd load and does not move with the band.
 xoa pbo vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one reference unit
 xob pbo pbo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xoc vbo pbo vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ; five units into the output diode
