@@ -234,6 +234,8 @@ The h(-2) check puts each corner's band responses into the nominal typical model
 
 At fast and fast_hot_low the flipped vote drives the code to 31 in band 4, and training must step down to band 3 or band 2 to find the stable rest.
 
+The core now holds 60 MOS devices (55 before) and 26 rppd and cap_cmim (7 before). The lane's CPU time per bit, noise, mismatch and start-up of the new loops were not run on it.
+
 The blocks bench at tt (signoff sim, schematic, build/ap2_tt, still with the old vote sign) gave ratio 2.19, step 4.17 %, flatness 1.27 dB, energy 13.81 pJ/bit, a model margin at 1e-12 of 107.3 mV (against -19 mV before) and a code headroom of 9 LSB. Its large-sine run gave the same 1.34 dB of compression (THD 12.4 %). The headroom that the flipped vote would leave, read from the crossings above, is 6 codes at tt, 9 at slow and 11 at slow_cold in band 4, and 2 at fast (band 3) and fast_hot_low (band 2). The bench's termination row printed no value (its figure is not printed by any bench), which is not an allpass figure.
 
 Design failures and attempts:
