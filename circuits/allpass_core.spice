@@ -1,55 +1,132 @@
 .subckt allpass_core inp inn outp outn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd vss
 
-* BIAS AND REGULATED RAIL
-xbias vgm vrep gm0 gm1 gm2 vdd vss gm_bias_dac
+* BIAS
+* vpb sets every ladder PMOS source, so every node current follows the band. The ladder NMOS run near
+* 30 uA/um at band 4 and tt, and every ladder node sits at vj.
+xbias vpb vbn gm0 gm1 gm2 vdd vss gm_bias_dac
+
+* LADDER BIAS
+* vj is the common mode of every ladder node, an NMOS diode at the cells' density, so the AC-coupled
+* ladder input sits where the nodes sit in every band.
+xjn vj vj vss vss sg13_lv_nmos w=4u l=0.18u ng=2
+xjp vj vpb vdd vdd sg13_lv_pmos w=12u l=0.5u ng=3
+xcj vj vss cap_cmim w=20u l=20u
 
 * VTT REPLICA
-xrn vtt vtt vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 8 units, its current sets the replica rail
-xrp vtt vtt vrep vrep sg13_lv_pmos w=16u l=0.13u ng=4 ; same 2:1 ratio as the gm cells
+* A PMOS diode at the buffer's density, about 60 uA/um, on a band-independent sink from the constant-gm
+* reference. The pads sit 0.24 to 0.49 V above ground, which gives the series NMOS switch its gate drive.
+xvp vtt vtt vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xvn vtt vbn vss vss sg13_lv_nmos w=24u l=1u ng=12 ; about 6 reference units
 xcv vtt vss cap_cmim w=36u l=36u ; 1.9 pF holds vtt against termination currents
 xwv vtt vss cparasitic c=20f ; route to the termination
 
 * INPUT SWITCHES
 xsn ns short_ap vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; local inverse of short_ap
 xsp ns short_ap vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xtnp inp ns gp vss sg13_lv_nmos w=4u l=0.13u ng=1 ; about 1.2 k at 0.56 V, 5 fF at the pad
-xtpp inp short_ap gp vdd sg13_lv_pmos w=1u l=0.13u ng=1 ; small PMOS, it adds more cap than conductance
-xtnn inn ns gn vss sg13_lv_nmos w=4u l=0.13u ng=1
-xtpn inn short_ap gn vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xhnp gp short_ap vtt vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; shorts the gate side to vtt, no signal current
-xhpp gp ns vtt vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xhnn gn short_ap vtt vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-xhpn gn ns vtt vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtnp inp ns gp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; series switch, opened for the second nulling pass
+xtnn inn ns gn vss sg13_lv_nmos w=4u l=0.13u ng=2
+xhnp gp short_ap vtt vss sg13_lv_nmos w=1u l=0.13u ng=1 ; shorts the buffer gates to vtt
+xhnn gn short_ap vtt vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * INPUT BUFFER
-xbuf gp gn bp bn vgm vss gm_cell sig=4.00 ; 4 units keep the pad load near 39 fF
-xbufd bp bn bp bn vgm vss gm_cell sig=3.79 ; diode holds the node at trip
+* PMOS common source at the replica's density, so each half stays on over +-450 mV differential. The
+* loads go to ground, which keeps the drains far from triode, and the ladder takes bp through capacitors.
+xbpp bp gp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xbpn bn gn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xrbp bp vss vss rppd w=2u l=2.6u b=0 ; gain about 0.8
+xrbn bn vss vss rppd w=2u l=2.6u b=0
+
+* LADDER INPUT COUPLING
+* The bias resistors set the high-pass corner near 80 kHz with the coupling and gate capacitance.
+xcip bp ip cap_cmim w=36.5u l=36.5u ; 2 pF
+xcin bn in cap_cmim w=36.5u l=36.5u
+xrip ip vj vss rppd w=0.5u l=1700u b=0 ; about 1 Mohm
+xrin in vj vss rppd w=0.5u l=1700u b=0
 
 * STATE LADDER
-* One gm_cell unit gives about 0.3 mS on the nominal rail of 1.10 V.
-xg12 x2p x2n x1n x1p vgm vss gm_cell sig=1.49 ; x2 to x1, scaled so x1 swings like the input
-xg12d x1n x1p x1n x1p vgm vss gm_cell sig=4.65 ; diode holds the node at trip
-xg12c x1n x1p x1p x1n vgm vss gm_cell sig=5.41 ; crossed, cancels the node's output conductance
-xg21 x1p x1n x2p x2n vgm vss gm_cell sig=7.15 ; x1 to x2, inverting
-xg21d x2p x2n x2p x2n vgm vss gm_cell sig=5.75 ; diode holds the node at trip
-xg21c x2p x2n x2n x2p vgm vss gm_cell sig=7.86 ; crossed, cancels the node's output conductance
-xg23 x3p x3n x2n x2p vgm vss gm_cell sig=11.43 ; x3 to x2
-xg32 x2p x2n x3p x3n vgm vss gm_cell sig=11.43 ; x2 to x3, diode is the damping
-xg32d x3p x3n x3p x3n vgm vss gm_cell sig=17.36 ; diode holds the node at trip
-xgin bp bn x3p x3n vgm vss gm_cell sig=10.87 ; input into x3
+* At 30 uA/um a cell's gm moves by about 1 % over +-100 mV per side, against 8 % at half that density.
+* The cross pairs leave x1 and x2 a gain of 6 to 60 over the corners, see the notes.
+xg12 x2p x2n x1n x1p vss gm_cell width=2.6 ; x2 to x1, crossed, x1 scaled to the x3 swing
+xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
+xg12c x1p x1n x1n x1p vss gm_cell width=3.84 ; cross pair, 1.11 of the diode, see the notes
+xp1p x1p vpb vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=7
+xp1n x1n vpb vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=7
+xg21 x1p x1n x2p x2n vss gm_cell width=11.14 ; x1 to x2
+xg23 x3p x3n x2n x2p vss gm_cell width=13.96 ; x3 to x2, crossed
+xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
+xg23c x2p x2n x2n x2p vss gm_cell width=12.49 ; cross pair, 1.235 of the diode
+xp2p x2p vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
+xp2n x2n vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
+xg32 x2p x2n x3p x3n vss gm_cell width=13.96 ; x2 to x3
+xgin ip in x3p x3n vss gm_cell width=21.7 ; input into x3, x3 swings about 0.7 of bp at DC
+xg32d x3p x3n x3p x3n vss gm_cell width=22.4 ; diode, the damping
+xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
+
+* X3 COMMON MODE
+* The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the
+* node's gain at large signal. A loop holds the midpoint of x3 at vj through the sink xg3k.
+xs3p x3p x3c vss rppd w=0.5u l=24u b=0 ; about 14 kohm, 4 % of the damping
+xs3n x3n x3c vss rppd w=0.5u l=24u b=0
+xk3a k3a x3c k3t vss sg13_lv_nmos w=4u l=0.5u ng=2
+xk3b vk3 vj k3t vss sg13_lv_nmos w=4u l=0.5u ng=2
+xk3t k3t vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one reference unit
+xk3m k3a k3a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xk3o vk3 k3a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xck3 vk3 vss cap_cmim w=15u l=15u ; loop compensation
+
+* OUTPUT BIAS
+* The output devices carry a band-independent current, a fixed share of the constant-gm reference, so the
+* output gain is their gm against the rppd load and does not move with the band.
+xoa pbo vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one reference unit
+xob pbo pbo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xoc vbo pbo vdd vdd sg13_lv_pmos w=20u l=0.5u ng=10 ; five units into the output diode
+xod vbo vbo vss vss sg13_lv_nmos w=4u l=0.18u ng=2 ; density of the output devices
+xcb vbo vss cap_cmim w=20u l=20u
+
+* OUTPUT COUPLING
+xcfp bp fp cap_cmim w=36.5u l=36.5u ; 2 pF into the feedthrough gates
+xcfn bn fn cap_cmim w=36.5u l=36.5u
+xrfp fp vbo vss rppd w=0.5u l=1700u b=0
+xrfn fn vbo vss rppd w=0.5u l=1700u b=0
+xcop x3p op cap_cmim w=36.5u l=36.5u ; 2 pF into the x3 output gates
+xcon x3n on cap_cmim w=36.5u l=36.5u
+xrop op vbo vss rppd w=0.5u l=1700u b=0
+xron on vbo vss rppd w=0.5u l=1700u b=0
 
 * OUTPUT
-* The output is taken crossed so that H(0) = +1.
-xgff bp bn outn outp vgm vss gm_cell sig=5.01 ; feedthrough into the output load
-xgffd outn outp outn outp vgm vss gm_cell sig=2.52 ; diode holds the node at trip
-xgo x3p x3n outn outp vgm vss gm_cell sig=16.99 ; x3 into the output, sized a little above the allpass balance
+* The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at about 0.53 vdd
+* through the PMOS sources.
+xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
+xgo op on outn outp vss gm_cell width=62 ; x3 into the output, 2 gff over the x3 gain
+xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
+xrln outn vc vss rppd w=3u l=3.2u b=0
+xpop outp vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
+xpon outn vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
+xrt vdd vref vss rppd w=0.5u l=35u b=0 ; vref about 0.53 vdd
+xrb vref vss vss rppd w=0.5u l=40u b=0
+xcr vref vss cap_cmim w=10u l=10u
+xos os vc ot vss sg13_lv_nmos w=4u l=0.5u ng=2 ; output common mode
+xor vo vref ot vss sg13_lv_nmos w=4u l=0.5u ng=2 ; reference
+xot ot vbn vss vss sg13_lv_nmos w=8u l=1u ng=4 ; about 40 uA
+xom os os vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xoo vo os vdd vdd sg13_lv_pmos w=4u l=1u ng=2
+xco vo vdd cap_cmim w=20u l=20u ; loop compensation
 
 * INTEGRATING CAPACITORS
-xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=1.79u cl=1.79u wb=3.27u lb=3.27u wsw=0.72u ; LSB 4.8 fF
-xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.53u cl=2.53u wb=3.74u lb=3.74u wsw=1.44u ; LSB 9.6 fF
-xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=3.27u cl=3.27u wb=4.76u lb=4.76u wsw=2.40u ; LSB 16 fF
+xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=7.5u lb=7.5u wsw=1.05u ; LSB about 10 fF
+xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
+xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
 
 * WIRING
+* MIM bottom plates and their route on the gate side
+xwip ip vss cparasitic c=25f
+xwin in vss cparasitic c=25f
+xwfp fp vss cparasitic c=25f
+xwfn fn vss cparasitic c=25f
+xwop2 op vss cparasitic c=25f
+xwon2 on vss cparasitic c=25f
 xwgp gp vss cparasitic c=5f
 xwgn gn vss cparasitic c=5f
 xwbp bp vss cparasitic c=10f

@@ -16,7 +16,7 @@ BANDS_FILE = "allpass_bands_ac.dat"
 BANDS = 8
 
 BAND = (50e6, 800e6)
-NOMINAL = (450e6, 1.3e9, 0.9)  # real pole, pair frequency, pair Q
+NOMINAL = (480e6, 0.96e9, 0.9)  # real pole, pair frequency, pair Q
 FIT_LIMIT = 2e9
 NOMINAL_BAND = 4
 
@@ -74,10 +74,17 @@ def allpass_phase(w, pole, w0, q):
     return -2 * (np.arctan(w / pole) + np.arctan2(w * w0 / q, w0 ** 2 - w ** 2))
 
 
-def group_delay(f, h):
-    """Group delay at the lowest frequency of the sweep."""
-    phase = np.unwrap(np.angle(h[:2]))
-    return -(phase[1] - phase[0]) / (2 * np.pi * (f[1] - f[0]))
+def group_delay(f, h, at=BAND[0]):
+    """Group delay between the first two points at or above the given frequency.
+
+    The input coupling of the allpass is a high-pass near 0.1 MHz, whose phase lead bends the delay at the
+    bottom of the sweep, so the delay is taken at the bottom of the band instead.
+    """
+    start = int(np.searchsorted(f, at))
+    if start + 1 >= len(f):
+        raise MeasurementError(f"no two points above {at:g} Hz")
+    phase = np.unwrap(np.angle(h[start:start + 2]))
+    return -(phase[1] - phase[0]) / (2 * np.pi * (f[start + 1] - f[start]))
 
 
 def magnitude_figures(f, h):
@@ -266,6 +273,28 @@ def summarize_bands(bands, nominal=NOMINAL_BAND):
     return figures
 
 
+def operating_figures(printed, nominal=NOMINAL_BAND):
+    """Supply power, common modes and PMOS source headroom from the operating point of every band: the
+    nominal band's power, vtt and output common mode, and the extremes over every band."""
+    names = ("ap_idd_ma_band{}", "ap_vtt_band{}", "ap_out_cm_band{}", "ap_node_cm_min_band{}",
+             "ap_node_cm_max_band{}", "ap_pmos_headroom_band{}")
+    missing = [name.format(band) for band in range(BANDS) for name in names if name.format(band) not in printed]
+    if missing or "ap_vdd" not in printed:
+        raise MeasurementError(f"AC deck printed no {', '.join(missing) or 'ap_vdd'}")
+    vdd = printed["ap_vdd"]
+    figures = {f"ap_power_band{band}_mw": printed[f"ap_idd_ma_band{band}"] * vdd for band in range(BANDS)}
+    figures["ap_power_mw"] = figures[f"ap_power_band{nominal}_mw"]
+    figures["ap_vtt_v"] = printed[f"ap_vtt_band{nominal}"]
+    figures["ap_out_cm_v"] = printed[f"ap_out_cm_band{nominal}"]
+    for key, name in (("ap_vtt", "ap_vtt_band{}"), ("ap_out_cm", "ap_out_cm_band{}")):
+        values = [printed[name.format(band)] for band in range(BANDS)]
+        figures[f"{key}_min_v"], figures[f"{key}_max_v"] = min(values), max(values)
+    figures["ap_node_cm_min_v"] = min(printed[f"ap_node_cm_min_band{band}"] for band in range(BANDS))
+    figures["ap_node_cm_max_v"] = max(printed[f"ap_node_cm_max_band{band}"] for band in range(BANDS))
+    figures["ap_pmos_headroom_v"] = min(printed[f"ap_pmos_headroom_band{band}"] for band in range(BANDS))
+    return figures
+
+
 def measure_bands(run_folder, header, netlist=None, load_ohm=50.0, load_ff=170.0):
     """AC of the allpass at every code of every band, loaded per side by the summers' series R and C.
 
@@ -278,12 +307,8 @@ def measure_bands(run_folder, header, netlist=None, load_ohm=50.0, load_ff=170.0
     deck = spice.render(BANDS_DECK, folder, header, netlist,
                         values={"LOAD_OHM": f"{load_ohm:.4g}", "LOAD_F": f"{load_ff:.4g}f"})
     printed = spice.figures(spice.run(deck, folder))
-    if "ap_idd_ma" not in printed:
-        raise MeasurementError("AC deck printed no supply current")
     bands = read_bands(data)
     figures = summarize_bands(bands)
-    figures["ap_power_mw"] = printed["ap_idd_ma"] * printed["ap_vdd"]
-    figures["ap_vtt_v"] = printed["ap_vtt"]
-    figures["ap_out_cm_v"] = printed["ap_out_cm"]
+    figures.update(operating_figures(printed))
     figures["responses"] = {(band, code): value for band, sweep in bands.items() for code, value in sweep.items()}
     return figures
