@@ -34,10 +34,10 @@ module lms_votes (
 
   // VOTES
   // A positive e(n)*d(n+1) is a positive h(-1), a sampling instant too late, so the phase code
-  // falls. A positive e(n)*d(n+2) is a positive h(-2), too little allpass dispersion, so the
-  // allpass code (lower pole frequency) rises.
+  // falls. A positive e(n)*d(n+2) is a positive h(-2), poles too low, so the allpass code falls
+  // and the pole frequency rises.
   assign vote_phase = -agree(d_now, err, d_next1);
-  assign vote_ap    = agree(d_now, err, d_next2);
+  assign vote_ap    = -agree(d_now, err, d_next2);
   assign vote_tap1  = agree(d_now, err, d_prev1);
   assign vote_tap2  = agree(d_now, err, d_prev2);
   assign vote_tap3  = agree(d_now, err, d_prev3);

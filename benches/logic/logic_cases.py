@@ -57,13 +57,14 @@ CASES = {
     "rext_high": {"rext_ohm": 800.0},
     "rext_low": {"rext_ohm": 300.0},
     "no_signal": {"lane": {"pattern": None}},
-    "precursor": {"lane": {"precursor_mv": 10.0}},
-    "precursor_high": {"lane": {"precursor_mv": 40.0}},
+    "precursor": {"lane": {"precursor_mv": -10.0}},
+    "precursor_high": {"lane": {"precursor_mv": -40.0}},
+    "precursor_plus": {"lane": {"precursor_mv": 10.0}},
     "prbs7": {"lane": {"pattern": "prbs7"}},
     "comparator_stuck_0": {"lane": {"comparator_stuck": 0}},
     "comparator_stuck_1": {"lane": {"comparator_stuck": 1}},
 }
-PRBS7_CASES = {"normal", "precursor", "precursor_high", "prbs7"}
+PRBS7_CASES = {"normal", "precursor", "precursor_high", "precursor_plus", "prbs7"}
 LIMIT_US = 110.0
 PRBS7_WORDS = 600
 

@@ -67,9 +67,7 @@ def completes(result, status="none", flags=()):
 
 
 def nominal_termination(result, flag):
-    # the nominal model always ends with the allpass at its bottom end, which flags ap_end
-    return completes(result, "termination", [flag, "ap_end"]) + \
-        [("termination at code 16", result["codes"]["t"] == 16)]
+    return completes(result, "termination", [flag]) + [("termination at code 16", result["codes"]["t"] == 16)]
 
 
 def checks_for(case, result):
@@ -99,17 +97,21 @@ def trained_like_the_model(result):
 
 def case_checks(case, result):
     codes = result["codes"]
+    h2 = result.get("model", {}).get("h", {}).get("-2")
+    nulled = (f"h(-2) within {H2_NULL_MV} mV of zero", h2 is not None and abs(h2) <= H2_NULL_MV)
     if case == "normal":
-        return completes(result, "none", ["ap_end"]) + trained_like_the_model(result) + [
-            ("gm band stepped up to 7", codes["gm"] == 7), ("allpass at code 1 or below", codes["ap"] <= 1)]
-    if case == "precursor":
-        h2 = result.get("model", {}).get("h", {}).get("-2")
         return completes(result) + trained_like_the_model(result) + [
-            ("allpass inside 2..29", 2 <= codes["ap"] <= 29), ("gm band unchanged", codes["gm"] == 4),
-            (f"h(-2) within {H2_NULL_MV} mV of zero", h2 is not None and abs(h2) <= H2_NULL_MV)]
+            ("allpass inside 1..30", 1 <= codes["ap"] <= 30), ("gm band unchanged", codes["gm"] == 4), nulled]
+    if case == "precursor":
+        # less second precursor moves the null to lower poles, below band 4 at its top code
+        return completes(result) + trained_like_the_model(result) + [
+            ("allpass inside 1..30", 1 <= codes["ap"] <= 30), ("gm band stepped down", codes["gm"] < 4), nulled]
     if case == "precursor_high":
         return completes(result, "none", ["ap_end"]) + trained_like_the_model(result) + [
             ("gm band stepped down to 0", codes["gm"] == 0), ("allpass at 31", codes["ap"] == 31)]
+    if case == "precursor_plus":
+        return completes(result, "none", ["ap_end"]) + trained_like_the_model(result) + [
+            ("gm band stepped up to 7", codes["gm"] == 7), ("allpass at code 1 or below", codes["ap"] <= 1)]
     if case == "prbs7":
         return completes(result, "none", [flag for flag in result["flags"] if flag == "ap_end"]) + \
             trained_like_the_model(result)
@@ -127,7 +129,7 @@ def case_checks(case, result):
     raise KeyError(case)
 
 
-CASES = ["normal", "precursor", "precursor_high", "prbs7", "rext_high", "rext_low", "no_signal",
+CASES = ["normal", "precursor", "precursor_high", "precursor_plus", "prbs7", "rext_high", "rext_low", "no_signal",
          "comparator_stuck_0", "comparator_stuck_1"]
 
 
