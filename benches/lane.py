@@ -31,7 +31,9 @@ LANE_SEED = 0b0110101  # judged PRBS7 run; training sees PRBS15 on the model
 TRAIN_SEED = 1
 NOMINAL_TRIM = {"t": 16, "ofse": 32, "ofso": 32}
 AP_TOP = 31
-ERROR_GUARD_MV = 10.0  # error-slicer offset and kickback; closer levels are not judged
+ERROR_GUARD_MV = 10.0
+RESET_RELEASE = 2e-9   # rst low from here, after a 100 ps edge
+RESET_EDGE = 100e-12  # error-slicer offset and kickback; closer levels are not judged
 
 BUSES = {"t": ("t", 5), "ap": ("ap", 5), "gm": ("gm", 3), "tap1": ("tap1_", 6), "tap2": ("tap2_", 6),
          "tap3": ("tap3_", 6), "dlev": ("dlev", 6), "ofse": ("ofse", 6), "ofso": ("ofso", 6)}
@@ -86,11 +88,18 @@ def code_sources(codes, vdd):
     return lines
 
 
+def reset_lines(vdd, release=RESET_RELEASE, edge=RESET_EDGE):
+    """rst high from the start, falling through 50 ohm with a linear edge that ends at release."""
+    return [f"brst rst_source 0 v=pwl(time, 0, {vdd}, {release - edge:.4e}, {vdd}, {release:.4e}, 0, 1, 0)",
+            "rrst rst_source rst 50"]
+
+
 def lane_ports():
     names = ["rxp", "rxn", "clk800p", "clk800n"]
     for prefix, width in BUSES.values():
         names += [f"{prefix}{bit}" for bit in range(width)]
-    names += list(FLAGS) + [f"w{bit}" for bit in range(8)] + ["err0", "err1", "clk200", "vdd", "0"]
+    names += list(FLAGS) + [f"w{bit}" for bit in range(8)] + ["err0", "err1", "clk200"]
+    names += ["rst", "rext", "cal_clk", "cal_out", "vdd", "0"]
     return names
 
 
@@ -145,6 +154,12 @@ def lane_deck(bits, codes, vdd, stop, probes, extra="", clocked=True):
         "",
         "* CODES",
         *code_sources(codes, vdd),
+        "",
+        "* RESET AND CALIBRATION PINS",
+        *reset_lines(vdd),
+        "rrext rext 0 500",
+        "vcal_clk cal_clk_source 0 dc 0",
+        "rcal_clk cal_clk_source cal_clk 50",
         "",
         "xlane " + " ".join(lane_ports()) + " lane",
         extra,

@@ -1,4 +1,4 @@
-.subckt demux d_e d_o e_e e_o ck_e ck_o w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss
+.subckt demux d_e d_o e_e e_o ck_e ck_o rst w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss
 
 * INPUT WIRING
 xcde d_e vss cparasitic c=5f ; slicer to demux
@@ -47,7 +47,9 @@ xceoh eoh vss cparasitic c=4f
 xcee0 ee0 vss cparasitic c=4f ; to the hold stage
 
 * WORD CLOCK
-xdivider ck_e div2 div4 vdd vss divider
+* The dividers are the only state that reset must set. Every other stage is refilled by the
+* slicers within two words of the first clock edges.
+xdivider ck_e rst div2 div4 vdd vss divider
 xmclkan clk200b div4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; fan-out 3 into the second stage
 xmclkap clk200b div4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; 2x n for equal edges
 xmclkbn clk200 clk200b vss vss sg13_lv_nmos w=1.8u l=0.13u ng=1 ; about 55 fF of clock pins, wiring and port

@@ -5,7 +5,9 @@
 + tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5
 + tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + ofse0 ofse1 ofse2 ofse3 ofse4 ofse5 ofso0 ofso1 ofso2 ofso3 ofso4 ofso5 short short_ap
-+ w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss
++ w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 rst rext cal_clk cal_out vdd vss
+
+* rext, cal_clk and cal_out are the termination calibration pins, not connected inside yet.
 
 * PADS AND TERMINATION
 xpadp rxp vdd vss pad_esd
@@ -43,5 +45,5 @@ xd3e d_o ck_e d3_e d3_eb vdd vss flipflop
 xd3o d_e ck_o d3_o d3_ob vdd vss flipflop
 
 * DEMULTIPLEXER
-xdmx d_e d_o e_e e_o ck_e ck_o w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss demux
+xdmx d_e d_o e_e e_o ck_e ck_o rst w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss demux
 .ends lane

@@ -1,11 +1,20 @@
 .subckt strongarm inp inn refp refn clk q qb vdd vss
 
 * INPUT PAIRS
-xm1 xn inp tail vss sg13_lv_nmos w=4u l=0.13u ng=2      ; 5.7 fF mean input load at tt, speed at 0.6 V common mode
-xm2 xn refn tail vss sg13_lv_nmos w=4u l=0.13u ng=2     ; equal to xm1 so the threshold moves one for one
-xm3 xp inn tail vss sg13_lv_nmos w=4u l=0.13u ng=2      ; mirror of xm1
-xm4 xp refp tail vss sg13_lv_nmos w=4u l=0.13u ng=2     ; mirror of xm2
-xm5 tail clk vss vss sg13_lv_nmos w=12u l=0.13u ng=6    ; tail below 50 mV in evaluation, 20 fF clock load
+* Twice the first lane's width. At ss, 1.14 V, -40 C the pairs have under 0.2 V of overdrive at a
+* 0.6 V common mode, and the integration current sets most of the decision time there.
+xm1 xn inp tail vss sg13_lv_nmos w=8u l=0.13u ng=4      ; 11 fF mean input load at tt
+xm2 xn refn_g tail vss sg13_lv_nmos w=8u l=0.13u ng=4   ; equal to xm1 so the threshold moves one for one
+xm3 xp inn tail vss sg13_lv_nmos w=8u l=0.13u ng=4      ; mirror of xm1
+xm4 xp refp_g tail vss sg13_lv_nmos w=8u l=0.13u ng=4   ; mirror of xm2
+xm5 tail clk vss vss sg13_lv_nmos w=24u l=0.13u ng=12   ; tail below 50 mV in evaluation
+
+* REFERENCE ISOLATION
+* The data inputs hang on the summer's rppd load and are kicked by the tail at every clock edge, while
+* the level DAC holds the reference on large decoupling. These resistors give the reference gates a
+* kick of their own, like the summer output, so the error threshold follows dLev and not the kick.
+xrrn refn refn_g vss rppd w=2u l=4u b=0                 ; one summer load segment, about 550 ohm
+xrrp refp refp_g vss rppd w=2u l=4u b=0                 ; mirror of xrrn
 
 * LATCH
 xm6 sn sp xn vss sg13_lv_nmos w=1.5u l=0.13u ng=1       ; regeneration against the buffer load

@@ -17,6 +17,8 @@ WAVES = "demux_waves.txt"
 UI = 625e-12
 PERIOD = 2 * UI                   # ck_e and ck_o
 FIRST_EDGE = 1e-9                 # start of the first ck_e ramp
+RESET_LOW = 0.9e-9                # rst low, after a 100 ps edge
+RESET_EDGE = 100e-12
 CLOCK_RAMP = 40e-12
 SLICER_DELAY = 250e-12            # slicer latch output after the 50 % point of its clock
 DATA_RAMP = 40e-12
@@ -245,6 +247,7 @@ def stimulus(vdd):
     values["TEST_DATA"] = pwl_text(*zip(*points))
 
     values.update(FIRST_EDGE=f"{FIRST_EDGE:g}", ODD_EDGE=f"{FIRST_EDGE + UI:g}", STOP=f"{STOP:g}",
+                  RESET_FALL=f"{RESET_LOW - RESET_EDGE:g}", RESET_LOW=f"{RESET_LOW:g}",
                   WINDOW_START=f"{WINDOW_START:g}")
     return values, data, errors
 

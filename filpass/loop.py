@@ -63,13 +63,13 @@ def measure_tap1_loop(run_folder, header, netlist=None, clock_delay_ps=0.0):
     folder = Path(run_folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     stop = PHASE + (CYCLES + 1) * PERIOD
-    vcm, swing = 0.65, 0.02
+    vcm, swing = 0.6, 0.02
     pattern = np.arange(CYCLES + 2) % 2
-    # odd input changes at the rising clk800 edge, half a clock away from the odd sampling instant
-    times, values = stimulus.nrz_points(pattern, vcm - swing / 2, vcm + swing / 2, ui=PERIOD, t0=PHASE + 0.2e-9,
-                                        idle=vcm)
-    times_n, values_n = stimulus.nrz_points(1 - pattern, vcm - swing / 2, vcm + swing / 2, ui=PERIOD,
-                                            t0=PHASE + 0.2e-9, idle=vcm)
+    # odd summer input changes half a clock away from the odd sampling instant, which moves with the clock delay
+    start = PHASE + clock_delay_ps * 1e-12
+    times, values = stimulus.nrz_points(pattern, vcm - swing / 2, vcm + swing / 2, ui=PERIOD, t0=start, idle=vcm)
+    times_n, values_n = stimulus.nrz_points(1 - pattern, vcm - swing / 2, vcm + swing / 2, ui=PERIOD, t0=start,
+                                            idle=vcm)
     odd_input = "\n".join([f"vop srcp 0 {stimulus.pwl_text(times, values)}",
                            f"von srcn 0 {stimulus.pwl_text(times_n, values_n)}"])
     clock = stimulus.clock_lines("clk", "clk800p", "clk800n", phase_s=PHASE, stop=stop)

@@ -13,7 +13,7 @@ STRONGARM_DECK = DECKS / "strongarm_tb.sp"
 CLOCK_DECK = DECKS / "clock_tb.sp"
 DELAY_DECK = DECKS / "clock_delay.sp"
 
-THRESHOLD_SERIES = {"offset": "threshold0", "plus": "threshold1", "minus": "threshold2"}
+THRESHOLD_SERIES = {"offset": "threshold0", "low": "threshold1", "high": "threshold2"}  # data slicer, error slicer at two codes
 STEP_SERIES = ("sample0", "sample1")  # rising and falling data step
 
 
@@ -73,18 +73,44 @@ def sampling_delay_ps(found, series):
     return (start + figure(found, f"{series}_lag") - figure(found, f"{series}_crossing")) * 1e12
 
 
+def error_figures(strongarm):
+    """Error-slicer threshold against the level DAC at two codes, and the straight line through both.
+
+    dlev_error_mv is the threshold less the DAC level at the code where the two differ most, with its sign.
+    """
+    points = []
+    for name in ("low", "high"):
+        series = THRESHOLD_SERIES[name]
+        index = series[-1]
+        code = figure(strongarm, f"dlev{index}_code")
+        level = figure(strongarm, f"dlev{index}_mv")
+        threshold = boundary(probe_table(strongarm, series, "below"))
+        points.append((code, level, threshold))
+    (code_low, level_low, low), (code_high, level_high, high) = points
+    if code_high == code_low:
+        raise ValueError("both error-threshold series ran at the same level code")
+    lsb = (high - low) / (code_high - code_low)
+    errors = [low - level_low, high - level_high]
+    return {
+        "error_threshold_low_mv": low,
+        "error_threshold_high_mv": high,
+        "dlev_low_mv": level_low,
+        "dlev_high_mv": level_high,
+        "dlev_error_mv": max(errors, key=abs),
+        "error_lsb_mv": lsb,
+        "error_zero_mv": low - code_low * lsb,
+    }
+
+
 def slicer_figures(strongarm, clock, delay):
     """The figures of measure_slicer from the parsed output of the three decks."""
     offset = boundary(probe_table(strongarm, THRESHOLD_SERIES["offset"], "below"))
-    plus = boundary(probe_table(strongarm, THRESHOLD_SERIES["plus"], "below"))
-    minus = boundary(probe_table(strongarm, THRESHOLD_SERIES["minus"], "below"))
     rise, fall = (sampling_delay_ps(delay, series) for series in STEP_SERIES)
-    return {
+    figures = {
         "clock_delay_ps": 0.5 * (rise + fall),
+        "clock_buffer_delay_ps": worst(clock, "clock_e_delay_ps", "clock_o_delay_ps"),
         "slicer_clk_to_q_ps": worst(delay, "slicer_clk_to_q_rise_ps", "slicer_clk_to_q_fall_ps"),
         "slicer_resolve_ps": worst(strongarm, "slicer_resolve_rise_ps", "slicer_resolve_fall_ps"),
-        "ref_threshold_mv": plus,
-        "ref_threshold_neg_mv": minus,
         "slicer_offset_mv": offset,
         "slicer_cin_ff": worst(strongarm, "slicer_cin_ff", "slicer_cin_precharge_ff"),
         "slicer_clk_cin_ff": figure(strongarm, "slicer_clk_cin_ff"),
@@ -93,6 +119,8 @@ def slicer_figures(strongarm, clock, delay):
         "clock_skew_ps": max(abs(figure(clock, "clock_skew_ps")), abs(figure(clock, "clock_skew_fall_ps"))),
         "clock_duty_pct": figure(clock, "clock_e_duty_pct"),
     }
+    figures.update(error_figures(strongarm))
+    return figures
 
 
 # SIMULATION

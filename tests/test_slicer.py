@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from filpass.slicer import boundary, probe_table, sampling_delay_ps, slicer_figures, worst
+from filpass.slicer import boundary, error_figures, probe_table, sampling_delay_ps, slicer_figures, worst
 from filpass.spice import figures
 
 
@@ -27,19 +27,22 @@ def step_figures(instant, lag, crossing, series):
     return found
 
 
-def threshold_figures(offset, plus, minus):
+def threshold_figures(offset, low, high, level_low=100.0, level_high=300.0, codes=(16, 48)):
+    """Data-slicer offset and error-slicer thresholds, each bisected around its own level."""
     found = {}
-    for index, (centre, value) in enumerate(((0.0, offset), (130.0, plus), (-130.0, minus))):
+    for index, (centre, value) in enumerate(((0.0, offset), (level_low, low), (level_high, high))):
         found.update(bisect_table(f"threshold{index}", "below", lambda x, v=value: x < v,
                                   centre - 65.0, centre + 65.0, 9))
+    found.update(dlev1_code=codes[0], dlev1_mv=level_low, dlev2_code=codes[1], dlev2_mv=level_high)
     return found
 
 
 def deck_outputs(rise_instant=1.70e-9, fall_instant=1.72e-9, q_rise=500.0, q_fall=560.0):
-    strongarm = threshold_figures(-0.4, 113.6, -112.9)
+    strongarm = threshold_figures(-0.4, 104.0, 297.0)
     strongarm.update(slicer_resolve_rise_ps=250.0, slicer_resolve_fall_ps=315.0, slicer_cin_ff=5.7,
                      slicer_cin_precharge_ff=3.5, slicer_clk_cin_ff=19.8, slicer_power_mw=0.14)
-    clock = dict(clock_power_mw=0.64, clock_skew_ps=-4.0, clock_skew_fall_ps=4.5, clock_e_duty_pct=50.3)
+    clock = dict(clock_power_mw=0.64, clock_skew_ps=-4.0, clock_skew_fall_ps=4.5, clock_e_duty_pct=50.3,
+                 clock_e_delay_ps=130.0, clock_o_delay_ps=133.0)
     delay = {**step_figures(rise_instant, 80e-12, 1.5e-9, "sample0"),
              **step_figures(fall_instant, 80e-12, 1.5e-9, "sample1"),
              "slicer_clk_to_q_rise_ps": q_rise, "slicer_clk_to_q_fall_ps": q_fall}
@@ -89,15 +92,46 @@ def test_sampling_delay_missing_lag_fails():
 
 # THRESHOLDS
 
-def test_thresholds_from_decision_tables():
+def test_offset_from_decision_table():
     result = slicer_figures(*deck_outputs())
-    assert result["ref_threshold_mv"] == pytest.approx(113.6, abs=0.26)
-    assert result["ref_threshold_neg_mv"] == pytest.approx(-112.9, abs=0.26)
     assert result["slicer_offset_mv"] == pytest.approx(-0.4, abs=0.26)
 
 
+def test_error_threshold_against_level():
+    result = error_figures(threshold_figures(0.0, 104.0, 297.0))
+    assert result["error_threshold_low_mv"] == pytest.approx(104.0, abs=0.26)
+    assert result["error_threshold_high_mv"] == pytest.approx(297.0, abs=0.26)
+    assert result["error_lsb_mv"] == pytest.approx(193.0 / 32, abs=0.02)
+    assert result["error_zero_mv"] == pytest.approx(104.0 - 16 * 193.0 / 32, abs=0.5)
+
+
+@pytest.mark.parametrize("low, high, expected", [(104.0, 297.0, 4.0), (98.0, 312.0, 12.0), (88.0, 305.0, -12.0)])
+def test_level_error_keeps_sign_of_larger_miss(low, high, expected):
+    result = error_figures(threshold_figures(0.0, low, high))
+    assert result["dlev_error_mv"] == pytest.approx(expected, abs=0.3)
+
+
+def test_error_threshold_with_one_code_fails():
+    with pytest.raises(ValueError, match="same level code"):
+        error_figures(threshold_figures(0.0, 104.0, 297.0, codes=(16, 16)))
+
+
+def test_error_threshold_without_level_fails():
+    found = threshold_figures(0.0, 104.0, 297.0)
+    del found["dlev2_mv"]
+    with pytest.raises(ValueError, match="dlev2_mv missing"):
+        error_figures(found)
+
+
+@pytest.mark.parametrize("e_delay, o_delay", [(130.0, 133.0), (133.0, 130.0)])
+def test_buffer_delay_takes_slower_phase(e_delay, o_delay):
+    strongarm, clock, delay = deck_outputs()
+    clock.update(clock_e_delay_ps=e_delay, clock_o_delay_ps=o_delay)
+    assert slicer_figures(strongarm, clock, delay)["clock_buffer_delay_ps"] == 133.0
+
+
 def test_flag_that_is_not_logic_fails():
-    found = threshold_figures(0.0, 100.0, -100.0)
+    found = threshold_figures(0.0, 100.0, 300.0)
     found["threshold1_below_4"] = 0.5
     with pytest.raises(ValueError, match="not a logic flag"):
         probe_table(found, "threshold1", "below")

@@ -3,13 +3,16 @@ Clock path to the effective sampling instant of an even data slicer, and clk800 
 .include @CELLS@
 
 .param cm=0.6 swing=0.4 tper=1.25n tramp=100p
-.param step=0.1 vin=0.02 rsource=720
+.param step=0.1 vin=0.02
 .csparam cm={cm}
 .csparam step={step}
 .csparam vin={vin}
 
-* SUPPLIES
+* SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
+vhi hi 0 {vdd}
+vlo lo 0 0
+xbias nbias vdd 0 bias
 
 * BENCH CLOCK
 * 0.4 Vpp per side behind 50 ohm, ramps of 100 ps for 60 ps from 20 to 80 %. The differential
@@ -21,49 +24,88 @@ rclockn clock_source_n clk800n 50
 
 xclock clk800p clk800n ck_e ck_o vdd 0 clock_buffer
 
-* DATA
-* A differential step of 100 mV with 100 ps ramps. The source resistance and wire load stand for the
-* summer output node. The transient passes below rewrite both pulses.
+* SLICER INPUT SOURCE
+* The summer output as a Thevenin source: its load resistor (rppd, about 550 ohm) and its own drain
+* and route capacitance (49 fF, from its 44 ps time constant at tt less the 31 fF slicer load that
+* gave it). The control block rewrites both pulses.
 vdatap datap 0 pulse({cm-step/4} {cm+step/4} 1.3n {tramp} {tramp} 5n 10n)
 vdatan datan 0 pulse({cm+step/4} {cm-step/4} 1.3n {tramp} {tramp} 5n 10n)
-rdatap datap inp {rsource}
-rdatan datan inn {rsource}
-xwirep inp 0 cparasitic c=40f
-xwiren inn 0 cparasitic c=40f
-vreference reference 0 {cm}
+xloadp datap inp 0 rppd w=2u l=4u b=0
+xloadn datan inn 0 rppd w=2u l=4u b=0
+xdrainp inp 0 cparasitic c=49f
+xdrainn inn 0 cparasitic c=49f
+xlevel lo lo lo lo vdd lo refp refn refcm nbias vdd 0 dlev
 
-xdut inp inn reference reference ck_e q qb vdd 0 strongarm
+* SLICER OUTPUT LOAD
+* Tap-1 and tap-2 switch gates (6 and 4 um) at the tap node level of about 0.3 V, as d_o drives them.
+vtap tap_node 0 0.3
+xtap1p tap_node q tap_node 0 sg13_lv_nmos w=6u l=0.13u
+xtap2p tap_node q tap_node 0 sg13_lv_nmos w=4u l=0.13u
+xtap1n tap_node qb tap_node 0 sg13_lv_nmos w=6u l=0.13u
+xtap2n tap_node qb tap_node 0 sg13_lv_nmos w=4u l=0.13u
+xdemux_d q ck_e dq dqb vdd 0 tspc_flipflop
 
-* LOAD
-* The error slicer of the same phase, the odd pair and ten flip-flop clock pins per phase. Slicer
-* outputs carry two tap gates, a flip-flop and a demux input.
-vslicep slice_p 0 {cm+0.01}
-vslicen slice_n 0 {cm-0.01}
-xslice_e slice_p slice_n reference reference ck_e q_e qb_e vdd 0 strongarm
-xslice_o1 slice_p slice_n reference reference ck_o q_o1 qb_o1 vdd 0 strongarm
-xslice_o2 slice_n slice_p reference reference ck_o q_o2 qb_o2 vdd 0 strongarm
-xpins_e ck_e 0 cparasitic c=30f
-xpins_o ck_o 0 cparasitic c=30f
-xloadq q 0 cparasitic c=14f
-xloadqb qb 0 cparasitic c=14f
+* SLICERS
+xdut inp inn refcm refcm ck_e q qb vdd 0 strongarm
+xerror_e inp inn refp refn ck_e e_e e_eb vdd 0 strongarm
+vodd_p odd_p 0 {cm+0.01}
+vodd_n odd_n 0 {cm-0.01}
+xdata_o odd_p odd_n refcm refcm ck_o d_o d_ob vdd 0 strongarm
+xerror_o odd_p odd_n refp refn ck_o e_o e_ob vdd 0 strongarm
+
+* TAP-3 FLIP-FLOPS AND DEMUX CLOCK PINS
+* The clock buffer carries two slicers, a tap-3 flip-flop and the demux clock pins per phase. The
+* demux is cut to the flip-flops on ck_e and ck_o (seven and six as in the cell, one of them the data input above), with their data
+* held, because the whole demux made this bench six times slower. clock_tb.sp runs the whole demux.
+xtap3_e d_o ck_e d3_e d3_eb vdd 0 flipflop
+xtap3_o q ck_o d3_o d3_ob vdd 0 flipflop
+xpin_e1 lo ck_e pe1 pe1b vdd 0 tspc_flipflop
+xpin_e2 hi ck_e pe2 pe2b vdd 0 tspc_flipflop
+xpin_e3 lo ck_e pe3 pe3b vdd 0 tspc_flipflop
+xpin_e4 hi ck_e pe4 pe4b vdd 0 tspc_flipflop
+xpin_e5 lo ck_e pe5 pe5b vdd 0 tspc_flipflop
+xpin_e6 hi ck_e pe6 pe6b vdd 0 tspc_flipflop
+xpin_o1 lo ck_o po1 po1b vdd 0 tspc_flipflop
+xpin_o2 hi ck_o po2 po2b vdd 0 tspc_flipflop
+xpin_o3 lo ck_o po3 po3b vdd 0 tspc_flipflop
+xpin_o4 hi ck_o po4 po4b vdd 0 tspc_flipflop
+xpin_o5 lo ck_o po5 po5b vdd 0 tspc_flipflop
+xpin_o6 hi ck_o po6 po6b vdd 0 tspc_flipflop
+xspine_e ck_e 0 cparasitic c=15f ; demux clock spine, as in the cell
+xspine_o ck_o 0 cparasitic c=15f
+.options rshunt=1e12
 
 .control
 set num_threads=1
 
+* CLOCK DELAY
+* One run with the data held gives the ck_e delay, which places the data edges and the bracket
+* below, so neither is a fixed window that a slow corner can walk out of.
+tran 10p 2n
+let half = 0.5*v(vdd)[0]
+let clock = v(clk800p) - v(clk800n)
+meas tran t_cross_2 when clock=0 rise=2
+meas tran t_e_2 when v(ck_e)=$&half rise=2
+let buffer_delay = t_e_2 - t_cross_2
+set buffer = "$&buffer_delay"
+destroy all
+let buffer_delay = $buffer
+
 * CLOCK TO Q
-* Data alternating at +-vin, changing near the falling crossings. The rising crossing at 2.75 ns
-* samples -vin and the one at 4.0 ns samples +vin.
+* Data alternating at +-vin at the slicer, changing half a period after each sampling instant, so
+* the crossing at 1.5 ns samples +vin, the one at 2.75 ns -vin and the one at 4.0 ns +vin.
 let inp_high = cm + vin/2
 let inp_low = cm - vin/2
-alter @vdatap[pulse] = [ $&inp_low $&inp_high 0.85n 60p 60p 1.19n 2.5n ]
-alter @vdatan[pulse] = [ $&inp_high $&inp_low 0.85n 60p 60p 1.19n 2.5n ]
+let data_start = 1.5e-9 - 0.625e-9 + buffer_delay - 30e-12
+alter @vdatap[pulse] = [ $&inp_low $&inp_high $&data_start 60p 60p 1.19n 2.5n ]
+alter @vdatan[pulse] = [ $&inp_high $&inp_low $&data_start 60p 60p 1.19n 2.5n ]
 tran 5p 5.1n
 let half = 0.5*v(vdd)[0]
 let clock = v(clk800p) - v(clk800n)
 meas tran t_cross_3 when clock=0 rise=3
 meas tran t_cross_4 when clock=0 rise=4
-meas tran t_q_fall when v(q)=$&half fall=1 td=2.75n
-meas tran t_q_rise when v(q)=$&half rise=1 td=4.0n
+meas tran t_q_fall when v(q)=$&half fall=1 td=$&t_cross_3
+meas tran t_q_rise when v(q)=$&half rise=1 td=$&t_cross_4
 meas tran t_e_3 when v(ck_e)=$&half rise=3
 meas tran t_e_4 when v(ck_e)=$&half rise=4
 let slicer_clk_to_q_fall_ps = (t_q_fall - t_cross_3)*1e12
@@ -74,29 +116,33 @@ let slicer_ck_to_q_rise_ps = (t_q_rise - t_e_4)*1e12
 let clock_e_delay_ps = (t_e_4 - t_cross_4)*1e12
 print slicer_clk_to_q_rise_ps slicer_clk_to_q_fall_ps slicer_clk_to_q_ps
 let qdiff = v(q) - v(qb)
-meas tran t_qdiff_fall when qdiff=0 fall=1 td=2.75n
-meas tran t_qdiff_rise when qdiff=0 rise=1 td=4.0n
+meas tran t_qdiff_fall when qdiff=0 fall=1 td=$&t_cross_3
+meas tran t_qdiff_rise when qdiff=0 rise=1 td=$&t_cross_4
 let slicer_clk_to_cross_fall_ps = (t_qdiff_fall - t_cross_3)*1e12
 let slicer_clk_to_cross_rise_ps = (t_qdiff_rise - t_cross_4)*1e12
 print slicer_clk_to_cross_rise_ps slicer_clk_to_cross_fall_ps
 print slicer_ck_to_q_rise_ps slicer_ck_to_q_fall_ps clock_e_delay_ps
 destroy all
+let buffer_delay = $buffer
 
 * SAMPLING INSTANT
 * The step is swept across the rising crossing at 1.5 ns, rising in series 0 and falling in
 * series 1. A step ahead of the sampling instant is decided at that edge, a later one only at the
-* next edge, so q read at 2.7 ns tells which side the step time lies on. Probes 0 and 1 are the ends
-* of a 600 ps bracket and nine halvings follow (1.2 ps). Every probe is printed with a flag that is
-* 1 when the step was early. A last run at the final midpoint gives the lag from the start of the
-* source step to the zero crossing at the slicer input, so the instant is referred to the pins.
+* next edge, so q read as the next ck_e edge rises tells which side the step time lies on. Probes 0
+* and 1 are the ends of a 600 ps bracket around the crossing plus the ck_e delay, and nine halvings
+* follow (1.2 ps). Every probe is printed with a flag that is 1 when the step was early. A last run
+* at the final midpoint gives the lag from the start of the source step to the zero crossing at the
+* slicer input, so the instant is referred to the pins.
+let read_v = 2.75e-9 + buffer_delay
+set read = "$&read_v"
 foreach series 0 1
   let direction = 1 - 2*$series
   let before = cm - direction*step/4
   let after = cm + direction*step/4
   let before_n = cm + direction*step/4
   let after_n = cm - direction*step/4
-  let low_v = 1.3e-9
-  let high_v = 1.9e-9
+  let low_v = 1.5e-9 + buffer_delay - 0.3e-9
+  let high_v = 1.5e-9 + buffer_delay + 0.3e-9
   set low = "$&low_v"
   set high = "$&high_v"
   let probe = 0
@@ -111,7 +157,7 @@ foreach series 0 1
     if probe lt 11
       alter @vdatap[pulse] = [ $&before $&after $&start_v 100p 100p 5n 10n ]
       alter @vdatan[pulse] = [ $&before_n $&after_n $&start_v 100p 100p 5n 10n ]
-      tran 10p 2.7n
+      tran 10p $read
       let decision = v(q)[length(v(q))-1] gt 0.5*v(vdd)[0]
       let early = decision eq (direction gt 0)
       echo sample{$series}_probe_$&probe = $&start_v
@@ -126,7 +172,7 @@ foreach series 0 1
     else
       alter @vdatap[pulse] = [ $&before $&after $&start_v 100p 100p 5n 10n ]
       alter @vdatan[pulse] = [ $&before_n $&after_n $&start_v 100p 100p 5n 10n ]
-      tran 5p 2.7n
+      tran 5p $read
       let clock = v(clk800p) - v(clk800n)
       let data = direction*(v(inp) - v(inn))
       meas tran t_cross when clock=0 rise=2

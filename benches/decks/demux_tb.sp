@@ -13,6 +13,11 @@ rcke cke_source ck_e 100
 vcko cko_source 0 pulse(0 {vdd} @ODD_EDGE@ 40p 40p 585p 1.25n)
 rcko cko_source ck_o 100
 
+* RESET
+* High from the start and released with a 100 ps edge through 50 ohm before the first ck_e edge.
+vrst rst_source 0 pwl(0 {vdd} @RESET_FALL@ {vdd} @RESET_LOW@ 0)
+rrst rst_source rst 50
+
 * SLICER OUTPUTS
 vde de_source 0 @D_E@
 rde de_source d_e 1k ; slicer latch output
@@ -24,7 +29,7 @@ veo eo_source 0 @E_O@
 reo eo_source e_o 1k
 
 * DEMUX AND LOGIC INPUT LOADS
-xdemux d_e d_o e_e e_o ck_e ck_o w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd 0 demux
+xdemux d_e d_o e_e e_o ck_e ck_o rst w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd 0 demux
 xlw0 w0 0 cparasitic c=5f
 xlw1 w1 0 cparasitic c=5f
 xlw2 w2 0 cparasitic c=5f

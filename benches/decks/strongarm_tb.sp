@@ -1,49 +1,58 @@
-StrongARM slicer with SR latch, resolution, power, input load and threshold
+StrongARM slicer with SR latch, resolution, power, input load and thresholds
 .include @HEADER@
 .include @CELLS@
 
-.param cm=0.6 vin=0.02 vref=0.1 rsource=720
-.param tper=1.25n tedge=80p
+.param cm=0.6 vin=0.02 tper=1.25n tedge=80p
 .csparam cm={cm}
 .csparam vin={vin}
-.csparam vref={vref}
+.csparam supply={vdd}
 
-* SUPPLIES
+* SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}                                   ; slicer under test only
+vhi hi 0 {vdd}
+vlo lo 0 0
+xbias nbias vdd 0 bias
 
 * CLOCK
 * Edges of 80 ps from 0 to 100 % give about 50 ps from 20 to 80 %, like the clock buffer output.
 vclock clock_source 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {tper/2-tedge} {tper})
 rclock clock_source clk 50
+vclock_load clock_load_source 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {tper/2-tedge} {tper})
+rclock_load clock_load_source clk_load 50
 
-* DATA
-* The input alternates between +vin and -vin, changing near the falling clock edge, so q toggles
-* on every rising edge. The source resistance and wire load stand for the summer output node.
-vdatap datap 0 pulse({cm-vin/2} {cm+vin/2} 0.95n 60p 60p {tper-60p} {2*tper})
-vdatan datan 0 pulse({cm+vin/2} {cm-vin/2} 0.95n 60p 60p {tper-60p} {2*tper})
-rdatap datap inp {rsource}
-rdatan datan inn {rsource}
-xwirep inp 0 cparasitic c=40f
-xwiren inn 0 cparasitic c=40f
+* SUMMER
+* The slicers hang on a real summer output, so they see its load resistance, its capacitance and its
+* common mode. Its input alternates between +vin/gain and -vin/gain, changing near the falling clock
+* edge, so q toggles on every rising edge. All taps are at code 0, and the slicer outputs drive the
+* tap-1 and tap-2 switch gates as d_o does in the lane (tap 1 of the other summer, tap 2 of its own).
+vdatap datap 0 pulse({cm-vin/3} {cm+vin/3} 0.95n 60p 60p {tper-60p} {2*tper})
+vdatan datan 0 pulse({cm+vin/3} {cm-vin/3} 0.95n 60p 60p {tper-60p} {2*tper})
+rdatap datap sum_inp 50
+rdatan datan sum_inn 50
+xsummer sum_inp sum_inn inp inn q qb q qb lo hi
++ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd 0 summer
 
-* REFERENCE
-* Like the level DAC output, a few kilohms with a large decoupling capacitor. The data side sees the
-* summer instead, so its kickback alone shifts the threshold and makes it about 14 % larger than
-* refp - refn at tt.
-vrefp reference_p 0 {cm}
-vrefn reference_n 0 {cm}
-rrefp reference_p refp 4k
-rrefn reference_n refn 4k
-xdecapp refp 0 cparasitic c=340f
-xdecapn refn 0 cparasitic c=340f
+* LEVEL DAC
+vdl0 dl0 0 0
+vdl1 dl1 0 0
+vdl2 dl2 0 0
+vdl3 dl3 0 0
+vdl4 dl4 0 {vdd}
+vdl5 dl5 0 0
+xlevel dl0 dl1 dl2 dl3 dl4 dl5 refp refn refcm nbias vdd 0 dlev
 
-xdut inp inn refp refn clk q qb vdut 0 strongarm
+* SLICERS
+* The data slicer under test and the error slicer of the same phase, as in the lane.
+xdut inp inn refcm refcm clk q qb vdut 0 strongarm
+xerror inp inn refp refn clk_load e eb vdd 0 strongarm
 
-* LOAD
-* Two tap-pair gates, one flip-flop and one demux input. The 20 fF route is inside the slicer.
-xloadq q 0 cparasitic c=14f
-xloadqb qb 0 cparasitic c=14f
+* OUTPUT LOADS
+* q and qb also carry the summer tap gates above. q drives the tap-3 flip-flop and a demux input,
+* e a demux input.
+xtap3 q clk_load d3 d3b vdd 0 flipflop
+xdemux_d q clk_load dm dmb vdd 0 tspc_flipflop
+xdemux_e e clk_load em emb vdd 0 tspc_flipflop
 
 * INPUT LOAD
 * One slicer clocked in precharge for the AC load, and one clocked at 800 MHz whose input carries a
@@ -57,18 +66,20 @@ vclock_tone clock_tone 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {tper/2-tedge} {tper
 vcin_tone cin_tone 0 sin({cm} 0.01 1g)
 xcin_tone cin_tone cin_ref cin_ref cin_ref clock_tone q_tone qb_tone vdd 0 strongarm
 
+* The TSPC loads have dynamic nodes with no DC path.
+.options rshunt=1e12
+
 .control
 set num_threads=1
 tran 5p 8.8n
 
 * RESOLUTION
+* Each delay runs from a clock edge to the next output change after it, wherever that falls.
 let half = 0.5*v(vdut)[0]
-let clock_rise = 0.34e-9 + 5*1.25e-9
-let clock_fall = 0.34e-9 + 6*1.25e-9
 meas tran t_edge_rise when v(clk)=$&half rise=6
 meas tran t_edge_fall when v(clk)=$&half rise=7
-meas tran t_q_rise when v(q)=$&half rise=1 td=$&clock_rise
-meas tran t_q_fall when v(q)=$&half fall=1 td=$&clock_fall
+meas tran t_q_rise when v(q)=$&half rise=1 td=$&t_edge_rise
+meas tran t_q_fall when v(q)=$&half fall=1 td=$&t_edge_fall
 let slicer_resolve_rise_ps = (t_q_rise - t_edge_rise)*1e12
 let slicer_resolve_fall_ps = (t_q_fall - t_edge_fall)*1e12
 let slicer_resolve_ps = max(vecmax(slicer_resolve_rise_ps), vecmax(slicer_resolve_fall_ps))
@@ -76,11 +87,22 @@ print slicer_resolve_rise_ps slicer_resolve_fall_ps slicer_resolve_ps
 
 * The tap pairs switch where q and qb cross, one NAND delay ahead of the slower output.
 let qdiff = v(q) - v(qb)
-meas tran t_cross_rise when qdiff=0 rise=1 td=$&clock_rise
-meas tran t_cross_fall when qdiff=0 fall=1 td=$&clock_fall
+meas tran t_cross_rise when qdiff=0 rise=1 td=$&t_edge_rise
+meas tran t_cross_fall when qdiff=0 fall=1 td=$&t_edge_fall
 let slicer_resolve_cross_rise_ps = (t_cross_rise - t_edge_rise)*1e12
 let slicer_resolve_cross_fall_ps = (t_cross_fall - t_edge_fall)*1e12
 print slicer_resolve_cross_rise_ps slicer_resolve_cross_fall_ps
+
+* Input at the slicer just before each of the two edges.
+let sample_rise = t_edge_rise - 20p
+let sample_fall = t_edge_fall - 20p
+meas tran input_rise find v(inp) at=$&sample_rise
+meas tran input_rise_n find v(inn) at=$&sample_rise
+meas tran input_fall find v(inp) at=$&sample_fall
+meas tran input_fall_n find v(inn) at=$&sample_fall
+let slicer_input_rise_mv = (input_rise - input_rise_n)*1e3
+let slicer_input_fall_mv = (input_fall - input_fall_n)*1e3
+print slicer_input_rise_mv slicer_input_fall_mv
 
 * POWER
 meas tran i_dut avg i(vdut) from=2.8n to=7.8n
@@ -89,16 +111,19 @@ let slicer_power_mw = -i_dut*v(vdut)[0]*1e3
 print slicer_supply_ua slicer_power_mw
 
 * CLOCK LOAD
-* Charge drawn by one rising clock edge, divided by the swing.
+* Charge drawn by one rising clock edge, divided by the swing. The error slicer and the flip-flops
+* run on their own copy of the clock.
 meas tran q_clock integ i(vclock) from=4.0n to=4.2n
 let slicer_clk_cin_ff = -q_clock/v(vdut)[0]*1e15
 print slicer_clk_cin_ff
 
 * KICKBACK
-* Window around one rising edge with the data settled, so only the kick remains.
-let kick = abs((v(inp)-v(inn)) - (v(datap)-v(datan)))
-meas tran kick_max max kick from=6.45n to=7.0n
-let slicer_kick_mv = kick_max*1e3
+* Largest swing of the slicer input within the window of one rising edge, less the summer's own
+* settling, which is over by then.
+let indiff = v(inp) - v(inn)
+meas tran in_max max indiff from=6.45n to=7.0n
+meas tran in_min min indiff from=6.45n to=7.0n
+let slicer_kick_mv = (in_max - in_min)*1e3
 print slicer_kick_mv
 
 * INPUT LOAD, CLOCKED
@@ -114,38 +139,53 @@ let slicer_cin_precharge_ff = real(-imag(i(vcin_low))/(2*pi*1e9)*1e15)
 print slicer_cin_precharge_ff
 destroy all
 
-* THRESHOLD
-* Bisection on a static input over one decision from a fresh start, for reference differences of
-* 0, +vref and -vref (series 0, 1 and 2). Probes 0 and 1 are the ends of the bracket and nine
-* halvings follow (0.25 mV). Every probe is printed with a flag that is 1 when q stayed low, and
-* the threshold is taken from that table.
+* THRESHOLDS
+* Bisection over one decision from a fresh start with a static summer input. Series 0 is the data
+* slicer, series 1 and 2 the error slicer with the level DAC at codes 16 and 48. The bracket of
+* the summer input is set from the DAC level that the operating point gives. Every probe prints the
+* slicer input differential (mV) and a flag that is 1 when the slicer's output stayed low, and the
+* threshold is taken from that table.
 foreach series 0 1 2
-  let reference_v = vref*(($series eq 1) - ($series eq 2))
-  let refp_v = cm + reference_v/2
-  let refn_v = cm - reference_v/2
-  alter vrefp dc = $&refp_v
-  alter vrefn dc = $&refn_v
-  let low_v = 1.3*reference_v - 0.065
-  let high_v = 1.3*reference_v + 0.065
+  let code = 16 + 32*($series eq 2)
+  if $series eq 2
+    alter vdl5 dc = $&supply
+  end
+  op
+  let level_mv = (v(refp) - v(refn))*1e3
+  echo dlev{$series}_code = $&code
+  echo dlev{$series}_mv = $&level_mv
+  let low_v = -0.03
+  let high_v = 0.03
+  if $series gt 0
+    let low_v = 0.25*level_mv*1e-3
+    let high_v = 1.2*level_mv*1e-3
+  end
   set low = "$&low_v"
   set high = "$&high_v"
+  set bracket_low = "$&low_v"
+  set bracket_high = "$&high_v"
+  destroy all
   let probe = 0
-  while probe < 11
+  while probe < 12
     let input_v = ($low + $high)/2
     if probe eq 0
-      let input_v = low_v
+      let input_v = $bracket_low
     end
     if probe eq 1
-      let input_v = high_v
+      let input_v = $bracket_high
     end
     let inp_v = cm + input_v/2
     let inn_v = cm - input_v/2
     alter @vdatap[pulse] = [ $&inp_v $&inp_v 0 60p 60p 1n 2.5n ]
     alter @vdatan[pulse] = [ $&inn_v $&inn_v 0 60p 60p 1n 2.5n ]
     tran 5p 1n
-    let below = v(q)[length(v(q))-1] lt 0.5*v(vdut)[0]
-    let input_mv = input_v*1e3
-    echo threshold{$series}_probe_$&probe = $&input_mv
+    let settled_mv = (v(inp)[0] - v(inn)[0])*1e3
+    if $series eq 0
+      let below = v(q)[length(v(q))-1] lt 0.5*v(vdut)[0]
+    else
+      let below = v(e)[length(v(e))-1] lt 0.5*v(vdut)[0]
+    end
+    echo threshold{$series}_probe_$&probe = $&settled_mv
     echo threshold{$series}_below_$&probe = $&below
     if probe gt 1
       if below
