@@ -69,3 +69,29 @@ def test_unterminated_source_raises(monkeypatch):
     monkeypatch.setattr(lane.stimulus, "driver_lines", lambda *args, **kwargs: "vdrvp a 0 pwl(\n+ 0 0 1e-9 1\n")
     with pytest.raises(ValueError):
         deck(prbs.prbs7(40))
+
+
+# RESET AND CALIBRATION PINS
+
+def test_new_pins_sit_just_before_the_supplies():
+    assert lane.lane_ports()[-6:] == ["rst", "rext", "cal_clk", "cal_out", "vdd", "0"]
+
+
+def test_reset_is_high_then_falls_once_through_its_edge():
+    line = lane.reset_lines(1.2)[0]
+    numbers = [float(x) for x in re.search(r"pwl\(time, (.*)\)", line).group(1).split(",")]
+    times, levels = np.array(numbers[0::2]), np.array(numbers[1::2])
+    assert levels[0] == 1.2 and levels[-1] == 0.0
+    fall = np.flatnonzero(np.diff(levels) < 0)
+    assert fall.size == 1
+    assert times[fall[0] + 1] == pytest.approx(lane.RESET_RELEASE, abs=1e-15)
+    assert times[fall[0] + 1] - times[fall[0]] == pytest.approx(lane.RESET_EDGE, abs=1e-15)
+
+
+def test_deck_drives_reset_and_loads_rext():
+    text = deck(prbs.prbs7(40))
+    assert "rrst rst_source rst 50" in text
+    assert re.search(r"^rrext rext 0 500$", text, re.M)
+    assert re.search(r"^vcal_clk cal_clk_source 0 dc 0$", text, re.M)
+    assert [line for line in text.splitlines() if "cal_out" in line] == [line for line in text.splitlines()
+                                                                         if line.startswith("xlane ")]

@@ -96,9 +96,11 @@ Termination and both offsets stay at their nominal codes on the transistors (16,
 | w0..w7 | output | Word of 8 bits in time order, w0 the oldest and always an even-phase bit |
 | err0, err1 | output | err0 is the even error decision taken at the same clock edge as w0, err1 the odd one of w1. An error bit is 1 when the slicer input was above +dLev |
 | clk200 | output | Word clock. Outputs change after its rising edge and are stable from 1 ns after it to the next one |
+| rst | input | Reset of the word-clock dividers, active high. The lane bench holds it high for 2 ns |
+| rext, cal_clk, cal_out | analog, input, output | Termination calibration pins (reference resistor of 500 ohm to ground, comparator strobe and decision), not yet connected inside |
 | vdd, vss | supply | 1.2 V +-5 % |
 
-The termination replica and its comparator (rext, cal_clk, cal_out) come with the calibration work.
+The termination replica and its comparator behind rext, cal_clk and cal_out come with the calibration work.
 
 ## Training logic
 
