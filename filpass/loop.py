@@ -28,10 +28,16 @@ def crossings(time, signal, level, direction):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def settle_times(time, signal, starts, stops):
-    """For each window, the time after its start at which signal has gone 90 % of its way to the window's end level."""
+def settle_times(time, signal, starts, stops, deadlines=None):
+    """For each window, the time after its start at which signal has gone 90 % of its way to the window's end level.
+
+    With deadlines, crossings after a window's deadline are ignored when one came before it, so a disturbance after
+    the next sampling instant (the other slicer's kickback) does not count as slow settling.
+    """
     result = []
-    for start, stop in zip(starts, stops):
+    if deadlines is None:
+        deadlines = stops
+    for start, stop, deadline in zip(starts, stops, deadlines):
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 4:
             raise ValueError("window holds too few points")
@@ -44,19 +50,20 @@ def settle_times(time, signal, starts, stops):
         found = crossings(time[inside], signal[inside], target, direction)
         if found.size == 0:
             raise ValueError("the step never reaches 90 %")
-        result.append(found[-1] - start)
+        in_time = found[found <= deadline]
+        result.append((in_time[-1] if in_time.size else found[0]) - start)
     return np.array(result)
 
 
 def loop_time(time, clkp, clkn, diff, clock_delay):
     """Worst tap-1 loop time: odd sampling instant (clk800 falling crossing plus clock delay) to 90 % of the
-    even summer step that the odd decision causes."""
+    even summer step that the odd decision causes, judged up to the even sampling instant one UI later."""
     falls = crossings(time, np.asarray(clkp) - np.asarray(clkn), 0.0, -1)
     instants = falls + clock_delay
     starts = instants[1:-1]
     stops = starts + PERIOD * 0.95
     keep = stops < time[-1]
-    return float(np.max(settle_times(time, diff, starts[keep], stops[keep])))
+    return float(np.max(settle_times(time, diff, starts[keep], stops[keep], starts[keep] + UI)))
 
 
 def measure_tap1_loop(run_folder, header, netlist=None, clock_delay_ps=0.0):

@@ -57,3 +57,22 @@ def test_flat_window_is_refused():
 def test_garbled_arrays_are_refused():
     with pytest.raises(ValueError):
         loop.crossings(np.arange(3.0), np.arange(4.0), 0.5, 1)
+
+
+def test_kick_after_the_next_instant_is_not_settling():
+    time = np.linspace(0, 2e-9, 8001)
+    signal = exponential_steps(50e-12, 100e-12, [0.2e-9], time, [0.18, -0.18])
+    kick = (time > 0.2e-9 + loop.UI + 20e-12) & (time < 0.2e-9 + loop.UI + 60e-12)
+    signal[kick] += 0.05
+    settled = 100e-12 + 50e-12 * np.log(10)
+    plain = loop.settle_times(time, signal, [0.2e-9], [1.38e-9])
+    judged = loop.settle_times(time, signal, [0.2e-9], [1.38e-9], [0.2e-9 + loop.UI])
+    assert plain[0] > loop.UI
+    assert judged[0] == pytest.approx(settled, abs=2e-12)
+
+
+def test_step_later_than_its_deadline_still_counts():
+    time = np.linspace(0, 2e-9, 8001)
+    signal = exponential_steps(200e-12, 300e-12, [0.2e-9], time, [0.18, -0.18])
+    judged = loop.settle_times(time, signal, [0.2e-9], [1.95e-9], [0.2e-9 + loop.UI])
+    assert judged[0] == pytest.approx(300e-12 + 200e-12 * np.log(10), abs=3e-12)
