@@ -25,8 +25,8 @@ xm9 sp sn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1        ; mirror of xm8
 * PRECHARGE
 * The internal nodes xn and xp are left without their own precharge. They reset to about vdd - vth
 * through xm6 and xm7, which shortens the common-mode phase by about 30 ps at the slow corner.
-xm10 sn clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1    ; resets sn, xn and tail to 95 % in 350 ps at slow
-xm11 sp clk vdd vdd sg13_lv_pmos w=0.8u l=0.13u ng=1    ; mirror of xm10
+xm10 sn clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    ; twice the first lane with the pairs, resets xn and xp within the low phase at ss, -40 C
+xm11 sp clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    ; mirror of xm10
 
 * OUTPUT BUFFERS
 * The first inverter is skewed high so that it fires early on the falling side, and the second is
