@@ -180,6 +180,23 @@ Failures met on the way:
 - The demux bench at ss, 1.14 V, -40 C ended its operating point in NaN with Sparse for the same reason, as the leakage there is far smaller. The bench now sets `rshunt=1e12` too, and every deck that includes `tspc_flipflop` must do the same.
 - Raising the cap to 25 ps without the B-sources gave 3 % fewer iterations and twice the rejected time points, because the restarts after each breakpoint still set the step count.
 
+## Clock path, slicer and demux across the range
+
+At ss, 1.14 V, -40 C the first lane's clock buffer took 562 ps and its StrongARM resolved in 574 ps. The clock-delay bench then walked out of its fixed 1.3 to 1.9 ns bracket, the tap-1 loop could not close in a UI, and the demux bench had no reset to give its dividers a defined state. Figures below are schematic, from the slicer, demux and tap-1 loop decks run directly with the corner headers (not through `signoff`), and are tagged with the run folder.
+
+- Clock buffer: the self-biased complementary receiver stacks an NMOS and a PMOS pair with their tails on 1.14 V, and at ss and -40 C it starves. Each clock pin now drives a plain inverter, wide because the pin only swings 0.4 to 0.8 V, with a weak cross-coupled pair behind it. With two more inverters the buffer is one stage shorter. It takes 130 ps at tt and 222 ps at ss, 1.14 V, -40 C, with the real loads below. Both rising edges still come from a falling pin through the same pull-up, so ck_e and ck_o stay one UI apart (0.2 ps apart at slow_cold), while the duty cycle moves with the receiver threshold (47.6 % at slow_cold).
+- StrongARM: at ss, -40 C its input pair has under 0.2 V of overdrive at 0.6 V, and the integration took 372 ps of the 574 ps. The pairs and the tail are twice as wide. Wider latch devices made it slower (more load on sn and sp), so they stay. The input load rose from 5.7 to 7.3 fF and the clock pin from 20 to 37 fF at tt.
+- With the wider pairs and the old 0.8 um precharge, the clock-delay bench at ss, 1.14 V, -40 C found no boundary: a step 600 ps after the ck_e edge still set the decision of that edge. The data slicer decided +50 mV for an input held at -50 mV, with the input kicked by only 5 mV. The 0.8 um precharge devices did not finish resetting the doubled xn, xp and tail within the low phase (47.6 % duty there), so each decision started unbalanced. With the error slicer taken off the node the decision was right, because its clock load was gone and ck_e rose faster. The precharge devices are now twice as wide (1.6 um).
+- Error slicer threshold: the StrongARM's threshold is the reference difference exactly when both pairs sit at the same common mode and see the same drive, and the level DAC's common mode already follows the summer output within 15 mV at tt. The error came from kickback. The data inputs sit on the summer's 550 ohm load, shared with the data slicer, while the references sit on 4 kohm with 0.34 pF of decoupling, so each clock edge pulls the data gates and not the reference gates. With a slow input ramp through a real summer at tt the error slicer fired at 275 mV for a 207 mV level (first-lane pair), and at 297 mV with the wider pairs. A series rppd of one summer load segment now feeds each reference gate, so it is kicked like a data gate. A longer resistor (1.3 segments) nulled the error at tt (211 mV) but gave 189 mV for 226 mV at slow, and a resistor with 30 fF at the gate gave +51 mV at tt and -5 mV at slow, so no resistor fits every corner. The slicer bench now measures the error slicer's threshold against the DAC level at codes 16 and 48 (`error_threshold_low_mv`, `error_threshold_high_mv`, `dlev_error_mv`) and gives the line through both (`error_lsb_mv`, `error_zero_mv`), so the model can take the error threshold from the transistors.
+- The same bench, now with a real summer as the source, shows that the error slicer's kick also moves the data slicer: the data-slicer offset is -6.2 mV at tt with the error slicer at code 16. The offset trim covers it.
+- Divider reset: each divider stage is a TSPC flip-flop with one more NMOS that pulls its precharged node low, which turns its output stage's pull-up on, so q is 0 whatever the clock does. The demux passes `rst` to the dividers only, because every other stage is refilled by the slicers within two words. The lane deck holds `rst` high for 2 ns and releases it with a 100 ps edge through 50 ohm.
+- Bench windows: clock_delay.sp first measures the ck_e delay and then places its data edges half a period from the sampling instants and its bisection bracket at the crossing plus that delay. clock_tb.sp takes each buffer edge as the first one after its own crossing, and the tap-1 loop deck moves its odd input by the clock delay it is given.
+- Bench loads: ck_e and ck_o carry both slicers of their phase, the tap-3 flip-flop and the demux (whole in clock_tb.sp and tap1_loop.sp, its 13 clock-pin flip-flops in clock_delay.sp, because the whole demux made that bench six times slower). The StrongARM bench drives the slicers from a real summer whose tap-1 and tap-2 gates hang on the slicer output, with the tap-3 flip-flop and a demux flip-flop beside them. clock_delay.sp uses the summer load resistor and its own 49 fF as the source.
+
+| Corner | Run | Clock buffer (ps) | clock_delay_ps | Slicer resolution (ps) | tap1_loop_ps | Error threshold at codes 16 / 48 against dLev (mV) | Demux |
+|---|---|---|---|---|---|---|---|
+CORNER_TABLE
+
 ## Faults
 
 The planted fault `ap_msb_plate_grounded` wires the bottom plates of the 16-LSB bit of `cap_array` to vss instead of to their switch nodes. The plate is then always in, so allpass codes 0 to 15 give the capacitance of codes 16 to 31 and the poles sit lower at every code. We ran the blocks bench at fast (ff, 1.26 V, -40 C) on a patched copy. The training ended at allpass code 0 of gm band 7 with the end flag raised, against code 7 of band 4 in the clean design, so the code headroom fell from 7 to 0 LSB and the row is missed. That run came before the model took the allpass limit, which moved the clean design's code at fast to 4, and the fault was not run again since then. The faults check of `signoff run` does not count it yet, because the row also fails at tt and slow without the fault. The same run also missed the tuning ratio (1.34 against 2.15) and the pole step (35.1 % at the code 15 to 16 step, against 5.14 %).
