@@ -195,7 +195,16 @@ At ss, 1.14 V, -40 C the first lane's clock buffer took 562 ps and its StrongARM
 
 | Corner | Run | Clock buffer (ps) | clock_delay_ps | Slicer resolution (ps) | tap1_loop_ps | Error threshold at codes 16 / 48 against dLev (mV) | Demux |
 |---|---|---|---|---|---|---|---|
-CORNER_TABLE
+| tt | `build/corners/tt` | 131 | 132 | 278 | 330 | +18.3 / +28.2 | 0 errors in 80 bits, divider from the first edge |
+| slow | `build/corners/slow` | 190 | 214 | 405 | 436 | +10.4 / +25.3 | 0 errors in 80 bits, divider from the first edge |
+| fast | `build/corners/fast` | 92 | 22 | 198 | 320 | +11.6 / +15.1 | 0 errors in 80 bits, divider from the first edge |
+| slow_cold | `build/corners/slow_cold` | 223 | 20 | 430 | 667 | -3.3 / -8.9 | 0 errors in 80 bits, divider from the first edge |
+| fast_hot_low | `build/corners/fast_hot_low` | 117 | 127 | 271 | 353 | +40.4 / +39.6 | 0 errors in 80 bits, divider from the first edge |
+
+Each tap-1 loop run took the clock delay of the same corner's run. The buffer delay is the slower of ck_e and ck_o, and the error threshold is the slicer bench's threshold less the DAC level.
+
+- The tap-1 loop does not close at ss, 1.14 V, -40 C (667 ps against the 625 ps UI). The clock buffer and the slicer are now fast enough (223 ps and 430 ps), but the effective sampling instant there lies only 20 ps after the clk800 crossing, about 200 ps ahead of the ck_e edge (131 ps after the crossing and on the ck_e edge at tt). xn and xp are not precharged, and at this corner the input pair still pulls on them through the floating tail during the low phase, so the input of the last 200 ps of precharge already sets the decision (a likely cause that fits the bisection, not separately simulated). The loop counts from that instant, so it carries those 200 ps as well. Precharging xn and xp is the next step; it was not tried. The fast corner (ff, -40 C) shows the same early instant to a smaller degree (22 ps after the crossing, 70 ps ahead of ck_e).
+- The real loads cost CPU. The three slicer decks took 407 to 522 s of wall time a corner on a shared machine, against about 136 s before, and the tap-1 loop deck about 230 s. clock_delay.sp alone took 464 s at tt with the whole demux and a real summer, so it keeps only the demux clock pins and a Thevenin source.
 
 ## Faults
 
