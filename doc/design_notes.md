@@ -203,7 +203,8 @@ At ss, 1.14 V, -40 C the first lane's clock buffer took 562 ps and its StrongARM
 
 Each tap-1 loop run took the clock delay of the same corner's run. The buffer delay is the slower of ck_e and ck_o, and the error threshold is the slicer bench's threshold less the DAC level.
 
-- The tap-1 loop does not close at ss, 1.14 V, -40 C (667 ps against the 625 ps UI). The clock buffer and the slicer are now fast enough (223 ps and 430 ps), but the effective sampling instant there lies only 20 ps after the clk800 crossing, about 200 ps ahead of the ck_e edge (131 ps after the crossing and on the ck_e edge at tt). xn and xp are not precharged, and at this corner the input pair still pulls on them through the floating tail during the low phase, so the input of the last 200 ps of precharge already sets the decision (a likely cause that fits the bisection, not separately simulated). The loop counts from that instant, so it carries those 200 ps as well. Precharging xn and xp is the next step; it was not tried. The fast corner (ff, -40 C) shows the same early instant to a smaller degree (22 ps after the crossing, 70 ps ahead of ck_e).
+- The tap-1 loop does not close at ss, 1.14 V, -40 C (667 ps against the 625 ps UI). The clock buffer and the slicer are now fast enough (223 ps and 430 ps), but the effective sampling instant there lies only 20 ps after the clk800 crossing, about 200 ps ahead of the ck_e edge (131 ps after the crossing and on the ck_e edge at tt). xn and xp are not precharged, and at this corner the input pair still pulls on them through the floating tail during the low phase, so the input of the last 200 ps of precharge already sets the decision (a likely cause that fits the bisection, not separately simulated). The loop counts from that instant, so it carries those 200 ps as well. Precharging xn and xp is the next step, and it was not tried. The fast corner (ff, -40 C) shows the same early instant to a smaller degree (22 ps after the crossing, 70 ps ahead of ck_e).
+- The blocks bench at tt (`signoff sim signoff/filpass.toml blocks --corner tt`, run `build/clock_tt`) gave the same slicer figures, 0 demux errors, 6.43 pJ/bit (slicers 0.165 mW each, clock buffer 0.753 mW, demux 0.129 mW) and training to allpass code 2 of band 4. The lane bench at tt (run `build/clock_lane`) carried 220 compared bits with no error, an eye of 244 mV and 0.71 UI, 16.0 UI of latency and 1.74 CPU s per bit. One error bit of 51 disagreed with the slicer input (4 of 42 before). The model eye was 199.5 mV, 21.5 % under the transistors, so the model row was missed at tt in that run.
 - The real loads cost CPU. The three slicer decks took 407 to 522 s of wall time a corner on a shared machine, against about 136 s before, and the tap-1 loop deck about 230 s. clock_delay.sp alone took 464 s at tt with the whole demux and a real summer, so it keeps only the demux clock pins and a Thevenin source.
 
 ## Faults
