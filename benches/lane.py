@@ -33,6 +33,8 @@ NOMINAL_TRIM = {"t": 16, "ofse": 32, "ofso": 32}
 REXT_OHM = 500.0  # bench reference resistor of the termination calibration
 AP_TOP = 31
 ERROR_GUARD_MV = 10.0  # error-slicer offset and kickback; closer levels are not judged
+RESET_RELEASE = 2e-9   # rst low from here, after a 100 ps edge
+RESET_EDGE = 100e-12
 
 BUSES = {"t": ("t", 5), "ap": ("ap", 5), "gm": ("gm", 3), "tap1": ("tap1_", 6), "tap2": ("tap2_", 6),
          "tap3": ("tap3_", 6), "dlev": ("dlev", 6), "ofse": ("ofse", 6), "ofso": ("ofso", 6)}
@@ -85,6 +87,12 @@ def code_sources(codes, vdd):
     for flag in FLAGS:
         lines.append(f"vc_{flag} {flag} 0 dc {vdd if codes[flag] else 0}")
     return lines
+
+
+def reset_lines(vdd, release=RESET_RELEASE, edge=RESET_EDGE):
+    """rst high from the start, falling through 50 ohm with a linear edge that ends at release."""
+    return [f"brst rst_source 0 v=pwl(time, 0, {vdd}, {release - edge:.4e}, {vdd}, {release:.4e}, 0, 1, 0)",
+            "rrst rst_source rst 50"]
 
 
 def lane_ports():
@@ -148,9 +156,8 @@ def lane_deck(bits, codes, vdd, stop, probes, extra="", clocked=True):
         "* CODES",
         *code_sources(codes, vdd),
         "",
-        "* RESET, REFERENCE RESISTOR AND CALIBRATION STROBE",
-        f"brst_source rst_source 0 v=pwl(time, 0, {vdd}, 2e-9, {vdd}, 2.1e-9, 0, 1, 0)",
-        "rrst rst_source rst 50",
+        "* RESET AND CALIBRATION PINS",
+        *reset_lines(vdd),
         f"rext rext 0 {REXT_OHM:g}",
         "vcal_clk cal_clk_source 0 dc 0",
         "rcal_clk cal_clk_source cal_clk 50",

@@ -47,5 +47,5 @@ xd3e d_o ck_e d3_e d3_eb vdd vss flipflop
 xd3o d_e ck_o d3_o d3_ob vdd vss flipflop
 
 * DEMULTIPLEXER
-xdmx d_e d_o e_e e_o ck_e ck_o w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss demux
+xdmx d_e d_o e_e e_o ck_e ck_o rst w0 w1 w2 w3 w4 w5 w6 w7 err0 err1 clk200 vdd vss demux
 .ends lane
