@@ -96,9 +96,9 @@ def test_status_bus_decodes_and_names_flags():
 
 # OUTCOME CHECKS
 def normal_result(**changes):
-    result = {"codes": {"t": 15, "ap": 0, "gm": 7, "tap1": 47, "tap2": 30, "tap3": 24, "dlev": 35, "ofse": 30,
+    result = {"codes": {"t": 15, "ap": 24, "gm": 4, "tap1": 47, "tap2": 30, "tap3": 24, "dlev": 35, "ofse": 30,
                         "ofso": 33, "phase": 9, "short": 0, "short_ap": 0},
-              "step": "done", "status": "none", "flags": ["ap_end"], "train_us": 60.0, "sim_us": 60.0,
+              "step": "done", "status": "none", "flags": [], "train_us": 60.0, "sim_us": 60.0,
               "steps": [{"time_us": 0.05, "step": "settle"}, {"time_us": 2.0, "step": "termination"},
                         {"time_us": 3.0, "step": "offset_summer"}, {"time_us": 60.0, "step": "done"}],
               "prbs7": {"locked": True, "errors": 0, "bits": 9000},
@@ -131,7 +131,7 @@ def failed(case, result):
 def test_normal_case_passes_and_each_fault_fails():
     assert failed("normal", normal_result()) == []
     assert failed("normal", normal_result(train_us=100.5)) == ["within 100 us"]
-    assert failed("normal", normal_result(flags=[])) == ["flags ['ap_end']"]
+    assert failed("normal", normal_result(flags=["ap_end"])) == ["flags []"]
     assert failed("normal", normal_result(prbs7={"locked": True, "errors": 2, "bits": 9000})) == \
         ["PRBS7 error-free"]
     assert "PRBS7 checker locked" in failed("normal", normal_result(prbs7={}))
@@ -142,12 +142,15 @@ def test_normal_case_passes_and_each_fault_fails():
     assert failed("normal", result) == ["no code wrapped"]
 
 
-def test_normal_case_needs_the_band_top_and_the_allpass_bottom():
+def test_normal_case_needs_the_allpass_inside_and_band_4():
     result = normal_result()
-    result["codes"].update(gm=6)
-    assert failed("normal", result) == ["gm band stepped up to 7"]
-    result["codes"].update(gm=7, ap=2)
-    assert failed("normal", result) == ["allpass at code 1 or below"]
+    result["codes"].update(gm=3)
+    assert failed("normal", result) == ["gm band unchanged"]
+    for code in (0, 31):
+        result["codes"].update(gm=4, ap=code)
+        assert failed("normal", result) == ["allpass inside 1..30"]
+    result["codes"].update(ap=1)
+    assert failed("normal", with_model(result, **{"h_-2": 3.5})) == ["h(-2) within 3.0 mV of zero"]
 
 
 def test_trained_codes_are_held_against_the_model():
@@ -162,23 +165,36 @@ def test_trained_codes_are_held_against_the_model():
     assert failed("normal", with_model(normal_result(), trained_0=-224.0)) == ["dLev within 2 LSB of h0"]
     result = normal_result()
     del result["model"]
-    assert len(failed("normal", result)) == 5
+    assert len(failed("normal", result)) == 6
 
 
 def test_precursor_cases():
-    result = normal_result(flags=[])
-    result["codes"].update(ap=14, gm=4)
+    result = normal_result()
+    result["codes"].update(ap=14, gm=2)
     assert failed("precursor", result) == []
-    result["codes"].update(ap=30)
-    assert failed("precursor", result) == ["allpass inside 2..29"]
+    result["codes"].update(ap=30, gm=4)
+    assert failed("precursor", result) == ["gm band stepped down"]
+    result["codes"].update(ap=31, gm=2)
+    assert failed("precursor", result) == ["allpass inside 1..30"]
     result["codes"].update(ap=14)
     assert failed("precursor", with_model(result, **{"h_-2": 2.9})) == []
     assert failed("precursor", with_model(result, **{"h_-2": -3.5})) == ["h(-2) within 3.0 mV of zero"]
-    high = normal_result()
+    high = normal_result(flags=["ap_end"])
     high["codes"].update(ap=31, gm=0)
     assert failed("precursor_high", high) == []
     high["codes"].update(ap=30)
     assert failed("precursor_high", high) == ["allpass at 31"]
+    high["codes"].update(ap=31, gm=1)
+    assert failed("precursor_high", high) == ["gm band stepped down to 0"]
+    plus = normal_result(flags=["ap_end"])
+    plus["codes"].update(ap=1, gm=7)
+    assert failed("precursor_plus", plus) == []
+    plus["codes"].update(ap=2)
+    assert failed("precursor_plus", plus) == ["allpass at code 1 or below"]
+    plus["codes"].update(ap=0, gm=6)
+    assert failed("precursor_plus", plus) == ["gm band stepped up to 7"]
+    assert failed("precursor_plus", normal_result(flags=[], codes={**plus["codes"], "gm": 7})) == \
+        ["flags ['ap_end']"]
 
 
 def test_prbs7_training_allows_only_the_allpass_flag():
@@ -188,10 +204,10 @@ def test_prbs7_training_allows_only_the_allpass_flag():
 
 
 def test_termination_cases_need_their_own_flag():
-    result = normal_result(status="termination", flags=["term_top", "ap_end"])
+    result = normal_result(status="termination", flags=["term_top"])
     result["codes"]["t"] = 16
     assert failed("rext_low", result) == []
-    assert failed("rext_high", result) == ["flags ['term_bottom', 'ap_end']"]
+    assert failed("rext_high", result) == ["flags ['term_bottom']"]
 
 
 def test_step_times_from_entries():
