@@ -51,6 +51,8 @@ def assemble(name, figures, run=""):
         "summer": f"benches/decks/frontend_ac.sp{where}: single pole fitted up to 3 GHz; limit from a tanh fit "
                   "to summer_sweep.sp",
         "taps_dlev_offset": f"benches/decks/summer_tb.sp{where}: operating point, slicer loads",
+        "error_threshold": f"benches/decks/strongarm_tb.sp{where}: error-slicer threshold at two dLev codes, real summer "
+                           "as the source",
         "allpass_limit": f"benches/decks/allpass_tran.sp{where}: tanh fitted to the compression of a 400 mV sine "
                          f"at 100 MHz, band {LIMIT_BAND} code {LIMIT_CODE}, summer load",
         "clock_delay": f"benches/decks/clock_delay.sp{where}: data step swept across the clock edge",
@@ -65,7 +67,7 @@ def assemble(name, figures, run=""):
         summer_gain=figures["summer_ac_gain"], summer_tau_ps=figures["summer_ac_tau_ps"],
         summer_limit_mv=figures["summer_limit_mv"], ap_limit_mv=figures["ap_limit_mv"],
         tap_lsb_mv=[figures["tap1_lsb_mv"], figures["tap2_lsb_mv"], figures["tap3_lsb_mv"]],
-        dlev_lsb_mv=figures["dlev_lsb_mv"], dlev_zero_mv=figures["dlev_zero_mv"],
+        dlev_lsb_mv=figures["error_lsb_mv"], dlev_zero_mv=figures["error_zero_mv"],
         offset_lsb_mv=figures["ofs_lsb_mv"], slicer_offset_mv=-figures["slicer_offset_mv"],
         noise_mv=figures["chain_noise_mv"], slicer_noise_mv=SLICER_NOISE_MV, term_ohm=figures["term_table"],
         ap_offset_mv=0.0,
