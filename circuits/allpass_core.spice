@@ -40,8 +40,8 @@ xrbn bn vss vss rppd w=2u l=2.6u b=0
 * The bias resistors set the high-pass corner near 80 kHz with the coupling and gate capacitance.
 xcip bp ip cap_cmim w=36.5u l=36.5u ; 2 pF
 xcin bn in cap_cmim w=36.5u l=36.5u
-xrip ip vj vss rppd w=0.5u l=1700u b=0 ; about 1 Mohm
-xrin in vj vss rppd w=0.5u l=1700u b=0
+xrip ip vj vss rhigh w=0.5u l=340u b=0 ; about 1 Mohm, rhigh for a fifth of the rppd plate capacitance on the signal
+xrin in vj vss rhigh w=0.5u l=340u b=0
 
 * STATE LADDER
 * At 30 uA/um a cell's gm moves by about 1 % over +-100 mV per side, against 8 % at half that density.
@@ -88,12 +88,12 @@ xcb vbo vss cap_cmim w=20u l=20u
 * OUTPUT COUPLING
 xcfp bp fp cap_cmim w=36.5u l=36.5u ; 2 pF into the feedthrough gates
 xcfn bn fn cap_cmim w=36.5u l=36.5u
-xrfp fp vbo vss rppd w=0.5u l=1700u b=0
-xrfn fn vbo vss rppd w=0.5u l=1700u b=0
+xrfp fp vbo vss rhigh w=0.5u l=340u b=0
+xrfn fn vbo vss rhigh w=0.5u l=340u b=0
 xcop x3p op cap_cmim w=36.5u l=36.5u ; 2 pF into the x3 output gates
 xcon x3n on cap_cmim w=36.5u l=36.5u
-xrop op vbo vss rppd w=0.5u l=1700u b=0
-xron on vbo vss rppd w=0.5u l=1700u b=0
+xrop op vbo vss rhigh w=0.5u l=340u b=0
+xron on vbo vss rhigh w=0.5u l=340u b=0
 
 * OUTPUT
 * The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at about 0.53 vdd
