@@ -96,16 +96,23 @@ xrop op vbo vss rhigh w=0.5u l=340u b=0
 xron on vbo vss rhigh w=0.5u l=340u b=0
 
 * OUTPUT
-* The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at about 0.53 vdd
-* through the PMOS sources.
+* The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at vref through
+* the PMOS sources.
 xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
 xgo op on outn outp vss gm_cell width=62 ; x3 into the output, 2 gff over the x3 gain
 xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
 xrln outn vc vss rppd w=3u l=3.2u b=0
-xpop outp vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
-xpon outn vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
-xrt vdd vref vss rppd w=0.5u l=35u b=0 ; vref about 0.53 vdd
-xrb vref vss vss rppd w=0.5u l=40u b=0
+xpop outp vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40
+xpon outn vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40
+
+* OUTPUT COMMON-MODE REFERENCE
+* The summers take 0.60 to 0.65 V at their inputs. vref mixes 0.35 of vdd with 0.5 of an NMOS diode on one
+* reference unit, whose gate voltage rises at ss and falls at ff and so offsets the supply's own spread.
+xrm vgr pbo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; one reference unit
+xrd vgr vgr vss vss sg13_lv_nmos w=4u l=1u ng=2
+xrt vdd vref vss rhigh w=0.5u l=97u b=0 ; 0.35 of vdd
+xrv vgr vref vss rhigh w=0.5u l=68u b=0 ; 0.5 of the diode
+xrb vref vss vss rhigh w=0.5u l=225u b=0
 xcr vref vss cap_cmim w=10u l=10u
 xos os vc ot vss sg13_lv_nmos w=4u l=0.5u ng=2 ; output common mode
 xor vo vref ot vss sg13_lv_nmos w=4u l=0.5u ng=2 ; reference
