@@ -92,8 +92,8 @@ xrfp fp vbo vss rhigh w=0.5u l=340u b=0
 xrfn fn vbo vss rhigh w=0.5u l=340u b=0
 xcop x3p op cap_cmim w=36.5u l=36.5u ; 2 pF into the x3 output gates
 xcon x3n on cap_cmim w=36.5u l=36.5u
-xrop op vbo vss rhigh w=0.5u l=340u b=0
-xron on vbo vss rhigh w=0.5u l=340u b=0
+xrop op vbo vss rppd w=0.5u l=1700u b=0
+xron on vbo vss rppd w=0.5u l=1700u b=0
 
 * OUTPUT
 * The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at vref through
