@@ -337,23 +337,23 @@ The summer input short is unchanged and is not fixed. At a 0.6 to 0.65 V common 
 
 ## Allpass across the range
 
-The allpass input is a pseudo-differential PMOS common-source buffer (8 µm, L 0.13 µm, sources at vdd) at about 60 µA/µm, loaded by rppd to ground for a gain of about 0.8. vtt is a PMOS diode at the same density on a sink of six reference units from the constant-gm reference, so it does not move with the band and the pads sit 0.24 to 0.49 V above ground. That gives the NMOS series switch (4 µm, gate at vdd) its drive, and it opens for the second nulling pass while a 1 µm NMOS shorts the buffer gates to vtt. The buffer drains sit near 0.2 V, far below the ladder's common mode, and the ladder input (xgin) and the feedthrough (xgff) take bp through 2 pF cap_cmim. The x3 output devices (xgo) take x3 the same way. Each coupled gate returns to its bias through about 1 MΩ of rppd, which puts the high-pass corner near 80 kHz. The x3 path passes two of these and the feedthrough one, so the response leads by about 1° at 5 MHz. The model holds the magnitude below its 5 MHz point, so it does not see the corner.
+The allpass input is a pseudo-differential PMOS common-source buffer (8 µm, L 0.13 µm, sources at vdd) at about 60 µA/µm, loaded by rppd to ground for a gain of about 0.8. vtt is a PMOS diode at the same density on a sink of six reference units from the constant-gm reference, so it does not move with the band and the pads sit 0.24 to 0.49 V above ground. That gives the NMOS series switch (4 µm, gate at vdd) its drive, and it opens for the second nulling pass while a 1 µm NMOS shorts the buffer gates to vtt. The buffer drains sit near 0.2 V, far below the ladder's common mode, and the ladder input (xgin) and the feedthrough (xgff) take bp through 2 pF cap_cmim. The x3 output devices (xgo) take x3 the same way. Each coupled gate returns to its bias through about 1 MΩ, which puts the high-pass corner near 80 kHz. The ladder input and feedthrough gates use rhigh there, which has a fifth of the plate capacitance of the 1700 µm rppd, and the x3 output gates keep rppd (attempt 19). The x3 path passes two of these and the feedthrough one, so the response leads by about 1° at 5 MHz. The model holds the magnitude below its 5 MHz point, so it does not see the corner.
 
-The ladder keeps the NMOS cells with PMOS sources from the band DAC, but runs at about 30 µA/µm (vj, the ladder common mode, is 0.51 to 0.62 V) and is scaled to a 10 fF LSB. x1 is scaled to the x3 swing, so every state stays under about 0.7 of the input at low frequency. x3 has a common-mode loop of its own: a resistive midpoint (14 kΩ per side), a five-device amplifier against vj and a sink pair (xg3k) that takes the square-law excess of the damping diode. The output devices are biased from a diode fed with five reference units, independent of the band, and drive 300 Ω rppd loads whose midpoint a loop holds at 0.53·vdd through the output PMOS sources.
+The ladder keeps the NMOS cells with PMOS sources from the band DAC, but runs at about 30 µA/µm (vj, the ladder common mode, is 0.51 to 0.62 V) and is scaled to a 10 fF LSB. x1 is scaled to the x3 swing, so every state stays under about 0.7 of the input at low frequency. x3 has a common-mode loop of its own: a resistive midpoint (14 kΩ per side), a five-device amplifier against vj and a sink pair (xg3k) that takes the square-law excess of the damping diode. The output devices are biased from a diode fed with five reference units, independent of the band, and drive 300 Ω rppd loads whose midpoint a loop holds at vref through the output PMOS sources (160 µm, L 0.3 µm). vref mixes 0.35 of vdd with 0.5 of the gate voltage of an NMOS diode (4 µm, L 1 µm) on one reference unit. The diode sits high at ss and low at ff, which offsets the supply's own spread, so vref stays at 0.61 to 0.64 V, inside the 0.60 to 0.65 V input window of the summers.
 
-Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band, build/dev/p_<corner>), run through filpass.allpass. The linearity row is allpass_tran.sp at band 4 code 12 with the same load (build/dev/lin_<corner>).
+Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170 fF per side, every code of every band, build/g_<corner>, after attempt 21), run through filpass.allpass. The linearity row is allpass_tran.sp at band 4 code 12 with the same load (build/dev/lin_<corner>).
 
 | Corner | Ratio | Step (%) | Flatness (dB) | Gain band 0 / 4 / 7 (dB) | Power band 0 / 4 / 7 (mW) | vtt (V) | Ladder CM (V) | Output CM (V) | PMOS headroom (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 2.19 | 4.17 | 1.27 | -3.9 / -4.1 / -4.5 | 11.9 / 16.2 / 19.3 | 0.366 | 0.508 to 0.621 | 0.630 | 0.203 |
-| slow | 2.19 | 4.31 | 2.28 | -6.9 / -7.6 / -9.4 | 11.3 / 15.4 / 18.3 | 0.241 | 0.532 to 0.657 | 0.585 | 0.100 |
-| fast | 2.09 | 4.11 | 0.85 | -1.2 / -1.5 / -1.8 | 13.0 / 17.7 / 21.0 | 0.485 | 0.484 to 0.595 | 0.664 | 0.267 |
-| slow_cold | 2.28 | 4.31 | 1.17 | -4.3 / -4.6 / -4.9 | 6.9 / 9.4 / 11.2 | 0.319 | 0.566 to 0.649 | 0.602 | 0.253 |
-| fast_hot_low | 2.03 | 4.31 | 1.96 | -6.6 / -7.5 / -9.3 | 16.4 / 22.3 / 26.3 | 0.309 | 0.450 to 0.594 | 0.556 | 0.108 |
+| tt | 2.18 | 4.08 | 1.02 | -3.2 / -3.5 / -3.9 | 16.2 (band 4) | 0.366 | 0.508 to 0.621 | 0.635 | 0.248 |
+| slow | 2.19 | 4.29 | 1.98 | -6.2 / -6.9 / -8.6 | 15.6 (band 4) | 0.241 | 0.532 to 0.657 | 0.631 | 0.100 |
+| fast | 2.09 | 3.94 | 0.63 | -0.7 / -1.0 / -1.3 | 17.6 (band 4) | 0.485 | 0.484 to 0.595 | 0.641 | 0.352 |
+| slow_cold | 2.27 | 4.30 | 0.90 | -3.7 / -4.0 / -4.3 | 9.4 (band 4) | 0.319 | 0.566 to 0.649 | 0.625 | 0.253 |
+| fast_hot_low | 2.02 | 4.21 | 1.76 | -5.7 / -6.6 / -8.4 | 22.5 (band 4) | 0.309 | 0.450 to 0.594 | 0.608 | 0.115 |
 
 vtt is the same in every band. The buffer drains sit at 0.13 V (slow_cold) to 0.26 V (fast_hot_low). A 400 mV sine at 100 MHz is compressed by about 1.3 dB at tt (THD 12 %, fitted limit 476 mV) and less at slow (limit 612 mV), against 119 mV before. The input presents 27 fF per side at 800 MHz, and the switch loses 0.03 to 0.04 dB at 800 MHz at the pad common mode at tt, fast and slow_cold. The loss at the top of a full swing was not run on this cell.
 
-The hot corners miss flatness and gain. The output gm against its load falls by about 1 dB at slow (the reference mirror does not follow the L 0.18 µm devices), the drains' conductance takes another part of the load, and the x1 and x2 nodes lose gain (x2 about 7 at fast_hot_low against 20 at tt and 58 at slow_cold), which leaves a dip near the pair frequency. The power at tt band 4 is 16.2 mW, over the 12 mW line, mostly in the output stage (5.2 mA) and the denser ladder.
+The hot corners miss flatness and gain. The output gm against its load falls by about 1 dB at slow (the reference mirror does not follow the L 0.18 µm devices), the drains' conductance takes another part of the load, and the x1 and x2 nodes lose gain (x2 about 7 at fast_hot_low against 20 at tt and 58 at slow_cold), which leaves a dip near the pair frequency. After attempts 19 to 21 the slow and fast_hot_low corners still miss flatness (2.0 and 1.8 dB, worst at code 31 of band 7) and sit near -6.7 dB in band 4, so the loss of the x1 and x2 nodes at high temperature remains the open item. The PMOS headroom at slow band 7 (0.10 V, the x1 sources) is unchanged. The fitted limit is 462 mV at tt and 605 mV at slow (build/l_<corner>). The h(-2) crossings and the offset bench were not rerun on this sizing. The power at tt band 4 is 16.2 mW, over the 12 mW line, mostly in the output stage (5.2 mA) and the denser ladder.
 
 The h(-2) check puts each corner's band responses into the nominal typical model (front end, summer and slicer of that model) and reads h(-2) at the h(-1) null for every code. A stable crossing (h(-2) falling through zero with rising fr) lies between the listed code and the next.
 
@@ -391,3 +391,6 @@ Design failures and attempts:
 16. A beta multiplier of L 0.18 µm devices for the output bias gave gm·R of 1.56 (slow) to 1.92 (fast) against 1.68 to 1.79 from the reference mirror. Reverted.
 17. Pole shape from the fitted coefficients (damping, x3 input and both x2-x3 cells up about 5 to 10 %, g12 up 9 %): Q 0.93 and fc/fr 2.09 at code 16, flatness 1.17 dB at tt, and a stable h(-2) crossing at codes 23 and 24 of band 4. A smaller fixed plate on x1 then raised the ratio at fast_hot_low from 1.94 to 2.03 and moved the crossing to codes 24 and 25. This is the committed sizing, with the figures above.
 18. Without the x3 common-mode loop (0.5 mA and nine devices less) the fitted limit fell to 309 mV at tt with 25 % THD, so the loop stays.
+19. The buffer node (bp) lost 1.1 dB at 800 MHz at tt. It carries about 265 fF, most of it the plate capacitance of the 1700 µm rppd bias resistors seen through the 2 pF couplings, which also divided the signal by 0.93. With rhigh on all six coupled gates the bp loss fell to 0.45 dB and the in-band gain rose by 0.9 dB at tt (1.08 dB flatness at tt over codes 0, 16 and 31 of bands 0, 4 and 7), but fast_hot_low went from 1.96 to 2.16 dB, worst at code 31 of band 7. The op plate capacitance, seen by x3 through its coupling, had been part of the x3 path's shape. The x3 output gates are back on rppd, which gives 1.76 dB there.
+20. With the 0.53·vdd reference the output common mode sat at 0.556 V at fast_hot_low, 52 mV under the reference. The loop amplifier's output had reached its tail node (0.27 V against 0.18 V), and the 100 µm output PMOS still needed 0.87 V of gate drive for 2.5 mA. At 160 µm the loop holds the output within 5 mV of vref.
+21. An NMOS diode on one reference unit alone as the reference gave 0.40 to 0.47 V over the corners at 4 µm (high at ss, low at ff), and its spread would scale with any divider up to 0.625 V. A resistive mix of 0.35 vdd and 0.5 of the diode (rhigh, 97, 68 and 225 µm) cancels most of the supply's spread and gives 0.613 to 0.644 V.
