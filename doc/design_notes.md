@@ -353,7 +353,7 @@ Figures from allpass_bands_ac.sp (schematic, both summer inputs as 48 Ω and 170
 
 vtt is the same in every band. The buffer drains sit at 0.13 V (slow_cold) to 0.26 V (fast_hot_low). A 400 mV sine at 100 MHz is compressed by about 1.3 dB at tt (THD 12 %, fitted limit 476 mV) and less at slow (limit 612 mV), against 119 mV before. The input presents 27 fF per side at 800 MHz, and the switch loses 0.03 to 0.04 dB at 800 MHz at the pad common mode at tt, fast and slow_cold. The loss at the top of a full swing was not run on this cell.
 
-The hot corners miss flatness and gain. The output gm against its load falls by about 1 dB at slow (the reference mirror does not follow the L 0.18 µm devices), the drains' conductance takes another part of the load, and the x1 and x2 nodes lose gain (x2 about 7 at fast_hot_low against 20 at tt and 58 at slow_cold), which leaves a dip near the pair frequency. After attempts 19 to 21 the slow and fast_hot_low corners still miss flatness (2.0 and 1.8 dB, worst at code 31 of band 7) and sit near -6.7 dB in band 4, so the loss of the x1 and x2 nodes at high temperature remains the open item. The PMOS headroom at slow band 7 (0.10 V, the x1 sources) is unchanged. The fitted limit is 462 mV at tt and 605 mV at slow (build/l_<corner>). The h(-2) crossings and the offset bench were not rerun on this sizing. The power at tt band 4 is 16.2 mW, over the 12 mW line, mostly in the output stage (5.2 mA) and the denser ladder.
+The hot corners miss flatness and gain. The output gm against its load falls by about 1 dB at slow (the reference mirror does not follow the L 0.18 µm devices), the drains' conductance takes another part of the load, and the x1 and x2 nodes lose gain (x2 about 7 at fast_hot_low against 20 at tt and 58 at slow_cold), which leaves a dip near the pair frequency. After attempts 19 to 21 the slow and fast_hot_low corners still miss flatness (2.0 and 1.8 dB, worst at code 31 of band 7) and sit near -6.7 dB in band 4, so the loss of the x1 and x2 nodes at high temperature remains the open item. The PMOS headroom at slow band 7 (0.10 V, the x1 sources) is unchanged. The fitted limit is 462 mV at tt and 605 mV at slow (build/l_<corner>). An operating point with the kit mismatch at tt (band 4, code 16, inputs terminated to vtt, seeds 10 to 45 in steps of 7, build/mm) gave output offsets of 14.1, 0.3, -6.6, 0.9, -3.9 and -10.1 mV, about 7.7 mV rms, so the output pairs (62 and 24 µm at L 0.18 µm) are not yet sized for the 5 mV aim. The h(-2) crossings and the offset bench were not rerun on this sizing. The power at tt band 4 is 16.2 mW, over the 12 mW line, mostly in the output stage (5.2 mA) and the denser ladder.
 
 The h(-2) check puts each corner's band responses into the nominal typical model (front end, summer and slicer of that model) and reads h(-2) at the h(-1) null for every code. A stable crossing (h(-2) falling through zero with rising fr) lies between the listed code and the next.
 
