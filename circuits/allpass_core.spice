@@ -40,8 +40,8 @@ xrbn bn vss vss rppd w=2u l=2.6u b=0
 * The bias resistors set the high-pass corner near 80 kHz with the coupling and gate capacitance.
 xcip bp ip cap_cmim w=36.5u l=36.5u ; 2 pF
 xcin bn in cap_cmim w=36.5u l=36.5u
-xrip ip vj vss rppd w=0.5u l=1700u b=0 ; about 1 Mohm
-xrin in vj vss rppd w=0.5u l=1700u b=0
+xrip ip vj vss rhigh w=0.5u l=340u b=0 ; about 1 Mohm, rhigh for a fifth of the rppd plate capacitance on the signal
+xrin in vj vss rhigh w=0.5u l=340u b=0
 
 * STATE LADDER
 * At 30 uA/um a cell's gm moves by about 1 % over +-100 mV per side, against 8 % at half that density.
@@ -88,24 +88,31 @@ xcb vbo vss cap_cmim w=20u l=20u
 * OUTPUT COUPLING
 xcfp bp fp cap_cmim w=36.5u l=36.5u ; 2 pF into the feedthrough gates
 xcfn bn fn cap_cmim w=36.5u l=36.5u
-xrfp fp vbo vss rppd w=0.5u l=1700u b=0
-xrfn fn vbo vss rppd w=0.5u l=1700u b=0
+xrfp fp vbo vss rhigh w=0.5u l=340u b=0
+xrfn fn vbo vss rhigh w=0.5u l=340u b=0
 xcop x3p op cap_cmim w=36.5u l=36.5u ; 2 pF into the x3 output gates
 xcon x3n on cap_cmim w=36.5u l=36.5u
 xrop op vbo vss rppd w=0.5u l=1700u b=0
 xron on vbo vss rppd w=0.5u l=1700u b=0
 
 * OUTPUT
-* The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at about 0.53 vdd
-* through the PMOS sources.
+* The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at vref through
+* the PMOS sources.
 xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
 xgo op on outn outp vss gm_cell width=62 ; x3 into the output, 2 gff over the x3 gain
 xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
 xrln outn vc vss rppd w=3u l=3.2u b=0
-xpop outp vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
-xpon outn vo vdd vdd sg13_lv_pmos w=100u l=0.3u ng=25
-xrt vdd vref vss rppd w=0.5u l=35u b=0 ; vref about 0.53 vdd
-xrb vref vss vss rppd w=0.5u l=40u b=0
+xpop outp vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40
+xpon outn vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40
+
+* OUTPUT COMMON-MODE REFERENCE
+* The summers take 0.60 to 0.65 V at their inputs. vref mixes 0.35 of vdd with 0.5 of an NMOS diode on one
+* reference unit, whose gate voltage rises at ss and falls at ff and so offsets the supply's own spread.
+xrm vgr pbo vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; one reference unit
+xrd vgr vgr vss vss sg13_lv_nmos w=4u l=1u ng=2
+xrt vdd vref vss rhigh w=0.5u l=97u b=0 ; 0.35 of vdd
+xrv vgr vref vss rhigh w=0.5u l=68u b=0 ; 0.5 of the diode
+xrb vref vss vss rhigh w=0.5u l=225u b=0
 xcr vref vss cap_cmim w=10u l=10u
 xos os vc ot vss sg13_lv_nmos w=4u l=0.5u ng=2 ; output common mode
 xor vo vref ot vss sg13_lv_nmos w=4u l=0.5u ng=2 ; reference
