@@ -309,3 +309,112 @@ typical model. The built design is the second one. Cases 35 to 41 come from that
      - The allpass takes at most one step per 64 words, and a band step down restarts the code at 16, which has
        about the delay of code 31 one band up.
      - ``logic``, precursor_high case.
+
+Review of the changed allpass
+-----------------------------
+
+The inverter allpass starved at ss, 1.14 V, -40 °C (case 17), so its plan was changed to NMOS-input cells with PMOS
+sources, a constant-gm bias, poles placed for an h(-2) null inside the range, a resized output stage and a
+bootstrapped input switch. That plan was reviewed before any design work by a reviewer who had no part in it, with
+small ngspice runs of single parts at the five corners (cases 42 to 51). A second change to the input stage and the
+output path, made after the first design round, was reviewed the same way by another reviewer (cases 52 to 55). The
+reviews, the plans and their decks are kept in ``doc/review/``. Every figure in the review cases comes from a test
+circuit of one part, not from the designed allpass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 12 26 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 42
+     - A diode and cross pair on each node cannot hold gm·ro of 40 or more and stay positive at every corner with
+       one width ratio (windows 1.128 to 1.151 at slow_cold, 1.156 to 1.179 at tt, 1.208 to 1.232 at
+       fast_hot_low, which do not overlap).
+     - blocks the lane
+     - A replica Q servo was built and latched the wrong way, so it was removed. The ladder runs at twice the
+       density with cross ratios of 1.11 (x1) and 1.235 (x2), which leave node gains of 12 to 58 and no latch at
+       any corner. The x1 and x2 nodes still lose gain at high temperature (x2 about 7 at fast_hot_low).
+     - ``blocks`` and ``crossings``: allpass AC at every code of every band, flatness printed.
+   * - 43
+     - The diode and cross load is linear only near rest: gm·ro falls from 62 to 3 at 0.4 V differential and the
+       common mode drops 107 mV.
+     - fails the ±400 mV linearity
+     - States scaled under about 0.7 of the input, a PMOS input buffer at high overdrive and a common-mode loop on
+       x3. The fitted limit rose from 119 to 462 mV at tt.
+     - ``blocks`` prints ``ap_limit_mv`` (allpass_tran.sp).
+   * - 44
+     - A 5 mS output node reaches only 2.05 to 2.70 GHz, and the buffer node feeding the feedthrough adds a pole
+       near 1.5 GHz: 1.3 to 1.9 dB of fixed droop.
+     - binding flatness row
+     - rppd loads of 300 Ω with a loop on their midpoint, output devices on their own bias, rhigh gate bias
+       resistors on the buffer node. Flatness is 1.02 dB at tt, 0.63 at fast and 0.90 at slow_cold, and still
+       misses at slow and fast_hot_low.
+     - ``blocks`` and ``crossings`` print ``ap_flatness_db``; pending row allpass_flatness.
+   * - 45
+     - The planned lower-density output diode sits lower, not higher (0.397 V at fast_hot_low), and even at
+       40 µA/µm the output common mode is under the summers' window.
+     - summer headroom
+     - rppd loads whose midpoint a loop holds at a reference of 0.61 to 0.64 V at every corner, inside the
+       summers' measured input window of 0.60 to 0.65 V.
+     - allpass_bands_ac.sp prints the output common mode per band.
+   * - 46
+     - A charge-pumped switch gate has no operating point at its pumped level, so every .op and .ac bench would see
+       it unpumped (68 kΩ at slow_cold).
+     - blocks verification of the flatness row and the model
+     - No pump. The pads sit low (vtt 0.24 to 0.49 V, a PMOS replica at the buffer's density), which gives a plain
+       NMOS switch with its gate at vdd its drive.
+     - allpass_bands_ac.sp through the real switch.
+   * - 47
+     - A gate at vtt + vdd puts up to 1.46 V across the oxide at fast.
+     - reliability
+     - No boosted gate (case 46).
+     - None needed.
+   * - 48
+     - Switch, buffer and short devices already take the 30 fF pad line.
+     - pad table
+     - The PMOS buffer and a 4 µm switch present 27 fF per side at 800 MHz.
+     - pad_cin.sp prints ``c_in_ff``.
+   * - 49
+     - With the new placement the allpass vote has the wrong sign: the null near 0.5 GHz repels the code and the
+       unstable crossing near 0.27 GHz attracts it.
+     - training converges to the wrong null
+     - The allpass code now falls on a positive h(-2). The band watch keeps its direction, which now steps toward
+       the stable null.
+     - ``logic``: normal, precursor, precursor_high and precursor_plus cases on the new nominal model.
+   * - 50
+     - The band cannot keep the cell density fixed and give 1.7:1 in gm.
+     - range and common-mode plan inconsistent
+     - Fixed widths with the current scaled by the band. The ladder common mode moves with the band, vtt does not.
+     - allpass_bands_ac.sp prints the common modes per band.
+   * - 51
+     - The output stage and the NMOS ladder need about 11.5 mW against 9 mW.
+     - budget line
+     - Rebudgeted: the allpass takes 16.2 mW at tt in band 4, and the lane stays inside the energy row.
+     - ``blocks`` prints ``ap_power_mw`` and ``energy_pj_per_bit``.
+   * - 52
+     - An NMOS switch at the proposed pad common mode turns off at the top of the pad swing (3 to 19 dB lost at
+       800 MHz).
+     - blocks flatness and eye
+     - vtt lowered to 0.24 to 0.49 V (PMOS replica at about 60 µA/µm).
+     - The switch at the top of a full swing was not run on the designed cell; the lane eye covers it.
+   * - 53
+     - At that lower vtt the buffer drains at the ladder common mode leave saturation.
+     - linearity at the slow corners
+     - The buffer drives rppd loads to ground (drains at 0.13 to 0.26 V), and the ladder input and feedthrough take
+       the buffer node through 2 pF couplings.
+     - ``blocks`` prints ``ap_limit_mv``.
+   * - 54
+     - Degenerated output devices with their gates at the x3 common mode do not give a resistor-ratio gain and
+       load x3 with 0.45 to 1 pF.
+     - tuning row, bandwidth, power
+     - The output devices take x3 through a coupling and run on a band-independent bias.
+     - ``blocks`` prints ``ap_tuning_ratio`` and the in-band gain per band.
+   * - 55
+     - The output gain still follows the band (1 to 6 dB).
+     - in-band gain moves with the band
+     - As case 54: the gain moves by 0.6 to 2.7 dB from band 0 to band 7 in the designed cell.
+     - allpass_bands_ac.sp prints the in-band gain per band.
