@@ -17,83 +17,66 @@ xfix5 fix4 vtt vss rppd w=2u l=1.48u b=0 m=2
 
 * TRIM LEGS, 10X
 * Each leg is ten of the termination's unit segments in series and a tenth of its switch, built from
-* fingers as wide as the termination's own (0.9 um NMOS, 1.1 um PMOS). Only leg 0 has half fingers.
-xleg0_1 rep leg0_1 vss rppd w=0.5u l=3u b=0 m=1 ; 10 unit segments in series
-xleg0_2 leg0_1 leg0_2 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_3 leg0_2 leg0_3 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_4 leg0_3 leg0_4 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_5 leg0_4 leg0_5 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_6 leg0_5 leg0_6 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_7 leg0_6 leg0_7 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_8 leg0_7 leg0_8 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_9 leg0_8 leg0_9 vss rppd w=0.5u l=3u b=0 m=1
-xleg0_10 leg0_9 leg0 vss rppd w=0.5u l=3u b=0 m=1
-xpmos0 leg0 t0_b vtt vtt sg13_lv_pmos w=0.55u l=0.13u ng=1 m=1 ; a tenth of the unit PMOS
-xnmos0 leg0 t0 vtt vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 ; a tenth of the unit NMOS
+* fingers as wide as the termination's own (0.4 um). Only leg 0 has a half finger.
+xleg0_1 rep leg0_1 vss rppd w=0.5u l=7.5u b=0 m=1 ; 10 unit segments in series
+xleg0_2 leg0_1 leg0_2 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_3 leg0_2 leg0_3 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_4 leg0_3 leg0_4 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_5 leg0_4 leg0_5 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_6 leg0_5 leg0_6 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_7 leg0_6 leg0_7 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_8 leg0_7 leg0_8 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_9 leg0_8 leg0_9 vss rppd w=0.5u l=7.5u b=0 m=1
+xleg0_10 leg0_9 leg0 vss rppd w=0.5u l=7.5u b=0 m=1
+xswitch0 leg0 t0 vtt vss sg13_lv_nmos w=0.2u l=0.13u ng=1 m=1 ; a tenth of the unit switch
 
-xleg1_1 rep leg1_1 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_2 leg1_1 leg1_2 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_3 leg1_2 leg1_3 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_4 leg1_3 leg1_4 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_5 leg1_4 leg1_5 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_6 leg1_5 leg1_6 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_7 leg1_6 leg1_7 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_8 leg1_7 leg1_8 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_9 leg1_8 leg1_9 vss rppd w=0.5u l=3u b=0 m=2
-xleg1_10 leg1_9 leg1 vss rppd w=0.5u l=3u b=0 m=2
-xpmos1 leg1 t1_b vtt vtt sg13_lv_pmos w=1.1u l=0.13u ng=1 m=1
-xnmos1 leg1 t1 vtt vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
+xleg1_1 rep leg1_1 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_2 leg1_1 leg1_2 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_3 leg1_2 leg1_3 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_4 leg1_3 leg1_4 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_5 leg1_4 leg1_5 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_6 leg1_5 leg1_6 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_7 leg1_6 leg1_7 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_8 leg1_7 leg1_8 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_9 leg1_8 leg1_9 vss rppd w=0.5u l=7.5u b=0 m=2
+xleg1_10 leg1_9 leg1 vss rppd w=0.5u l=7.5u b=0 m=2
+xswitch1 leg1 t1 vtt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
 
-xleg2_1 rep leg2_1 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_2 leg2_1 leg2_2 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_3 leg2_2 leg2_3 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_4 leg2_3 leg2_4 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_5 leg2_4 leg2_5 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_6 leg2_5 leg2_6 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_7 leg2_6 leg2_7 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_8 leg2_7 leg2_8 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_9 leg2_8 leg2_9 vss rppd w=0.5u l=3u b=0 m=4
-xleg2_10 leg2_9 leg2 vss rppd w=0.5u l=3u b=0 m=4
-xpmos2 leg2 t2_b vtt vtt sg13_lv_pmos w=1.1u l=0.13u ng=1 m=2
-xnmos2 leg2 t2 vtt vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=2
+xleg2_1 rep leg2_1 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_2 leg2_1 leg2_2 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_3 leg2_2 leg2_3 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_4 leg2_3 leg2_4 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_5 leg2_4 leg2_5 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_6 leg2_5 leg2_6 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_7 leg2_6 leg2_7 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_8 leg2_7 leg2_8 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_9 leg2_8 leg2_9 vss rppd w=0.5u l=7.5u b=0 m=4
+xleg2_10 leg2_9 leg2 vss rppd w=0.5u l=7.5u b=0 m=4
+xswitch2 leg2 t2 vtt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=2
 
-xleg3_1 rep leg3_1 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_2 leg3_1 leg3_2 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_3 leg3_2 leg3_3 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_4 leg3_3 leg3_4 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_5 leg3_4 leg3_5 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_6 leg3_5 leg3_6 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_7 leg3_6 leg3_7 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_8 leg3_7 leg3_8 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_9 leg3_8 leg3_9 vss rppd w=0.5u l=3u b=0 m=8
-xleg3_10 leg3_9 leg3 vss rppd w=0.5u l=3u b=0 m=8
-xpmos3 leg3 t3_b vtt vtt sg13_lv_pmos w=1.1u l=0.13u ng=1 m=4
-xnmos3 leg3 t3 vtt vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=4
+xleg3_1 rep leg3_1 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_2 leg3_1 leg3_2 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_3 leg3_2 leg3_3 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_4 leg3_3 leg3_4 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_5 leg3_4 leg3_5 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_6 leg3_5 leg3_6 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_7 leg3_6 leg3_7 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_8 leg3_7 leg3_8 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_9 leg3_8 leg3_9 vss rppd w=0.5u l=7.5u b=0 m=8
+xleg3_10 leg3_9 leg3 vss rppd w=0.5u l=7.5u b=0 m=8
+xswitch3 leg3 t3 vtt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=4
 
-xleg4_1 rep leg4_1 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_2 leg4_1 leg4_2 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_3 leg4_2 leg4_3 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_4 leg4_3 leg4_4 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_5 leg4_4 leg4_5 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_6 leg4_5 leg4_6 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_7 leg4_6 leg4_7 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_8 leg4_7 leg4_8 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_9 leg4_8 leg4_9 vss rppd w=0.5u l=3u b=0 m=16
-xleg4_10 leg4_9 leg4 vss rppd w=0.5u l=3u b=0 m=16
-xpmos4 leg4 t4_b vtt vtt sg13_lv_pmos w=1.1u l=0.13u ng=1 m=8
-xnmos4 leg4 t4 vtt vss sg13_lv_nmos w=0.9u l=0.13u ng=1 m=8
-
-* CODE INVERTERS
-xcode_up0 t0_b t0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xcode_down0 t0_b t0 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcode_up1 t1_b t1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xcode_down1 t1_b t1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcode_up2 t2_b t2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xcode_down2 t2_b t2 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcode_up3 t3_b t3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xcode_down3 t3_b t3 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xcode_up4 t4_b t4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-xcode_down4 t4_b t4 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xleg4_1 rep leg4_1 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_2 leg4_1 leg4_2 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_3 leg4_2 leg4_3 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_4 leg4_3 leg4_4 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_5 leg4_4 leg4_5 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_6 leg4_5 leg4_6 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_7 leg4_6 leg4_7 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_8 leg4_7 leg4_8 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_9 leg4_8 leg4_9 vss rppd w=0.5u l=7.5u b=0 m=16
+xleg4_10 leg4_9 leg4 vss rppd w=0.5u l=7.5u b=0 m=16
+xswitch4 leg4 t4 vtt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=8
 
 * CURRENT SOURCES
 * The absolute current only sets the drops (about 100 mV at tt); the comparison needs the two PMOS
@@ -103,10 +86,10 @@ xref_diode pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA reference
 xref_res pref vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm
 xsource_rep rep pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 10x, into the replica
 xsource_ext shift pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 10x, into rext, matched to xsource_rep
-xshift shift rext vss rppd w=1u l=12.1u b=0 m=1 ; 3.2 kohm, about vtt at the source current
+xshift shift rext vss rppd w=1u l=6.9u b=0 m=1 ; 1.85 kohm, about vtt at the source current
 xsource_sink nsink pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 10x, for the vtt sink
-xsink_diode nsink nsink vss vss sg13_lv_nmos w=10u l=1u ng=2 ; diode of the sink mirror
-xsink vtt nsink vss vss sg13_lv_nmos w=10u l=1u ng=2 ; takes the replica current back out of vtt
+xsink_diode nsink nsink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; diode of the sink mirror
+xsink vtt nsink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; stays saturated down to vtt = 0.2 V
 xcref pref vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the mirror gate against strobe kicks
 
 * STROBE PHASES

@@ -65,6 +65,14 @@ def term_values(code):
     return values
 
 
+def pad_vtt(text):
+    """The pads' common mode, vtt as the allpass sets it, from pad_cin.sp."""
+    vtt = pick(text, ("pad_vtt",))["pad_vtt"]
+    if not 0 < vtt < 1:
+        raise MeasurementError(f"pad common mode {vtt} V out of range")
+    return vtt
+
+
 def measure_frontend(run_folder, header, netlist=None, term_code=TERM_NOMINAL):
     """Run pad_cin.sp at the termination code and termination_tb.sp at one corner and return their figures.
 
@@ -72,10 +80,13 @@ def measure_frontend(run_folder, header, netlist=None, term_code=TERM_NOMINAL):
     folder = Path(run_folder)
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
+    values = term_values(term_code)
     for deck, names in (("pad_cin.sp", CIN_NAMES), ("termination_tb.sp", TERM_NAMES)):
-        rendered = spice.render(DECKS / deck, folder, header, netlist, values=term_values(term_code))
+        rendered = spice.render(DECKS / deck, folder, header, netlist, values=values)
         text = spice.run(rendered, folder)
         figures.update(pick(text, names))
+        if deck == "pad_cin.sp":
+            values = {**values, "VTT": f"{pad_vtt(text):.4f}"}
         if deck == "termination_tb.sp":
             figures["term_table"] = term_table(text)
     if figures["term_min_ohm"] > figures["term_max_ohm"]:

@@ -16,6 +16,7 @@ STROBES = 3
 REXT_OHM = 500.0
 OUT_OF_RANGE_OHM = (250.0, 650.0)  # below code 31 and above code 0 at every corner
 TRIM_NAMES = ("term_ohm_p", "term_ohm_n", "term_range_bottom_ohm", "term_range_top_ohm")
+VTT_SPAN = 0.05  # range deck, either side of the allpass's vtt
 
 STEP_LINE = re.compile(r"^cal_step_(\d)\s*=\s*(.*)$")
 FINAL_LINE = re.compile(r"^cal_final\s*=\s*(.*)$")
@@ -158,6 +159,27 @@ def read_trim(text):
     return found
 
 
+def read_vtt(text, supply):
+    """vtt as the allpass sets it, from term_vtt.sp."""
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if equals and name.strip() == "term_vtt":
+            try:
+                vtt = float(value)
+            except ValueError as exc:
+                raise CalibrationError(f"garbled figure line: {line!r}") from exc
+            if not math.isfinite(vtt) or not 0.1 < vtt < supply / 2:
+                raise CalibrationError(f"vtt {vtt} V out of range")
+            return vtt
+    raise CalibrationError("term_vtt.sp printed no vtt")
+
+
+def vtt_values(vtt):
+    """Deck fills for a held vtt: the level, 10 mV either side, and the span of the range sweep."""
+    return {"VTT": f"{vtt:.4f}", "VTT_BELOW": f"{vtt - 0.01:.4f}", "VTT_ABOVE": f"{vtt + 0.01:.4f}",
+            "VTT_LOW": f"{vtt - VTT_SPAN:.4f}", "VTT_HIGH": f"{vtt + VTT_SPAN:.4f}"}
+
+
 # RUNS
 def supply_of(header):
     for line in Path(header).read_text().splitlines():
@@ -166,29 +188,42 @@ def supply_of(header):
     raise CalibrationError(f"{header} sets no vdd")
 
 
-def calibrate(folder, header, netlist=None, rext_ohm=REXT_OHM):
-    """The search on the transistor replica against rext_ohm at one corner, and the termination at its code."""
+def allpass_vtt(folder, header, netlist=None):
+    """vtt at one corner, set by the allpass with the front end and the replica on it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = spice.render(DECKS / "term_vtt.sp", folder, header, netlist)
+    return read_vtt(spice.run(deck, folder), supply_of(header))
+
+
+def calibrate(folder, header, netlist=None, rext_ohm=REXT_OHM, vtt=None):
+    """The search on the transistor replica against rext_ohm at one corner, and the termination at its code.
+
+    vtt is held at the allpass's own level, which is measured first unless given."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     supply = supply_of(header)
-    deck = spice.render(DECKS / "term_cal.sp", folder, header, netlist, values={"REXT": rext_ohm})
+    if vtt is None:
+        vtt = allpass_vtt(folder, header, netlist)
+    deck = spice.render(DECKS / "term_cal.sp", folder, header, netlist,
+                        values={"REXT": rext_ohm, **vtt_values(vtt)})
     text = spice.run(deck, folder)
     result = read_search(text, supply)
     power = read_power(text)
     code = result["code"]
     bits = {f"T{bit}": supply if code >> bit & 1 else 0 for bit in range(5)}
-    deck = spice.render(DECKS / "term_trim.sp", folder, header, netlist, values=bits)
+    deck = spice.render(DECKS / "term_trim.sp", folder, header, netlist, values={**bits, **vtt_values(vtt)})
     figures = read_trim(spice.run(deck, folder))
-    figures.update(term_code=code, term_pinned_top=int(result["pinned_top"]),
+    figures.update(term_vtt=vtt, term_code=code, term_pinned_top=int(result["pinned_top"]),
                    term_pinned_bottom=int(result["pinned_bottom"]), term_replica_power_mw=power)
     return figures
 
 
-def out_of_range(folder, header, netlist=None):
+def out_of_range(folder, header, netlist=None, vtt=None):
     """Searches against a reference below and above the trim range; each must end on its flag."""
     low, high = OUT_OF_RANGE_OHM
-    below = calibrate(Path(folder) / "rext_low", header, netlist, low)
-    above = calibrate(Path(folder) / "rext_high", header, netlist, high)
+    below = calibrate(Path(folder) / "rext_low", header, netlist, low, vtt)
+    above = calibrate(Path(folder) / "rext_high", header, netlist, high, vtt)
     return {"term_flag_low_rext": below["term_pinned_top"], "term_flag_high_rext": above["term_pinned_bottom"],
             "term_flag_low_code": below["term_code"], "term_flag_high_code": above["term_code"]}
 
@@ -202,7 +237,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     figures = calibrate(Path(args.dir).resolve() / "nominal", args.header)
     if args.out_of_range:
-        figures.update(out_of_range(Path(args.dir).resolve(), args.header))
+        figures.update(out_of_range(Path(args.dir).resolve(), args.header, vtt=figures["term_vtt"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

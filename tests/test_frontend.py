@@ -7,7 +7,7 @@ from filpass import spice
 from filpass.frontend import CIN_NAMES, TERM_NAMES, MeasurementError, measure_frontend, pick
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-STANDIN_FF = 30.0   # allpass input stand-in of pad_cin.sp, cparasitic at the typical cap corner
+STANDIN_FF = 30.0   # input of the fixture's allpass
 
 
 def header(folder):
@@ -29,6 +29,12 @@ def side_netlist(side, pad, cap_ff, fixed, unit, head, tail):
 def fixture(folder, pad_ff, p, n, broken=False):
     """Leaf netlist of plain elements with a known answer, in place of circuits/."""
     lines = [".subckt pad_esd pad vdd vss", f"cpad pad vss {pad_ff}f", ".ends pad_esd"]
+    # first in the cells, so the circuits/ allpass_core that follows is ignored as a redefinition; vtt is
+    # held at AC so that unequal sides do not move it
+    lines += [".subckt allpass_core inp inn outp outn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 short_ap vdd vss",
+              f"cinp inp vss {STANDIN_FF}f", f"cinn inn vss {STANDIN_FF}f",
+              "rup vdd vtt 2k", "rdown vtt vss 1k", "cvtt vtt vss 1u", "routp outp vss 1k", "routn outn vss 1k",
+              ".ends allpass_core"]
     if not broken:
         lines += [".subckt termination inp inn vtt t0 t1 t2 t3 t4 vdd vss",
                   ".model ideal sw vt=0.6 vh=0.05 ron=1e-6 roff=1e15"]
@@ -135,3 +141,11 @@ def test_missing_cell_fails_the_run(tmp_path):
     netlist = fixture(tmp_path, 100.0, SIDE_A, SIDE_A, broken=True)
     with pytest.raises(spice.SimulationError):
         measure_frontend(tmp_path, header(tmp_path), netlist)
+
+
+def test_pad_common_mode_is_read_and_checked():
+    from filpass.frontend import pad_vtt
+    assert pad_vtt("pad_power_mw = 0\npad_vtt = 0.366\n") == pytest.approx(0.366)
+    for text in ("pad_power_mw = 0\n", "pad_vtt = 1.3\n", "pad_vtt = -0.1\n", "pad_vtt = 0.3x\n"):
+        with pytest.raises(MeasurementError):
+            pad_vtt(text)

@@ -160,3 +160,21 @@ def test_term_values_put_bit_0_first():
         term_values(32)
     with pytest.raises(MeasurementError):
         term_values(-1)
+
+
+def test_read_vtt_known_answer_and_failures():
+    assert termination.read_vtt("term_vtt = 0.366\n", 1.2) == pytest.approx(0.366)
+    with pytest.raises(CalibrationError, match="no vtt"):
+        termination.read_vtt("term_ohm_p = 50\n", 1.2)
+    with pytest.raises(CalibrationError, match="garbled"):
+        termination.read_vtt("term_vtt = 0.3.6\n", 1.2)
+    for level in ("0.65", "-0.3", "nan"):
+        with pytest.raises(CalibrationError, match="out of range"):
+            termination.read_vtt(f"term_vtt = {level}\n", 1.2)
+
+
+def test_vtt_values_bracket_the_level():
+    values = termination.vtt_values(0.241)
+    assert values["VTT"] == "0.2410"
+    assert (values["VTT_BELOW"], values["VTT_ABOVE"]) == ("0.2310", "0.2510")
+    assert (values["VTT_LOW"], values["VTT_HIGH"]) == ("0.1910", "0.2910")

@@ -3,36 +3,32 @@
 .include @HEADER@
 .include @CELLS@
 
-* ALLPASS INPUT STAND-IN
-* Stands for the allpass input pair and its short switch until allpass_core is connected in its place.
-.subckt allpass_standin inp inn vtt vdd vss
-xcp inp vss cparasitic c=30f
-xcn inn vss cparasitic c=30f
-.ends allpass_standin
-
 * SUPPLIES AND CALIBRATED CODE
 vdd vdd 0 {vdd}
 vddpart vddpart 0 {vdd}
-vtt vtt 0 0.6 ; allpass vtt, held by the bench
+vddap vddap 0 {vdd} ; allpass only
+vlo lo 0 0
+vhi hi 0 {vdd}
 vt0 t0 0 @T0@
 vt1 t1 0 @T1@
 vt2 t2 0 @T2@
 vt3 t3 0 @T3@
 vt4 t4 0 @T4@
 
-* LANE FRONT END
-* The pads sit at vtt because the link is AC-coupled, so no DC current flows in the termination.
-vpadp rxp 0 dc 0.6 ac 1
-vpadn rxn 0 dc 0.6 ac 1 180
+* LANE FRONT END, ALLPASS AT BAND 4 AND CODE 16
+* The pads sit at vtt, which the allpass sets, because the link is AC-coupled. The drive is differential,
+* so the currents of two matched sides cancel in vtt.
+vpadp rxp vtt dc 0 ac 1
+vpadn rxn vtt dc 0 ac 1 180
 xpadp rxp vdd 0 pad_esd
 xpadn rxn vdd 0 pad_esd
 xterm rxp rxn vtt t0 t1 t2 t3 t4 vdd 0 termination
-xallpass rxp rxn vtt vdd 0 allpass_standin
+xallpass rxp rxn app apn vtt lo lo lo lo hi lo lo hi lo vddap 0 allpass_core
 
 * PARTS ALONE
-vpadpart padpart 0 dc 0.6 ac 1
-vtermp termp 0 dc 0.6 ac 1
-vtermn termn 0 dc 0.6 ac 1 180
+vpadpart padpart 0 dc 0.4 ac 1 ; moved to vtt after the operating point
+vtermp termp vtt dc 0 ac 1
+vtermn termn vtt dc 0 ac 1 180
 xpadpart padpart vddpart 0 pad_esd
 xtermpart termp termn vtt t0 t1 t2 t3 t4 vddpart 0 termination
 
@@ -41,7 +37,9 @@ set num_threads=1
 
 op
 let pad_power_mw = -i(vdd)*v(vdd)*1e3
-print pad_power_mw
+let pad_vtt = v(vtt)
+print pad_power_mw pad_vtt
+alter vpadpart dc = $&pad_vtt
 
 ac lin 1 800e6 800e6
 let omega = 2*pi*real(frequency)

@@ -5,7 +5,7 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vtt vtt 0 0.6 ; allpass vtt, held by the bench
+vtt vtt 0 @VTT@ ; the allpass's own vtt at this corner, held by the bench
 
 * STROBES
 * Three strobes as the logic sends them, 10 ns high and 20 ns apart. Each search step starts from the
@@ -40,33 +40,43 @@ print term_replica_power_mw
 * result that flags a reference outside the trim range and returns to code 16.
 set term = 16
 set result = 0
+set kept = 0
 foreach step 5 4 3 2 1 0
   let code = $term
-  let rest = code
-  let bit = floor(rest/16)
-  let level = bit*$supply
-  alter vcode4 dc = $&level
-  let rest = rest-bit*16
-  let bit = floor(rest/8)
-  let level = bit*$supply
-  alter vcode3 dc = $&level
-  let rest = rest-bit*8
-  let bit = floor(rest/4)
-  let level = bit*$supply
-  alter vcode2 dc = $&level
-  let rest = rest-bit*4
-  let bit = floor(rest/2)
-  let level = bit*$supply
-  alter vcode1 dc = $&level
-  let rest = rest-bit*2
-  let bit = floor(rest/1)
-  let level = bit*$supply
-  alter vcode0 dc = $&level
-  let rest = rest-bit*1
-  tran 0.05n 72n
-  let first = vecmax(v(cal_out)*(time gt 10.5n)*(time lt 11.5n))
-  let second = vecmax(v(cal_out)*(time gt 40.5n)*(time lt 41.5n))
-  let third = vecmax(v(cal_out)*(time gt 70.5n)*(time lt 71.5n))
+
+  * The final check lands on the result code, which was tried and kept before unless it is 0. Every step
+  * starts from the operating point at its code, so that code's strobes are reused instead of run again.
+  let reuse = ($step eq 0)*$kept
+  if reuse
+    let first = $kept_first
+    let second = $kept_second
+    let third = $kept_third
+  else
+    let rest = code
+    let bit = floor(rest/16)
+    let level = bit*$supply
+    alter vcode4 dc = $&level
+    let rest = rest-bit*16
+    let bit = floor(rest/8)
+    let level = bit*$supply
+    alter vcode3 dc = $&level
+    let rest = rest-bit*8
+    let bit = floor(rest/4)
+    let level = bit*$supply
+    alter vcode2 dc = $&level
+    let rest = rest-bit*4
+    let bit = floor(rest/2)
+    let level = bit*$supply
+    alter vcode1 dc = $&level
+    let rest = rest-bit*2
+    let bit = floor(rest/1)
+    let level = bit*$supply
+    alter vcode0 dc = $&level
+    tran 0.05n 72n
+    let first = vecmax(v(cal_out)*(time gt 10.5n)*(time lt 11.5n))
+    let second = vecmax(v(cal_out)*(time gt 40.5n)*(time lt 41.5n))
+    let third = vecmax(v(cal_out)*(time gt 70.5n)*(time lt 71.5n))
+  end
   echo cal_step_$step = $term $&first $&second $&third
   let votes = (first gt $supply/2)+(second gt $supply/2)+(third gt $supply/2)
   let decision = votes gt 1.5
@@ -74,6 +84,10 @@ foreach step 5 4 3 2 1 0
   let result = $result
   if decision
     let result = code
+    set kept = 1
+    set kept_first = "$&first"
+    set kept_second = "$&second"
+    set kept_third = "$&third"
   end
   let power = $step
   if power gt 1

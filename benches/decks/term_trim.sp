@@ -5,7 +5,7 @@
 
 * SUPPLIES AND CODE
 vdd vdd 0 {vdd}
-vtt vtt 0 0.6 ; allpass vtt, held by the bench
+vtt vtt 0 @VTT@ ; the allpass's own vtt at this corner, held by the bench
 vcode0 t0 0 dc @T0@
 vcode1 t1 0 dc @T1@
 vcode2 t2 0 dc @T2@
@@ -13,14 +13,14 @@ vcode3 t3 0 dc @T3@
 vcode4 t4 0 dc @T4@
 
 * TERMINATION AT THE CODE
-vdrive drive 0 0.6
+vdrive drive 0 @VTT@
 vside_p drive side_p 0
 vside_n drive side_n 0
 xterm side_p side_n vtt t0 t1 t2 t3 t4 vdd 0 termination
 
 * ENDS OF THE RANGE
-* vtt is swept over 0.40 to 0.65 V, the span that the allpass can set at any corner.
-vrange vtt_range 0 0.6
+* vtt is swept 50 mV either side of the allpass's own value, for its spread and for supply steps.
+vrange vtt_range 0 @VTT@
 vrange_drive range_drive vtt_range 0.01
 vbottom_p range_drive bottom_p 0
 vbottom_n range_drive bottom_n 0
@@ -33,13 +33,13 @@ xtop top_p top_n vtt_range vdd vdd vdd vdd vdd vdd 0 termination
 set num_threads=1
 
 * RESISTANCE PER SIDE, 10 MV EACH WAY
-dc vdrive 0.59 0.61 0.02
+dc vdrive @VTT_BELOW@ @VTT_ABOVE@ 0.02
 let term_ohm_p = 0.02/(i(vside_p)[1]-i(vside_p)[0])
 let term_ohm_n = 0.02/(i(vside_n)[1]-i(vside_n)[0])
 print term_ohm_p term_ohm_n
 
 * LOWEST CODE 0 AND HIGHEST CODE 31 OVER VTT, BOTH SIDES
-dc vrange 0.40 0.65 0.01
+dc vrange @VTT_LOW@ @VTT_HIGH@ 0.01
 let bottom_p = 0.01/vecmax(i(vbottom_p))
 let bottom_n = 0.01/vecmax(i(vbottom_n))
 let top_p = 0.01/vecmin(i(vtop_p))

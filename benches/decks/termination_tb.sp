@@ -5,8 +5,8 @@
 
 * SUPPLIES
 vdd vdd 0 {vdd}
-vtt vtt 0 0.6 ; allpass vtt, held by the bench
-vdrive drive 0 0.6
+vtt vtt 0 @VTT@ ; the allpass's own vtt from pad_cin.sp, held by the bench
+vdrive drive 0 @VTT@
 
 * ONE TERMINATION PER CODE
 vp0 drive p0 0
@@ -110,7 +110,9 @@ xcode31 p31 n31 vtt vdd vdd vdd vdd vdd vdd 0 termination
 set num_threads=1
 
 * Steps 14 and 16 are vtt -+ 10 mV, steps 0 and 30 are vtt -+ 150 mV.
-dc vdrive 0.45 0.75 0.01
+let sweep_low = @VTT@-0.15
+let sweep_high = @VTT@+0.15+0.001
+dc vdrive $&sweep_low $&sweep_high 0.01
 
 * RESISTANCE PER CODE
 let rp = vector(32)

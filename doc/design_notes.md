@@ -239,60 +239,60 @@ Run `signoff sim signoff/filpass.toml offset --corner tt --out build/offset_tt` 
 
 ## Termination calibration
 
-Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs. A trim unit is the 1.66 kΩ rppd segment in series with a transmission gate of 4.5 µm NMOS and 5.5 µm PMOS, drawn as five fingers of 0.9 and 1.1 µm, with its source at vtt and the PMOS well at vtt. The weak gate drivers are unchanged. The termination lands on 50 Ω near code 6 at tt, not at code 16, because the trim range is set by the weakest corner.
+Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs to vtt. A trim unit is a 3.95 kΩ rppd segment (w = 0.5 µm, l = 7.5 µm) in series with a 2 µm NMOS switch, drawn as five fingers of 0.4 µm. The allpass sets vtt, the pads' common mode, at 0.37 V at tt, 0.26 V at slow, 0.47 V at fast, 0.33 V at slow_cold and 0.31 V at fast_hot_low, so a switch gate at vdd has 0.65 to 0.96 V of drive. A PMOS with its gate at ground and its source at vtt conducts 1 % of the NMOS at tt, 12 % at fast and nothing at ss, so the trim switches are NMOS only. Each gate is driven by two weak long-channel inverters of its own, so at the signal frequency the gates follow the pad. A step is about 1.1 % of a side, and the switch carries 18 to 25 % of its leg.
 
 The logic's search runs on a transistor replica (circuits/term_replica.spice):
 
-- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per unit, leg 0 with half fingers). It returns to vtt itself rather than to a copy, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors (2.9 µA at tt, out of vtt).
-- Two PMOS sources, ten times a 20 µA reference, drive the replica and the rext pad. A 3.2 kΩ rppd in the rext branch sets that source's drain near the replica source's drain.
-- The replica's drop sits at vtt and the rext drop at ground, and two input pairs at those common modes would not have the same gm. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, a symmetric gain stage follows, and a StrongARM and NAND latch hold the decision on cal_out. The phases are made from cal_clk by a chain of long-channel inverters, and the latch fires about 4 ns after the rising edge at tt.
+- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per leg, leg 0 with a half finger). It returns to vtt itself, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors. The sink is 40 µm wide to stay saturated at vtt = 0.26 V.
+- Two PMOS sources, ten times a 20 µA reference, drive the replica and the rext pad. A 1.85 kΩ rppd in the rext branch sets that source's drain near the replica source's drain at the new vtt.
+- The replica's drop sits at vtt and the rext drop at ground. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, a symmetric gain stage follows, and a StrongARM and NAND latch hold the decision on cal_out. The latch fires about 4 ns after the rising edge of cal_clk at tt.
 - cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
 
-benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. That transcription is checked against the RTL in Icarus on twelve decision sequences (tests/test_termination.py). benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV at vtt = 0.6 V) and both ends of the trim range over vtt from 0.40 to 0.65 V. The blocks bench runs both and prints `term_ohm` once for each side. The front-end deck, the pad deck and the lane then use the calibrated code.
+filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone.
 
-| Corner | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
-|---|---|---|---|---|---|---|---|
-| tt | 6 | 50.17 | 56.56 | 34.21 | top | bottom | 0.71 |
-| slow | 12 | 50.92 | 61.52 | 40.07 | top | bottom | 0.54 |
-| fast | 2 | 49.43 | 51.93 | 29.35 | top | bottom | 0.96 |
-| slow_cold | 18 | 51.53 | 61.40 | 48.52 | top | bottom | 0.54 |
-| fast_hot_low | 1 | 50.58 | 51.81 | 29.61 | top | bottom | 0.72 |
+| Corner | vtt (V) | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.368 | 9 | 51.33 | 56.56 | 42.52 | top | bottom | 0.72 |
+| slow | 0.255 | 17 | 51.56 | 61.52 | 46.03 | top | bottom | 0.55 |
+| fast | 0.472 | 3 | 50.23 | 51.93 | 39.23 | top | bottom | 0.97 |
+| slow_cold | 0.334 | 20 | 50.94 | 61.40 | 48.05 | top | bottom | 0.54 |
+| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 0.73 |
 
-These are schematic figures from `python -m filpass.termination --out-of-range` at each corner header (runs build/c4), and the blocks bench at tt (`signoff sim ... blocks --corner tt`, build/term_tt) printed the same 50.17 Ω for both sides. The two sides are identical in the schematic, so they differ only under mismatch, which no run here includes. Each search costs about 33 CPU s, and each out-of-range search another 33 s, so only the 500 Ω search is in the blocks bench. The out-of-range references are 250 and 650 Ω, because 400 Ω (40 Ω a side) is inside the trim range at every corner.
+These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header (runs build/c5). The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The search costs about 34 CPU s at tt, the vtt deck 4 s and the trim deck 2 s.
+
+Input capacitance per side at the calibrated code, from pad_cin.sp with the real allpass input (band 4, code 16) in place of the earlier 30 fF stand-in (schematic, build/cin):
+
+| Corner | Code | c_in_ff per side (fF) | Pad and ESD (fF) | Termination alone (fF) |
+|---|---|---|---|---|
+| tt | 9 | 190.4 | 117.2 | 46.0 |
+| slow | 17 | 190.3 | 126.9 | 35.9 |
+| fast | 3 | 187.9 | 107.7 | 53.0 |
+| slow_cold | 20 | 181.3 | 121.6 | 32.6 |
+| fast_hot_low | 2 | 196.3 | 113.5 | 55.2 |
+
+The termination carried 132 fF at its tt code before this change. The pad and ESD now read 108 to 127 fF, against about 102 fF in the plan's table, because the ESD diode to ground has less reverse bias at the lower vtt.
 
 The errors left after calibration:
 
-- Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step above the comparator's threshold. Steps are 1 % at slow_cold and up to 2.5 % at fast.
-- Comparator, systematic: referred to one side, the threshold sits between about 49 Ω (fast, between codes 2 and 3) and 51.3 Ω (slow_cold, between codes 18 and 19). At fast_hot_low the replica at code 2 (49.4 Ω) got strobes 0, 1, 0.
-- Replica against termination: the replica is calibrated at its drop of 70 to 110 mV and the termination is judged at ±10 mV. At slow_cold, where the switches carry 69 % of their leg, the replica at code 16 reads 505 Ω against ten times the 52.5 Ω of a side.
-- Comparator offset under mismatch, an estimate from the kit's threshold mismatch (2.2 mV·µm for one PMOS) and not simulated: the four preamplifier devices give 2.0 mV σ, the second-stage pair 1.6 mV divided by the preamplifier gain of 0.5 (3.1 mV), the latch pair 0.7 mV and the source pair 0.4 mV, about 3.8 mV σ in all, without the degeneration resistors. Against a rext drop of 87 mV at tt that is 4.4 % σ, or 2.2 Ω σ on a side, against ±2.5 % in the budget. The comparator needs chopping or auto-zero, or more gain ahead of the second stage.
-
-Input capacitance per side from pad_cin.sp (schematic, allpass input as its 30 fF stand-in):
-
-| Corner | c_in at code 16 (fF) | c_in at the calibrated code (fF) | Termination alone at code 16 (fF) |
-|---|---|---|---|
-| tt | 239.9 | 279.0 | 93.1 |
-| slow | 263.8 | 278.3 | 105.0 |
-| fast | 219.3 | 277.1 | 84.7 |
-| slow_cold | 276.1 | 271.1 | 121.8 |
-| fast_hot_low | 227.3 | 291.4 | 87.4 |
-
-The pad bench now measures at the calibrated code. The termination carried 59 fF at code 16 before this change, and now carries 93 fF at code 16 and 132 fF at its tt code. An open switch loads the pad with its whole drain capacitance, about 0.42 fF per µm of width. A closed one only loads it with that capacitance times the square of its share of the leg's resistance, so the low codes that tt and the fast corners land on cost the most.
+- Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step (about 1.1 %) above the comparator's threshold.
+- Systematic: without mismatch every corner lands 0.5 to 3 % high, between 50.2 and 51.6 Ω.
+- Mismatch, simulated: six samples at tt with the kit's MOS and resistor mismatch (mos_tt_mismatch and res_typ_mismatch, seeds 11 to 16, runs build/mm) ended at codes 23, 12, 5, 12, 8 and 6 with 45.0, 49.8, 53.9, 50.5, 51.9 and 52.9 Ω on the p side, about 3.2 Ω σ (6.2 %). Two of the six are outside 46.5 to 53.5 Ω. The two sides of one sample differ by at most 0.5 Ω, so the spread comes from the comparator and the replica, not from the termination. The estimate from the device areas was 3.8 mV, or 2.2 Ω σ. Each sample also moves vtt (0.368 to 0.396 V), which the decks follow.
 
 Failures on the way, with cause and fix:
 
-- Range at slow_cold: code 31 reached only 57.3 Ω. At ss, 1.14 V, -40 °C a transmission gate of 1 µm NMOS and 1 µm PMOS conducts 37 µS at vtt = 0.55 V, where both devices sit near threshold (232 µS at tt). The NMOS also carries 0.55 V of body bias. The fixed leg went from 64 to 56.6 Ω, keeping code 0 at 51.8 Ω at fast_hot_low, and the switch went from 5 to 10 µm a unit. Code 31 now reaches 48.5 Ω at the worst vtt. Reaching it with less capacitance needs a gate drive above vdd (a pumped or bootstrapped gate), or a narrower vtt window at slow_cold.
-- Replica fingers: switches of 0.45 µm fingers, a tenth of a unit with four fingers, were weaker at slow_cold than the termination's 1.1 µm fingers (50.7 against 48.6 Ω at code 31). The unit now has five fingers, so every replica leg but leg 0 uses whole termination fingers.
-- The comparator's gate capacitance changed strongly while the sampled pair moved down by vtt and took 5 mV out of a 73 mV drop. The preamplifier gates are now grounded during the move and connected afterwards.
-- A StrongARM straight on the sampling capacitors kicked them by 30 to 100 mV when it fired, and put the threshold 10 % off. A preamplifier on a steady tail now isolates them.
-- The preamplifier in weak inversion sums two pairs whose common modes differ by 11 mV (top-plate parasitics against 2 pF). The exponential made that an 8 % error. Degenerating each device by 20 kΩ brought it under 1 % at tt and both crossings (DC check).
-- The latch kick on the preamplifier outputs split by about 5 mV because those two nodes sit on devices at different operating points. A symmetric gain stage now takes the kick. At a gain of 1.6 the fast_hot_low threshold was still 6 % high, so that stage now runs in weak inversion on 30 kΩ loads (gain 3.5 at tt).
-- At slow_cold the second and third strobes disagreed with the first. The top switches slewed the full vtt after each strobe and left the vtt top 3 mV short after 20 ns. The bottom plate now returns to vtt before the tops reconnect, which lifts them to within millivolts of the last sample.
-- Time step: the latch decisions moved with the step cap. A 0.2 ns cap gave decisions out of order on a trip sweep at tt, and 0.1 ns ended at code 3 (48.3 Ω) at fast where 0.05 ns ends at code 2 (49.4 Ω). The deck runs at 0.05 ns, which agreed with 0.02 ns on a trip sweep at tt with an earlier version of the comparator.
+- vtt moved from 0.40-0.65 V to 0.24-0.49 V with the allpass's PMOS input buffer. The transmission gates of 4.5 µm NMOS and 5.5 µm PMOS a unit, sized for ss at -40 °C and vtt = 0.55 V, now had an NMOS with far more drive and a PMOS nearly off, and put 279 to 291 fF on each pad. The switches are now 2 µm of NMOS a unit and the unit segment went from 1.66 to 3.95 kΩ, which keeps the step near 1 % and lands tt on code 9.
+- Cost: the search with the final check run again took 42 CPU s at tt. The final check now reuses the strobes of its code (34 s). termination_tb.sp with an allpass of its own for vtt took 46 s on its 31-point sweep, because the allpass is solved at every point, and 69 s on four points with three operating points. It now holds vtt at the level that pad_cin.sp reads from the real allpass (15 s at tt), passed on by the front-end measurement.
+- Range at slow_cold (earlier design): code 31 reached only 57.3 Ω with 1 µm switches, so the fixed leg went from 64 to 56.6 Ω. That fixed leg is kept.
+- Replica fingers (earlier design): switches of narrower fingers than the termination's were weaker at slow_cold, so every replica leg but leg 0 uses whole termination fingers.
+- The comparator's gate capacitance changed strongly while the sampled pair moved down by vtt. The preamplifier gates are grounded during the move and connected afterwards.
+- A StrongARM straight on the sampling capacitors kicked them by 30 to 100 mV when it fired. A preamplifier on a steady tail now isolates them.
+- The preamplifier in weak inversion sums two pairs whose common modes differ by 11 mV. Degenerating each device by 20 kΩ brought the resulting error under 1 %.
+- The latch kick on the preamplifier outputs split by about 5 mV. A symmetric gain stage in weak inversion on 30 kΩ loads (gain 3.5 at tt) now takes the kick.
+- At slow_cold the top switches slewed the full vtt after each strobe. The bottom plate now returns to vtt before the tops reconnect.
+- Time step: the latch decisions moved with the step cap. The deck runs at 0.05 ns.
+- Lane operating point: at termination code 6 the lane deck's first direct Newton solve hit a singular matrix on a demux node. The deck sets `noopiter`.
 
-- Lane operating point: at termination code 6 the lane deck's first direct Newton solve hit a singular matrix on a demux node (xlane.xdmx.xeven2.y), with or without the replica, and the bench fails any run that prints one. Source stepping then converged. The deck now sets `noopiter`, so the operating point goes straight to source stepping, and at tt it is clean at codes 2, 6 and 18 (operating point and 20 ps of transient, 9 s each).
-
-Not run: the lane bench with the calibrated code, the crossings through signoff (there is no crossings configuration yet), mismatch samples of the replica and comparator, and the lane's own vtt from the allpass (every termination deck holds vtt at 0.6 V, and the range deck sweeps it).
+Open: the comparator offset. The mismatch spread is about three times the 2.5 % calibration budget and must come down before the termination row can be met under mismatch. Auto-zero of the preamplifier and second stage, larger input devices, or a larger replica current (the rext drop is 87 mV at tt) are the candidates. None was tried here. Not run: the lane bench, mismatch at other corners, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
 
 ## Summer across the range
 
