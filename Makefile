@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv lane blocks logic offset channel model sweeps plots passives crossings test pytest signoff pending clean
+.PHONY: all venv lane blocks logic offset offset-driven channel model sweeps plots passives crossings test pytest signoff pending clean
 
 all: test
 
@@ -33,6 +33,16 @@ logic: $(PY)
 # the 30 mismatch samples of the offset row at typical
 offset: $(PY)
 	signoff sim signoff/filpass.toml offset --corner tt -j 2 --out build/offset_tt
+
+# mismatch sample 1 at each corner (signoff takes two samples at least), nulled with the far end transmitting; figures go into doc/design_notes.md
+OFFSET_DRIVEN := build/offset_driven
+offset-driven: $(PY)
+	signoff sim signoff/filpass.toml offset --corner tt,slow,fast --samples 2 -j 2 --out $(OFFSET_DRIVEN)
+	@set -e; for corner in tt slow fast; do \
+	  $(PY) benches/offset.py --driven --dir $(OFFSET_DRIVEN)/$$corner \
+	    --header $(OFFSET_DRIVEN)/spec/offset/$${corner}_sample_1/header.spice > $(OFFSET_DRIVEN)/$$corner.txt; \
+	  echo "$$corner:"; grep -E '^(offset_mv|offset_driven|driven_|ap_gain|ap_offset|cpu_)' $(OFFSET_DRIVEN)/$$corner.txt; \
+	done
 
 # BLOCKS AWAY FROM THE LOCKED CORNERS
 # the crossings that CI also runs, while designing

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from filpass import spice, stimulus  # noqa: E402
+from filpass import prbs, spice, stimulus  # noqa: E402
 import lane  # noqa: E402
 
 # NULLING, AS IN THE LOGIC
@@ -23,10 +23,13 @@ STEPS = (16, 8, 4, 2, 1, 1)
 CODE_MAX = 63
 RESET_CODES = {"t": 16, "ap": 16, "gm": 4, "tap1": 0, "tap2": 0, "tap3": 0, "dlev": 0}
 
-# FRONT END AT ITS OPERATING POINT
-PAD_CURRENT = 100e-6     # about 10 mV across the terminated pads
+# FRONT END, ONE DC SWEEP
 OUTPUT_CURRENT = 20e-6   # into the even summer outputs, for their source resistance
-DAC_SWEEP_POINTS = 12    # continuation points of the bit-4 step
+PAD_CURRENT_AC = 100e-6  # AC drive of the pads for the allpass gain
+GAIN_FREQUENCY = 200e6
+BIT_PATH = (32, 33, 35, 39, 47, 63, 31)  # one bit toggled a step, every bit once
+CHECK_CODE = 21                          # off the path, for the DAC model
+CONFIGS = ("normal", "summer", "allpass")
 
 # SLICERS IN TRANSIENT
 CLOCK_PHASE = 0.1e-9     # first rising clk800p crossing
@@ -34,13 +37,19 @@ CLOCK_PERIOD = 1.25e-9
 # Inputs change once a cycle, after the odd decision has resolved at the slow corner and before the
 # next even sampling instant at the fast corner.
 CHANGE_AT = 1.35e-9
-SLICER_CYCLES = 64
-MAX_STEP = 25e-12
+SLICER_CYCLES = 16
+MAX_STEP = 50e-12
 SLICER_SEED_OFFSET = 100003
-BISECTION_STEPS = 6
-BRACKET_GUARD = 0.5e-3
-OPEN_BRACKET = 64e-3
+THRESHOLD_SPAN = 128e-3
+BISECTION_STEPS = 8
 PHASES = ("even", "odd")
+
+# FAR END TRANSMITTING
+DRIVEN_SEED = 0b0110101
+DRIVEN_BITS = 64
+PASS_SETTLE = 6e-9       # after the switches move, for the channel and the allpass
+SWITCH_EDGE = 100e-12
+SAMPLE_PHASES = 8        # sampling instants tried across the UI
 
 
 # LOGIC
@@ -73,34 +82,76 @@ def null_pass(start, decide):
 
 
 # MEASUREMENT
-def threshold_bracket(history):
-    """Bounds on a slicer threshold from (input, decision) pairs: a one means the input was above it.
+def sweep_plan(vdd):
+    """Points of the front end's DC sweep: (label, code, short, short_ap, output current) each.
 
-    A missing side stays None. Where ones lie at or below zeros, the slicer decided both ways within that
-    span, so the bracket is the span itself."""
-    above = [value for value, one in history if one]
-    below = [value for value, one in history if not one]
-    for value in list(above) + list(below):
-        if not math.isfinite(value):
-            raise ValueError("decision at a non-finite input")
-    low = max(below) if below else None
-    high = min(above) if above else None
-    if low is not None and high is not None and low >= high:
-        low, high = high, low
-    return low, high
+    Along the bit path every step toggles one code bit; the switch inputs jump, which converges in a
+    few iterations, unlike a ramp through the inverters' thresholds."""
+    plan = [("normal_32", ZERO_CODE, 0.0, 0.0, 0.0), ("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT)]
+    plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in BIT_PATH[1:] + (CHECK_CODE,)]
+    plan += [("summer", CHECK_CODE, vdd, 0.0, 0.0), ("allpass", CHECK_CODE, 0.0, vdd, 0.0)]
+    return plan
 
 
-def bisect_threshold(low, high, decide, steps=BISECTION_STEPS):
-    """Threshold between low (decided zero) and high (decided one), halved steps times."""
-    if not low < high:
-        raise ValueError("empty bracket")
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+def bit_weights(path, levels):
+    """Weight of each code bit from levels measured along a path that toggles one bit a step."""
+    if len(path) != len(levels):
+        raise ValueError("one level a code")
+    weights = {}
+    for (before, after), (low, high) in zip(zip(path, path[1:]), zip(levels, levels[1:])):
+        moved = before ^ after
+        if moved == 0 or moved & (moved - 1):
+            raise ValueError(f"step from code {before} to {after} toggles {bin(moved).count('1')} bits")
+        bit = moved.bit_length() - 1
+        weight = (high - low) if after & moved else (low - high)
+        if not math.isfinite(weight):
+            raise ValueError("level is not finite")
+        weights[bit] = weight
+    missing = sorted(set(range(CODE_MAX.bit_length())) - set(weights))
+    if missing:
+        raise ValueError(f"bits {missing} never toggled")
+    return weights
+
+
+def dac_level(base_code, base_level, weights, code):
+    """Level at code from the level at base_code and the bit weights."""
+    if not 0 <= code <= CODE_MAX:
+        raise ValueError(f"code {code} out of range")
+    return base_level + sum(weight * ((code >> bit & 1) - (base_code >> bit & 1)) for bit, weight in weights.items())
+
+
+def bisect_both(brackets, decide, steps):
+    """Bisect the thresholds of both phases at once; decide(probes) gives {phase: 1 or 0} for one cycle.
+
+    A bracket whose side was never crossed is moved out by its width and searched again once."""
+    brackets = {phase: list(bounds) for phase, bounds in brackets.items()}
+    for phase, (low, high) in brackets.items():
+        if not low < high:
+            raise ValueError(f"empty bracket for {phase}")
+    for attempt in range(2):
+        start = {phase: tuple(bounds) for phase, bounds in brackets.items()}
+        seen = {phase: set() for phase in brackets}
+        for _ in range(steps):
+            probes = {phase: 0.5 * sum(bounds) for phase, bounds in brackets.items()}
+            decisions = decide(probes)
+            for phase, probe in probes.items():
+                one = bool(decisions[phase])
+                seen[phase].add(one)
+                brackets[phase][1 if one else 0] = probe
+        moved = False
+        for phase, (low, high) in start.items():
+            width = high - low
+            if seen[phase] == {True}:
+                brackets[phase] = [low - width, low + width / 2 ** steps]
+                moved = True
+            elif seen[phase] == {False}:
+                brackets[phase] = [high - width / 2 ** steps, high + width]
+                moved = True
+        if not moved:
+            break
+    else:
+        raise ValueError("threshold outside twice the bisection span")
+    return {phase: 0.5 * sum(bounds) for phase, bounds in brackets.items()}
 
 
 def residual_mv(level, threshold):
@@ -119,18 +170,34 @@ def worst_abs(values):
     return max(abs(value) for value in values)
 
 
+def sampled_windows(time, difference, start, stop, first, ui, phases=SAMPLE_PHASES):
+    """Samples of a waveform every second UI, for each of several sampling instants across the UI.
+
+    first is an instant of this slicer; returns one array of samples per instant."""
+    if len(time) != len(difference) or len(time) < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("waveform time must rise")
+    if not time[0] <= start < stop <= time[-1]:
+        raise ValueError("window outside the waveform")
+    windows = []
+    for index in range(phases):
+        instant = first + index * ui / phases
+        count = math.ceil((start - instant) / (2 * ui))
+        instants = instant + (count + np.arange(int((stop - instant) // (2 * ui)) - count + 1)) * 2 * ui
+        instants = instants[(instants >= start) & (instants <= stop)]
+        if instants.size < 3:
+            raise ValueError("fewer than three samples in the window")
+        windows.append(np.interp(instants, time, difference))
+    return windows
+
+
 # FRONT END
-FRONT_TITLE = "Filpass offset bench, front end at its operating point"
+FRONT_TITLE = "Filpass offset bench, front end"
 SIDES = {"even": ("sum_ep", "sum_en"), "odd": ("sum_op", "sum_on")}
 FRONT_NODES = ["sum_ep", "sum_en", "sum_op", "sum_on", "app", "apn", "rxp", "rxn"]
 
 
 def bus(prefix, width):
     return " ".join(f"{prefix}{bit}" for bit in range(width))
-
-
-def code_levels(prefix, code, vdd):
-    return {f"{prefix}{bit}": vdd * (code >> bit & 1) for bit in range(6)}
 
 
 def fixed_code_lines(vdd):
@@ -142,12 +209,38 @@ def fixed_code_lines(vdd):
     return lines
 
 
-def front_deck(vdd):
-    """Pads, termination, allpass, both summers and bias, connected as in the lane, behind a quiet driver
-    and the channel."""
+def table(values):
+    """A B-source function of the sweep index that takes values[k] at index k."""
+    pairs = ", ".join(f"{index}, {value:.6g}" for index, value in enumerate(values))
+    return f"pwl(v(step), {pairs})"
+
+
+def front_end_lines(vdd):
     taps = f"{bus('tap1_', 6)} {bus('tap2_', 6)} {bus('tap3_', 6)}"
-    even = code_levels("ofse", ZERO_CODE, vdd)
-    odd = code_levels("ofso", ZERO_CODE, vdd)
+    return [
+        "* RESET CODES",
+        *fixed_code_lines(vdd),
+        "* TAP INPUTS",
+        "* The slicers draw no current at the operating point and run in the slicer deck, so their outputs",
+        "* are held here at the levels that they keep in precharge.",
+        *[f"vd_{name} {name} 0 dc {level}" for name, level in
+          (("d_e", 0), ("d_eb", vdd), ("d_o", 0), ("d_ob", vdd), ("d3_e", 0), ("d3_eb", vdd), ("d3_o", 0), ("d3_ob", vdd))],
+        "",
+        "* LANE FRONT END",
+        "* Both summers take the same offset code.",
+        "xpadp rxp vdd 0 pad_esd",
+        "xpadn rxn vdd 0 pad_esd",
+        f"xterm rxp rxn vtt {bus('t', 5)} vdd 0 termination",
+        f"xap rxp rxn app apn vtt {bus('ap', 5)} {bus('gm', 3)} short_ap vdd 0 allpass_core",
+        f"xsume app apn sum_ep sum_en d_o d_ob d_e d_eb d3_e d3_eb {taps} {bus('ofs', 6)} short nbias vdd 0 summer",
+        f"xsumo app apn sum_op sum_on d_e d_eb d_o d_ob d3_o d3_ob {taps} {bus('ofs', 6)} short nbias vdd 0 summer",
+        "xbias nbias vdd 0 bias",
+    ]
+
+
+def front_deck(vdd, plan):
+    """Pads, termination, allpass, both summers and bias, connected as in the lane, behind a quiet driver
+    and the channel, with codes and switches set by the index of one DC sweep."""
     lines = [
         FRONT_TITLE,
         ".include @HEADER@",
@@ -164,66 +257,67 @@ def front_deck(vdd):
         "cdrvn drv_cn txn 100n",
         "xchannel txp txn rxp rxn channel",
         "",
-        "* BENCH CURRENTS FOR THE GAIN AND THE SOURCE RESISTANCE",
-        "ipad rxn rxp dc 0",
-        "iout sum_en sum_ep dc 0",
+        "* SWEEP INDEX",
+        "vstep step 0 dc 0",
+        "* Pad drive for the allpass gain, AC only",
+        f"ipad rxn rxp dc 0 ac {PAD_CURRENT_AC:g}",
+        f"bout sum_en sum_ep i={table([point[4] for point in plan])}",
+        *[f"bc_ofs{bit} ofs{bit} 0 v={table([vdd * (point[1] >> bit & 1) for point in plan])}" for bit in range(6)],
+        f"bc_short short 0 v={table([point[2] for point in plan])}",
+        f"bc_short_ap short_ap 0 v={table([point[3] for point in plan])}",
         "",
-        "* OFFSET CODES",
-        "* Bit 4 of the odd code follows the even one while link is high, so one sweep steps both summers.",
-        *[f"vc_{name} {name} 0 dc {level}" for name, level in even.items()],
-        *[f"vc_{name} {name} 0 dc {level}" for name, level in odd.items() if name != "ofso4"],
-        "vlink link 0 dc 1",
-        f"vown own 0 dc {odd['ofso4']}",
-        "bc_ofso4 ofso4 0 v=v(ofse4)*v(link)+v(own)",
-        "vc_short short 0 dc 0",
-        "vc_short_ap short_ap 0 dc 0",
-        "",
-        "* RESET CODES AND SLICER CLOCK",
-        *fixed_code_lines(vdd),
-        "* TAP INPUTS",
-        "* The slicers draw no current at the operating point and run in the slicer deck, so their outputs",
-        "* are held here at the levels that they keep in precharge.",
-        *[f"vd_{name} {name} 0 dc {level}" for name, level in
-          (("d_e", 0), ("d_eb", vdd), ("d_o", 0), ("d_ob", vdd), ("d3_e", 0), ("d3_eb", vdd), ("d3_o", 0), ("d3_ob", vdd))],
-        "",
-        "* LANE FRONT END",
-        "xpadp rxp vdd 0 pad_esd",
-        "xpadn rxn vdd 0 pad_esd",
-        f"xterm rxp rxn vtt {bus('t', 5)} vdd 0 termination",
-        f"xap rxp rxn app apn vtt {bus('ap', 5)} {bus('gm', 3)} short_ap vdd 0 allpass_core",
-        f"xsume app apn sum_ep sum_en d_o d_ob d_e d_eb d3_e d3_eb {taps} {bus('ofse', 6)} short nbias vdd 0 summer",
-        f"xsumo app apn sum_op sum_on d_e d_eb d_o d_ob d3_o d3_ob {taps} {bus('ofso', 6)} short nbias vdd 0 summer",
-        "xbias nbias vdd 0 bias",
+        *front_end_lines(vdd),
         "",
         "* SOLVER",
-        "* The idle tap nodes are held by the shunt. Gmin stepping is skipped as in the lane deck.",
-        ".options klu rshunt=1e12 gminsteps=0",
+        "* The shunt of 0.1 nS on every node holds the idle tap nodes and lets the node of a DAC branch that",
+        "* is switched off settle in a few iterations. Gmin stepping is skipped as in the lane deck.",
+        ".options klu rshunt=1e10 gminsteps=0",
         ".end",
     ]
     return "\n".join(lines) + "\n"
 
 
-def linear_levels(base, step, code):
-    """Node voltages at any code from those at code 32 and one LSB of the offset DAC."""
-    return {node: base[node] + (code - ZERO_CODE) * step[node] for node in base}
+def front_figures(points):
+    """Levels, DAC bit weights and source resistance from the DC sweep; points maps a plan label to node voltages.
+
+    The bit weights come from the normal configuration and serve all three."""
+    figures, bases, weights = {}, {}, {}
+
+    def difference(label, phase):
+        node_p, node_n = SIDES[phase]
+        return points[label][node_p] - points[label][node_n]
+
+    for phase in PHASES:
+        levels = [difference(f"normal_{code}", phase) for code in BIT_PATH]
+        weights[phase] = bit_weights(BIT_PATH, levels)
+        bases[phase] = {"normal": (ZERO_CODE, levels[0]), "summer": (CHECK_CODE, difference("summer", phase)),
+                        "allpass": (CHECK_CODE, difference("allpass", phase))}
+    errors = []
+    for phase in PHASES:
+        modelled = dac_level(*bases[phase]["normal"], weights[phase], CHECK_CODE)
+        errors.append(abs(difference(f"normal_{CHECK_CODE}", phase) - modelled) * 1e3)
+        figures[f"dac_lsb_{phase}_mv"] = sum(weights[phase].values()) / CODE_MAX * 1e3
+        for name, config in (("untrimmed", "normal"), ("untrimmed_short", "summer"), ("untrimmed_short_ap", "allpass")):
+            figures[f"{name}_{phase}_mv"] = dac_level(*bases[phase][config], weights[phase], ZERO_CODE) * 1e3
+    figures["dac_model_error_mv"] = max(errors)
+    quiet, loaded = points["normal_32"], points["normal_rout"]
+    moved = (loaded["sum_ep"] - loaded["sum_en"]) - (quiet["sum_ep"] - quiet["sum_en"])
+    figures["summer_rout_ohm"] = moved / (2 * OUTPUT_CURRENT)
+    if not 50 < figures["summer_rout_ohm"] < 5e3:
+        raise spice.SimulationError(f"summer output resistance of {figures['summer_rout_ohm']:g} ohm")
+    figures["ap_out_offset_mv"] = (quiet["app"] - quiet["apn"]) * 1e3
+    common = {phase: 0.5 * (quiet[SIDES[phase][0]] + quiet[SIDES[phase][1]]) for phase in PHASES}
+    return figures, bases, weights, common
 
 
-def front_figures(points, vdd):
-    """Gain, source resistance and untrimmed offsets from the normal-configuration sweep.
-
-    points: node voltages at (no current), (pad current), (output current)."""
-    quiet, pad, output = points
-    pads = (pad["rxp"] - pad["rxn"]) - (quiet["rxp"] - quiet["rxn"])
-    if abs(pads) < 1e-4:
-        raise spice.SimulationError("the pad current moved the pads by less than 0.1 mV")
-    gain = ((pad["app"] - pad["apn"]) - (quiet["app"] - quiet["apn"])) / pads
-    if not 0.1 < abs(gain) < 10:
-        raise spice.SimulationError(f"allpass gain of {gain:g} at the operating point")
-    moved = (output["sum_ep"] - output["sum_en"]) - (quiet["sum_ep"] - quiet["sum_en"])
-    return {"ap_gain": gain,
-            "ap_out_offset_mv": (quiet["app"] - quiet["apn"]) * 1e3,
-            "ap_offset_mv": (quiet["app"] - quiet["apn"]) / gain * 1e3,
-            "summer_rout_ohm": moved / (2 * OUTPUT_CURRENT)}
+def allpass_gain(pads, outputs):
+    """Allpass gain magnitude from complex pad and output differences at one frequency."""
+    if not abs(pads) > 0:
+        raise spice.SimulationError("the AC drive did not reach the pads")
+    gain = abs(outputs / pads)
+    if not 0.1 < gain < 10:
+        raise spice.SimulationError(f"allpass gain of {gain:g}")
+    return gain
 
 
 # SLICERS THROUGH LIBNGSPICE
@@ -288,6 +382,14 @@ class Shared:
             raise spice.SimulationError(f"no vector {name}")
         return np.ctypeslib.as_array(info.contents.v_realdata, shape=(info.contents.v_length,)).copy()
 
+    def complex_vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_compdata or info.contents.v_length < 1:
+            raise spice.SimulationError(f"no complex vector {name}")
+        pairs = ctypes.cast(info.contents.v_compdata, ctypes.POINTER(ctypes.c_double))
+        values = np.ctypeslib.as_array(pairs, shape=(2 * info.contents.v_length,))
+        return values[0::2] + 1j * values[1::2]
+
     def log(self):
         (self.folder / "slicers.log").write_text("".join(line + "\n" for line in self.lines))
 
@@ -348,7 +450,8 @@ def slicer_deck(vdd, resistance):
         "xd3e d_o ck_e d3_e d3_eb vdd 0 flipflop",
         "xd3o d_e ck_o d3_o d3_ob vdd 0 flipflop",
         "",
-        ".options klu rshunt=1e12 method=gear",
+        "* The lane deck's relaxed tolerances with a 50 ps step cap, about half the cost of the defaults.",
+        ".options klu rshunt=1e12 method=gear reltol=3e-3 vntol=1e-4 abstol=1e-9 trtol=15",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -400,8 +503,83 @@ def cpu_seconds():
     return sum(resource.getrusage(who).ru_utime for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
 
 
-def front_state(session):
-    return {node: session.vector(node) for node in FRONT_NODES}
+class Sample:
+    """Front-end levels and slicer thresholds of one sample, and the logic's passes against them."""
+
+    def __init__(self, bases, weights, thresholds):
+        self.bases = bases
+        self.weights = weights
+        self.thresholds = thresholds
+
+    def level(self, config, phase, code):
+        return dac_level(*self.bases[phase][config], self.weights[phase], code)
+
+    def run_passes(self, shifts=None):
+        """Both passes with a noise-free slicer; shifts[config][phase] holds data samples added to the level,
+        whose majority then decides each step."""
+        def search(config):
+            def decide(codes):
+                counts = []
+                for phase, code in zip(PHASES, codes):
+                    margin = self.level(config, phase, code) - self.thresholds[phase]
+                    samples = np.zeros(1) if shifts is None else shifts[config][phase]
+                    counts.append((int(np.count_nonzero(margin + samples > 0)), samples.size))
+                return tuple(counts)
+            return decide
+
+        first, _ = null_pass((ZERO_CODE, ZERO_CODE), search("summer"))
+        final, _ = null_pass(first, search("allpass"))
+        return first, final
+
+    def trimmed_mv(self, final):
+        return {phase: residual_mv(self.level("normal", phase, final[index]), self.thresholds[phase])
+                for index, phase in enumerate(PHASES)}
+
+
+def solve_front(session, folder, env, vdd):
+    plan = sweep_plan(vdd)
+    deck = spice.render("offset_front.sp", folder, env["header"], env["netlist"], text=front_deck(vdd, plan))
+    session.command(f"source {deck.name}")
+
+    # LEVELS AND BIT WEIGHTS IN EACH CONFIGURATION
+    session.command(f"dc vstep 0 {len(plan) - 1} 1")
+    sweep = {node: session.vector(node) for node in FRONT_NODES}
+    if any(len(values) != len(plan) for values in sweep.values()):
+        raise spice.SimulationError(f"the front-end sweep has no {len(plan)} points")
+    points = {label: {node: values[index] for node, values in sweep.items()}
+              for index, (label, *_) in enumerate(plan) if label}
+    figures, bases, weights, common = front_figures(points)
+    return figures, bases, weights, common
+
+
+def measure_gain(session):
+    """Allpass gain at one frequency on the loaded front end; its own operating point costs about 3 s, so
+    only the run with the far end transmitting makes it."""
+    session.command(f"setcirc {session.circuit_number(FRONT_TITLE)}")
+    session.command(f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}")
+    vectors = {node: session.complex_vector(node)[0] for node in ("rxp", "rxn", "app", "apn")}
+    return allpass_gain(vectors["rxp"] - vectors["rxn"], vectors["app"] - vectors["apn"])
+
+
+def slicer_thresholds(session, folder, env, vdd, rout, common, seeded):
+    header, slicer_seed = env["header"], None
+    if seeded:
+        header, slicer_seed = moved_seed_header(env["header"], folder, SLICER_SEED_OFFSET)
+    deck = spice.render("offset_slicers.sp", folder, header, env["netlist"], text=slicer_deck(vdd, rout))
+    session.command(f"source {deck.name}")
+    slicers = Slicers(session, vdd)
+
+    def decide(probes):
+        return slicers.decide({phase: (common[phase] + probe / 2, common[phase] - probe / 2)
+                               for phase, probe in probes.items()})
+
+    span = THRESHOLD_SPAN / 2
+    thresholds = bisect_both({phase: (-span, span) for phase in PHASES}, decide, BISECTION_STEPS)
+    figures = {"slicer_cycles": slicers.cycles, "unresolved_decisions": slicers.unresolved,
+               "singular_matrix_warnings": session.singular}
+    if slicer_seed is not None:
+        figures["slicer_seed"] = slicer_seed
+    return thresholds, figures
 
 
 def measure(env, seed):
@@ -411,154 +589,160 @@ def measure(env, seed):
     cwd = os.getcwd()
     os.chdir(folder)
     try:
-        figures, levels, thresholds, codes, exact = run_sample(session, folder, env, vdd, seed)
+        figures, bases, weights, common = solve_front(session, folder, env, vdd)
+        figures["cpu_front_s"] = cpu_seconds()
+        thresholds, found = slicer_thresholds(session, folder, env, vdd, figures["summer_rout_ohm"], common,
+                                              seed is not None)
+        figures.update(found)
+        figures["cpu_slicers_s"] = cpu_seconds() - figures["cpu_front_s"]
     finally:
         session.log()
         os.chdir(cwd)
 
-    first, final = codes
+    sample = Sample(bases, weights, thresholds)
+    first, final = sample.run_passes()
+    trimmed = sample.trimmed_mv(final)
     for index, phase in enumerate(PHASES):
-        threshold = thresholds[phase]
-        for label, config, code in (("summer_pass", "summer", first[index]),
-                                    ("allpass_pass", "allpass", final[index])):
-            plus, minus = levels(config, phase, code)
-            figures[f"{label}_{phase}_mv"] = residual_mv(plus - minus, threshold)
-        node_p, node_n = SIDES[phase]
-        figures[f"trimmed_{phase}_mv"] = residual_mv(exact[node_p] - exact[node_n], threshold)
-        figures[f"slicer_threshold_{phase}_mv"] = threshold * 1e3
+        figures[f"summer_pass_{phase}_mv"] = residual_mv(sample.level("summer", phase, first[index]), thresholds[phase])
+        figures[f"allpass_pass_{phase}_mv"] = residual_mv(sample.level("allpass", phase, final[index]), thresholds[phase])
+        figures[f"trimmed_{phase}_mv"] = trimmed[phase]
+        figures[f"slicer_threshold_{phase}_mv"] = thresholds[phase] * 1e3
         figures[f"code_first_{phase}"] = first[index]
         figures[f"code_{phase}"] = final[index]
-    figures["offset_mv"] = worst_abs([figures[f"trimmed_{phase}_mv"] for phase in PHASES])
+    figures["offset_mv"] = worst_abs(trimmed.values())
     figures["summer_pass_worst_mv"] = worst_abs([figures[f"summer_pass_{phase}_mv"] for phase in PHASES])
     figures["allpass_pass_worst_mv"] = worst_abs([figures[f"allpass_pass_{phase}_mv"] for phase in PHASES])
     figures["code_saturated"] = int(any(code in (0, CODE_MAX) for code in final))
-    figures["seed"] = seed
-    return figures
+    if seed is not None:
+        figures["seed"] = seed
+    return figures, sample, session
 
 
-def run_sample(session, folder, env, vdd, seed):
-    deck = spice.render("offset_front.sp", folder, env["header"], env["netlist"], text=front_deck(vdd))
-    session.command(f"source {deck.name}")
+# FAR END TRANSMITTING
+DRIVEN_TITLE = "Filpass offset bench, front end with the far end transmitting"
 
-    # NORMAL CONFIGURATION: OFFSETS, ALLPASS GAIN, SUMMER SOURCE RESISTANCE
-    session.command(f"dc ipad 0 {PAD_CURRENT:g} {PAD_CURRENT:g} iout 0 {OUTPUT_CURRENT:g} {OUTPUT_CURRENT:g}")
-    sweep = front_state(session)
-    if len(sweep["app"]) != 4:
-        raise spice.SimulationError("the normal-configuration sweep has no four points")
-    points = [{node: values[index] for node, values in sweep.items()} for index in (0, 1, 2)]
-    figures = front_figures(points, vdd)
-    normal = points[0]
 
-    # SUMMERS SHORTED, BIT 4 STEPPED
-    session.command(f"alter vc_short dc={vdd}")
-    session.command(f"dc vc_ofse4 0 {vdd} {vdd / DAC_SWEEP_POINTS:.6g}")
-    sweep = front_state(session)
-    summer = {node: values[0] for node, values in sweep.items()}
-    step = {node: (values[-1] - values[0]) / 16 for node, values in sweep.items()}
+def driven_plan(vdd):
+    """Switch inputs of the two passes: the summer short first, then the allpass input switch."""
+    stop = stimulus.UI * DRIVEN_BITS + 1e-9
+    change = 0.5 * stop
+    edge = SWITCH_EDGE
+    short = f"pwl(time, 0, {vdd}, {change:.6g}, {vdd}, {change + edge:.6g}, 0)"
+    short_ap = f"pwl(time, 0, 0, {change:.6g}, 0, {change + edge:.6g}, {vdd})"
+    end = stop - stimulus.UI
+    windows = {"summer": (PASS_SETTLE, change), "allpass": (change + PASS_SETTLE, end)}
+    return short, short_ap, windows, stop
 
-    # ALLPASS INPUTS SHORTED
-    session.command("alter vc_short dc=0")
-    session.command(f"alter vc_short_ap dc={vdd}")
-    session.command("op")
-    allpass = {node: session.vector(node)[0] for node in FRONT_NODES}
-    bases = {"normal": normal, "summer": summer, "allpass": allpass}
 
-    def levels(config, phase, code):
-        found = linear_levels(bases[config], step, code)
-        node_p, node_n = SIDES[phase]
-        return found[node_p], found[node_n]
+def driven_deck(vdd, bits):
+    short, short_ap, _, _ = driven_plan(vdd)
+    lines = [
+        DRIVEN_TITLE,
+        ".include @HEADER@",
+        ".include @CELLS@",
+        ".include @ROOT@/channel/channel.spice",
+        f"vsupply vdd 0 dc {vdd}",
+        "",
+        "* DRIVER AND CHANNEL",
+        stimulus.driver_lines(bits, "drv", "txp", "txn"),
+        "xchannel txp txn rxp rxn channel",
+        "",
+        "* NULLING SWITCHES AND CODE 32",
+        f"bc_short short_source 0 v={short}",
+        "rc_short short_source short 50",
+        f"bc_short_ap short_ap_source 0 v={short_ap}",
+        "rc_short_ap short_ap_source short_ap 50",
+        *[f"vc_ofs{bit} ofs{bit} 0 dc {vdd if ZERO_CODE >> bit & 1 else 0}" for bit in range(6)],
+        "",
+        *front_end_lines(vdd),
+        "",
+        "* SOLVER",
+        ".options klu reltol=3e-3 method=gear abstol=1e-9 vntol=1e-4 trtol=15 rshunt=1e12 gminsteps=0",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
 
-    for phase in PHASES:
-        node_p, node_n = SIDES[phase]
-        figures[f"untrimmed_{phase}_mv"] = (normal[node_p] - normal[node_n]) * 1e3
-        figures[f"untrimmed_short_{phase}_mv"] = (summer[node_p] - summer[node_n]) * 1e3
-        figures[f"untrimmed_short_ap_{phase}_mv"] = (allpass[node_p] - allpass[node_n]) * 1e3
-        figures[f"dac_lsb_{phase}_mv"] = (step[node_p] - step[node_n]) * 1e3
 
-    figures["cpu_front_s"] = cpu_seconds()
-
-    # SLICERS
-    header, slicer_seed = moved_seed_header(env["header"], folder, SLICER_SEED_OFFSET)
-    deck = spice.render("offset_slicers.sp", folder, header, env["netlist"],
-                        text=slicer_deck(vdd, figures["summer_rout_ohm"]))
-    session.command(f"source {deck.name}")
-    slicers = Slicers(session, vdd)
-    history = {phase: [] for phase in PHASES}
-
-    def search(config):
-        def decide(codes):
-            applied = {phase: levels(config, phase, code) for phase, code in zip(PHASES, codes)}
-            decisions = slicers.decide(applied)
-            for phase in PHASES:
-                plus, minus = applied[phase]
-                history[phase].append((plus - minus, decisions[phase]))
-            return tuple((decisions[phase], 1) for phase in PHASES)
-        return decide
-
-    first, _ = null_pass((ZERO_CODE, ZERO_CODE), search("summer"))
-    for phase in PHASES:
-        history[phase].clear()
-    final, _ = null_pass(first, search("allpass"))
-
-    # THRESHOLDS AT THE NORMAL COMMON MODE, BOTH PHASES AT ONCE
-    brackets, commons = {}, {}
-    for index, phase in enumerate(PHASES):
-        plus, minus = levels("normal", phase, final[index])
-        commons[phase] = 0.5 * (plus + minus)
-        low, high = threshold_bracket(history[phase])
-        ones = [value for value, one in history[phase] if one]
-        zeros = [value for value, one in history[phase] if not one]
-        figures[f"decided_both_ways_{phase}"] = int(bool(ones and zeros) and min(ones) <= max(zeros))
-        low = (high - OPEN_BRACKET) if low is None else low - BRACKET_GUARD
-        high = (low + OPEN_BRACKET) if high is None else high + BRACKET_GUARD
-        brackets[phase] = [low, high]
-    steps = BISECTION_STEPS + (4 if max(high - low for low, high in brackets.values()) > 4e-3 else 0)
-    for _ in range(steps):
-        middles = {phase: 0.5 * sum(brackets[phase]) for phase in PHASES}
-        decisions = slicers.decide({phase: (commons[phase] + middles[phase] / 2, commons[phase] - middles[phase] / 2)
-                                    for phase in PHASES})
+def leak_figures(time, differences, windows, quiet, first_instants):
+    """Peak data amplitude at each data-slicer input in each pass, its mean shift from the quiet level,
+    and the samples that the slicer's majority would see, relative to the quiet level."""
+    figures, shifts = {}, {config: [] for config in windows}
+    for config, (start, stop) in windows.items():
+        peaks, means = [], []
+        keep = (time >= start) & (time <= stop)
+        if np.count_nonzero(keep) < 10:
+            raise ValueError(f"no waveform in the {config} window")
+        per_phase = {}
         for phase in PHASES:
-            brackets[phase][0 if not decisions[phase] else 1] = middles[phase]
-    thresholds = {phase: 0.5 * sum(brackets[phase]) for phase in PHASES}
-    figures["cpu_slicers_s"] = cpu_seconds() - figures["cpu_front_s"]
-    figures["slicer_cycles"] = slicers.cycles
-    figures["unresolved_decisions"] = slicers.unresolved
-    figures["slicer_seed"] = slicer_seed
-    figures["singular_matrix_warnings"] = session.singular
+            window = differences[phase][keep]
+            peaks.append(np.max(np.abs(window - np.mean(window))))
+            means.append(np.mean(window) - quiet[config][phase])
+            per_phase[phase] = [samples - quiet[config][phase] for samples in
+                                sampled_windows(time, differences[phase], start, stop, first_instants[phase],
+                                                stimulus.UI)]
+        shifts[config] = [{phase: per_phase[phase][index] for phase in PHASES} for index in range(SAMPLE_PHASES)]
+        figures[f"driven_leak_{config}_pass_mv"] = max(peaks) * 1e3
+        figures[f"driven_shift_{config}_pass_mv"] = means[int(np.argmax(np.abs(means)))] * 1e3
+    return figures, shifts
 
-    # TRIMMED, NORMAL CONFIGURATION, EXACT
-    session.command(f"setcirc {session.circuit_number(FRONT_TITLE)}")
-    session.command("alter vc_short_ap dc=0")
-    session.command("alter vlink dc=0")
-    for prefix, code in (("ofse", final[0]), ("ofso", final[1])):
-        for name, level in code_levels(prefix, code, vdd).items():
-            source = "vown" if name == "ofso4" else f"vc_{name}"
-            session.command(f"alter {source} dc={level}")
-    session.command("op")
-    exact = {node: session.vector(node)[0] for node in FRONT_NODES}
-    errors = []
-    for index, phase in enumerate(PHASES):
-        node_p, node_n = SIDES[phase]
-        plus, minus = levels("normal", phase, final[index])
-        errors.append(abs((plus - minus) - (exact[node_p] - exact[node_n])) * 1e3)
-    figures["dac_model_error_mv"] = max(errors)
-    return figures, levels, thresholds, (first, final), exact
+
+def measure_driven(env, sample, session, quiet):
+    folder = Path(env["folder"]).resolve()
+    vdd = env["vdd"]
+    bits = prbs.prbs7(DRIVEN_BITS, DRIVEN_SEED)
+    _, _, windows, stop = driven_plan(vdd)
+    start = cpu_seconds()
+    cwd = os.getcwd()
+    os.chdir(folder)
+    try:
+        gain = measure_gain(session)
+        deck = spice.render("offset_driven.sp", folder, env["header"], env["netlist"], text=driven_deck(vdd, bits))
+        session.command(f"source {deck.name}")
+        session.command(f"tran 5p {stop:.6e} 0 25p")
+        time = session.vector("time")
+        differences = {phase: session.vector(node_p) - session.vector(node_n) for phase, (node_p, node_n) in SIDES.items()}
+    finally:
+        session.log()
+        os.chdir(cwd)
+    first = {"even": 0.0, "odd": stimulus.UI}
+    levels = {config: {phase: sample.level(config, phase, ZERO_CODE) for phase in PHASES} for config in windows}
+    figures, shifts = leak_figures(time, differences, windows, levels, first)
+
+    worst_offset, worst_delta = 0.0, 0.0
+    for index in range(SAMPLE_PHASES):
+        _, final = sample.run_passes({config: shifts[config][index] for config in shifts})
+        for phase, value in sample.trimmed_mv(final).items():
+            worst_offset = max(worst_offset, abs(value))
+            delta = value - quiet[f"trimmed_{phase}_mv"]
+            if abs(delta) > abs(worst_delta):
+                worst_delta = delta
+    figures["ap_gain"] = gain
+    figures["ap_offset_mv"] = quiet["ap_out_offset_mv"] / gain
+    figures["offset_driven_mv"] = worst_offset
+    figures["offset_driven_delta_mv"] = worst_delta
+    figures["cpu_driven_s"] = cpu_seconds() - start
+    return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="offset nulling of one mismatch sample")
     parser.add_argument("--header", help="corner header while designing (signoff sets SIGNOFF_HEADER)")
     parser.add_argument("--dir", default="build/offset", help="run folder while designing")
+    parser.add_argument("--driven", action="store_true",
+                        help="also run the nulling switches with the far end transmitting; a header without "
+                             "a seed then gives the sample without mismatch")
     args = parser.parse_args(argv)
     env = lane.corner(args)
     env["header"] = str(Path(env["header"]).resolve())
     found = re.search(r"^\.options?\s+seed\s*=\s*(\d+)", Path(env["header"]).read_text(), re.M | re.I)
-    if not found:
+    if not found and not args.driven:
         raise SystemExit(f"{env['header']} sets no seed, so it draws no mismatch sample")
-    seed = found.group(1)
-    if os.environ.get("SIGNOFF_SEED") not in (None, seed):
+    seed = int(found.group(1)) if found else None
+    if os.environ.get("SIGNOFF_SEED") not in (None, str(seed)):
         raise SystemExit(f"SIGNOFF_SEED {os.environ['SIGNOFF_SEED']} differs from the header's seed {seed}")
-    figures = measure(env, int(seed))
+    figures, sample, session = measure(env, seed)
+    if args.driven:
+        figures.update(measure_driven(env, sample, session, figures))
     figures["cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -3,6 +3,7 @@ import sys
 import types
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
@@ -60,30 +61,38 @@ def test_garbled_count_fails(ones, window):
 
 
 # THRESHOLD AND RESIDUAL
-def test_bracket_from_decisions():
-    history = [(5e-3, 1), (-3e-3, 0), (2e-3, 1), (1e-3, 0)]
-    assert offset.threshold_bracket(history) == (1e-3, 2e-3)
-    assert offset.threshold_bracket(list(reversed(history))) == (1e-3, 2e-3)
-    assert offset.threshold_bracket([(1e-3, 1)]) == (None, 1e-3)
+def comparators(thresholds):
+    calls = []
+
+    def decide(probes):
+        calls.append(dict(probes))
+        return {phase: int(probes[phase] > thresholds[phase]) for phase in probes}
+    return decide, calls
 
 
-def test_decisions_both_ways_span_the_bracket():
-    history = [(1e-3, 1), (2e-3, 0), (5e-3, 1), (-4e-3, 0)]
-    assert offset.threshold_bracket(history) == (1e-3, 2e-3)
-    assert offset.threshold_bracket(list(reversed(history))) == (1e-3, 2e-3)
-    assert offset.threshold_bracket([(3e-3, 1), (3e-3, 0)]) == (3e-3, 3e-3)
+def test_bisection_known_answer_in_both_orders():
+    for thresholds in ({"even": 5.3e-3, "odd": -20.1e-3}, {"even": -20.1e-3, "odd": 5.3e-3}):
+        decide, calls = comparators(thresholds)
+        found = offset.bisect_both({"even": (-64e-3, 64e-3), "odd": (-64e-3, 64e-3)}, decide, 8)
+        assert len(calls) == 8
+        for phase in thresholds:
+            assert found[phase] == pytest.approx(thresholds[phase], abs=0.25e-3)
 
 
-def test_garbled_decision_input_fails():
+def test_bisection_moves_out_past_the_span():
+    decide, calls = comparators({"even": -90e-3, "odd": 100e-3})
+    found = offset.bisect_both({"even": (-64e-3, 64e-3), "odd": (-64e-3, 64e-3)}, decide, 8)
+    assert len(calls) == 16
+    assert found["even"] == pytest.approx(-90e-3, abs=0.5e-3)
+    assert found["odd"] == pytest.approx(100e-3, abs=0.5e-3)
+
+
+def test_bisection_garbled_fails():
+    decide, _ = comparators({"even": 1.0, "odd": 0.0})
     with pytest.raises(ValueError):
-        offset.threshold_bracket([(math.nan, 1)])
-
-
-def test_bisection_known_answer():
-    found = offset.bisect_threshold(-4e-3, 4e-3, lambda value: value > 1.3e-3, steps=10)
-    assert found == pytest.approx(1.3e-3, abs=8e-3 / 2 ** 10)
+        offset.bisect_both({"even": (-64e-3, 64e-3), "odd": (-64e-3, 64e-3)}, decide, 8)
     with pytest.raises(ValueError):
-        offset.bisect_threshold(1e-3, 1e-3, lambda value: True)
+        offset.bisect_both({"even": (1e-3, 1e-3)}, decide, 8)
 
 
 def test_residual_sign_and_unit():
@@ -102,36 +111,141 @@ def test_worst_in_both_orders():
 
 
 # FRONT END
-def front_points(gain=0.9, rout=515.0, out_offset=-20e-3):
-    quiet = {"rxp": 0.6, "rxn": 0.6, "app": 0.5 + out_offset / 2, "apn": 0.5 - out_offset / 2,
-             "sum_ep": 0.75, "sum_en": 0.76}
-    pad = dict(quiet, rxp=0.605, rxn=0.595, app=quiet["app"] + gain * 5e-3, apn=quiet["apn"] - gain * 5e-3)
+WEIGHTS = {0: 1.4e-3, 1: 3.0e-3, 2: 5.7e-3, 3: 11.9e-3, 4: 23.1e-3, 5: 47.0e-3}
+
+
+def test_sweep_plan_walks_one_bit_a_step():
+    plan = offset.sweep_plan(1.2)
+    labels = [label for label, *_ in plan]
+    for config in ("summer", "allpass"):
+        assert config in labels
+    path = [code for label, code, *_ in plan if label.startswith("normal_") and label != "normal_rout"]
+    assert path[:len(offset.BIT_PATH)] == list(offset.BIT_PATH)
+    offset.bit_weights(offset.BIT_PATH, [0.0] * len(offset.BIT_PATH))
+    assert [point[2:4] for point in plan if point[0] == "summer"] == [(1.2, 0.0)]
+    assert [point[2:4] for point in plan if point[0] == "allpass"] == [(0.0, 1.2)]
+
+
+def levels_along(path, base=-5e-3):
+    return [offset.dac_level(32, base, WEIGHTS, code) for code in path]
+
+
+def test_bit_weights_known_answer():
+    found = offset.bit_weights(offset.BIT_PATH, levels_along(offset.BIT_PATH))
+    assert found == pytest.approx(WEIGHTS)
+    assert offset.dac_level(32, -5e-3, WEIGHTS, 0) == pytest.approx(-52e-3)
+    assert offset.dac_level(32, -5e-3, WEIGHTS, 21) == pytest.approx(-5e-3 - 47.0e-3 + 1.4e-3 + 5.7e-3 + 23.1e-3)
+
+
+def test_bit_weights_garbled_fail():
+    with pytest.raises(ValueError):
+        offset.bit_weights((32, 35, 39), [0.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        offset.bit_weights((32, 33, 35), [0.0, 1.0, 2.0])
+    with pytest.raises(ValueError):
+        offset.bit_weights(offset.BIT_PATH, [0.0] * 6 + [math.nan])
+    with pytest.raises(ValueError):
+        offset.dac_level(32, 0.0, WEIGHTS, 64)
+
+
+def front_points(rout=515.0, out_offset=-2e-3):
+    points = {}
+    for code in offset.BIT_PATH + (offset.CHECK_CODE,):
+        even = offset.dac_level(32, -5e-3, WEIGHTS, code)
+        odd = offset.dac_level(32, 7e-3, WEIGHTS, code)
+        points[f"normal_{code}"] = {"sum_ep": 0.72 + even / 2, "sum_en": 0.72 - even / 2,
+                                    "sum_op": 0.72 + odd / 2, "sum_on": 0.72 - odd / 2,
+                                    "app": 0.6 + out_offset / 2, "apn": 0.6 - out_offset / 2}
+    quiet = points["normal_32"]
     moved = rout * 2 * offset.OUTPUT_CURRENT
-    output = dict(quiet, sum_ep=0.75 + moved / 2, sum_en=0.76 - moved / 2)
-    return [quiet, pad, output]
+    points["normal_rout"] = dict(quiet, sum_ep=quiet["sum_ep"] + moved / 2, sum_en=quiet["sum_en"] - moved / 2)
+    check = points[f"normal_{offset.CHECK_CODE}"]
+    points["summer"] = dict(check, sum_ep=check["sum_ep"] + 1e-3)
+    points["allpass"] = dict(check)
+    return points
 
 
 def test_front_figures_known_answer():
-    figures = offset.front_figures(front_points(), 1.2)
-    assert figures["ap_gain"] == pytest.approx(0.9)
-    assert figures["ap_out_offset_mv"] == pytest.approx(-20.0)
-    assert figures["ap_offset_mv"] == pytest.approx(-20.0 / 0.9)
+    figures, bases, weights, common = offset.front_figures(front_points())
     assert figures["summer_rout_ohm"] == pytest.approx(515.0)
+    assert figures["ap_out_offset_mv"] == pytest.approx(-2.0)
+    assert figures["untrimmed_even_mv"] == pytest.approx(-5.0)
+    assert figures["untrimmed_odd_mv"] == pytest.approx(7.0)
+    assert figures["untrimmed_short_even_mv"] == pytest.approx(-4.0)
+    assert figures["untrimmed_short_ap_odd_mv"] == pytest.approx(7.0)
+    assert figures["dac_model_error_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["dac_lsb_even_mv"] == pytest.approx(sum(WEIGHTS.values()) / 63 * 1e3)
+    assert weights["odd"] == pytest.approx(WEIGHTS)
+    assert common["even"] == pytest.approx(0.72)
 
 
 def test_front_figures_garbled_fail():
     points = front_points()
-    points[1] = dict(points[0])
+    del points["summer"]
+    with pytest.raises(KeyError):
+        offset.front_figures(points)
+    points = front_points()
+    points["normal_rout"] = dict(points["normal_32"])
     with pytest.raises(Exception):
-        offset.front_figures(points, 1.2)
-    with pytest.raises(Exception):
-        offset.front_figures(front_points(gain=50.0), 1.2)
+        offset.front_figures(points)
 
 
-def test_linear_levels():
-    found = offset.linear_levels({"sum_ep": 0.75, "sum_en": 0.76}, {"sum_ep": 0.7e-3, "sum_en": -0.8e-3}, 42)
-    assert found["sum_ep"] == pytest.approx(0.757)
-    assert found["sum_en"] == pytest.approx(0.752)
+def test_allpass_gain():
+    assert offset.allpass_gain(2e-3 + 1e-3j, -1.5e-3 - 0.75e-3j) == pytest.approx(0.75)
+    for pads, outputs in ((0j, 1e-3), (1e-3, 1.0)):
+        with pytest.raises(Exception):
+            offset.allpass_gain(pads, outputs)
+
+
+# NULLING WITH THE FAR END TRANSMITTING
+def sample_with(thresholds=(0.0, 0.0)):
+    bases = {phase: {config: (32, level) for config in ("normal", "summer", "allpass")}
+             for phase, level in (("even", -20e-3), ("odd", 12e-3))}
+    weights = {phase: {bit: 1.5e-3 * 2 ** bit for bit in range(6)} for phase in ("even", "odd")}
+    return offset.Sample(bases, weights, dict(zip(("even", "odd"), thresholds)))
+
+
+def test_passes_quiet_known_answer():
+    sample = sample_with()
+    first, final = sample.run_passes()
+    assert first == (46, 24) and final == (46, 24)
+    trimmed = sample.trimmed_mv(final)
+    assert trimmed["even"] == pytest.approx(1.0) and trimmed["odd"] == pytest.approx(0.0)
+
+
+def test_passes_follow_the_majority_of_data_samples():
+    sample = sample_with()
+    shifts = {config: {"even": np.array([3e-3, 3e-3, -30e-3]), "odd": np.array([-3e-3, -3e-3, 30e-3])}
+              for config in ("summer", "allpass")}
+    _, final = sample.run_passes(shifts)
+    trimmed = sample.trimmed_mv(final)
+    assert trimmed["even"] == pytest.approx(-2.0)
+    assert trimmed["odd"] == pytest.approx(3.0)
+
+
+def test_sampled_windows_known_answer():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.where((time // 0.5e-9) % 2 == 0, 1.0, -1.0)
+    windows = offset.sampled_windows(time, wave, 1e-9, 9e-9, 0.25e-9, 0.5e-9, phases=2)
+    assert len(windows) == 2
+    assert np.all(windows[0] == 1.0)
+    assert windows[0].size == 8
+    for garbled in ((time[::-1], wave), (time[:10], wave[:10])):
+        with pytest.raises(ValueError):
+            offset.sampled_windows(*garbled, 1e-9, 9e-9, 0.25e-9, 0.5e-9)
+
+
+def test_leak_figures_known_answer():
+    ui = offset.stimulus.UI
+    time = np.arange(0, 40e-9, 5e-12)
+    data = np.where((time // ui) % 2 == 0, 1.0, -1.0)
+    differences = {"even": -5e-3 + 4e-3 * data, "odd": 2e-3 + 1e-3 + 1e-3 * data}
+    windows = {"summer": (2e-9, 18e-9), "allpass": (22e-9, 38e-9)}
+    quiet = {config: {"even": -5e-3, "odd": 2e-3} for config in windows}
+    figures, shifts = offset.leak_figures(time, differences, windows, quiet, {"even": 0.0, "odd": ui})
+    assert figures["driven_leak_summer_pass_mv"] == pytest.approx(4.0, rel=1e-2)
+    assert figures["driven_shift_allpass_pass_mv"] == pytest.approx(1.0, abs=0.05)
+    assert len(shifts["allpass"]) == offset.SAMPLE_PHASES
 
 
 # SEED AND SESSION
