@@ -123,32 +123,35 @@ def dac_level(base_code, base_level, weights, code):
 def bisect_both(brackets, decide, steps):
     """Bisect the thresholds of both phases at once; decide(probes) gives {phase: 1 or 0} for one cycle.
 
-    A bracket whose side was never crossed is moved out by its width and searched again once."""
+    A bracket whose side was never crossed is moved out by its width and searched again once, while the
+    other phase is held at its result."""
     brackets = {phase: list(bounds) for phase, bounds in brackets.items()}
     for phase, (low, high) in brackets.items():
         if not low < high:
             raise ValueError(f"empty bracket for {phase}")
+    active = set(brackets)
     for attempt in range(2):
-        start = {phase: tuple(bounds) for phase, bounds in brackets.items()}
-        seen = {phase: set() for phase in brackets}
+        start = {phase: tuple(brackets[phase]) for phase in active}
+        seen = {phase: set() for phase in active}
         for _ in range(steps):
             probes = {phase: 0.5 * sum(bounds) for phase, bounds in brackets.items()}
             decisions = decide(probes)
-            for phase, probe in probes.items():
+            for phase in active:
                 one = bool(decisions[phase])
                 seen[phase].add(one)
-                brackets[phase][1 if one else 0] = probe
-        moved = False
+                brackets[phase][1 if one else 0] = probes[phase]
+        moved = set()
         for phase, (low, high) in start.items():
             width = high - low
             if seen[phase] == {True}:
                 brackets[phase] = [low - width, low + width / 2 ** steps]
-                moved = True
+                moved.add(phase)
             elif seen[phase] == {False}:
                 brackets[phase] = [high - width / 2 ** steps, high + width]
-                moved = True
+                moved.add(phase)
         if not moved:
             break
+        active = moved
     else:
         raise ValueError("threshold outside twice the bisection span")
     return {phase: 0.5 * sum(bounds) for phase, bounds in brackets.items()}

@@ -87,6 +87,15 @@ def test_bisection_moves_out_past_the_span():
     assert found["odd"] == pytest.approx(100e-3, abs=0.5e-3)
 
 
+def test_bisection_holds_the_settled_phase_while_the_other_moves_out():
+    for thresholds in ({"even": -90e-3, "odd": 1e-6}, {"even": 1e-6, "odd": -90e-3}):
+        decide, calls = comparators(thresholds)
+        found = offset.bisect_both({"even": (-64e-3, 64e-3), "odd": (-64e-3, 64e-3)}, decide, 8)
+        assert len(calls) == 16
+        for phase in thresholds:
+            assert found[phase] == pytest.approx(thresholds[phase], abs=0.5e-3)
+
+
 def test_bisection_garbled_fails():
     decide, _ = comparators({"even": 1.0, "odd": 0.0})
     with pytest.raises(ValueError):

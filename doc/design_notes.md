@@ -204,38 +204,95 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 
 ## Offset bench
 
-`benches/offset.py` runs the logic's two offset passes on one mismatch sample at one corner, so bench `offset` gives one run a sample. The front end (pads, termination at code 16, allpass at band 4 code 16, both summers with taps at zero, bias) is built from the blocks' ports as the lane connects them and sits behind the quiet driver and the channel. It is only solved at its operating point. The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance, measured in the same front-end run (512 ohm at tt). With the noise-free slicer every bit of a window equals its single decision, so each search step takes one clock cycle for both phases.
+`benches/offset.py` runs the logic's two offset passes on one mismatch sample at one corner, so bench `offset` gives one run a sample. The front end (pads, termination at code 16, allpass at band 4 code 16, both summers with taps at zero, bias) is built from the blocks' ports as the lane connects them and sits behind the quiet driver and the channel. Both summers take the same offset code. The front end is solved in one DC sweep, whose index sets the code, the two switch inputs and a test current into the even summer outputs:
+
+| Sweep points | Use |
+|---|---|
+| Normal configuration at codes 32, 33, 35, 39, 47, 63 and 31 | Level at code 32 and the weight of each code bit, one bit toggled a step |
+| Code 32 with 20 µA into the even outputs | Summer output resistance |
+| Code 21 | Check of the bit-weight model (`dac_model_error_mv`) |
+| Code 21 with the summers shorted, then with the allpass input switch open | Levels of the two nulling configurations |
+
+The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance from the sweep (502 Ω at tt). Both data-slicer thresholds are bisected at once at the summer's output common mode, over ±64 mV in 8 cycles, so each is known to ±0.25 mV. The logic's two passes then run against the swept levels and the two thresholds, with a noise-free slicer that decides one while the level is above its threshold.
 
 | Figure | Meaning |
 |---|---|
 | `offset_mv` | Worst magnitude of `trimmed_even_mv` and `trimmed_odd_mv` |
-| `trimmed_*_mv` | Summer output difference at the final code, no short and the allpass on the pads, less the data slicer's threshold |
+| `trimmed_*_mv` | Summer output difference at the final code in the normal configuration, less the data slicer's threshold |
 | `summer_pass_*_mv`, `allpass_pass_*_mv` | The same after each pass, in its own configuration |
 | `code_first_*`, `code_*` | Offset codes after the first and the second pass |
-| `slicer_threshold_*_mv` | Data-slicer threshold, bisected at the summer's common mode |
-| `ap_offset_mv`, `ap_gain` | Allpass output difference over its gain, referred to its input |
-| `untrimmed_*_mv` | Slicer-input offset of the summer and allpass at code 32, in each configuration |
+| `slicer_threshold_*_mv` | Data-slicer threshold at the summer's common mode |
+| `ap_out_offset_mv` | Allpass output difference at the operating point |
+| `untrimmed_*_mv` | Slicer-input offset at code 32, in each configuration |
+| `dac_lsb_*_mv`, `dac_model_error_mv` | Mean step of the offset DAC, and the model's error at code 21 |
 | `cpu_s`, `cpu_front_s`, `cpu_slicers_s` | CPU time of the sample and of its two parts |
 
-- Every full operating point of the front end takes source stepping (3 to 8 s), so the front end is solved three times (normal, summers shorted, allpass shorted) and once more at the final codes. Between them the search takes the offset DAC as linear from code 32 and a 16-LSB step. The trimmed figure comes from the exact operating point, and `dac_model_error_mv` gives its difference from the linear DAC (at most 2.7 mV, at codes near the ends).
-- ngspice restarts its generator from the header's seed at every deck it reads and draws in instance order. A second deck with the same seed gave the slicers the draws of the front end's first devices, and an `.option seed` line after the header changed nothing (identical thresholds with two seeds). The slicer deck now reads a copy of the header with the seed moved by 100003.
-- A slicer that is paused near its threshold sometimes decides both ways at one input level, because the last step of 1 LSB returns to a code already tried. The bench first failed such a sample as non-monotonic. The threshold bracket is now the span of those decisions, and `decided_both_ways_*` marks it.
-- Each new transient of the slicer deck took gmin stepping (2 to 3 s) for its operating point, and with the demux on the slicer outputs about 15 s, so the decisions run in one paused transient. The demux and the summers' tap inputs are left off the slicer outputs, and the summer's own output capacitance is not in the source.
+- The allpass input buffer now reaches the ladder and the output devices through capacitors, so its gain at DC is zero. The first run on the new allpass failed all three samples on the old gain check ("allpass gain of 2.96e-06"). The bench no longer reads a gain from the operating point, and the allpass-switch configuration gives the normal level to within a few µV, because the allpass output sees its input only through those capacitors.
+- The summer's input short (about 2 kΩ) sits across the two 300 Ω allpass loads, so it leaves about three quarters of the allpass output difference at the summer input. In sample 1 at tt the allpass output offset of -1.46 mV gives -5.23 mV at the slicer input in the normal configuration and -4.64 mV with the short closed.
+- Offset-DAC steps are nearly ideal. The bit weights give the level at code 21 to within 6 µV, and the mean step is 1.43 to 1.48 mV at tt, 1.30 to 1.45 mV at slow and 1.60 to 1.86 mV at fast.
+- We dropped the closed-loop search in the slicer transient. It took 12 cycles and then 6 to 10 cycles of bisection, at 0.8 to 1.4 s of CPU each. A noise-free slicer is fully described by its threshold, which takes 8 cycles.
 
-Run `signoff sim signoff/filpass.toml offset --corner tt --out build/offset_tt` (30 samples, schematic, quiet far end):
+Cost of the front end:
 
-| Figure at tt, 30 samples | Worst | Mean | Standard deviation |
-|---|---|---|---|
-| `offset_mv` (12 or less) | 64.0 | 28.8 | 25.0 |
-| `ap_offset_mv`, referred to the allpass input | -127.9 (range up to +82.2) | -14.9 | 47.4 |
-| `slicer_threshold_even_mv`, `slicer_threshold_odd_mv` | -87.8, -79.6 | -6.5, 0.2 | 23.3, 26.3 |
-| `untrimmed_even_mv`, normal configuration | -198.6 | -22.0 | 75.0 |
-| `untrimmed_short_even_mv`, summers shorted | -66.5 | -7.2 | 26.8 |
-| `cpu_s` | 46.9 | 39.6 | 5.0 |
+- Every full operating point of the front end hits a singular matrix on the first Newton step (at an internal node of the allpass's 1 MΩ rppd) and falls back to source stepping, about 2 to 3 s. A `.nodeset` of every node from a first solution solves it in 0.5 to 0.9 s. That needs the deck to be read again (3.3 s), so the bench doesn't do it. Nodesets on the allpass and vtt nodes alone did not avoid the stepping. The sweep therefore has a single operating point.
+- Jumps of the switch inputs converge in 10 to 20 iterations. Ramps through the inverters' thresholds took 100 to 150 iterations a point. Toggling bit 4 or 5 takes about 100 iterations, or source stepping, because the node of a large DAC branch that is switched off must fall to ground. A 0.1 nS shunt on every node (`rshunt=1e10`) cut the bit path from about 950 to 460 iterations and moved the levels by less than 3 µV.
+- The slicer deck's operating point takes gmin stepping (1.3 s). A nodeset of all 209 nodes solves it in 0.05 s, but it must include the latches' internal nodes. The transient uses the lane deck's relaxed tolerances with a 50 ps step cap, which is 0.65 s a cycle at tt instead of 1.6 s.
+- The allpass gain needs an AC analysis with its own operating point (about 3 s). Only the run with the far end transmitting makes it (0.746 at tt, 0.535 at slow, see below).
 
-- 12 of the 30 samples meet the row. In 25 samples at least one phase ends at code 0 or 63, because the offset DAC spans about 48 mV at the slicer input while the allpass alone puts about 70 mV rms there (its input-referred spread times its gain of about 1.0 and the summer's 1.5), and the data slicer adds about 25 mV rms of its own. The samples whose codes stay inside the range end within 1.3 to 2.2 mV, where the linear DAC of the search can leave the code one step from the best one.
-- The allpass spread was not split by device. Its state ladder is built of minimum-length inverter cells whose diode and crossed cells nearly cancel each other's conductance, which raises the gain from their offsets to the output, so that is where we would look first. For the StrongARM, the kit's threshold coefficient gives about 11 mV rms for its two input pairs alone, so the latch adds the larger part of its 25 mV.
-- A sample costs 30 to 47 CPU s (front end 7 to 13 s, slicers 21 to 34 s), more than the 20 s that were set for it. About 8 s of it is spent reading the two decks and solving the two first operating points.
+Runs `signoff sim signoff/filpass.toml offset --corner tt --out build/offset_tt` and the same at slow (build/offset_slow), 30 samples each, schematic, quiet far end:
+
+| Figure, 30 samples | tt worst | tt mean | tt sigma | slow worst | slow mean | slow sigma |
+|---|---|---|---|---|---|---|
+| `offset_mv` (12 or less) | 3.19 | 1.10 | 0.62 | 7.56 | 1.43 | 1.68 |
+| `ap_out_offset_mv` | 17.40 | 4.75 | 6.75 | 16.43 | 3.39 | 5.95 |
+| `ap_offset_mv`, referred to the allpass input with the gain of sample 1 | 23.3 | 6.4 | 9.0 | 30.7 | 6.3 | 11.1 |
+| `slicer_threshold_even_mv` | 25.75 | -2.08 | 12.90 | -26.75 | -2.35 | 13.78 |
+| `slicer_threshold_odd_mv` | 57.75 | 1.53 | 19.58 | -48.25 | -0.61 | 17.85 |
+| `untrimmed_even_mv`, normal configuration | 34.86 | 7.07 | 13.58 | 21.48 | 4.18 | 10.54 |
+| `untrimmed_odd_mv`, normal configuration | 34.32 | 9.28 | 11.98 | 29.10 | 6.20 | 9.24 |
+| `cpu_s` | 31.8 | 24.2 | 3.6 | 23.2 | 16.6 | 2.6 |
+
+The slow column holds 29 samples from the run and sample 15 run again on its own header after a fix (below), which gave 1.21 mV.
+
+- Every sample of both runs meets the row, and the trimmed offsets within the DAC range stay within 1.6 mV. Four runs (tt samples 11 and 28, slow samples 10 and 28) end the odd phase at code 0 with 0.8 to 7.6 mV left. The trim spans about ±46 mV at tt and ±42 mV at slow, while the summer and allpass (about 12 mV rms) and the data slicer (13 to 20 mV rms) together put about 20 mV rms at the slicer input. Three sigma of that is beyond the range, so 30 samples pass with little margin until the StrongARM's threshold spread comes down.
+- The allpass output offset now comes from its output stage alone, 6.8 mV rms at tt against about 47 mV rms before. Its mean of +4.8 mV over 30 samples is about four standard errors from zero, so part of it is likely systematic. No run without mismatch was made to check.
+- Slow sample 15 first failed with "threshold outside twice the bisection span". Its odd threshold is 64.25 mV, just past the first span, and on the second search the even phase, already within 0.5 mV, saw only ones and was taken for out of range too. Only the phase that moves out is now searched again.
+- fast was run on two samples only (above). A 30-sample run there costs about 12 minutes on one core.
+
+Runs `make offset-driven` (build/offset_driven, samples 1 and 2 of each corner, schematic):
+
+| Corner | `offset_mv` | `slicer_threshold_even_mv` | `slicer_threshold_odd_mv` | `cpu_front_s` | `cpu_slicers_s` | `cpu_s` |
+|---|---|---|---|---|---|---|
+| tt | 0.85, 1.00 | 5.75, 15.25 | -4.25, -4.75 | 10.8, 18.1 | 10.7, 8.6 | 21.5, 26.7 |
+| slow | 1.24, 1.33 | 5.25, 16.25 | -1.75, -3.75 | 8.2, 8.5 | 7.8, 7.7 | 16.0, 16.2 |
+| fast | 1.59, 2.07 | -0.25, 14.25 | -6.25, -7.25 | 13.3, 15.0 | 9.5, 9.4 | 22.8, 24.3 |
+
+Each cell gives sample 1, then sample 2.
+
+- A sample costs 16 to 27 CPU s here, more than the 20 s that were set for it. The spread at one corner comes mostly from load on the shared machine. The front end is the larger part: 3.3 s reading the deck, 2 to 3 s of source stepping and 4 to 8 s for the ten points.
+
+### Far end transmitting
+
+`benches/offset.py --driven` runs the quiet sample, and then a 41 ns transient of the same front end at code 32 with the bench driver sending PRBS7 (seed 0110101) through the channel. The summers are shorted for the first half and the allpass input switch is open for the second, as in the two passes. Each pass is read 6 ns after its switch moves, and the slicer-input samples every second UI are taken at 8 instants across the UI. The logic's passes are then run again with those samples added to the swept levels, so a step decides by the majority of its window, and the worst result over the 8 instants is kept.
+
+| Figure | Meaning |
+|---|---|
+| `driven_leak_*_pass_mv` | Peak far-end data amplitude at a data-slicer input during the pass, about its own mean |
+| `driven_shift_*_pass_mv` | Mean of the pass's window less the quiet level |
+| `offset_driven_mv` | Worst trimmed offset with the driven samples, over both phases and the 8 instants |
+| `offset_driven_delta_mv` | Largest change of a trimmed offset against the quiet run |
+
+| Corner | Summer pass leak (mV) | Allpass pass leak (mV) | Allpass pass shift (mV) | `offset_mv` quiet | `offset_driven_mv` | `offset_driven_delta_mv` | `ap_gain` | `ap_offset_mv` | `cpu_driven_s` |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 223.0 | 0.06 | 3.64 | 0.85 | 10.98 | -11.83 | 0.746 | -1.95 | 61.4 |
+| slow | 167.1 | 0.08 | 3.32 | 1.24 | 10.18 | -10.72 | 0.535 | -2.75 | 55.3 |
+| fast | 261.4 | 0.19 | 3.81 | 1.59 | 5.18 | -6.17 | 0.961 | -1.50 | 56.3 |
+
+These are schematic figures of mismatch sample 1, with the allpass gain at 200 MHz.
+
+- The summer short leaves most of the data at the slicer (223 mV peak at tt), so the first pass follows the majority of the data bits in its window rather than the offset. The change of 6 to 12 mV matches 4 to 8 codes, which is what is left when the first pass ends more than 31 codes (the reach of the second pass) from the right code. The run doesn't print the driven codes, so this reading is not confirmed. The trimmed offset stays within the 12 mV row, but only just at tt and slow. With a long, balanced window the first pass would wander near the middle instead, and it would still not measure the summer.
+- With the allpass input switch open, the data at the slicer is below 0.1 mV. The mean of that pass sits 3.3 to 3.6 mV from the quiet level. We take this for the tail of the disturbance from the first pass in the allpass's 2 µs coupling networks, which the 41 ns run doesn't wait out. The logic's windows are longer, so this figure is an upper bound.
+- The driven part costs 55 to 61 CPU s a corner, and a whole driven run 75 to 82 s. That is above the 60 s at which it would be its own bench entry, so it stays a make target. It uses mismatch sample 1 of each corner. Signoff takes two samples at least, so the target also runs sample 2 in the quiet bench.
 
 ## Termination calibration
 
