@@ -1,6 +1,6 @@
 # Filpass
 
-Filpass is one NRZ receive lane at 1.6 Gb/s for the host-side electrical interface of an optical module, in SG13G2 CMOS at 1.2 V. It takes a differential signal at its pads and delivers 8-bit words at 200 MHz, which the training logic packs into 16-bit words at 100 MHz. The forward equaliser is a third-order gm-C allpass built from pseudo-differential inverter transconductors. It reshapes the phase of the channel's pulse to remove precursor ISI without boosting noise. A half-rate decision-feedback equaliser with three taps, the first one direct, cancels the postcursors.
+Filpass is one NRZ receive lane at 1.6 Gb/s for the host-side electrical interface of an optical module, in SG13G2 CMOS at 1.2 V. It takes a differential signal at its pads and delivers 8-bit words at 200 MHz, which the training logic packs into 16-bit words at 100 MHz. The forward equaliser is a third-order gm-C allpass built from pseudo-differential NMOS transconductors behind a PMOS input buffer. It reshapes the phase of the channel's pulse to remove precursor ISI without boosting noise. A half-rate decision-feedback equaliser with three taps, the first one direct, cancels the postcursors.
 
 ```
                  bench driver (50 ohm/side, 1.8 Vppd open circuit, 60 ps)       clk800p/n (50 ohm/side, 60 ps)
@@ -79,7 +79,7 @@ Bench `lane` then runs the whole transistor lane on the trained codes with the b
 - `checker_errors` and `checker_bits`, the words sent through the RTL packer and PRBS7 checker in Icarus;
 - `latency_ui`, from the start of a bit at the driver to the word clock edge that presents it in bit 0 of a word, and `cpu_s_per_bit`.
 
-Termination and both offsets stay at their nominal codes on the transistors (16, 32 and 32), because the transistor replica and the offset mismatch bench are not built yet. The logic's own termination search and offset passes run on the model, which has no mismatch.
+The termination code of the lane is the one that the logic's search finds on the transistor replica at the same corner (printed as `code_t`). Both offsets stay at code 32 in the lane, which has no mismatch. The offset nulling on mismatched transistors is bench `offset`.
 
 ## Lane ports
 
@@ -87,7 +87,7 @@ Termination and both offsets stay at their nominal codes on the transistors (16,
 |---|---|---|
 | rxp, rxn | input | Data from the channel, common mode at vtt (the link is AC coupled) |
 | clk800p, clk800n | input | Half-rate clock from the bench. The even slicers sample on the rising edge of clk800p, the odd ones on its falling edge |
-| t0..t4 | input | Termination trim, higher code lower resistance, 50 ohm at code 16 at typical |
+| t0..t4 | input | Termination trim, higher code lower resistance, set by calibration against rext |
 | ap0..ap4, gm0..gm2 | input | Allpass capacitor code (higher code, lower pole frequency) and gm band |
 | tap1_0..5, tap2_0..5, tap3_0..5 | input | DFE taps, shared by both phases (0 to 180, 120 and 80 mV at the slicer input) |
 | dlev0..5 | input | Error-slicer level, about 6.4 mV per step |
@@ -97,10 +97,10 @@ Termination and both offsets stay at their nominal codes on the transistors (16,
 | err0, err1 | output | err0 is the even error decision taken at the same clock edge as w0, err1 the odd one of w1. An error bit is 1 when the slicer input was above +dLev |
 | clk200 | output | Word clock. Outputs change after its rising edge and are stable from 1 ns after it to the next one |
 | rst | input | Reset of the word-clock dividers, active high. The lane bench holds it high for 2 ns |
-| rext, cal_clk, cal_out | analog, input, output | Termination calibration pins (reference resistor of 500 ohm to ground, comparator strobe and decision), not yet connected inside |
+| rext, cal_clk, cal_out | analog, input, output | Termination calibration: reference resistor of 500 ohm to ground, comparator strobe, and the decision (1 while the replica is above rext/10) |
 | vdd, vss | supply | 1.2 V +-5 % |
 
-The termination replica and its comparator behind rext, cal_clk and cal_out come with the calibration work.
+The termination replica (`circuits/term_replica.spice`) is one side at ten times the resistance, returned to vtt. Its drop and the drop of a matched current in rext are sampled onto capacitors, moved to ground and compared by a preamplifier, a gain stage and a latch on every cal_clk strobe.
 
 ## Training logic
 
