@@ -3,6 +3,8 @@
 .include @CELLS@
 
 .param vcm=0.625
+.csparam supply={vdd}
+.csparam vcm={vcm}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 'vdd'
@@ -16,141 +18,159 @@ xbias nbias vdd_bias vss bias
 xwb nbias vss cparasitic c=50f
 
 * INPUTS
-vcm cm 0 'vcm'
-vip inp cm dc 0 ac 0.5
-vin cm inn dc 0 ac 0.5
-vcmq cmq 0 'vcm'
+* Both sides sit at the common mode, except in the input-short case, which puts 20 mV across the
+* inputs behind 1 kohm per side. The control block sets the sources and the resistors.
+vshp shsp 0 'vcm'
+vshn shsn 0 'vcm'
+rshp shsp inp 1m
+rshn shsn inn 1m
 
-* ALL TAPS AT FULL SCALE, DECISIONS 1 THEN 0
-xfs1 inp inn fs1p fs1n hi lo hi lo hi lo
-+ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi lo nbias vdd_sum vss summer
-xfs0 cmq cmq fs0p fs0n lo hi lo hi lo hi
-+ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi lo nbias vdd vss summer
+* DECISIONS AND CODES
+* One summer takes every configuration in turn, so the control block sets these sources.
+vd1p d1p 0 0
+vd1n d1n 0 0
+vd2p d2p 0 0
+vd2n d2n 0 0
+vd3p d3p 0 0
+vd3n d3n 0 0
+vtap1_0 tap1_0 0 0
+vtap1_1 tap1_1 0 0
+vtap1_2 tap1_2 0 0
+vtap1_3 tap1_3 0 0
+vtap1_4 tap1_4 0 0
+vtap1_5 tap1_5 0 0
+vtap2_0 tap2_0 0 0
+vtap2_1 tap2_1 0 0
+vtap2_2 tap2_2 0 0
+vtap2_3 tap2_3 0 0
+vtap2_4 tap2_4 0 0
+vtap2_5 tap2_5 0 0
+vtap3_0 tap3_0 0 0
+vtap3_1 tap3_1 0 0
+vtap3_2 tap3_2 0 0
+vtap3_3 tap3_3 0 0
+vtap3_4 tap3_4 0 0
+vtap3_5 tap3_5 0 0
+vofs_0 ofs0 0 0
+vofs_1 ofs1 0 0
+vofs_2 ofs2 0 0
+vofs_3 ofs3 0 0
+vofs_4 ofs4 0 0
+vofs_5 ofs5 0 0
+vshort short 0 0
 
-* ONE TAP AT FULL SCALE
-xt1a cmq cmq t1ap t1an hi lo hi lo hi lo
-+ hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xt1b cmq cmq t1bp t1bn lo hi lo hi lo hi
-+ hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xt2a cmq cmq t2ap t2an hi lo hi lo hi lo
-+ lo lo lo lo lo lo hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xt2b cmq cmq t2bp t2bn lo hi lo hi lo hi
-+ lo lo lo lo lo lo hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xt3a cmq cmq t3ap t3an hi lo hi lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi lo lo lo lo lo hi lo nbias vdd vss summer
-xt3b cmq cmq t3bp t3bn lo hi lo hi lo hi
-+ lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi lo lo lo lo lo hi lo nbias vdd vss summer
+xsum inp inn outp outn d1p d1n d2p d2n d3p d3n
++ tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5
++ tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 ofs0 ofs1 ofs2 ofs3 ofs4 ofs5 short nbias vdd_sum vss summer
 
-* TAP 1 AT CODES 31 AND 32
-xc31a cmq cmq c31ap c31an hi lo hi lo hi lo
-+ hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xc31b cmq cmq c31bp c31bn lo hi lo hi lo hi
-+ hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xc32a cmq cmq c32ap c32an hi lo hi lo hi lo
-+ lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xc32b cmq cmq c32bp c32bn lo hi lo hi lo hi
-+ lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-
-* OFFSET CODES 0, 31, 32 AND 63, TAPS AT CODE 0
-xo0 cmq cmq o0p o0n hi lo hi lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo nbias vdd vss summer
-xo31 cmq cmq o31p o31n hi lo hi lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi lo lo nbias vdd vss summer
-xo32 cmq cmq o32p o32n hi lo hi lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi lo nbias vdd vss summer
-xo63 cmq cmq o63p o63n hi lo hi lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi hi hi hi hi lo nbias vdd vss summer
-
-* INPUT SHORT, 20 MV AT THE INPUTS BEHIND 1 KOHM PER SIDE
-vshp shsp 0 'vcm+0.01'
-vshn shsn 0 'vcm-0.01'
-rshp shsp shp 1k
-rshn shsn shn 1k
-xsh shp shn shop shon hi lo hi lo hi lo
-+ lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo hi hi nbias vdd vss summer
-
-* SLICER LOADS
+* SLICER LOAD
 * The data and error slicers of one phase, as in the lane, held in precharge with their clock low
 * through 50 ohm; their reference inputs sit at the summer output common mode.
 vslref slref 0 '0.6*vdd'
 rslck slck 0 50
-.subckt slicer_load p n ref clk vdd
-xsd p n ref ref clk dq dqb vdd 0 strongarm
-xse p n ref ref clk eq eqb vdd 0 strongarm
-xwp p 0 cparasitic c=15f ; wiring
-xwn n 0 cparasitic c=15f
-.ends slicer_load
-xlfs1 fs1p fs1n slref slck vdd slicer_load
-xlfs0 fs0p fs0n slref slck vdd slicer_load
-xlt1a t1ap t1an slref slck vdd slicer_load
-xlt1b t1bp t1bn slref slck vdd slicer_load
-xlt2a t2ap t2an slref slck vdd slicer_load
-xlt2b t2bp t2bn slref slck vdd slicer_load
-xlt3a t3ap t3an slref slck vdd slicer_load
-xlt3b t3bp t3bn slref slck vdd slicer_load
-xlo0 o0p o0n slref slck vdd slicer_load
-xlo31 o31p o31n slref slck vdd slicer_load
-xlo32 o32p o32n slref slck vdd slicer_load
-xlsh shop shon slref slck vdd slicer_load
-xlc31a c31ap c31an slref slck vdd slicer_load
-xlc31b c31bp c31bn slref slck vdd slicer_load
-xlc32a c32ap c32an slref slck vdd slicer_load
-xlc32b c32bp c32bn slref slck vdd slicer_load
-xlo63 o63p o63n slref slck vdd slicer_load
+xsd outp outn slref slref slck dq dqb vdd 0 strongarm
+xse outp outn slref slref slck eq eqb vdd 0 strongarm
+xwp outp 0 cparasitic c=15f ; wiring
+xwn outn 0 cparasitic c=15f
 
-* DLEV AT CODES 0, 1 AND 63
-xlev0 lo lo lo lo lo lo l0p l0n l0c nbias vdd_lev vss dlev
-xlev1 hi lo lo lo lo lo l1p l1n l1c nbias vdd vss dlev
-xlev63 hi hi hi hi hi hi l63p l63n l63c nbias vdd vss dlev
+* DLEV
+vlev_0 dl0 0 0
+vlev_1 dl1 0 0
+vlev_2 dl2 0 0
+vlev_3 dl3 0 0
+vlev_4 dl4 0 0
+vlev_5 dl5 0 0
+xlev dl0 dl1 dl2 dl3 dl4 dl5 lp ln lc nbias vdd_lev vss dlev
 
 * REFERENCE LOADS
-.subckt reference_load p n c
-xgp p 0 cparasitic c=16f ; two StrongARM reference gates
-xgn n 0 cparasitic c=16f
-xgc c 0 cparasitic c=32f ; four data-slicer reference gates
-xwp p 0 cparasitic c=30f ; wiring
-xwn n 0 cparasitic c=30f
-xwc c 0 cparasitic c=30f
-.ends reference_load
-xll0 l0p l0n l0c reference_load
-xll1 l1p l1n l1c reference_load
-xll63 l63p l63n l63c reference_load
+xgp lp 0 cparasitic c=16f ; two StrongARM reference gates
+xgn ln 0 cparasitic c=16f
+xgc lc 0 cparasitic c=32f ; four data-slicer reference gates
+xlwp lp 0 cparasitic c=30f ; wiring
+xlwn ln 0 cparasitic c=30f
+xlwc lc 0 cparasitic c=30f
 
 .control
-op
-let out_cm_v = (v(fs1p)+v(fs1n))/2
-let in_cm_v = v(cm)
-let tail_v = v(xfs1.sp)
-let tap1_fs_mv = 1000*((v(t1bp)-v(t1bn))-(v(t1ap)-v(t1an)))/2
-let tap2_fs_mv = 1000*((v(t2bp)-v(t2bn))-(v(t2ap)-v(t2an)))/2
-let tap3_fs_mv = 1000*((v(t3bp)-v(t3bn))-(v(t3ap)-v(t3an)))/2
-let taps_fs_mv = 1000*((v(fs0p)-v(fs0n))-(v(fs1p)-v(fs1n)))/2
+set num_threads=1
+
+* CONFIGURATIONS
+* One operating point each, in plots op1 to op17:
+*   1 fs1, 2 fs0   every tap at full scale, decisions 1 then 0
+*   3 to 8         one tap at full scale (taps 1, 2, 3), decisions 1 then 0
+*   9 to 12        tap 1 at codes 31 and 32, decisions 1 then 0
+*   13 to 16       offset codes 0, 31, 32 and 63, taps at code 0
+*   17             input short on, 20 mV at the inputs
+* The dLev runs at code 0 in op1, code 1 in op2 and code 63 in op3. It shares only the bias gates
+* with the summer, so its figures don't depend on the summer configuration.
+compose decision values 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1
+compose tap1 values 63 63 63 63 0 0 0 0 31 31 32 32 0 0 0 0 0
+compose tap2 values 63 63 0 0 63 63 0 0 0 0 0 0 0 0 0 0 0
+compose tap3 values 63 63 0 0 0 0 63 63 0 0 0 0 0 0 0 0 0
+compose ofs values 32 32 32 32 32 32 32 32 32 32 32 32 0 31 32 63 32
+compose lev values 0 1 63 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+let k = 0
+while k < 17
+  let high = supply*decision[k]
+  let low = supply - high
+  foreach pin d1 d2 d3
+    alter v{$pin}p dc = $&high
+    alter v{$pin}n dc = $&low
+  end
+  foreach bus tap1 tap2 tap3 ofs lev
+    let code = {$bus}[k]
+    foreach bit 0 1 2 3 4 5
+      let bit_v = supply*(code - 2*floor(code/2))
+      let code = floor(code/2)
+      alter v{$bus}_$bit dc = $&bit_v
+    end
+  end
+  let short_v = supply*(k eq 16)
+  let input_v = vcm + 0.01*(k eq 16)
+  let input_n = vcm - 0.01*(k eq 16)
+  let series_r = 1e-3 + 1e3*(k eq 16)
+  alter vshort dc = $&short_v
+  alter vshp dc = $&input_v
+  alter vshn dc = $&input_n
+  alter rshp = $&series_r
+  alter rshn = $&series_r
+  op
+  let k = k + 1
+end
+
+* FIGURES
+let out_cm_v = (op1.v(outp)+op1.v(outn))/2
+let in_cm_v = op1.v(inp)
+let tail_v = op1.v(xsum.sp)
+let tap1_fs_mv = 1000*((op4.v(outp)-op4.v(outn))-(op3.v(outp)-op3.v(outn)))/2
+let tap2_fs_mv = 1000*((op6.v(outp)-op6.v(outn))-(op5.v(outp)-op5.v(outn)))/2
+let tap3_fs_mv = 1000*((op8.v(outp)-op8.v(outn))-(op7.v(outp)-op7.v(outn)))/2
+let taps_fs_mv = 1000*((op2.v(outp)-op2.v(outn))-(op1.v(outp)-op1.v(outn)))/2
 let tap1_lsb_mv = tap1_fs_mv/63
 let tap2_lsb_mv = tap2_fs_mv/63
 let tap3_lsb_mv = tap3_fs_mv/63
-let ofs_lsb_mv = 1000*((v(o63p)-v(o63n))-(v(o0p)-v(o0n)))/63
-let ofs_zero_mv = 1000*(v(o32p)-v(o32n))
-let ofs_min_mv = 1000*(v(o0p)-v(o0n))
-let ofs_max_mv = 1000*(v(o63p)-v(o63n))
-let zero_cm_v = (v(o32p)+v(o32n))/2
-let short_residual_mv = 1000*(v(shp)-v(shn))
-let tap1_dnl_lsb = 1000*((v(c32bp)-v(c32bn))-(v(c32ap)-v(c32an))-(v(c31bp)-v(c31bn))+(v(c31ap)-v(c31an)))/2/tap1_lsb_mv-1
-let ofs_dnl_lsb = 1000*((v(o32p)-v(o32n))-(v(o31p)-v(o31n)))/ofs_lsb_mv-1
-let dlev_lsb_mv = 1000*((v(l63p)-v(l63n))-(v(l0p)-v(l0n)))/63
-let dlev_fs_mv = 1000*(v(l63p)-v(l63n))
-let dlev_zero_mv = 1000*(v(l0p)-v(l0n))
-let dlev_dnl0_lsb = 1000*((v(l1p)-v(l1n))-(v(l0p)-v(l0n)))/dlev_lsb_mv-1
-let dlev_cm_v = v(l0c)
-let dlev_cm_shift_mv = 1000*(v(l63c)-v(l0c))
-let dlev_cm_offset_mv = 1000*(v(l0c)-out_cm_v)
-let summer_power_mw = 1000*v(vdd)*i(vsum)
-let bias_power_mw = 1000*v(vdd)*i(vbias)
-let dlev_power_mw = 1000*v(vdd)*i(vlev)
+let ofs_lsb_mv = 1000*((op16.v(outp)-op16.v(outn))-(op13.v(outp)-op13.v(outn)))/63
+let ofs_zero_mv = 1000*(op15.v(outp)-op15.v(outn))
+let ofs_min_mv = 1000*(op13.v(outp)-op13.v(outn))
+let ofs_max_mv = 1000*(op16.v(outp)-op16.v(outn))
+let zero_cm_v = (op15.v(outp)+op15.v(outn))/2
+let short_residual_mv = 1000*(op17.v(inp)-op17.v(inn))
+let tap1_dnl_lsb = 1000*((op12.v(outp)-op12.v(outn))-(op11.v(outp)-op11.v(outn))-(op10.v(outp)-op10.v(outn))+(op9.v(outp)-op9.v(outn)))/2/tap1_lsb_mv-1
+let ofs_dnl_lsb = 1000*((op15.v(outp)-op15.v(outn))-(op14.v(outp)-op14.v(outn)))/ofs_lsb_mv-1
+let dlev_lsb_mv = 1000*((op3.v(lp)-op3.v(ln))-(op1.v(lp)-op1.v(ln)))/63
+let dlev_fs_mv = 1000*(op3.v(lp)-op3.v(ln))
+let dlev_zero_mv = 1000*(op1.v(lp)-op1.v(ln))
+let dlev_dnl0_lsb = 1000*((op2.v(lp)-op2.v(ln))-(op1.v(lp)-op1.v(ln)))/dlev_lsb_mv-1
+let dlev_cm_v = op1.v(lc)
+let dlev_cm_shift_mv = 1000*(op3.v(lc)-op1.v(lc))
+let dlev_cm_offset_mv = 1000*(op1.v(lc)-out_cm_v)
+let summer_power_mw = 1000*op1.v(vdd)*op1.i(vsum)
+let bias_power_mw = 1000*op1.v(vdd)*op1.i(vbias)
+let dlev_power_mw = 1000*op1.v(vdd)*op1.i(vlev)
 let dac_bias_power_mw = bias_power_mw+dlev_power_mw
-let summer_current_ma = 1000*i(vsum)
-let dlev_current_ua = 1e6*i(vlev)
-let bias_current_ua = 1e6*i(vbias)
-let nbias_v = v(nbias)
+let summer_current_ma = 1000*op1.i(vsum)
+let dlev_current_ua = 1e6*op1.i(vlev)
+let bias_current_ua = 1e6*op1.i(vbias)
+let nbias_v = op1.v(nbias)
 print out_cm_v in_cm_v tail_v zero_cm_v nbias_v
 print tap1_fs_mv tap2_fs_mv tap3_fs_mv taps_fs_mv tap1_lsb_mv tap2_lsb_mv tap3_lsb_mv
 print tap1_dnl_lsb short_residual_mv
