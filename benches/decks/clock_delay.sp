@@ -130,7 +130,7 @@ let buffer_delay = $buffer
 * series 1. A step ahead of the sampling instant is decided at that edge, a later one only at the
 * next edge, so q read as the next ck_e edge rises tells which side the step time lies on. Probes 0
 * and 1 are the ends of a bracket from 300 ps before to 600 ps after the crossing plus the ck_e delay,
-* and ten halvings follow (0.9 ps). At ss, 1.14 V, -40 C a step 300 ps after ck_e still turns the
+* and nine halvings follow (1.8 ps). At ss, 1.14 V, -40 C a step 300 ps after ck_e still turns the
 * decision, so the bracket reaches well past the edge. Every probe is printed with a flag that is 1 when the step was early. A last run
 * at the final midpoint gives the lag from the start of the source step to the zero crossing at the
 * slicer input, so the instant is referred to the pins.
@@ -147,7 +147,7 @@ foreach series 0 1
   set low = "$&low_v"
   set high = "$&high_v"
   let probe = 0
-  while probe < 13
+  while probe < 12
     let start_v = ($low + $high)/2
     if probe eq 0
       let start_v = low_v
@@ -155,7 +155,7 @@ foreach series 0 1
     if probe eq 1
       let start_v = high_v
     end
-    if probe lt 12
+    if probe lt 11
       alter @vdatap[pulse] = [ $&before $&after $&start_v 100p 100p 5n 10n ]
       alter @vdatan[pulse] = [ $&before_n $&after_n $&start_v 100p 100p 5n 10n ]
       tran 10p $read

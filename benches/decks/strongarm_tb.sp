@@ -144,7 +144,9 @@ destroy all
 * slicer, series 1 and 2 the error slicer with the level DAC at codes 16 and 48. The bracket of
 * the summer input is set from the DAC level that the operating point gives. Every probe prints the
 * slicer input differential (mV) and a flag that is 1 when the slicer's output stayed low, and the
-* threshold is taken from that table.
+* threshold is taken from that table. Eight halvings leave 0.4 mV and 0.6 mV of bracket at typical for
+* series 0 and 1, and series 2 with its wider bracket keeps ten. A 10 ps step in the probes moved
+* the code-48 threshold by 1.7 mV, so they keep 5 ps.
 foreach series 0 1 2
   let code = 16 + 32*($series eq 2)
   if $series eq 2
@@ -165,8 +167,9 @@ foreach series 0 1 2
   set bracket_low = "$&low_v"
   set bracket_high = "$&high_v"
   destroy all
+  let probes = 10 + 2*($series eq 2)
   let probe = 0
-  while probe < 12
+  while probe < probes
     let input_v = ($low + $high)/2
     if probe eq 0
       let input_v = $bracket_low
