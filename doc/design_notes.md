@@ -122,6 +122,24 @@ Tolerance: every figure within 1 % or within 2 ps and 0.5 mV of the run before. 
 
 At slow the same decks (with KLU) took 272 CPU s. At fast the allpass sweep took 48 s because 32 of its 257 operating points still fell back to gmin stepping, and the run stopped at summer_tb with KLU. The fast corner has not been run since, and no slow or fast run was made before the changes.
 
+A second round took the summer, slicer, clock and demux decks of the blocks bench from about 730 to about 520 CPU s at typical (one run of each deck with the corner header and the cells from circuits/, on a loaded machine).
+
+| Deck | Before (CPU s) | After (CPU s) | Change |
+|---|---|---|---|
+| summer_tb | 158 | 16 | one summer with its two real slicers takes all 17 configurations in turn, one operating point each |
+| summer_step | 9 | 9 | none |
+| summer_sweep | 4 | 4 | none |
+| strongarm_tb | 253 | 208 | 32 threshold probes instead of 36 |
+| clock_tb | 37 | 37 | none |
+| clock_delay | 221 | 197 | 22 sampling-instant probes instead of 24 |
+| demux_tb | 49 | 49 | none |
+| Total | 731 | 520 | |
+
+- summer_tb held 17 summers and 34 StrongARMs in one operating point. The summer, its dLev and their loads are now one copy each, and the control block sets the decision, code and input-short sources before each of 17 operating points. Every figure agrees with the old deck to 0.07 % or 4 µV.
+- Every operating point of the StrongARM deck falls back to gmin stepping (41 of 41 at typical) and costs about 1.3 s, so about a fifth of the deck is spent there. A nodeset that lets direct Newton converge was not found in this round.
+- A 10 ps step in the threshold probes flipped a probe 3 mV from the code-48 threshold and moved that threshold by 1.7 mV, so the probes keep 5 ps.
+- Tolerance at typical: the largest changes were clock_delay_ps (137.60 to 138.00 ps), error_zero_mv (+0.12 mV), slicer_offset_mv (-0.04 mV) and error_threshold_low_mv (+0.08 mV). The decks are still far over the 3 CPU min a corner that CI can afford. strongarm_tb and clock_delay are bisections of about 1.3 s of operating point plus 3 to 6 s of transient a probe.
+
 ## Allpass loop and code headroom
 
 The row on allpass code headroom (at least one code from either end after adaptation) is not met. Three loop designs were tried on the typical model, each reviewed or run, and none leaves the code inside the range, because the allpass of this lane adds precursor at every code.
