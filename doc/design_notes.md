@@ -135,7 +135,7 @@ A second round took the summer, slicer, clock and demux decks of the blocks benc
 | demux_tb | 49 | 49 | none |
 | Total | 731 | 520 | |
 
-- summer_tb held 17 summers and 34 StrongARMs in one operating point. The summer, its dLev and their loads are now one copy each, and the control block sets the decision, code and input-short sources before each of 17 operating points. Every figure agrees with the old deck to 0.07 % or 4 µV.
+- summer_tb held 17 summers and 34 StrongARMs in one operating point. The summer, its dLev and their loads are now one copy each, and the control block sets the decision, code and input-short sources before each of 17 operating points. Every figure agrees with the old deck to 0.07 % or 4 µV at typical. At ss, 1.14 V, -40 C the deck took 26 CPU s against 191 s, with every figure within 2 µV of the old deck.
 - Every operating point of the StrongARM deck falls back to gmin stepping (41 of 41 at typical) and costs about 1.3 s, so about a fifth of the deck is spent there. A nodeset that lets direct Newton converge was not found in this round.
 - A 10 ps step in the threshold probes flipped a probe 3 mV from the code-48 threshold and moved that threshold by 1.7 mV, so the probes keep 5 ps.
 - Tolerance at typical: the largest changes were clock_delay_ps (137.60 to 138.00 ps), error_zero_mv (+0.12 mV), slicer_offset_mv (-0.04 mV) and error_threshold_low_mv (+0.08 mV). The decks are still far over the 3 CPU min a corner that CI can afford. strongarm_tb and clock_delay are bisections that cost about 5 to 8 CPU s a probe, operating point included.
