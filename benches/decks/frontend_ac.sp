@@ -60,6 +60,18 @@ xwn n 0 cparasitic c=15f
 xle sum_ep sum_en slicer_load
 xlo sum_op sum_on slicer_load
 
+* OPERATING POINT START
+* Without a start the termination's gate buffers and the allpass loops send both operating points into
+* gmin stepping, about 700 iterations each. The allpass values are those of band 4 at tt.
+.param term0=@T0@ term1=@T1@ term2=@T2@ term3=@T3@ term4=@T4@
+.nodeset v(xterm.gate_p0)={term0} v(xterm.gate_p0_b)={vdd-term0} v(xterm.gate_n0)={term0} v(xterm.gate_n0_b)={vdd-term0}
+.nodeset v(xterm.gate_p1)={term1} v(xterm.gate_p1_b)={vdd-term1} v(xterm.gate_n1)={term1} v(xterm.gate_n1_b)={vdd-term1}
+.nodeset v(xterm.gate_p2)={term2} v(xterm.gate_p2_b)={vdd-term2} v(xterm.gate_n2)={term2} v(xterm.gate_n2_b)={vdd-term2}
+.nodeset v(xterm.gate_p3)={term3} v(xterm.gate_p3_b)={vdd-term3} v(xterm.gate_n3)={term3} v(xterm.gate_n3_b)={vdd-term3}
+.nodeset v(xterm.gate_p4)={term4} v(xterm.gate_p4_b)={vdd-term4} v(xterm.gate_n4)={term4} v(xterm.gate_n4_b)={vdd-term4}
+.nodeset v(xap.vpb)=0.500 v(xap.vbn)=0.426 v(xap.vj)=0.584 v(vtt)=0.366 v(xap.vk3)=0.590
+.nodeset v(xap.vo)=0.475 v(xap.vc)=0.635 v(app)=0.635 v(apn)=0.635
+
 .control
 set num_threads=1
 set wr_singlescale
