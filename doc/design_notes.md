@@ -122,6 +122,39 @@ Tolerance: every figure within 1 % or within 2 ps and 0.5 mV of the run before. 
 
 At slow the same decks (with KLU) took 272 CPU s. At fast the allpass sweep took 48 s because 32 of its 257 operating points still fell back to gmin stepping, and the run stopped at summer_tb with KLU. The fast corner has not been run since, and no slow or fast run was made before the changes.
 
+### Allpass, front-end and termination decks after the allpass redesign
+
+The new allpass has no vgm rail, so its nodeset went with the old core, and every operating point of the band sweep fell back to gmin stepping again (about 300 iterations each, 257 times). We timed each deck at typical before and after, one run at a time beside other jobs on the machine, so a deck that did not change still moves by up to 20 % (term_cal, term_trim).
+
+| Deck | Before (CPU s) | After (CPU s) | Change |
+|---|---|---|---|
+| pad_cin | 2.2 | 2.7 | none |
+| termination_tb | 13.5 | 11.6 | nodesets on the switch gates of every code |
+| frontend_ac | 20.6 | 11.5 | nodesets on the termination gates at the deck's code and on the allpass loops |
+| allpass_bands_ac | 101.1 | 11.9 | nodesets on the allpass bias and common-mode loops |
+| allpass_tran | 30.2 | 5.4 | 50 ps step cap instead of 10 ps, allpass nodesets |
+| term_vtt | 3.0 | 3.0 | none |
+| term_cal | 33.5 | 27.1 | none |
+| term_trim | 2.2 | 1.5 | none |
+| Total | 206 | 75 | |
+
+- The allpass operating point needs a start on nine nodes (vpb, vbn, vj, vtt, vk3, vo, vc and both outputs). With the band 4 values at tt, every band converges directly in 10 to 30 iterations at tt, slow_cold and fast_hot_low. Fewer nodes were slower (vpb, vj, vk3 and vo alone gave 20 to 25 iterations, and without vbn, vk3 and vc about 60).
+- Direct Newton does not find the termination's switch gates from zero even with 500 iterations (itl1), and source stepping costs as much as gmin stepping. Each termination's gates now start at its code's levels. In frontend_ac the allpass and the termination both need their start, and either alone still falls back to gmin stepping.
+- The large-signal transient took its 10 ps step from the output grid. A 50 ps cap (200 points a period at 100 MHz) moves the harmonic figures by less than 0.1 %, and linearize still samples every 10 ps.
+- term_cal spends its time in five 72 ns transients at a 50 ps step (about 7400 time points). A 200 ps step flipped the decision at code 8 from three high strobes to three low ones at tt and ended the search at code 6 instead of 9, so the step stays. A variant that skips the third strobe when the first two agree saved only 7 s, because a split vote runs the whole 72 ns again, and it was not kept.
+
+At tt every figure of these decks is within 0.07 % of the run before (ap_thd_pct 12.846 to 12.838 %, the largest), the 256 allpass responses within 0.012 % in magnitude and 0.053 degree, and the front-end, summer and load arrays within 0.003 %. The termination table is unchanged.
+
+We ran the same decks before and after at slow_cold and fast_hot_low (term_vtt, term_cal and term_trim did not change and were run after only). All eight decks took 75 CPU s at tt, 116 s at slow_cold and 100 s at fast_hot_low after the changes.
+
+| Corner | Largest figure change | Allpass responses | Sweep before / after (CPU s) | Front end before / after (CPU s) |
+|---|---|---|---|---|
+| slow_cold | ap_thd_pct 16.964 to 16.933 % (0.18 %) | unchanged | 213 / 18 | 24 / 30 |
+| fast_hot_low | ap_thd_pct 7.744 to 7.739 % (0.06 %) | 0.048 %, 0.013 degree | 16 / 21 | 13 / 13 |
+
+- At fast_hot_low the allpass converged directly without a start (about 15 iterations per operating point), and the typical values cost it about 9 more, so the sweep there is a few seconds slower.
+- At slow_cold frontend_ac still falls back to gmin stepping at both operating points. It converges in 6 iterations only when the bias block and both summers also start at their own slow_cold levels, and the start inside the summer (ntail, cmd, ctail, tail and its outputs) does not reach it. We left this deck at that cost rather than carry a start for the bias and summer nodes in it.
+
 ## Allpass loop and code headroom
 
 The row on allpass code headroom (at least one code from either end after adaptation) is not met. Three loop designs were tried on the typical model, each reviewed or run, and none leaves the code inside the range, because the allpass of this lane adds precursor at every code.
