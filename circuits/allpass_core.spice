@@ -45,24 +45,26 @@ xrin in vj vss rhigh w=0.5u l=340u b=0
 
 * STATE LADDER
 * At 30 uA/um a cell's gm moves by about 1 % over +-100 mV per side, against 8 % at half that density.
-* The cross pairs leave x1 and x2 a gain of 6 to 60 over the corners, see the notes.
-xg12 x2p x2n x1n x1p vss gm_cell width=2.6 ; x2 to x1, crossed, x1 scaled to the x3 swing
+* The cross pairs leave x1 and x2 a gain of 6 to 60 over the corners, see the notes. x2 runs at half
+* its natural swing (cells into x2 halved, cells out of x2 doubled), because near the pole it swung
+* +-240 mV per side and cut off xg32, which broke the x3 null at 600 MHz.
+xg12 x2p x2n x1n x1p vss gm_cell width=5.2 ; x2 to x1, crossed, x1 scaled to the x3 swing
 xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
 xg12c x1p x1n x1n x1p vss gm_cell width=3.84 ; cross pair, 1.11 of the diode, see the notes
-xp1p x1p vpb vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=7
-xp1n x1n vpb vdd vdd sg13_lv_pmos w=29.6u l=0.5u ng=7
-xg21 x1p x1n x2p x2n vss gm_cell width=11.14 ; x1 to x2
-xg23 x3p x3n x2n x2p vss gm_cell width=13.96 ; x3 to x2, crossed
+xp1p x1p vpb vdd vdd sg13_lv_pmos w=37.3u l=0.5u ng=9
+xp1n x1n vpb vdd vdd sg13_lv_pmos w=37.3u l=0.5u ng=9
+xg21 x1p x1n x2p x2n vss gm_cell width=5.57 ; x1 to x2, half scale
+xg23 x3p x3n x2n x2p vss gm_cell width=6.98 ; x3 to x2, crossed, half scale
 xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
-xg23c x2p x2n x2n x2p vss gm_cell width=12.49 ; cross pair, 1.235 of the diode
-xp2p x2p vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
-xp2n x2n vpb vdd vdd sg13_lv_pmos w=142.4u l=0.5u ng=36
-xg32 x2p x2n x3p x3n vss gm_cell width=13.96 ; x2 to x3
+xg23c x2p x2n x2n x2p vss gm_cell width=12.2 ; cross pair, 1.207 of the diode, for the lower drain loss on x2
+xp2p x2p vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
+xp2n x2n vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
+xg32 x2p x2n x3p x3n vss gm_cell width=27.92 ; x2 to x3, double scale
 xgin ip in x3p x3n vss gm_cell width=21.7 ; input into x3, x3 swings about 0.7 of bp at DC
 xg32d x3p x3n x3p x3n vss gm_cell width=22.4 ; diode, the damping
 xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
-xp3p x3p vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
-xp3n x3n vpb vdd vdd sg13_lv_pmos w=201.4u l=0.5u ng=50
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=243u l=0.5u ng=61
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=243u l=0.5u ng=61
 
 * X3 COMMON MODE
 * The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the

@@ -496,3 +496,16 @@ Design failures and attempts:
 19. The buffer node (bp) lost 1.1 dB at 800 MHz at tt. It carries about 265 fF, most of it the plate capacitance of the 1700 µm rppd bias resistors seen through the 2 pF couplings, which also divided the signal by 0.93. With rhigh on all six coupled gates the bp loss fell to 0.45 dB and the in-band gain rose by 0.9 dB at tt (1.08 dB flatness at tt over codes 0, 16 and 31 of bands 0, 4 and 7), but fast_hot_low went from 1.96 to 2.16 dB, worst at code 31 of band 7. The op plate capacitance, seen by x3 through its coupling, had been part of the x3 path's shape. The x3 output gates are back on rppd, which gives 1.76 dB there.
 20. With the 0.53·vdd reference the output common mode sat at 0.556 V at fast_hot_low, 52 mV under the reference. The loop amplifier's output had reached its tail node (0.27 V against 0.18 V), and the 100 µm output PMOS still needed 0.87 V of gate drive for 2.5 mA. At 160 µm the loop holds the output within 5 mV of vref.
 21. An NMOS diode on one reference unit alone as the reference gave 0.40 to 0.47 V over the corners at 4 µm (high at ss, low at ff), and its spread would scale with any divider up to 0.625 V. A resistive mix of 0.35 vdd and 0.5 of the diode (rhigh, 97, 68 and 225 µm) cancels most of the supply's spread and gives 0.613 to 0.644 V.
+22. A 400 mV sine at 600 MHz (band 4, code 16, summer load, allpass_tran.sp retimed, schematic) came out 4.6 dB under the 40 mV one at tt (THD 21 %) and 6.1 dB under at fast (THD 31 %). Probing every node showed that the feedthrough gates stayed on (fp no lower than 0.44 V at fast). The fault was x2, which peaks near the pole and swung ±240 mV per side, down to 0.20 V at fast. That cut off one half of xg32, so x2 no longer cancelled the input current into x3, and x3 rose to 3.5 (tt) and 2 (fast) times its scaled small-signal value. The x3 path then took back most of the feedthrough at the output. x2 now runs at half scale, with xg21 and xg23 halved, xg12 and xg32 doubled, and the x1, x2 and x3 PMOS sources resized to hold the node densities. The lower drain loss on x2 raised the pole Q (1.9 dB flatness at tt), so the x2 cross pair went from 1.235 to 1.207 of its diode. A third scale (x2 at 0.35) gave 1.8 dB flatness at tt, and 0.7 left 1.6 dB of compression at tt, so both were dropped. The table gives large-signal gain against small-signal gain (both referred to the pins) and the THD of the 400 mV output after the change (/tmp runs, not kept).
+
+| Corner | 600 MHz small / large | 600 MHz compression (dB), THD (%) | 100 MHz small / large | 100 MHz compression (dB), THD (%) |
+|---|---|---|---|---|
+| tt | 0.730 / 0.708 | 0.27, 3.3 | 0.643 / 0.558 | 1.24, 12.6 |
+| slow | 0.503 / 0.475 | 0.50, 3.5 | 0.458 / 0.416 | 0.83, 7.2 |
+| fast | 0.914 / 0.874 | 0.39, 1.2 | 0.825 / 0.583 | 3.00, 26.8 |
+| slow_cold | 0.680 / 0.596 | 1.15, 17.5 | 0.612 / 0.471 | 2.27, 17.9 |
+| fast_hot_low | 0.548 / 0.499 | 0.82, 2.2 | 0.447 / 0.370 | 1.64, 8.4 |
+
+The band sweep (allpass_bands_ac.sp through filpass.allpass, 48 Ω and 170 fF) gave ratio 2.18, step 4.03 %, flatness 0.81 dB and -3.2 / -3.5 / -4.0 dB in bands 0, 4 and 7 at tt (1.02 dB flatness before), and ratio 2.08, step 3.81 %, flatness 0.62 dB and -1.0 / -1.5 / -1.9 dB at fast (0.63 dB before). The output common mode stays at 0.635 V (tt) and 0.641 V (fast), and the power at band 4 is 16.5 and 17.9 mW. The sweep was not run at slow, slow_cold or fast_hot_low on this sizing.
+
+At 100 MHz the compression is still too large at fast (3.0 dB, 3.5 dB before the change) and slow_cold. There x3 and x1 carry most of the signal and x3 swings down to 0.23 V at fast, so the damping diode on x3 and xgo run out of overdrive. A lower x3 scale with a wider xgo is the likely fix and was not tried. At slow_cold the 600 MHz THD also stays at 17 %, and its cause was not probed.
