@@ -183,6 +183,8 @@ The row on allpass code headroom (at least one code from either end after adapta
 
 The best figure is 0 LSB at every corner. The headroom can only come from the allpass itself: its range must include the code where h(-2) changes sign at the h(-1) null, which needs less dispersion at the low end of the range (higher pole frequencies) or a pole placement that delays the upper band more than the lower one. This goes with the allpass redesign for the crossed corners.
 
+The allpass was then redesigned on NMOS-input cells with the poles placed for an h(-2) null inside the range (fc/fr about 2, Q about 0.9, design notes, allpass across the range), and the allpass vote was flipped, because with that placement the null near 0.5 GHz is stable only when the code falls on a positive h(-2). The blocks bench then rests the code inside the range at every corner: headroom 4 to 11 LSB at tt, slow and fast (build/pre_blocks) and 2 and 14 LSB at ff, 1.14 V, 105 °C and ss, 1.14 V, -40 °C (build/pre_cross), with no end flag. The logic bench's cases now put a second precursor on either side of the null: -10 mV moves the null below band 4 and training steps down to band 1, -40 mV rails at code 31 of band 0, and +10 mV rails at code 0 of band 7.
+
 ## Lane cost
 
 The whole transistor lane cost 6.65 CPU s per simulated bit at typical (reference run of the lane bench, 300 UI), and it must cost at most 2.5 s at every corner. Device evaluation is most of it, so we cut both the number of transistors and the number of solver iterations.
@@ -542,3 +544,24 @@ Design failures and attempts:
 The band sweep (allpass_bands_ac.sp through filpass.allpass, 48 Ω and 170 fF) gave ratio 2.18, step 4.03 %, flatness 0.81 dB and -3.2 / -3.5 / -4.0 dB in bands 0, 4 and 7 at tt (1.02 dB flatness before), and ratio 2.08, step 3.81 %, flatness 0.62 dB and -1.0 / -1.5 / -1.9 dB at fast (0.63 dB before). The output common mode stays at 0.635 V (tt) and 0.641 V (fast), and the power at band 4 is 16.5 and 17.9 mW. The sweep was not run at slow, slow_cold or fast_hot_low on this sizing.
 
 At 100 MHz the compression is still too large at fast (3.0 dB, 3.5 dB before the change) and slow_cold. There x3 and x1 carry most of the signal and x3 swings down to 0.23 V at fast, so the damping diode on x3 and xgo run out of overdrive. A lower x3 scale with a wider xgo is the likely fix and was not tried. At slow_cold the 600 MHz THD also stays at 17 %, and its cause was not probed.
+
+## Crossed corners and passives
+
+Bench `blocks` runs at the two crossings of crossings.limits.toml (ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C, `make crossings`) and, outside CI, at tt with the resistors and capacitors at opposite corners (`make passives`). Before the repairs of this round the first lane's blocks failed at ss, 1.14 V, -40 °C as the design review records in cases 17 to 23: the allpass starved and turned low-pass, the termination could not reach 53.5 ohm, the clock buffer and slicer took 562 and 574 ps, the demux found no operating point, and at ff, 1.14 V, 105 °C the summer's output common mode fell to 0.51 V.
+
+After the repairs (schematic, build/pre_cross, the allpass before its last x2 rescaling, and allpass_bands_ac.sp on the final allpass for the flatness):
+
+| Row | ss, 1.14 V, -40 °C | ff, 1.14 V, 105 °C | Limit |
+|---|---|---|---|
+| Termination per side after calibration (ohm) | 50.94 (code 20) | 50.63 (code 2) | 46.5 to 53.5 |
+| Allpass tuning ratio | 2.27 | 2.02 | 2.0 or more |
+| Largest allpass step (%) | 4.30 | 4.22 | 5 or less |
+| Allpass flatness, final allpass (dB) | 1.22 | 1.30 | 1.0 or less |
+| Allpass code headroom after training (LSB) | 14 | 2 | 1 or more |
+| Training time (µs) | 51.35 | 62.19 | 100 or less |
+| Input capacitance per side (fF) | 181.7 | 196.7 | 200 (channel model) |
+
+- The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. It is listed in signoff/pending.
+- The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
+
+With the passives apart (build/passives), res bcs with cap wcs ran through: termination 51.8 ohm range top at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, input 209 fF per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending.
