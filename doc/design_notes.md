@@ -564,4 +564,4 @@ After the repairs (schematic, build/pre_cross, the allpass before its last x2 re
 - The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. It is listed in signoff/pending.
 - The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
 
-With the passives apart (build/passives), res bcs with cap wcs ran through: termination 51.8 ohm range top at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, input 209 fF per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending.
+With the passives apart (build/passives, the allpass before its last x2 rescaling), res bcs with cap wcs ran through: termination 51.19 ohm per side at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, code headroom 6 LSB at code 25 of band 4, training 51.35 µs and 209 fF of input capacitance per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending.
