@@ -142,10 +142,10 @@ def test_normal_case_passes_and_each_fault_fails():
     assert failed("normal", result) == ["no code wrapped"]
 
 
-def test_normal_case_needs_the_allpass_inside_and_band_4():
+def test_normal_case_needs_the_allpass_inside():
     result = normal_result()
-    result["codes"].update(gm=3)
-    assert failed("normal", result) == ["gm band unchanged"]
+    result["codes"].update(gm=1)
+    assert failed("normal", result) == []
     for code in (0, 31):
         result["codes"].update(gm=4, ap=code)
         assert failed("normal", result) == ["allpass inside 1..30"]

@@ -100,8 +100,7 @@ def case_checks(case, result):
     h2 = result.get("model", {}).get("h", {}).get("-2")
     nulled = (f"h(-2) within {H2_NULL_MV} mV of zero", h2 is not None and abs(h2) <= H2_NULL_MV)
     if case == "normal":
-        return completes(result) + trained_like_the_model(result) + [
-            ("allpass inside 1..30", 1 <= codes["ap"] <= 30), ("gm band unchanged", codes["gm"] == 4), nulled]
+        return completes(result) + trained_like_the_model(result) + [("allpass inside 1..30", 1 <= codes["ap"] <= 30), nulled]
     if case == "precursor":
         # less second precursor moves the null to lower poles, below band 4 at its top code
         return completes(result) + trained_like_the_model(result) + [

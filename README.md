@@ -141,12 +141,12 @@ Training starts at reset release (or a restart written to CONTROL) and walks thr
 - **Offsets.** Both summers are searched at once, ofs_e on the even bits w0, w2, w4, w6 and ofs_o on the odd bits. At each trial the data bits of a window are counted after 8 words of settling, and a majority of ones (offset above zero) moves the code down, otherwise up, by 16, 8, 4, 2, 1 and 1. The first pass starts at 32 and counts 1024 bits a slicer per trial. The second pass starts at the first result and counts 384 bits, so the code then also nulls the allpass offset.
 - **Votes.** An error sample is used only when its data bit is 1, and e is +1 when the slicer input was above +dLev. The phase moves with e(n)·d(n+1), the allpass with e(n)·d(n+2), tap k with e(n)·d(n-k) and dLev with e(n). err0 pairs with w0 and err1 with w1, so d(n+1) and d(n+2) are w1 and w2 for err0 and w2 and w3 for err1, all in the same word, while d(n-1), d(n-2) and d(n-3) may come from the previous word. Each engine sums the net vote of a word into a 4-bit pre-counter that starts at 8. Eight net votes one way step the 6-bit counter and restart the pre-counter. The counter saturates at 31 for the allpass and at 63 for the taps and dLev. A freeze bit holds counter and pre-counter.
 - **Phase.** A positive e(n)·d(n+1) is a positive h(-1), a sampling instant too late, so the phase code falls, and the loop rests where h(-1) is zero. Between two cursor switches h(-1) rises with the phase across a whole UI (-36 to +194 mV at band 4 code 16 on the nominal model, about 6 mV a code near the null), and the only other sign change, at the cursor switch, pushes the loop away. The phase counter is circular and wraps modulo 64, because a null one UI away is the same instant with the two slicers swapped. The loop starts at phase 0 in the acquire step, so no coarse search is needed.
-- **Allpass.** A positive e(n)·d(n+2) is a positive h(-2), too little dispersion, so the code (lower pole frequency) rises, and the loop rests where h(-2) is zero. The counter steps at most once in 64 words (320 ns), so the phase loop can follow the delay that each code step brings (up to 1.2 phase codes a code in band 0).
+- **Allpass.** A positive e(n)·d(n+2) is a positive h(-2), poles too low, so the code falls (higher pole frequency), and the loop rests where h(-2) falls through zero with rising pole frequency. The counter steps at most once in 64 words (320 ns), so the phase loop can follow the delay that each code step brings.
 - **Signal detection.** At the end of the acquire step a dLev under 6 codes (about 38 mV) means no signal at the far end. The no_signal flag is set and training halts in the acquire step.
 - **Band watch.** The allpass code is watched through the adapt step. When it has rested for 2 µs within one code of an end, the gm band steps (code near 31: band down, code near 0: band up, since a higher gm raises the pole frequency and a higher code lowers it). A step down restarts the code at 16, which gives about the delay that code 31 gave one band higher, while a step up keeps the code, because the bands differ little at code 0. The histogram restarts, and dLev, the taps and the phase keep their values. The band never reverses its direction within one training run and stops at 0 and 7.
 - **Allpass freeze.** From 6 µs into the adapt step the allpass code is sampled every 8 words into the histogram. When it holds 256 samples (10.24 µs), the code freezes at the most visited bin (the lower code on a tie). A code frozen at 0 or 31 sets the ap_end flag. If the histogram is not full at the adapt time-out, the code freezes at its most visited bin so far, STATUS names the adapt step and training goes on.
 - **Phase freeze.** The histogram then restarts on the phase, sampled every 8 words, and the phase freezes at its most visited code after 256 samples. A time-out freezes it at the partial histogram, names the phase step in STATUS and goes on.
-- **Allpass at an end.** When h(-2) has no null inside the range of any band, training still completes with the code at the end that comes nearest and the ap_end flag, and STATUS stays none. On the nominal model h(-2) is negative at every code of every band at the h(-1) null (-1.8 mV at code 0 to -21.5 mV at code 31 in band 4), so the code falls to 0, the band steps up to 7, and training ends at band 7 code 0 with ap_end set. This is the best eye of that model and a property of the present allpass, not a failure of the logic.
+- **Allpass at an end.** When h(-2) has no null inside the range of any band, training still completes with the code at the end that comes nearest and the ap_end flag, and STATUS stays none. The allpass places its poles so that the stable null lies inside the range of band 4 at tt, slow and ss, 1.14 V, -40 °C, and inside band 3 or 2 at the fast corners, which training reaches by stepping down.
 - **Words and PRBS7.** word16 carries two 8-bit words, with w0 of the older word in bit 0 and bits in time order, and word16_valid marks each new word at 100 MHz. The checker locks after two clean self-consistent words (b[i] = b[i-6] xor b[i-7], all-zero words excluded), then runs its own register and counts each wrong bit once. Four words in a row with 4 or more errors drop the lock. CONTROL.loopback checks the generator's own output.
 
 Training uses PRBS15 from the far end. With PRBS7 the pull on the allpass near code 0 is weak and of the wrong sign on the nominal model as it stood before it took the allpass limit (linear model), because the short pattern ties a(n+2) to products of other symbols that the sign of the error sees. Over about 40000 error samples on ones at the h(-1) null with the taps at the pulse, E[sign(e)·d(n+2)] at code 0 is +0.013 (band 4) and +0.020 (band 7) with PRBS7, against -0.032 and -0.016 with PRBS15.
