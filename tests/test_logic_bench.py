@@ -156,6 +156,8 @@ def test_normal_case_needs_the_allpass_inside():
 def test_trained_codes_are_held_against_the_model():
     assert failed("normal", with_model(normal_result(), null_distance=2.5)) == \
         ["phase within 2 codes of the h(-1) null"]
+    assert failed("normal", with_model(normal_result(), null_distance=None)) == \
+        ["phase within 2 codes of the h(-1) null"]
     # three LSB of tap1 is 8.64 mV, either side
     assert failed("normal", with_model(normal_result(), trained_1=132.7 + 8.5)) == []
     assert failed("normal", with_model(normal_result(), trained_1=132.7 + 8.8)) == ["tap1 within 3 LSB of h1"]

@@ -96,8 +96,13 @@ def model_figures(corner, codes, lane):
     band, code, phase = codes["gm"], codes["ap"], codes["phase"]
     taps = reference.effective_taps(corner, band, code, phase, pattern=lane.get("pattern", "prbs15"),
                                     precursor_mv=lane.get("precursor_mv", 0.0))
+    # no h(-1) null at the trained codes is a failed check, not a crash of the training run
+    try:
+        distance = round(reference.null_distance(corner, band, code, phase), 3)
+    except ValueError:
+        distance = None
     return {
-        "null_distance": round(reference.null_distance(corner, band, code, phase), 3),
+        "null_distance": distance,
         "h": {str(k): round(value, 2) for k, value in sorted(taps.items())},
         "trained": {"0": round(corner.dlev_mv(codes["dlev"]), 2),
                     **{str(k): round(codes[f"tap{k}"] * corner.tap_lsb_mv[k - 1], 2) for k in (1, 2, 3)}},

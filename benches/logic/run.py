@@ -86,7 +86,8 @@ def trained_like_the_model(result):
         return key in h and key in trained and key in lsb and abs(trained[key] - h[key]) <= steps * lsb[key]
 
     return [
-        ("phase within 2 codes of the h(-1) null", model.get("null_distance", 99.0) <= NULL_CODES),
+        ("phase within 2 codes of the h(-1) null",
+         model.get("null_distance") is not None and model["null_distance"] <= NULL_CODES),
         *[(f"tap{k} within {TAP_LSBS} LSB of h{k}", near(str(k), TAP_LSBS)) for k in (1, 2, 3)],
         (f"dLev within {DLEV_LSBS} LSB of h0", near("0", DLEV_LSBS)),
         ("PRBS7 checker locked", prbs.get("locked") is True),
@@ -190,7 +191,8 @@ def main(argv=None):
             model = result["model"]
             pairs = ", ".join(f"{name} {model['trained'][key]:.1f}/{model['h'][key]:.1f}"
                               for name, key in (("dLev", "0"), ("tap1", "1"), ("tap2", "2"), ("tap3", "3")))
-            print(f"  model at the trained codes: phase {model['null_distance']:.2f} codes from the h(-1) null, "
+            distance = "no" if model["null_distance"] is None else f"{model['null_distance']:.2f}"
+            print(f"  model at the trained codes: phase {distance} codes from the h(-1) null, "
                   f"h(-1) {model['h']['-1']:.1f} mV, h(-2) {model['h']['-2']:.1f} mV; trained/model mV {pairs}")
         if "prbs7" in result:
             print(f"  PRBS7 on the trained codes: {result['prbs7']}")
