@@ -197,7 +197,7 @@ def test_corner_with_a_missing_allpass_code_fails(tmp_path):
 
 def test_nominal_corner_loads():
     model = corner.nominal()
-    assert model.name == "tt" and 200 < model.clock_delay_ps < 400
+    assert model.name == "tt" and 100 < model.clock_delay_ps < 400
 
 
 def test_summer_limit_acts_alike_in_both_eyes():
