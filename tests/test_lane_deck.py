@@ -62,7 +62,7 @@ def test_solver_options_and_step_cap():
     options = [line for line in text.splitlines() if line.startswith(".options")]
     assert len(options) == 1 and "klu" in options[0].split() and "method=gear" in options[0]
     assert "gminsteps=0" in options[0].split()
-    assert re.search(r"^tran 5p \S+ 0 25p$", text, re.M)
+    assert re.search(r"^tran 5p \S+ 0 20p$", text, re.M)
 
 
 def test_unterminated_source_raises(monkeypatch):

@@ -233,6 +233,8 @@ Failures met on the way:
 - The demux bench at ss, 1.14 V, -40 C ended its operating point in NaN with Sparse for the same reason, as the leakage there is far smaller. The bench now sets `rshunt=1e12` too, and every deck that includes `tspc_flipflop` must do the same.
 - Raising the cap to 25 ps without the B-sources gave 3 % fewer iterations and twice the rejected time points, because the restarts after each breakpoint still set the step count.
 
+With the new clock path and the NMOS-cell allpass, the lane deck at fast stopped at 71.5 ns with a time step too small at clk800p (25 ps cap). The same deck with a 20 ps cap, or with trtol 7, ran through, and the 20 ps cap was taken because it was the faster of the two on that deck.
+
 ## Clock path, slicer and demux across the range
 
 At ss, 1.14 V, -40 C the first lane's clock buffer took 562 ps and its StrongARM resolved in 574 ps. The clock-delay bench then walked out of its fixed 1.3 to 1.9 ns bracket, the tap-1 loop could not close in a UI, and the demux bench had no reset to give its dividers a defined state. Figures below are schematic, from the slicer, demux and tap-1 loop decks run directly with the corner headers (not through `signoff`), and are tagged with the run folder.
