@@ -157,19 +157,20 @@ Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typica
 
 | Case | Lane model | Outcome |
 |---|---|---|
-| normal | PRBS15, rext 500 ohm | done, status none, flag ap_end, gm band 7, allpass at code 1 or below |
-| precursor | precursor_mv = +10 | done, status none, no flag, gm band 4, allpass inside 2..29, h(-2) within 3 mV of zero |
-| precursor_high | precursor_mv = +40 | done, status none, flag ap_end, gm band stepped down to 0, allpass at 31 |
+| normal | PRBS15, rext 500 ohm | done, status none, no flag, allpass inside 1..30, h(-2) within 3 mV of zero |
+| precursor | precursor_mv = -10 | done, status none, no flag, gm band stepped down, allpass inside 1..30, h(-2) within 3 mV of zero |
+| precursor_high | precursor_mv = -40 | done, status none, flag ap_end, gm band stepped down to 0, allpass at 31 |
+| precursor_plus | precursor_mv = +10 | done, status none, flag ap_end, gm band stepped up to 7, allpass at code 1 or below |
 | prbs7 | PRBS7 training traffic | done, status none, no flag but ap_end |
-| rext_high | rext 800 ohm | done, status termination, flags term_bottom and ap_end, t = 16 |
-| rext_low | rext 300 ohm | done, status termination, flags term_top and ap_end, t = 16 |
+| rext_high | rext 800 ohm | done, status termination, flag term_bottom, t = 16 |
+| rext_low | rext 300 ohm | done, status termination, flag term_top, t = 16 |
 | comparator_stuck_0 | comparator_stuck=0 | as rext_high |
 | comparator_stuck_1 | comparator_stuck=1 | as rext_low |
 | no_signal | pattern=None | halt, status acquire, flag no_signal |
 
-The option precursor_mv of the lane model adds a fixed second precursor (precursor_mv times a(n+2), in mV at the slicer input) to every sample. At +10 mV the h(-2) null lies inside band 4, and at +40 mV no code of any band nulls it. The normal case shows the optimum beyond the bottom of the range. The allpass flag in the termination and comparator cases comes from the nominal model, as in the normal case.
+The option precursor_mv of the lane model adds a fixed second precursor (precursor_mv times a(n+2), in mV at the slicer input) to every sample. A negative one moves the h(-2) null to lower pole frequencies and a positive one to higher ones, so the cases put the optimum inside a lower band and beyond either end of the range.
 
-On the nominal typical model every case ends as listed (`signoff sim signoff/filpass.toml logic --corner tt`: failures = 0, unknown_outputs = 0, train_us = 62.75, 90 CPU s for the whole bench). The normal case ends at band 7 code 0 with phase 9, 0.56 codes from the h(-1) null (h(-1) = 1.8 mV), taps 38, 23 and 18 (110, 44 and 23 mV against the model's sign-sign rest point of 111, 43 and 22 mV) and dLev 32 (205 against 199 mV), and PRBS7 runs on those codes without error (4736 bits compared). The precursor case rests at band 4 code 22, where h(-2) is -0.8 mV. The precursor_high case takes longest (72.27 µs), because the band steps four times and the code climbs from 16 to 31 after each step. With PRBS7 traffic the allpass stops at band 4 code 7, where its pull fades, and no flag is raised.
+On the nominal typical model of the present allpass (`logic` bench, RTL and model) ten cases end as listed and the precursor case does not: failures = 3, unknown_outputs = 0, train_us = 69.43, 109 CPU s for the whole bench. The normal case steps the band down from 4 to 1 and freezes the allpass at code 25, where h(-2) is -0.9 mV, with phase 21, 0.41 codes from the h(-1) null, taps 27, 15 and 12 (86, 32 and 17 mV against the model's sign-sign rest point of 87, 30 and 17 mV) and dLev 21 (146 against 147 mV), and PRBS7 runs on those codes without error (4736 bits compared). In the precursor case -10 mV moves the null below the range of band 0, so the code rails at 31 of band 0 with ap_end, and that miss stands in `signoff/pending`.
 
 | Step | Used in the normal case (µs) | Time-out (µs) |
 |---|---|---|
@@ -178,11 +179,11 @@ On the nominal typical model every case ends as listed (`signoff sim signoff/fil
 | offset_summer | 7.95 | 12 |
 | offset_allpass | 3.20 | 4 |
 | acquire | 3.95 | 4 |
-| adapt | 28.00 | 48 |
+| adapt | 34.70 | 48 |
 | phase | 10.55 | 12 |
 | taps | 5.00 | 5 |
 | freeze | 1.00 | 1 |
-| total | 62.75 | 90 |
+| total | 69.43 | 90 |
 
 ![Training at typical](doc/plots/training_tt.png)
 
@@ -228,7 +229,7 @@ The channel is the project's own model and no compliance with a standard is clai
 
 ## Sign-off
 
-The project is judged by `signoff`, a tool that it needs and does not contain. `signoff run signoff/filpass.toml` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits, which stand in `signoff/filpass.limits.toml` (a copy of the locked file, never edited). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet.
+The project is judged by `signoff`, a tool that it needs and does not contain. `signoff run signoff/filpass.toml` runs the project's benches at the typical, slow and fast corners and holds each figure to the specification's limits, which stand in `signoff/filpass.limits.toml` (a copy of the locked file, never edited). Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which is the one list of what is not met or not built yet. `signoff run signoff/crossings.toml` runs bench `blocks` at ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C against the block rows of `signoff/crossings.limits.toml`.
 
 ## Setting up and running
 
@@ -251,8 +252,13 @@ The Makefile builds a Python virtual environment in `.venv` from `requirements.t
 | `make plots` | the channel loss, the eye and the margin scan in `doc/plots/` from the last `make lane` run (`LANE_RUN=` names another run folder) |
 | `make logic` | the logic bench around the nominal model, which also redraws `doc/plots/training_tt.png` |
 | `make offset` | the offset bench on its 30 mismatch samples at typical (`benches/offset.py`, design notes, offset bench) |
+| `make offset-driven` | the offset bench on one sample per corner with the far end transmitting during nulling |
+| `make crossings` | bench `blocks` at the two crossings of `signoff/crossings.toml` |
+| `make passives` | bench `blocks` at tt with the resistors and capacitors at opposite corners (`benches/corners/passives.toml`), outside CI |
+| `.venv/bin/python benches/checks.py termination\|allpass` | short own checks at typical that two fault entries run: the termination calibrated on the replica, and the allpass range at band 4 |
 
 ## Documents
 
 - `doc/design_review.rst`: faults found in the plan, their fixes and the runs that cover them.
+- `doc/review/`: the two reviewed plans of the allpass change, their reviews and the decks that the reviews ran.
 - `doc/design_notes.md`: each design failure met, with its cause and fix, and the model's sources and assumptions.
