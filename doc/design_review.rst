@@ -137,48 +137,52 @@ crossing. A last reading of the changed plan added cases 30 to 34.
      - blocks the lane at a legal operating point
      - A transconductor that reaches its gm with headroom there, still pseudo-differential, for example NMOS-input
        cells with PMOS loads under a common-mode loop and a constant-gm replica that also sets vtt.
-     - Not built yet: the allpass redesign for the crossings. Its run is the allpass AC at every code at that
-       crossing in ``crossings``.
+     - Built: NMOS-input cells with PMOS sources, a constant-gm bias and a PMOS input buffer (cases 42 to 55).
+       ``crossings`` runs the allpass AC at every code of every band at that crossing (ratio 2.27, step 4.3 %).
    * - 18
      - The allpass AC bench loaded each output with 40 fF while the two summers present about 2 x 84 fF. With the
        real load the flatness is 1.65 dB at tt and 2.85 dB at slow.
      - binding row misjudged
      - The allpass AC bench is loaded by both real summer inputs. The output stage is resized for it with the
        allpass redesign.
-     - ``blocks`` runs the allpass AC with both summers as its load at every code of every gm band. The resized
-       output stage is not built yet (``allpass_flatness`` stays in signoff/pending).
+     - ``blocks`` runs the allpass AC with both summers as its load at every code of every gm band. With the new
+       output stage flatness is met at tt and fast and missed at slow (``allpass_flatness`` in signoff/pending).
    * - 19
      - The series input switches lose 0.67 dB at 800 MHz at slow, and with the input buffer the front end droops
        1.6 dB from 50 to 800 MHz. Code 31 adds a 0.6 dB bump near 200 MHz.
      - binding row at slow
      - The isolation switch leaves the signal path during data, or is bootstrapped.
-     - Not built yet: the allpass redesign. Flatness at slow and at the crossings covers it.
+     - The pads sit at 0.24 to 0.49 V, where a plain NMOS switch has its drive (case 46). Flatness at slow and at
+       the crossings covers it.
    * - 20
      - At ss, 1.14 V, -40 °C the clock buffer takes 562 ps, the slicer 574 ps, the clock-delay window fails and the
        demux finds no operating point. The divider has no reset.
      - blocks the lane at a legal operating point
      - A divider reset, bench windows that follow the measured delays, and a clock path and slicer fast enough for
        the tap-1 loop there.
-     - Not built yet: the clock path and slicer repair. The leaner demux was run at that crossing (design notes).
+     - Built: divider reset, an inverter clock receiver (223 ps at that crossing), wider StrongARM pairs and
+       bench windows from the measured delays. The tap-1 loop still takes 667 ps there (signoff/pending).
    * - 21
      - At ss, 1.14 V, -40 °C the termination reaches only 57.3 ohm at code 31, so calibration can't reach
        53.5 ohm.
      - binding row at a legal operating point
      - A lower fixed leg and wider or boosted trim switches, counted against the input capacitance.
-     - Not built yet: the termination redesign and its replica. The search and its out-of-range flag are in the
-       logic and its bench.
+     - Built: lower fixed leg, NMOS trim switches at the lower pad common mode, and the transistor replica. The
+       ``termination`` row holds at every corner and at both crossings in ``blocks`` and ``crossings``.
    * - 22
      - At ff, 1.14 V, 105 °C the summer output common mode falls to 0.51 V and it compresses at 65 mV, because the
        bias current goes as 1/(mu R^2) while the loads go as R.
      - loses the eye at a legal operating point
      - Tail and DAC currents that track the load resistor, or an output common-mode loop.
-     - Not built yet: the summer repair. Its run is the summer bench in ``crossings``.
+     - Built: a V/R bias from the load's rppd and an output common-mode loop (0.685 V and 134 mV there). The summer
+       bench runs in ``crossings``.
    * - 23
      - The summer input short is about 2 kohm against about 1.3 kohm of allpass output, so the first nulling pass
        sees half of the allpass offset.
      - loses offset margin
      - A wider short, or a short at a lower-impedance node.
-     - Not built yet: the offset bench, both passes.
+     - Not fixed: the short is still about 2 kohm, against 300 ohm of allpass output now. ``make offset-driven``
+       shows 6 to 12 mV of trimmed offset moved by far-end data (signoff/pending, summer_short_isolation).
    * - 24
      - The lane ran on codes fitted by least squares to the same 260 typical bits that the PRBS rows judged, and
        slow and fast reused them.
