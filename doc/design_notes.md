@@ -551,17 +551,22 @@ At 100 MHz the compression is still too large at fast (3.0 dB, 3.5 dB before the
 
 Bench `blocks` runs at the two crossings of crossings.limits.toml (ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C, `make crossings`) and, outside CI, at tt with the resistors and capacitors at opposite corners (`make passives`). Before the repairs of this round the first lane's blocks failed at ss, 1.14 V, -40 °C as the design review records in cases 17 to 23: the allpass starved and turned low-pass, the termination could not reach 53.5 ohm, the clock buffer and slicer took 562 and 574 ps, the demux found no operating point, and at ff, 1.14 V, 105 °C the summer's output common mode fell to 0.51 V.
 
-After the repairs (schematic, build/pre_cross, the allpass before its last x2 rescaling, and allpass_bands_ac.sp on the final allpass for the flatness):
+After the repairs (schematic, bench `blocks` in the CI run of `signoff run signoff/crossings.toml` on the commit with the final allpass):
 
 | Row | ss, 1.14 V, -40 °C | ff, 1.14 V, 105 °C | Limit |
 |---|---|---|---|
 | Termination per side after calibration (ohm) | 50.94 (code 20) | 50.63 (code 2) | 46.5 to 53.5 |
-| Allpass tuning ratio | 2.27 | 2.02 | 2.0 or more |
-| Largest allpass step (%) | 4.30 | 4.22 | 5 or less |
-| Allpass flatness, final allpass (dB) | 1.22 | 1.30 | 1.0 or less |
-| Allpass code headroom after training (LSB) | 14 | 2 | 1 or more |
-| Training time (µs) | 51.35 | 62.19 | 100 or less |
-| Input capacitance per side (fF) | 181.7 | 196.7 | 200 (channel model) |
+| Allpass tuning ratio | 2.28 | 2.04 | 2.0 or more |
+| Largest allpass step (%) | 4.33 | 3.78 | 5 or less |
+| Allpass flatness, worst code of every band (dB) | 1.24 | 1.29 | 1.0 or less |
+| Allpass code and band after training | 31, 0 (ap_end) | 25, 0 | |
+| Allpass code headroom (LSB) | 0 | 6 | 1 or more |
+| Training time (µs) | 73.83 | 72.43 | 100 or less |
+| Input capacitance per side (fF) | 181.7 | 196.6 | 200 (channel model) |
+| Energy (pJ/bit) | 9.71 | 18.80 | |
+| Model margin at 1e-12 (mV) | -441 | 89 | |
+
+The allpass of the earlier design run (before its x2 rescaling, build/pre_cross) rested at code 14 of band 4 at ss, 1.14 V, -40 °C with 0.93 dB of flatness, and at code 2 of band 4 at ff, 1.14 V, 105 °C with 1.77 dB. The rescaling cured the compression at 600 MHz but moved the h(-2) null below the range at the cold corner.
 
 - The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. It is listed in signoff/pending.
 - The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
