@@ -566,7 +566,7 @@ After the repairs (schematic, bench `blocks` in the CI run of `signoff run signo
 | Energy (pJ/bit) | 9.71 | 18.80 | |
 | Model margin at 1e-12 (mV) | -441 | 89 | |
 
-The allpass of the earlier design run (before its x2 rescaling, build/pre_cross) rested at code 14 of band 4 at ss, 1.14 V, -40 °C with 0.93 dB of flatness, and at code 2 of band 4 at ff, 1.14 V, 105 °C with 1.77 dB. The rescaling cured the compression at 600 MHz but moved the h(-2) null below the range at the cold corner.
+The allpass of the earlier design run (before its x2 rescaling, build/pre_cross) rested at code 17 of band 4 at ss, 1.14 V, -40 °C with 0.93 dB of flatness, and at code 29 of band 2 at ff, 1.14 V, 105 °C with 1.77 dB. The rescaling cured the compression at 600 MHz but moved the h(-2) null below the range at the cold corner.
 
 - The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. It is listed in signoff/pending.
 - The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
