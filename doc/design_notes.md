@@ -183,7 +183,7 @@ The row on allpass code headroom (at least one code from either end after adapta
 
 The best figure is 0 LSB at every corner. The headroom can only come from the allpass itself: its range must include the code where h(-2) changes sign at the h(-1) null, which needs less dispersion at the low end of the range (higher pole frequencies) or a pole placement that delays the upper band more than the lower one. This goes with the allpass redesign for the crossed corners.
 
-The allpass was then redesigned on NMOS-input cells with the poles placed for an h(-2) null inside the range (fc/fr about 2, Q about 0.9, design notes, allpass across the range), and the allpass vote was flipped, because with that placement the null near 0.5 GHz is stable only when the code falls on a positive h(-2). The blocks bench then rests the code inside the range at every corner: headroom 4 to 11 LSB at tt, slow and fast (build/pre_blocks) and 2 and 14 LSB at ff, 1.14 V, 105 °C and ss, 1.14 V, -40 °C (build/pre_cross), with no end flag. The logic bench's cases now put a second precursor on either side of the null: -10 mV moves the null below band 4 and training steps down to band 1, -40 mV rails at code 31 of band 0, and +10 mV rails at code 0 of band 7.
+The allpass was then redesigned on NMOS-input cells with the poles placed for an h(-2) null inside the range (fc/fr about 2, Q about 0.9, design notes, allpass across the range), and the allpass vote was flipped, because with that placement the null near 0.5 GHz is stable only when the code falls on a positive h(-2). The blocks bench then rests the code inside the range at every corner: headroom 4 to 11 LSB at tt, slow and fast (build/pre_blocks) and 2 and 14 LSB at ff, 1.14 V, 105 °C and ss, 1.14 V, -40 °C (build/pre_cross), with no end flag. The x2 rescaling that followed (allpass across the range, attempt 22) moved the null to lower pole frequencies by about three bands: training then rests at band 1 at tt, band 3 at fast and band 0 at ff, 1.14 V, 105 °C, and rails at code 31 of band 0 at slow and at ss, 1.14 V, -40 °C, so the row is missed there again (signoff/pending). The logic bench's cases now put a second precursor on either side of the null: -10 mV moves the null below band 4 and training steps down to band 1, -40 mV rails at code 31 of band 0, and +10 mV rails at code 0 of band 7.
 
 ## Lane cost
 
