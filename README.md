@@ -21,52 +21,66 @@ The lane trains itself. At every corner the bench first runs the block simulatio
 
 Figures marked schematic are from kit transistors with the kit's pre-layout junction areas and estimated wire loads, simulated in ngspice 45. Nothing is extracted yet. Figures marked model come from the corner model that the same run built from its own block simulations, and the training figures from the RTL trained on that model in Icarus.
 
-Runs: `lane` is `signoff sim signoff/filpass.toml lane --corner tt,slow,fast` and `blocks` the same for bench `blocks`, both at the commit that carries this README. `logic` is `signoff sim signoff/filpass.toml logic --corner tt`.
+Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit cc5d366, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`.
 
 | Figure | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the channel | 0 | 0 | 0 | 0 | lane | schematic |
+| PRBS7 errors through the channel | 0 | 6 | 3 | 6 | lane | schematic |
 | PRBS7 bits compared (260 sent, 40 warm-up) | 127 or more | 220 | 220 | 220 | lane | schematic |
-| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 241 | 185 | 260 | lane | schematic |
-| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.68 | 0.76 | 0.65 | lane | schematic |
-| Model eye, same bits, codes and instants (mV) | | 220 | 165 | 224 | lane | model |
-| Model eye against the transistor eye (%) | 20 or less | 10.8 | 11.1 | 15.2 | lane | model, schematic |
-| Latency, driver bit to the word clock edge that presents it (UI) | | 15.8 | 16.5 | 15.6 | lane | schematic |
-| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 1.92 | 1.78 | 2.02 | lane | |
-| Training time (µs) | 100 or less | 62.8 | 56.9 | 51.4 | lane | model, RTL |
-| Allpass code and gm band after training | | 0, 7 | 0, 7 | 4, 4 | lane | model, RTL |
-| Allpass code headroom (LSB) | 1 or more | 0 | 0 | 4 | lane | model, RTL |
-| Taps 1, 2, 3 and dLev after training (codes) | | 38, 23, 18, 32 | 37, 26, 18, 23 | 40, 23, 18, 33 | lane | model, RTL |
-| Bench phase code after training (19.53 ps a step) | | 9 | 17 | 44 | lane | model, RTL |
-| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 96 | 54 | 96 | lane | model |
-| Energy, summed block by block (pJ/bit) | 20 or less at tt | 6.30 | 5.22 | 7.33 | blocks | schematic |
-| Allpass pole tuning ratio, worst band | 2.0 or more | 2.29 | 2.42 | 2.15 | blocks | schematic |
-| Largest allpass pole step, worst band (%) | 5 or less | 4.76 | 4.86 | 5.14 | blocks | schematic |
-| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 2.52 | 2.92 | 2.29 | blocks | schematic |
-| Allpass flatness at band 7, worst code (dB) | | 1.16 | 2.45 | 0.71 | blocks | schematic |
-| Allpass in-band gain, worst code of every band (dB) | | -2.54 | -3.62 | -1.48 | blocks | schematic |
-| Clock delay, clk800 crossing to sampling instant (ps) | | 284 | 410 | 195 | blocks | schematic |
-| Data delay, pad to summer output (ps) | | 1215 | 1370 | 1164 | blocks | schematic |
-| Summer output common mode, every tap at full scale (V) | | 0.73 | 0.64 | 0.81 | blocks | schematic |
-| Summer input at 5 % compression, every tap at full scale (mV) | | 172 | 130 | 170 | blocks | schematic |
-| Input capacitance per side at 800 MHz (fF) | 200 (channel budget) | 206 | 225 | 188 | blocks | schematic |
-| Termination per side at code 16, before calibration (ohm) | 46.5 to 53.5 after calibration | 50.1 | 57.9 | 43.0 | blocks | schematic |
-| Tap-1 loop, odd sampling instant to even summer 90 % (ps) | within 625 | 304 | 415 | 234 | first lane's blocks runs, now `make sweeps` | schematic |
-| Logic bench failures and unknown outputs after reset | 0 and 0 | 0, 0 | | | logic | RTL, model |
+| Eye height at the data-slicer inputs (mV) | 70 or more at slow | -77 | -56 | -149 | lane | schematic |
+| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.00 | 0.00 | 0.00 | lane | schematic |
+| Model eye, same bits, codes and instants (mV) |  | 199 | 27 | 248 | lane | model |
+| Model eye against the transistor eye (%) | 20 or less | 685 | 158 | 266 | lane | model, schematic |
+| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.9 | 18.2 | 16.3 | lane | schematic |
+| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 1.87 | 1.82 | 1.92 | lane |  |
+| Training time (µs) | 100 or less | 69.1 | 75.5 | 53.7 | blocks | model, RTL |
+| Allpass code and gm band after training | | 24, 1 | 31, 0 | 29, 3 | blocks | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 7 | 0 | 2 | blocks | model, RTL |
+| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 101 | -315 | 138 | blocks | model |
+| Energy, summed block by block (pJ/bit) | 20 or less at tt | 14.83 | 13.57 | 16.77 | blocks | schematic |
+| Allpass power at band 4 (mW) |  | 16.5 | 15.8 | 17.9 | blocks | schematic |
+| Allpass pole tuning ratio, worst band | 2.0 or more | 2.18 | 2.21 | 2.09 | blocks | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.03 | 4.32 | 3.83 | blocks | schematic |
+| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.82 | 1.52 | 0.60 | blocks | schematic |
+| Allpass in-band gain, worst code of every band (dB) |  | -4.07 | -7.91 | -1.92 | blocks | schematic |
+| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 489 | 607 | 285 | blocks | schematic |
+| Clock delay, clk800 crossing to sampling instant (ps) |  | 138 | 204 | 94 | blocks | schematic |
+| Termination per side after calibration on the replica (ohm) | 46.5 to 53.5 | 51.33 | 51.56 | 50.23 | blocks | schematic |
+| Termination code found by the logic's search on the replica |  | 9 | 17 | 3 | blocks | schematic, RTL search |
+| Input capacitance per side at 800 MHz (fF) | 200 (channel model) | 191 | 191 | 188 | blocks | schematic |
+| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 8.17 (30) | 10.78 (30) | 12.45 (30) | offset | schematic, RTL search |
 
-The allpass is judged with both summer inputs as its load at every code of every gm band that training can select, so its flatness and step rows are no longer the band-4 figures with a 40 fF load of the first lane. Training leaves the allpass at the bottom of its range at tt and slow, because this allpass adds a second precursor at every code there (design notes, allpass loop and code headroom). The transistor error bits never rise at tt and fast for slicer inputs up to 268 mV with dLev near 205 mV, while at slow they match the slicer input in all 44 judged samples, so the error slicer's threshold on the transistors sits well above its DAC level (the figures are `error_bit_mismatches` of 4, 0 and 16 out of 42, 44 and 49). The statistical margin at the trained phase is about 20 mV under its best, which lies about four phase codes later than the h(-1) null. Rows that are not met or not built yet stand in `signoff/pending` with their reasons.
+The lane does not carry PRBS7 on the transistors with the present allpass. The model, built from the same run's block simulations, calls the eye open at every corner, while the transistor eye at the modelled sampling instants is closed. At tt it opens 150 to 200 ps later than the model's instant, so both the clock delay that the new clock bench measures and the allpass's behaviour in the lane transient disagree with what the model takes from the block benches (design notes, allpass across the range). The same lane carried PRBS7 at every corner with the first lane's inverter allpass and clock path. Training also rails the allpass at code 31 of band 0 at slow, because the last change to the allpass (which cured its compression at 600 MHz) moved its h(-2) null to lower pole frequencies. These rows stand in `signoff/pending` with the other rows that are not met.
 
-The whole of CI (`.ci/run` on a clean clone, 8 cores) took 1300 s of wall time and 74 CPU minutes, of which the `signoff run` benches took 883 s and the fault checks 334 s. The lane bench takes about 14 CPU minutes a corner with its model runs and training, the blocks bench about 4.5 and the logic bench 1.5.
+### Crossed corners
+
+Bench `blocks` at the two crossings of `signoff/crossings.toml` in the same CI run:
+
+| Figure | Limit | ss, 1.14 V, -40 °C | ff, 1.14 V, 105 °C | Source |
+|---|---|---|---|---|
+| Termination per side after calibration (ohm) | 46.5 to 53.5 | 50.94 | 50.63 | schematic |
+| Allpass pole tuning ratio, worst band | 2.0 or more | 2.28 | 2.04 | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.33 | 3.78 | schematic |
+| Allpass flatness, worst code of every band (dB) | 1.0 or less | 1.24 | 1.29 | schematic |
+| Allpass code and gm band after training | | 31, 0 (ap_end) | 25, 0 | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 0 | 6 | model, RTL |
+| Training time (µs) | 100 or less | 73.8 | 72.4 | model, RTL |
+| Input capacitance per side (fF) | 200 (channel model) | 182 | 197 | schematic |
+| Energy (pJ/bit) | | 9.71 | 18.80 | schematic |
+
+`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners. With res bcs and cap wcs the termination (51.19 ohm), tuning ratio, step, headroom (6 LSB) and training rows hold and the flatness is 1.05 dB, on the allpass before its last change. With res wcs and cap bcs the summer's DC sweep stops at a singular matrix in its bias amplifier, so that corner gives no figure (design notes, crossed corners and passives).
+
+The whole of CI (`.ci/run` on a clean clone, 8 cores) took 1893 s of wall time and 142 CPU minutes. The lane bench takes about 25 CPU minutes a corner with its block runs and training, the blocks bench about 13, an offset sample 12 to 32 CPU s, and the logic bench 2.
 
 A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared, and the margin at 1e-12 is a model estimate under the noise and jitter that it states.
 
 ![Eye at typical](doc/plots/eye_tt.png)
 
-The eye is the even data-slicer input of the `lane` run at tt (schematic), folded on its sampling instant, made by `benches/plot_eye.py`.
+The eye is the even data-slicer input of the `lane` run at tt in the CI run of cc5d366 (schematic), folded on its modelled sampling instant, where it is closed, made by `benches/plot_eye.py`.
 
 ![Model margin at typical](doc/plots/margin_tt.png)
 
-The margin scan is the model of the same run at its trained codes against the bench phase, made by `benches/plot_margin.py`.
+The margin scan is the model of the same run at its trained codes against the bench phase, made by `benches/plot_margin.py`. The model's margin and the transistor eye disagree, as the results above say.
 
 ## Training at each corner
 
