@@ -33,8 +33,8 @@ xhnn gn short_ap vtt vss sg13_lv_nmos w=1u l=0.13u ng=1
 * loads go to ground, which keeps the drains far from triode, and the ladder takes bp through capacitors.
 xbpp bp gp vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 xbpn bn gn vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xrbp bp vss vss rppd w=2u l=2.6u b=0 ; gain about 0.8
-xrbn bn vss vss rppd w=2u l=2.6u b=0
+xrbp bp vss vss rppd w=2u l=1.3u b=0 ; gain about 0.45, so the ladder and output stay linear at the full pad swing
+xrbn bn vss vss rppd w=2u l=1.3u b=0
 
 * LADDER INPUT COUPLING
 * The bias resistors set the high-pass corner near 80 kHz with the coupling and gate capacitance.
