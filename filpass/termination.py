@@ -87,19 +87,28 @@ def strobe_bit(level, supply):
     return int(level > supply / 2)
 
 
-def read_power(text):
-    """Supply power of the replica with its sources, from term_cal.sp's operating point."""
+def read_figures(text, names, deck):
+    """The named figures that a deck printed as name = value; a missing or garbled one is an error."""
+    found = {}
     for line in text.splitlines():
         name, equals, value = line.partition("=")
-        if equals and name.strip() == "term_replica_power_mw":
+        if equals and name.strip() in names:
             try:
-                power = float(value)
+                found[name.strip()] = float(value)
             except ValueError as exc:
                 raise CalibrationError(f"garbled figure line: {line!r}") from exc
-            if not math.isfinite(power) or not 0 < power < 10:
-                raise CalibrationError(f"replica power {power} mW out of range")
-            return power
-    raise CalibrationError("term_cal.sp printed no replica power")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise CalibrationError(f"figures missing from {deck}: {missing}")
+    return found
+
+
+def read_power(text):
+    """Supply power of the replica with its sources, from term_cal.sp's operating point."""
+    power = read_figures(text, ["term_replica_power_mw"], "term_cal.sp")["term_replica_power_mw"]
+    if not math.isfinite(power) or not 0 < power < 10:
+        raise CalibrationError(f"replica power {power} mW out of range")
+    return power
 
 
 def read_search(text, supply):
@@ -142,17 +151,7 @@ def read_search(text, supply):
 
 def read_trim(text):
     """Resistance of each side at the code and the ends of the trim range, from term_trim.sp."""
-    found = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and name.strip() in TRIM_NAMES:
-            try:
-                found[name.strip()] = float(value)
-            except ValueError as exc:
-                raise CalibrationError(f"garbled figure line: {line!r}") from exc
-    missing = [name for name in TRIM_NAMES if name not in found]
-    if missing:
-        raise CalibrationError(f"figures missing from term_trim.sp: {missing}")
+    found = read_figures(text, TRIM_NAMES, "term_trim.sp")
     bad = [name for name in TRIM_NAMES if not math.isfinite(found[name]) or not 5 < found[name] < 500]
     if bad:
         raise CalibrationError(f"termination figures out of range: {[(name, found[name]) for name in bad]}")
@@ -161,17 +160,10 @@ def read_trim(text):
 
 def read_vtt(text, supply):
     """vtt as the allpass sets it, from term_vtt.sp."""
-    for line in text.splitlines():
-        name, equals, value = line.partition("=")
-        if equals and name.strip() == "term_vtt":
-            try:
-                vtt = float(value)
-            except ValueError as exc:
-                raise CalibrationError(f"garbled figure line: {line!r}") from exc
-            if not math.isfinite(vtt) or not 0.1 < vtt < supply / 2:
-                raise CalibrationError(f"vtt {vtt} V out of range")
-            return vtt
-    raise CalibrationError("term_vtt.sp printed no vtt")
+    vtt = read_figures(text, ["term_vtt"], "term_vtt.sp")["term_vtt"]
+    if not math.isfinite(vtt) or not 0.1 < vtt < supply / 2:
+        raise CalibrationError(f"vtt {vtt} V out of range")
+    return vtt
 
 
 def vtt_values(vtt):

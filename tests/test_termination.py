@@ -15,9 +15,9 @@ SUPPLY = 1.2
 
 def rtl_search(tmp_path, bits):
     """term_cal in Icarus, answering strobe k with bits[k]: the codes it strobes, its final code and flags."""
-    image = tmp_path / "tb_term_cal_sequence.vvp"
-    sources = [str(ROOT / "rtl" / "term_cal.sv"), str(CASES / "tb_term_cal_sequence.sv")]
-    subprocess.run(["iverilog", "-g2012", "-s", "tb_term_cal_sequence", "-o", str(image), *sources], check=True)
+    image = tmp_path / "tb_term_cal.vvp"
+    sources = [str(ROOT / "rtl" / "term_cal.sv"), str(CASES / "tb_term_cal.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_term_cal", "-o", str(image), *sources], check=True)
     vector = "".join(str(bit) for bit in reversed(bits))
     run = subprocess.run(["vvp", "-n", str(image), f"+decisions={vector}"], check=True, capture_output=True,
                          text=True)
@@ -142,7 +142,7 @@ def test_read_trim_rejects_missing_garbled_and_impossible_figures():
 
 def test_read_power_known_answer_and_failures():
     assert termination.read_power("term_replica_power_mw = 0.62\n") == pytest.approx(0.62)
-    with pytest.raises(CalibrationError, match="no replica power"):
+    with pytest.raises(CalibrationError, match="figures missing from term_cal.sp"):
         termination.read_power("term_ohm_p = 50\n")
     with pytest.raises(CalibrationError, match="garbled"):
         termination.read_power("term_replica_power_mw = 0.6x\n")
@@ -164,7 +164,7 @@ def test_term_values_put_bit_0_first():
 
 def test_read_vtt_known_answer_and_failures():
     assert termination.read_vtt("term_vtt = 0.366\n", 1.2) == pytest.approx(0.366)
-    with pytest.raises(CalibrationError, match="no vtt"):
+    with pytest.raises(CalibrationError, match="figures missing from term_vtt.sp"):
         termination.read_vtt("term_ohm_p = 50\n", 1.2)
     with pytest.raises(CalibrationError, match="garbled"):
         termination.read_vtt("term_vtt = 0.3.6\n", 1.2)

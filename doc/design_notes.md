@@ -273,6 +273,10 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - With the trained codes (allpass at code 0 of band 7 at tt and slow, code 7 of band 4 at fast, phase at the h(-1) null) the model eye was 23 to 54 % above the transistor eye (lane runs at tt, slow and fast before the allpass limit: 293 against 236 mV, 211 against 137 mV, 303 against 246 mV). A least-squares fit of the sampled slicer inputs on the sent symbols showed every symbol weight of the transistors about 11 % under the model's (cursor 197 against 220 mV at tt), while the taps in mV were the same in both, so on the transistors the taps cancelled 8 to 12 mV more than the postcursors held. The same fit on the first lane's run, whose taps had been fitted to the transistors, gave a cursor of 188 against 219 mV, so the 5.8 % agreement found there came from the model's excess gain and its uncancelled postcursors offsetting each other.
 - The allpass compresses a 400 mV sine at 100 MHz by 2.2 dB at tt (1.8 dB at slow, 2.7 dB at fast, band 4 code 12, summer load), and the lane's pad signal reaches about 300 mV. The model now takes the allpass as a tanh whose limit is fitted to that run (356 mV at tt, 398 mV at slow and 312 mV at fast, referred to the allpass input) and applies it at the summer input before the summer's own limit. Recomputed on the same transistor runs, the model eye came to 241 mV at tt (2.4 %), 166 mV at slow (21 %) and 253 mV at fast (2.9 %). The large-sine deck is now loaded by the summers' series R and C instead of 40 fF.
 
+- With the NMOS-cell allpass the lane made 6 / 3 / 6 errors in 220 bits at tt / slow / fast (CI run of cc5d366) while the model called the eye open. Sweeping the sampling instant over the tt run showed that the slicers decided where the modelled instant put them (the summer output's sign agreed with every decision 25 to 50 ps ahead of it), so the clock delay was not the fault. A least-squares fit of the slicer inputs on the sent symbols left a residual of 40 mV rms, so the lane was not linear.
+- The chain alone (channel, pads, termination, allpass at band 1 code 24 and both summers, the lane's PRBS7 driver, /tmp runs not kept) matched the model to 0.1 mV rms at a tenth of the pad swing. At the full swing the allpass output departed from its AC response by 19 % rms and the summer output from its own by 7 %, and at half the swing by 4 % and 2 %. The allpass output common mode swung from 0.50 to 0.74 V and that of x3 fell to 0.43 V, from the square-law common-mode current of the output devices and ladder cells whose gates swung 130 to 150 mV per side, and the buffer node bp fell to 76 mV on one side.
+- The buffer's loads were halved (gain about 0.45 against 0.8), which puts every node inside the allpass at a little over half its former swing. On the same chain at the full pad swing the allpass then departs from its AC response by 6 % and the summer by 4 %, 8 % rms from the pads to the slicer input, and the allpass gain at band 1 code 24 falls from 0.66 to 0.38 at 50 MHz with its shape unchanged.
+
 ## Error bits on the transistors
 
 - The lane bench compares each error bit of the words with the slicer input that it judged, less dLev from the DAC steps of the same run. At slow every one of 44 judged error bits matched. At tt and fast the error bits never rose, although the slicer input reached 268 mV against a dLev of about 205 mV (4 mismatches of 42 at tt, 16 of 49 at fast). The first lane's run at tt, with the static demux, shows the same, so it is the error slicer and not the leaner demux. The StrongARM bench already shows a reference-pair gain of about 1.14 at a 0.6 V common mode (113.6 mV of threshold for 100 mV of reference), and the summer output sits at 0.73 V at tt and 0.81 V at fast. This is left for the corner repairs, where the error slicer's threshold will be measured at the summer's common mode and taken into the model.
