@@ -19,6 +19,7 @@ BAND = (50e6, 800e6)
 NOMINAL = (480e6, 0.96e9, 0.9)  # real pole, pair frequency, pair Q
 FIT_LIMIT = 2e9
 NOMINAL_BAND = 4
+LINEAR_DB = 0.05  # a large sine within this of the small one is linear
 
 
 class MeasurementError(ValueError):
@@ -210,9 +211,15 @@ def measure_linearity(run_folder, header, netlist=None, band=NOMINAL_BAND, code=
 
 def sine_tanh_limit(amplitude, compression_db):
     """Limit L of L tanh(x / L) whose fundamental gain for a sine of the given peak amplitude is
-    compression_db below the small-signal gain."""
-    if not (amplitude > 0 and math.isfinite(compression_db) and compression_db < 0):
+    compression_db below the small-signal gain. Within LINEAR_DB of no compression either way the block is
+    taken as linear and the limit is zero."""
+    if not (amplitude > 0 and math.isfinite(compression_db)):
         raise MeasurementError(f"no compression to fit: {compression_db} dB at {amplitude} V")
+    if compression_db > LINEAR_DB:
+        raise MeasurementError(f"the large sine expands by {compression_db:.3f} dB at {amplitude} V, "
+                               "which a tanh limit cannot describe")
+    if compression_db > -LINEAR_DB:
+        return 0.0
     target = 10 ** (compression_db / 20)
     phase = np.linspace(0, 2 * np.pi, 512, endpoint=False)
     wave = np.sin(phase)

@@ -182,7 +182,14 @@ def test_sine_tanh_limit_recovers_known_limit():
     assert allpass.sine_tanh_limit(amplitude, 20 * np.log10(gain) / 2) > 1.5 * limit
 
 
-@pytest.mark.parametrize("amplitude, compression", [(0.4, 0.5), (0.4, float("nan")), (-0.4, -2.0), (0.4, -80.0)])
+@pytest.mark.parametrize("compression", [0.0315, -0.0315, 0.0])
+def test_sine_tanh_limit_linear_block_has_no_limit(compression):
+    assert allpass.sine_tanh_limit(0.4, compression) == 0.0
+    assert allpass.sine_tanh_limit(0.4, -0.2) > 0
+
+
+@pytest.mark.parametrize("amplitude, compression", [(0.4, 0.5), (0.4, 0.06), (0.4, float("nan")), (-0.4, -2.0),
+                                                    (0.4, -80.0)])
 def test_sine_tanh_limit_garbled_raises(amplitude, compression):
     with pytest.raises(allpass.MeasurementError):
         allpass.sine_tanh_limit(amplitude, compression)
