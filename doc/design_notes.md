@@ -277,6 +277,8 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - The chain alone (channel, pads, termination, allpass at band 1 code 24 and both summers, the lane's PRBS7 driver, /tmp runs not kept) matched the model to 0.1 mV rms at a tenth of the pad swing. At the full swing the allpass output departed from its AC response by 19 % rms and the summer output from its own by 7 %, and at half the swing by 4 % and 2 %. The allpass output common mode swung from 0.50 to 0.74 V and that of x3 fell to 0.43 V, from the square-law common-mode current of the output devices and ladder cells whose gates swung 130 to 150 mV per side, and the buffer node bp fell to 76 mV on one side.
 - The buffer's loads were halved (gain about 0.45 against 0.8), which puts every node inside the allpass at a little over half its former swing. On the same chain at the full pad swing the allpass then departs from its AC response by 6 % and the summer by 4 %, 8 % rms from the pads to the slicer input, and the allpass gain at band 1 code 24 falls from 0.66 to 0.38 at 50 MHz with its shape unchanged.
 
+- With the buffer at half gain the lane at tt made no error in 220 bits, with an eye of 118 mV against a model eye of 145 mV (23 %, lane bench design run build/lane5a). The symbol weights fitted on the transistor run now agree with the model's pulse (cursor 96 against 102 mV, h(-1) 0 against 1 mV) and the remaining residual is 7 mV rms, 26 mV at most. A causal FIR fit of each stage of the chain run puts it in the ladder: the buffer departs from a linear filter by 0.5 %, bp to x3 by 7.3 % and the summer by 3.3 %. The x3 common mode swings 48 mV peak to peak at signal frequencies, because every cell into x3 and the damping diode draw a common-mode current that grows with the square of their gate swing while the x3 common-mode loop is slow, and the damping diode's differential conductance follows that common mode. The product of the x3 common mode and x3 explains half of the residual power. A common-mode load on x3 that draws no current from the differential swing is the next step and was not tried.
+
 ## Error bits on the transistors
 
 - The lane bench compares each error bit of the words with the slicer input that it judged, less dLev from the DAC steps of the same run. At slow every one of 44 judged error bits matched. At tt and fast the error bits never rose, although the slicer input reached 268 mV against a dLev of about 205 mV (4 mismatches of 42 at tt, 16 of 49 at fast). The first lane's run at tt, with the static demux, shows the same, so it is the error slicer and not the leaner demux. The StrongARM bench already shows a reference-pair gain of about 1.14 at a 0.6 V common mode (113.6 mV of threshold for 100 mV of reference), and the summer output sits at 0.73 V at tt and 0.81 V at fast. This is left for the corner repairs, where the error slicer's threshold will be measured at the summer's common mode and taken into the model.
