@@ -45,26 +45,26 @@ xrin in vj vss rhigh w=0.5u l=340u b=0
 
 * STATE LADDER
 * At 30 uA/um a cell's gm moves by about 1 % over +-100 mV per side, against 8 % at half that density.
-* The cross pairs leave x1 and x2 a gain of 6 to 60 over the corners, see the notes. x2 runs at half
+* The cross pairs cancel most of the drain loss on x1 and x2, see the notes. x2 runs at half
 * its natural swing (cells into x2 halved, cells out of x2 doubled), because near the pole it swung
 * +-240 mV per side and cut off xg32, which broke the x3 null at 600 MHz.
-xg12 x2p x2n x1n x1p vss gm_cell width=5.2 ; x2 to x1, crossed, x1 scaled to the x3 swing
+xg12 x2p x2n x1n x1p vss gm_cell width=3.89 ; x2 to x1, crossed, x1 scaled to the x3 swing
 xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
-xg12c x1p x1n x1n x1p vss gm_cell width=3.84 ; cross pair, 1.11 of the diode, see the notes
-xp1p x1p vpb vdd vdd sg13_lv_pmos w=37.3u l=0.5u ng=9
-xp1n x1n vpb vdd vdd sg13_lv_pmos w=37.3u l=0.5u ng=9
+xg12c x1p x1n x1n x1p vss gm_cell width=3.7 ; cross pair, 1.07 of the diode, see the notes
+xp1p x1p vpb vdd vdd sg13_lv_pmos w=33.4u l=0.5u ng=9
+xp1n x1n vpb vdd vdd sg13_lv_pmos w=33.4u l=0.5u ng=9
 xg21 x1p x1n x2p x2n vss gm_cell width=5.57 ; x1 to x2, half scale
 xg23 x3p x3n x2n x2p vss gm_cell width=6.98 ; x3 to x2, crossed, half scale
 xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
-xg23c x2p x2n x2n x2p vss gm_cell width=12.2 ; cross pair, 1.207 of the diode, for the lower drain loss on x2
+xg23c x2p x2n x2n x2p vss gm_cell width=12.35 ; cross pair, 1.22 of the diode, for the lower drain loss on x2
 xp2p x2p vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
 xp2n x2n vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
-xg32 x2p x2n x3p x3n vss gm_cell width=27.92 ; x2 to x3, double scale
-xgin ip in x3p x3n vss gm_cell width=21.7 ; input into x3, x3 swings about 0.7 of bp at DC
-xg32d x3p x3n x3p x3n vss gm_cell width=22.4 ; diode, the damping
+xg32 x2p x2n x3p x3n vss gm_cell width=35.2 ; x2 to x3, double scale
+xgin ip in x3p x3n vss gm_cell width=28.3 ; input into x3, x3 swings about 0.7 of bp at DC
+xg32d x3p x3n x3p x3n vss gm_cell width=29.2 ; diode, the damping
 xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
-xp3p x3p vpb vdd vdd sg13_lv_pmos w=243u l=0.5u ng=61
-xp3n x3n vpb vdd vdd sg13_lv_pmos w=243u l=0.5u ng=61
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=305u l=0.5u ng=76
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=305u l=0.5u ng=76
 
 * X3 COMMON MODE
 * The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the
@@ -101,7 +101,7 @@ xron on vbo vss rppd w=0.5u l=1700u b=0
 * The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at vref through
 * the PMOS sources.
 xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
-xgo op on outn outp vss gm_cell width=62 ; x3 into the output, 2 gff over the x3 gain
+xgo op on outn outp vss gm_cell width=68 ; x3 into the output, 2 gff over the x3 gain
 xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
 xrln outn vc vss rppd w=3u l=3.2u b=0
 xpop outp vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40
@@ -124,9 +124,11 @@ xoo vo os vdd vdd sg13_lv_pmos w=4u l=1u ng=2
 xco vo vdd cap_cmim w=20u l=20u ; loop compensation
 
 * INTEGRATING CAPACITORS
-xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=7.5u lb=7.5u wsw=1.05u ; LSB about 10 fF
-xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
-xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.56u cl=2.56u wb=1u lb=1u wsw=1.05u
+* Each node's LSB is in proportion to its capacitance at code 0 (devices, wiring and fixed plate), so every
+* node scales alike over the code and the pole shape holds from code 0 to 31.
+xax1 x1p x1n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.35u cl=2.35u wb=7.92u lb=7.92u wsw=0.63u ; LSB about 8.5 fF
+xax2 x2p x2n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=2.47u cl=2.47u wb=3.13u lb=3.13u wsw=0.7u ; about 9.3 fF
+xax3 x3p x3n ap0 ap1 ap2 ap3 ap4 vss cap_array cw=3.67u cl=3.67u wb=4.58u lb=4.58u wsw=1.54u ; about 20.6 fF
 
 * WIRING
 * MIM bottom plates and their route on the gate side

@@ -8,7 +8,7 @@ xbn n vss cap_cmim w={wb} l={lb}
 * BIT 0
 xc0p p s0p cap_cmim w={cw} l={cl} ; one LSB, top plate on the signal
 xc0n n s0n cap_cmim w={cw} l={cl}
-xs0p s0p b0 vss vss sg13_lv_nmos w={wsw} l=0.13u ng=1 ; about 5 ps of R*C, off-state junction about 15% of the LSB
+xs0p s0p b0 vss vss sg13_lv_nmos w={wsw} l=0.13u ng=1 ; at 0.075 um per fF about 7 ps of R*C, off-state junction about 11% of the LSB
 xs0n s0n b0 vss vss sg13_lv_nmos w={wsw} l=0.13u ng=1
 
 * BIT 1

@@ -19,6 +19,7 @@ BAND = (50e6, 800e6)
 NOMINAL = (480e6, 0.96e9, 0.9)  # real pole, pair frequency, pair Q
 FIT_LIMIT = 2e9
 NOMINAL_BAND = 4
+EXPANSION_LIMIT_DB = 0.5  # largest gain rise of the large sine that the model may take as linear
 
 
 class MeasurementError(ValueError):
@@ -204,8 +205,24 @@ def measure_linearity(run_folder, header, netlist=None, band=NOMINAL_BAND, code=
                         values={"GMCODE": band_bits(band), "APCODE": int(code),
                                 "LOAD_OHM": f"{load_ohm:.4g}", "LOAD_F": f"{load_ff:.4g}f"})
     figures = linearity_figures(spice.figures(spice.run(deck, folder)))
-    figures["ap_limit_mv"] = 1e3 * sine_tanh_limit(figures["ap_large_in_v"], figures["ap_compression_db"])
+    figures["ap_limit_mv"] = model_limit_mv(figures["ap_large_in_v"], figures["ap_compression_db"])
     return figures
+
+
+def model_limit_mv(amplitude, compression_db, expansion_limit_db=EXPANSION_LIMIT_DB):
+    """The model's tanh limit in mV for a measured compression.
+
+    A tanh only compresses. A large sine that comes out up to expansion_limit_db above the small one is
+    taken as linear, which the model writes as a limit of zero; a larger rise fails.
+    """
+    if not math.isfinite(compression_db):
+        raise MeasurementError(f"compression {compression_db} dB is not a number")
+    if compression_db >= 0:
+        if compression_db > expansion_limit_db:
+            raise MeasurementError(f"large sine {compression_db:.3f} dB above the small one, more than "
+                                   f"{expansion_limit_db} dB")
+        return 0.0
+    return 1e3 * sine_tanh_limit(amplitude, compression_db)
 
 
 def sine_tanh_limit(amplitude, compression_db):

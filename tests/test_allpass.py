@@ -188,6 +188,19 @@ def test_sine_tanh_limit_garbled_raises(amplitude, compression):
         allpass.sine_tanh_limit(amplitude, compression)
 
 
+def test_model_limit_compressed_expanded_and_bad():
+    import numpy as np
+    limit, amplitude = 0.3, 0.4
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    gain = 2 * np.mean(limit * np.tanh(amplitude * np.sin(phase) / limit) * np.sin(phase)) / amplitude
+    assert allpass.model_limit_mv(amplitude, 20 * np.log10(gain)) == pytest.approx(300.0, rel=1e-3)
+    assert allpass.model_limit_mv(amplitude, 0.3) == 0.0
+    assert allpass.model_limit_mv(amplitude, 0.0) == 0.0
+    for compression in (0.6, float("nan"), float("inf")):
+        with pytest.raises(allpass.MeasurementError):
+            allpass.model_limit_mv(amplitude, compression)
+
+
 def operating_point(**changes):
     printed = {"ap_vdd": 1.2}
     for band in range(8):

@@ -41,8 +41,8 @@ cloadn loadn 0 @LOAD_F@
 * OPERATING POINT START
 * Without a start the bias and common-mode loops send every operating point into gmin stepping, about
 * 300 iterations each. These values of band 4 at tt bring every band to 10 to 30 iterations at every corner.
-.nodeset v(xap.vpb)=0.500 v(xap.vbn)=0.426 v(xap.vj)=0.584 v(vtt)=0.366 v(xap.vk3)=0.590
-.nodeset v(xap.vo)=0.475 v(xap.vc)=0.635 v(outp)=0.635 v(outn)=0.635
+.nodeset v(xap.vpb)=0.500 v(xap.vbn)=0.426 v(xap.vj)=0.584 v(vtt)=0.366 v(xap.vk3)=0.604
+.nodeset v(xap.vo)=0.462 v(xap.vc)=0.635 v(outp)=0.635 v(outn)=0.635
 
 .control
 set num_threads=1

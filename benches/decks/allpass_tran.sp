@@ -52,10 +52,10 @@ cl_n ln 0 @LOAD_F@
 
 * OPERATING POINT START
 * Band 4 values at tt, as in the AC deck, keep both operating points out of gmin stepping.
-.nodeset v(xsmall.vpb)=0.500 v(xsmall.vbn)=0.426 v(xsmall.vj)=0.584 v(vtt_s)=0.366 v(xsmall.vk3)=0.590
-.nodeset v(xsmall.vo)=0.475 v(xsmall.vc)=0.635 v(outp_s)=0.635 v(outn_s)=0.635
-.nodeset v(xlarge.vpb)=0.500 v(xlarge.vbn)=0.426 v(xlarge.vj)=0.584 v(vtt_l)=0.366 v(xlarge.vk3)=0.590
-.nodeset v(xlarge.vo)=0.475 v(xlarge.vc)=0.635 v(outp_l)=0.635 v(outn_l)=0.635
+.nodeset v(xsmall.vpb)=0.500 v(xsmall.vbn)=0.426 v(xsmall.vj)=0.584 v(vtt_s)=0.366 v(xsmall.vk3)=0.604
+.nodeset v(xsmall.vo)=0.462 v(xsmall.vc)=0.635 v(outp_s)=0.635 v(outn_s)=0.635
+.nodeset v(xlarge.vpb)=0.500 v(xlarge.vbn)=0.426 v(xlarge.vj)=0.584 v(vtt_l)=0.366 v(xlarge.vk3)=0.604
+.nodeset v(xlarge.vo)=0.462 v(xlarge.vc)=0.635 v(outp_l)=0.635 v(outn_l)=0.635
 
 .control
 set num_threads=1

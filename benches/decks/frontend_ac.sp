@@ -69,8 +69,8 @@ xlo sum_op sum_on slicer_load
 .nodeset v(xterm.gate_p2)={term2} v(xterm.gate_p2_b)={vdd-term2} v(xterm.gate_n2)={term2} v(xterm.gate_n2_b)={vdd-term2}
 .nodeset v(xterm.gate_p3)={term3} v(xterm.gate_p3_b)={vdd-term3} v(xterm.gate_n3)={term3} v(xterm.gate_n3_b)={vdd-term3}
 .nodeset v(xterm.gate_p4)={term4} v(xterm.gate_p4_b)={vdd-term4} v(xterm.gate_n4)={term4} v(xterm.gate_n4_b)={vdd-term4}
-.nodeset v(xap.vpb)=0.500 v(xap.vbn)=0.426 v(xap.vj)=0.584 v(vtt)=0.366 v(xap.vk3)=0.590
-.nodeset v(xap.vo)=0.475 v(xap.vc)=0.635 v(app)=0.635 v(apn)=0.635
+.nodeset v(xap.vpb)=0.500 v(xap.vbn)=0.426 v(xap.vj)=0.584 v(vtt)=0.366 v(xap.vk3)=0.604
+.nodeset v(xap.vo)=0.462 v(xap.vc)=0.635 v(app)=0.635 v(apn)=0.635
 
 .control
 set num_threads=1
