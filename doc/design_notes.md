@@ -183,7 +183,7 @@ The row on allpass code headroom (at least one code from either end after adapta
 
 The best figure is 0 LSB at every corner. The headroom can only come from the allpass itself: its range must include the code where h(-2) changes sign at the h(-1) null, which needs less dispersion at the low end of the range (higher pole frequencies) or a pole placement that delays the upper band more than the lower one. This goes with the allpass redesign for the crossed corners.
 
-The allpass was then redesigned on NMOS-input cells with the poles placed for an h(-2) null inside the range (fc/fr about 2, Q about 0.9, design notes, allpass across the range), and the allpass vote was flipped, because with that placement the null near 0.5 GHz is stable only when the code falls on a positive h(-2). The blocks bench then rests the code inside the range at every corner: headroom 4 to 11 LSB at tt, slow and fast (build/pre_blocks) and 2 and 14 LSB at ff, 1.14 V, 105 °C and ss, 1.14 V, -40 °C (build/pre_cross), with no end flag. The x2 rescaling that followed (allpass across the range, attempt 22) moved the null to lower pole frequencies by about three bands: training then rests at band 1 at tt, band 3 at fast and band 0 at ff, 1.14 V, 105 °C, and rails at code 31 of band 0 at slow and at ss, 1.14 V, -40 °C, so the row is missed there again (signoff/pending). The logic bench's cases now put a second precursor on either side of the null: -10 mV moves the null below band 4 and training steps down to band 1, -40 mV rails at code 31 of band 0, and +10 mV rails at code 0 of band 7.
+The allpass was then redesigned on NMOS-input cells with the poles placed for an h(-2) null inside the range (fc/fr about 2, Q about 0.9, design notes, allpass across the range), and the allpass vote was flipped, because with that placement the null near 0.5 GHz is stable only when the code falls on a positive h(-2). The blocks bench then rests the code inside the range at every corner: headroom 4 to 11 LSB at tt, slow and fast (build/pre_blocks) and 2 and 14 LSB at ff, 1.14 V, 105 °C and ss, 1.14 V, -40 °C (build/pre_cross), with no end flag. The x2 rescaling that followed (allpass across the range, attempt 22) moved the null to lower pole frequencies by about three bands: training then rests at band 1 at tt, band 3 at fast and band 0 at ff, 1.14 V, 105 °C, and rails at code 31 of band 0 at slow and at ss, 1.14 V, -40 °C, so the row was missed there again. The pole placement and shape after the input buffer change (allpass across the range) rest training in band 4 at every corner with 5 to 13 LSB of headroom (build/ap5_blocks, build/ap5_cross). The logic bench's cases now put a second precursor on either side of the null: -10 mV moves the null below band 4 and training steps down to band 1, -40 mV rails at code 31 of band 0, and +10 mV rails at code 0 of band 7.
 
 ## Lane cost
 
@@ -547,6 +547,47 @@ The band sweep (allpass_bands_ac.sp through filpass.allpass, 48 Ω and 170 fF) g
 
 At 100 MHz the compression is still too large at fast (3.0 dB, 3.5 dB before the change) and slow_cold. There x3 and x1 carry most of the signal and x3 swings down to 0.23 V at fast, so the damping diode on x3 and xgo run out of overdrive. A lower x3 scale with a wider xgo is the likely fix and was not tried. At slow_cold the 600 MHz THD also stays at 17 %, and its cause was not probed.
 
+### Pole placement and shape after the input buffer change
+
+The input buffer's rppd loads were then halved (gain about 0.45 instead of 0.8), because a lane transient at tt at the full pad swing showed the allpass 19 % rms away from its small-signal response (6 % at the lower gain). The band sweep on that buffer (build/base, allpass_bands_ac.sp through filpass.allpass with the summer loads of the earlier blocks runs) gave flatness 0.81, 1.41, 0.66, 1.14 and 1.33 dB and tuning ratios 2.17, 2.20, 2.07, 2.27 and 2.03 at tt, slow, fast, slow_cold and fast_hot_low, and an in-band gain of -8.3 dB at band 4 at tt. The large sine of allpass_tran.sp came out 0.03 dB (fast) and 0.26 dB (slow_cold) above the small one, so the tanh fit of filpass.allpass had nothing to fit and the blocks bench would have stopped there.
+
+To see where training lands at each design step, the band sweep ran at all five corners (about 1 CPU min in all), its responses replaced the allpass table of each corner's model from the earlier blocks runs (build/pre_lane, build/pre_cross2), and the RTL trained on that model in Icarus (benches/logic/train.py, seed 1, about 10 s a corner). The blocks bench then confirmed the final sizing. A quicker deck of bands 0, 4 and 7 at five codes (3 s a corner) was used for the flatness sweeps. These scripts and decks, and the diagnostic deck of note 23, are not kept.
+
+On the halved buffer before any other change, training on those models rested at code 28 of band 1 at tt, code 27 of band 3 at fast and code 25 of band 0 at fast_hot_low, and railed at code 31 of band 0 with ap_end at slow and slow_cold (where the tanh fit failed, the model kept its earlier limit).
+
+23. The null moved with the magnitude, not with the pole frequencies. At band 4 code 16 at tt the response rose by 1.4 dB near 500 MHz and fell above 1 GHz, because the x3 path gave about 1.85 instead of 2 times the feedthrough (a feedthrough-only copy of the core in a diagnostic deck). Put into the tt model with the magnitude taken out, the same phase gave h(-2) of -2.4 mV instead of -4.4 mV at code 16 and +1.3 mV instead of -4.0 mV at code 31. Before the x2 rescaling the response drooped instead, which is why the null sat three bands higher then.
+24. xgo from 62 to 68 µm removed the rise. Every corner then met flatness (0.81 dB worst) and training rested in band 3 or 4 at every corner, but the ratio at fast_hot_low fell to 1.999.
+25. Cap switches from 1.05 to 0.75 µm per LSB raised that ratio to 2.055. Training at fast then lost the phase: the phase code walked through all 64 values and stopped with h(-1) at 49 mV. The h(-1) curve against the sampling instant had no zero between the peak and 0.8 UI before it at codes 10 to 29 of band 4. The fitted pole shape at fast was fc/fr 1.48 at code 16. With an ideal allpass in the same model, fc/fr 2.0 and Q 0.9 give an h(-1) minimum of -10 to -15 mV, fc/fr 1.4 only about -2 mV, and a 0.8 dB droop at 800 MHz (the in-band part of the real response) lifts the minimum by about 3 mV.
+26. The shape moved over the code (fc/fr 1.9 at code 0 to 1.3 at code 31, Q 1.3 to 0.84 at tt). Fitting the lossless ladder polynomial to the poles of every code gives each node's capacitance at code 0 in LSB: about 19 (x1, with its fixed plate), 21 (x2) and 45 (x3) at tt. The LSB of each node is now in proportion to that capacitance (0.8, 0.8 and 1.85 of the old 10 fF), with gd and gin 25 % up, g12 22 % down and g32 25 % up to keep fc/fr 2 and Q 0.9. fc/fr then stayed within 1.90 to 2.06 from code 0 to 31 at tt, and the training rest moved to code 27 of band 4 at tt.
+27. With fc/fr 2.15 at tt (2.4 at slow and slow_cold) training railed at code 31 of band 0 at slow_cold with ap_end. The real response needs fc/fr at most about 2.0 at every corner, and the shape spreads by about ±0.15 in fc/fr over the corners, highest at slow and slow_cold. An ideal allpass puts the stable null at a pole scale of about 780 MHz (Q 0.9) or 710 MHz (Q 1.0) in every corner's model, nearly independent of fc/fr between 1.6 and 2.1, with a positive lobe below it of +4 to +9 mV that shrinks as fc/fr rises.
+28. fc/fr 1.8 at tt rested training in band 3 or 4 everywhere, but slow reached 1.02 dB, a dip near the pair frequency at the hot corners. Sweeping xgo from 64 to 70 µm left slow at 1.0 dB or more. The x1 cross pair from 3.84 to 3.7 µm and the x2 cross pair from 12.2 to 12.35 µm brought every corner to 0.72 dB or less.
+29. The x2 and x3 LSB at 0.88 and 1.95 of the old 10 fF raised the ratio at fast_hot_low to 2.04. All three arrays, LSB and fixed plates, then went 5.5 % up, which kept the step and ratio and moved the rest point by about three codes, so that slow_cold (low end of band 4) and fast_hot_low (high end) have about the same headroom.
+30. With the start values of the earlier core (vk3 0.590 V, vo 0.475 V) 33 of the 264 operating points of the band sweep fell back to gmin stepping at fast_hot_low. The decks now start at band 4 of this core at tt (vk3 0.604 V, vo 0.462 V), and no operating point of the quick deck (all bands, seven codes) falls back at any corner.
+
+The tanh fit cannot describe a large sine that comes out larger than the small one. filpass.allpass now gives the model a limit of zero (a linear allpass) when the rise is 0.5 dB or less, and fails above that. The rise is printed as a positive ap_compression_db.
+
+Band sweep and linearity of the final sizing (schematic; allpass_bands_ac.sp and allpass_tran.sp at band 4 code 12, both summer inputs as the load). The tt, slow and fast rows are from the blocks bench (build/ap5_blocks), the crossings from build/ap5_cross. Compression and THD are those of the 400 mV sine at 100 MHz, before the sizing change on the left of the slash (build/base) and after it on the right.
+
+| Corner | Ratio | Step (%) | Flatness (dB) | Gain band 4 (dB) | Power band 4 (mW) | Output CM (V) | Compression (dB) | THD (%) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.22 | 4.09 | 0.51 | -8.0 | 18.2 | 0.635 | -0.07 / -0.02 | 3.2 / 2.3 |
+| slow | 2.25 | 4.38 | 0.65 | -11.1 | 17.4 | 0.629 | -0.20 / -0.16 | 2.4 / 1.8 |
+| fast | 2.13 | 3.75 | 0.61 | -5.8 | 19.7 | 0.641 | +0.03 / +0.14 | 4.0 / 2.8 |
+| slow_cold | 2.32 | 4.38 | 0.60 | -8.3 | 10.6 | 0.625 | +0.26 / +0.32 | 6.6 / 4.6 |
+| fast_hot_low | 2.04 | 3.74 | 0.76 | -11.0 | 25.2 | 0.605 | -0.47 / -0.40 | 2.6 / 2.0 |
+
+Training on each corner's model in the same runs (model and RTL, energy from the schematic):
+
+| Corner | Band, code | Headroom (LSB) | Phase code | Training (µs) | Margin at 1e-12 (mV) | Energy (pJ/bit) |
+|---|---|---|---|---|---|---|
+| tt | 4, 13 | 13 | 58 | 51.35 | 85.5 | 15.91 |
+| slow | 4, 10 | 10 | 29 | 51.35 | 52.7 | 14.61 |
+| fast | 4, 23 | 8 | 61 | 51.35 | 126.1 | 17.94 |
+| slow_cold | 4, 7 | 7 | 27 | 51.35 | 108.6 | 10.34 |
+| fast_hot_low | 4, 26 | 5 | 1 | 51.35 | 53.5 | 20.29 |
+
+The three-seed check on the design-run models (seeds 1 to 3) rested at codes 15, 10 to 12, 22 and 23, 5 to 7, and 24 to 26 of band 4 at tt, slow, fast, slow_cold and fast_hot_low. The core holds the same devices as before. The ladder draws about 1.4 mA more at band 4 for the wider x3 cells, which raises the energy at tt by about 1.1 pJ/bit. The input capacitance per side is 189.8, 189.7, 187.2, 180.9 and 195.6 fF at tt, slow, fast, slow_cold and fast_hot_low. The output common mode at fast_hot_low is 5 mV inside the summers' window. The allpass gain stays about 4.5 dB under its value with the 0.8 buffer, since no gain was moved into the output stage. The 600 MHz sine of design note 22, mismatch, noise and the lane transient were not run on this sizing.
+
 ## Crossed corners and passives
 
 Bench `blocks` runs at the two crossings of crossings.limits.toml (ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C, `make crossings`) and, outside CI, at tt with the resistors and capacitors at opposite corners (`make passives`). Before the repairs of this round the first lane's blocks failed at ss, 1.14 V, -40 °C as the design review records in cases 17 to 23: the allpass starved and turned low-pass, the termination could not reach 53.5 ohm, the clock buffer and slicer took 562 and 574 ps, the demux found no operating point, and at ff, 1.14 V, 105 °C the summer's output common mode fell to 0.51 V.
@@ -572,3 +613,5 @@ The allpass of the earlier design run (before its x2 rescaling, build/pre_cross)
 - The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
 
 With the passives apart (build/passives, the allpass before its last x2 rescaling), res bcs with cap wcs ran through: termination 51.19 ohm per side at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, code headroom 6 LSB at code 25 of band 4, training 51.35 µs and 209 fF of input capacitance per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending.
+
+The allpass rows of the crossings table above predate the pole placement and shape after the input buffer change. With that sizing (build/ap5_cross) the ratio is 2.32 and 2.04, the step 4.38 and 3.74 %, the flatness 0.60 and 0.76 dB, and training rests at code 7 and code 26 of band 4 at ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C.
