@@ -555,7 +555,7 @@ To see where training lands at each design step, the band sweep ran at all five 
 
 On the halved buffer before any other change, training on those models rested at code 28 of band 1 at tt, code 27 of band 3 at fast and code 25 of band 0 at fast_hot_low, and railed at code 31 of band 0 with ap_end at slow and slow_cold (where the tanh fit failed, the model kept its earlier limit).
 
-23. The null moved with the magnitude, not with the pole frequencies. At band 4 code 16 at tt the response rose by 1.4 dB near 500 MHz and fell above 1 GHz, because the x3 path gave about 1.85 instead of 2 times the feedthrough (a feedthrough-only copy of the core in a diagnostic deck). Put into the tt model with the magnitude taken out, the same phase gave h(-2) of -2.4 mV instead of -4.4 mV at code 16 and +1.3 mV instead of -4.0 mV at code 31. Before the x2 rescaling the response drooped instead, which is why the null sat three bands higher then.
+23. The null moved with the magnitude, not with the pole frequencies. At band 4 code 16 at tt the response rose by 1.4 dB near 500 MHz and fell above 1 GHz, because the x3 path gave about 1.7 instead of 2 times the feedthrough at low frequency. A feedthrough-only copy of the core in a diagnostic deck gave 1.85 with xgo at 68 µm, and a feedthrough path that falls by 0.7 dB at 800 MHz and 1.7 dB at 1.2 GHz (bp node and output node). Put into the tt model with the magnitude taken out, the same phase gave h(-2) of -2.4 mV instead of -4.4 mV at code 16 and +1.3 mV instead of -4.0 mV at code 31. Before the x2 rescaling the response drooped instead, which is why the null sat three bands higher then.
 24. xgo from 62 to 68 µm removed the rise. Every corner then met flatness (0.81 dB worst) and training rested in band 3 or 4 at every corner, but the ratio at fast_hot_low fell to 1.999.
 25. Cap switches from 1.05 to 0.75 µm per LSB raised that ratio to 2.055. Training at fast then lost the phase: the phase code walked through all 64 values and stopped with h(-1) at 49 mV. The h(-1) curve against the sampling instant had no zero between the peak and 0.8 UI before it at codes 10 to 29 of band 4. The fitted pole shape at fast was fc/fr 1.48 at code 16. With an ideal allpass in the same model, fc/fr 2.0 and Q 0.9 give an h(-1) minimum of -10 to -15 mV, fc/fr 1.4 only about -2 mV, and a 0.8 dB droop at 800 MHz (the in-band part of the real response) lifts the minimum by about 3 mV.
 26. The shape moved over the code (fc/fr 1.9 at code 0 to 1.3 at code 31, Q 1.3 to 0.84 at tt). Fitting the lossless ladder polynomial to the poles of every code gives each node's capacitance at code 0 in LSB: about 19 (x1, with its fixed plate), 21 (x2) and 45 (x3) at tt. The LSB of each node is now in proportion to that capacitance (0.8, 0.8 and 1.85 of the old 10 fF), with gd and gin 25 % up, g12 22 % down and g32 25 % up to keep fc/fr 2 and Q 0.9. fc/fr then stayed within 1.90 to 2.06 from code 0 to 31 at tt, and the training rest moved to code 27 of band 4 at tt.
