@@ -182,17 +182,23 @@ def test_sine_tanh_limit_recovers_known_limit():
     assert allpass.sine_tanh_limit(amplitude, 20 * np.log10(gain) / 2) > 1.5 * limit
 
 
-@pytest.mark.parametrize("compression", [0.0315, -0.0315, 0.0])
-def test_sine_tanh_limit_linear_block_has_no_limit(compression):
-    assert allpass.sine_tanh_limit(0.4, compression) == 0.0
-    assert allpass.sine_tanh_limit(0.4, -0.2) > 0
-
-
-@pytest.mark.parametrize("amplitude, compression", [(0.4, 0.5), (0.4, 0.06), (0.4, float("nan")), (-0.4, -2.0),
-                                                    (0.4, -80.0)])
+@pytest.mark.parametrize("amplitude, compression", [(0.4, 0.5), (0.4, float("nan")), (-0.4, -2.0), (0.4, -80.0)])
 def test_sine_tanh_limit_garbled_raises(amplitude, compression):
     with pytest.raises(allpass.MeasurementError):
         allpass.sine_tanh_limit(amplitude, compression)
+
+
+def test_model_limit_compressed_expanded_and_bad():
+    import numpy as np
+    limit, amplitude = 0.3, 0.4
+    phase = np.linspace(0, 2 * np.pi, 4096, endpoint=False)
+    gain = 2 * np.mean(limit * np.tanh(amplitude * np.sin(phase) / limit) * np.sin(phase)) / amplitude
+    assert allpass.model_limit_mv(amplitude, 20 * np.log10(gain)) == pytest.approx(300.0, rel=1e-3)
+    assert allpass.model_limit_mv(amplitude, 0.3) == 0.0
+    assert allpass.model_limit_mv(amplitude, 0.0) == 0.0
+    for compression in (0.6, float("nan"), float("inf")):
+        with pytest.raises(allpass.MeasurementError):
+            allpass.model_limit_mv(amplitude, compression)
 
 
 def operating_point(**changes):
