@@ -61,16 +61,21 @@ xp2p x2p vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
 xp2n x2n vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
 xg32 x2p x2n x3p x3n vss gm_cell width=35.2 ; x2 to x3, double scale
 xgin ip in x3p x3n vss gm_cell width=28.3 ; input into x3, x3 swings about 0.7 of bp at DC
-xg32d x3p x3n x3p x3n vss gm_cell width=29.2 ; diode, the damping
+xg32d x3p x3n x3p x3n vss gm_cell width=28.5 ; diode, the damping, less the drain loss of xcmp and xcmn
 xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
-xp3p x3p vpb vdd vdd sg13_lv_pmos w=305u l=0.5u ng=76
-xp3n x3n vpb vdd vdd sg13_lv_pmos w=305u l=0.5u ng=76
+xp3p x3p vpb vdd vdd sg13_lv_pmos w=350u l=0.5u ng=88
+xp3n x3n vpb vdd vdd sg13_lv_pmos w=350u l=0.5u ng=88
 
 * X3 COMMON MODE
 * The damping diode alone lets the x3 common mode fall with the square of the swing, which raises the
 * node's gain at large signal. A loop holds the midpoint of x3 at vj through the sink xg3k.
-xs3p x3p x3c vss rppd w=0.5u l=24u b=0 ; about 14 kohm, 4 % of the damping
-xs3n x3n x3c vss rppd w=0.5u l=24u b=0
+* At signal frequencies xcmp and xcmn, whose gates see only the midpoint, hold it instead. They draw no
+* current from the differential swing, and they cut the common-mode ripple that the cells' square law
+* pumps into x3 and that the damping diode turns into distortion.
+xcmp x3p x3c vss vss sg13_lv_nmos w=20u l=0.18u ng=10 ; common-mode load, about 0.7 of the diode
+xcmn x3n x3c vss vss sg13_lv_nmos w=20u l=0.18u ng=10
+xs3p x3p x3c vss rppd w=0.5u l=12u b=0 ; about 7 kohm, x3c follows the common mode to about 1 GHz
+xs3n x3n x3c vss rppd w=0.5u l=12u b=0
 xk3a k3a x3c k3t vss sg13_lv_nmos w=4u l=0.5u ng=2
 xk3b vk3 vj k3t vss sg13_lv_nmos w=4u l=0.5u ng=2
 xk3t k3t vbn vss vss sg13_lv_nmos w=4u l=1u ng=2 ; one reference unit

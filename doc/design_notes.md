@@ -279,6 +279,9 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 
 - With the buffer at half gain the lane at tt made no error in 220 bits, with an eye of 118 mV against a model eye of 145 mV (23 %, lane bench design run build/lane5a). The symbol weights fitted on the transistor run now agree with the model's pulse (cursor 96 against 102 mV, h(-1) 0 against 1 mV) and the remaining residual is 7 mV rms, 26 mV at most. A causal FIR fit of each stage of the chain run puts it in the ladder: the buffer departs from a linear filter by 0.5 %, bp to x3 by 7.3 % and the summer by 3.3 %. The x3 common mode swings 48 mV peak to peak at signal frequencies, because every cell into x3 and the damping diode draw a common-mode current that grows with the square of their gate swing while the x3 common-mode loop is slow, and the damping diode's differential conductance follows that common mode. The product of the x3 common mode and x3 explains half of the residual power. A common-mode load on x3 that draws no current from the differential swing is the next step and was not tried.
 
+- A common-mode load on x3 went in: two NMOS on x3p and x3n with their gates on the midpoint x3c, whose sense resistors went from 14 to 7 kohm so that x3c follows the common mode to about 1 GHz. The devices draw no current from the differential swing. On the chain at tt, with devices of the damping diode's width on the ladder before the pole placement below, the x3 common-mode ripple fell from 48 to 23 mV peak to peak, bp to x3 from 7.3 to 4.4 % (14.5 to 6.3 mV at most) and the summer from 3.3 to 1.0 %, because the allpass output common mode moves less. The lane at tt on that ladder made no error with an eye of 139 mV against a model eye of 161 mV (16 %), and at fast no error with 147 against 221 mV (50 %, residual 8.9 mV rms and 28 mV at most, build/lane_x3 of that branch).
+- On the final ladder the devices are 20 um (about 0.7 of the diode), the diode 28.5 um and the x3 PMOS sources 350 um. Devices of the diode's full width left a tuning ratio of 2.01 and 0.94 dB of flatness at ff, 1.14 V, 105 C. The band sweeps with 20 um devices gave ratio 2.19, step 4.02 % and 0.46 dB at tt, and 2.02, 3.68 % and 0.91 dB at ff, 1.14 V, 105 C (/tmp runs of allpass_bands_ac.sp through filpass.allpass, 80.8 ohm and 171.4 fF), at 1.0 mW more than without the load.
+
 ## Error bits on the transistors
 
 - The lane bench compares each error bit of the words with the slicer input that it judged, less dLev from the DAC steps of the same run. At slow every one of 44 judged error bits matched. At tt and fast the error bits never rose, although the slicer input reached 268 mV against a dLev of about 205 mV (4 mismatches of 42 at tt, 16 of 49 at fast). The first lane's run at tt, with the static demux, shows the same, so it is the error slicer and not the leaner demux. The StrongARM bench already shows a reference-pair gain of about 1.14 at a 0.6 V common mode (113.6 mV of threshold for 100 mV of reference), and the summer output sits at 0.73 V at tt and 0.81 V at fast. This is left for the corner repairs, where the error slicer's threshold will be measured at the summer's common mode and taken into the model.
