@@ -21,36 +21,36 @@ The lane trains itself. At every corner the bench first runs the block simulatio
 
 Figures marked schematic are from kit transistors with the kit's pre-layout junction areas and estimated wire loads, simulated in ngspice 45. Nothing is extracted yet. Figures marked model come from the corner model that the same run built from its own block simulations, and the training figures from the RTL trained on that model in Icarus.
 
-Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit cc5d366, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`.
+Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit a309618, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`.
 
 | Figure | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through the channel | 0 | 6 | 3 | 6 | lane | schematic |
+| PRBS7 errors through the channel | 0 | 0 | 0 | 0 | lane | schematic |
 | PRBS7 bits compared (260 sent, 40 warm-up) | 127 or more | 220 | 220 | 220 | lane | schematic |
-| Eye height at the data-slicer inputs (mV) | 70 or more at slow | -77 | -56 | -149 | lane | schematic |
-| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.00 | 0.00 | 0.00 | lane | schematic |
-| Model eye, same bits, codes and instants (mV) |  | 199 | 27 | 248 | lane | model |
-| Model eye against the transistor eye (%) | 20 or less | 685 | 158 | 266 | lane | model, schematic |
-| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.9 | 18.2 | 16.3 | lane | schematic |
-| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 1.87 | 1.82 | 1.92 | lane |  |
-| Training time (µs) | 100 or less | 69.1 | 75.5 | 53.7 | blocks | model, RTL |
-| Allpass code and gm band after training | | 24, 1 | 31, 0 | 29, 3 | blocks | model, RTL |
-| Allpass code headroom (LSB) | 1 or more | 7 | 0 | 2 | blocks | model, RTL |
-| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 101 | -315 | 138 | blocks | model |
-| Energy, summed block by block (pJ/bit) | 20 or less at tt | 14.83 | 13.57 | 16.77 | blocks | schematic |
-| Allpass power at band 4 (mW) |  | 16.5 | 15.8 | 17.9 | blocks | schematic |
-| Allpass pole tuning ratio, worst band | 2.0 or more | 2.18 | 2.21 | 2.09 | blocks | schematic |
-| Largest allpass pole step, worst band (%) | 5 or less | 4.03 | 4.32 | 3.83 | blocks | schematic |
-| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.82 | 1.52 | 0.60 | blocks | schematic |
-| Allpass in-band gain, worst code of every band (dB) |  | -4.07 | -7.91 | -1.92 | blocks | schematic |
-| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 489 | 607 | 285 | blocks | schematic |
+| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 150 | 95 | 176 | lane | schematic |
+| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.78 | 0.83 | 0.65 | lane | schematic |
+| Model eye, same bits, codes and instants (mV) |  | 161 | 97 | 213 | lane | model |
+| Model eye against the transistor eye (%) | 20 or less | 7.7 | 2.9 | 21.2 | lane | model, schematic |
+| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.3 | 16.9 | 16.0 | lane | schematic |
+| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.30 | 2.14 | 2.33 | lane |  |
+| Training time (µs) | 100 or less | 51.4 | 51.4 | 51.4 | blocks | model, RTL |
+| Allpass code and gm band after training | | 16, 4 | 14, 4 | 23, 4 | blocks | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 15 | 14 | 8 | blocks | model, RTL |
+| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 94 | 52 | 136 | blocks | model |
+| Energy, summed block by block (pJ/bit) | 20 or less at tt | 16.53 | 15.21 | 18.61 | blocks | schematic |
+| Allpass power at band 4 (mW) |  | 19.2 | 18.4 | 20.8 | blocks | schematic |
+| Allpass pole tuning ratio, worst band | 2.0 or more | 2.19 | 2.23 | 2.10 | blocks | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.02 | 4.30 | 3.69 | blocks | schematic |
+| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.46 | 0.80 | 0.54 | blocks | schematic |
+| Allpass in-band gain, worst code of every band (dB) |  | -8.55 | -12.99 | -6.27 | blocks | schematic |
+| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 3211 | 1530 | linear | blocks | schematic |
 | Clock delay, clk800 crossing to sampling instant (ps) |  | 138 | 204 | 94 | blocks | schematic |
 | Termination per side after calibration on the replica (ohm) | 46.5 to 53.5 | 51.33 | 51.56 | 50.23 | blocks | schematic |
 | Termination code found by the logic's search on the replica |  | 9 | 17 | 3 | blocks | schematic, RTL search |
-| Input capacitance per side at 800 MHz (fF) | 200 (channel model) | 191 | 191 | 188 | blocks | schematic |
-| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 8.17 (30) | 10.78 (30) | 12.45 (30) | offset | schematic, RTL search |
+| Input capacitance per side at 800 MHz (fF) | 200 (channel model) | 190 | 190 | 187 | blocks | schematic |
+| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 1.92 (30) | 3.48 (29) | 3.38 (30) | offset | schematic, RTL search |
 
-The lane does not carry PRBS7 on the transistors with the present allpass. The model, built from the same run's block simulations, calls the eye open at every corner, while the transistor eye at the modelled sampling instants is closed. At tt it opens 150 to 200 ps later than the model's instant, so both the clock delay that the new clock bench measures and the allpass's behaviour in the lane transient disagree with what the model takes from the block benches (design notes, allpass across the range). The same lane carried PRBS7 at every corner with the first lane's inverter allpass and clock path. Training also rails the allpass at code 31 of band 0 at slow, because the last change to the allpass (which cured its compression at 600 MHz) moved its h(-2) null to lower pole frequencies. These rows stand in `signoff/pending` with the other rows that are not met.
+The lane carries PRBS7 at every corner on the codes that the logic found on the model of the same corner. The allpass input buffer runs at about half its former gain, and a common-mode load on x3 holds that node's common mode at signal frequencies. In a chain run at tt before the last pole placement, the allpass then departed from its small-signal response by 4.4 % rms at the full pad swing and the summer by 1.0 %, against 19 and 7 % before (design notes, model against the transistor lane). The model's eye is within 20 % of the transistors' at tt and slow and 21.2 % above it at fast. Sample 7 of the offset bench at slow stopped on a time step too small at clk800n in its slicer transient, so the offset row is not judged although every sample that ran is far inside it. Both stand in `signoff/pending` with the other rows that are not met.
 
 ### Crossed corners
 
@@ -59,28 +59,28 @@ Bench `blocks` at the two crossings of `signoff/crossings.toml` in the same CI r
 | Figure | Limit | ss, 1.14 V, -40 °C | ff, 1.14 V, 105 °C | Source |
 |---|---|---|---|---|
 | Termination per side after calibration (ohm) | 46.5 to 53.5 | 50.94 | 50.63 | schematic |
-| Allpass pole tuning ratio, worst band | 2.0 or more | 2.28 | 2.04 | schematic |
-| Largest allpass pole step, worst band (%) | 5 or less | 4.33 | 3.78 | schematic |
-| Allpass flatness, worst code of every band (dB) | 1.0 or less | 1.24 | 1.29 | schematic |
-| Allpass code and gm band after training | | 31, 0 (ap_end) | 25, 0 | model, RTL |
-| Allpass code headroom (LSB) | 1 or more | 0 | 6 | model, RTL |
-| Training time (µs) | 100 or less | 73.8 | 72.4 | model, RTL |
-| Input capacitance per side (fF) | 200 (channel model) | 182 | 197 | schematic |
-| Energy (pJ/bit) | | 9.71 | 18.80 | schematic |
+| Allpass pole tuning ratio, worst band | 2.0 or more | 2.29 | 2.02 | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.31 | 3.67 | schematic |
+| Allpass flatness, worst code of every band (dB) | 1.0 or less | 0.62 | 0.90 | schematic |
+| Allpass code and gm band after training | | 8, 4 | 28, 4 | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 8 | 3 | model, RTL |
+| Training time (µs) | 100 or less | 51.4 | 51.4 | model, RTL |
+| Input capacitance per side (fF) | 200 (channel model) | 181 | 196 | schematic |
+| Energy (pJ/bit) | | 10.70 | 21.14 | schematic |
 
-`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners. With res bcs and cap wcs the termination (51.19 ohm), tuning ratio, step, headroom (6 LSB) and training rows hold and the flatness is 1.05 dB, on the allpass before its last change. With res wcs and cap bcs the summer's DC sweep stops at a singular matrix in its bias amplifier, so that corner gives no figure (design notes, crossed corners and passives).
+`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners. It was not run on the final allpass. Before it, with res wcs and cap bcs, the summer's DC sweep stopped at a singular matrix in its bias amplifier, and the committed summer keeps that bias (design notes, crossed corners and passives).
 
-The whole of CI (`.ci/run` on a clean clone, 8 cores) took 1893 s of wall time and 142 CPU minutes. The lane bench takes about 25 CPU minutes a corner with its block runs and training, the blocks bench about 13, an offset sample 12 to 32 CPU s, and the logic bench 2.
+The whole of CI (`.ci/run` on a clean clone, 8 cores) took 2343 s of wall time and 157 CPU minutes, above the 150 that it aims at. The lane bench takes about 27 CPU minutes a corner with its block runs and training, the blocks bench about 13, an offset sample 12 to 32 CPU s, and the logic bench 2.
 
 A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared, and the margin at 1e-12 is a model estimate under the noise and jitter that it states.
 
 ![Eye at typical](doc/plots/eye_tt.png)
 
-The eye is the even data-slicer input of the `lane` run at tt in the CI run of cc5d366 (schematic), folded on its modelled sampling instant, where it is closed, made by `benches/plot_eye.py`.
+The eye is the even data-slicer input of the `lane` run at tt in the CI run of a309618 (schematic), folded on its modelled sampling instant, made by `benches/plot_eye.py`.
 
 ![Model margin at typical](doc/plots/margin_tt.png)
 
-The margin scan is the model of the same run at its trained codes against the bench phase, made by `benches/plot_margin.py`. The model's margin and the transistor eye disagree, as the results above say.
+The margin scan is the model of the same run at its trained codes against the bench phase, made by `benches/plot_margin.py`.
 
 ## Training at each corner
 

@@ -384,6 +384,7 @@ These are schematic figures of mismatch sample 1, with the allpass gain at 200 M
 - The summer short leaves most of the data at the slicer (223 mV peak at tt), so the first pass follows the majority of the data bits in its window rather than the offset. The change of 6 to 12 mV matches 4 to 8 codes, which is what is left when the first pass ends more than 31 codes (the reach of the second pass) from the right code. The run doesn't print the driven codes, so this reading is not confirmed. The trimmed offset stays within the 12 mV row, but only just at tt and slow. With a long, balanced window the first pass would wander near the middle instead, and it would still not measure the summer.
 - With the allpass input switch open, the data at the slicer is below 0.1 mV. The mean of that pass sits 3.3 to 3.6 mV from the quiet level. We take this for the tail of the disturbance from the first pass in the allpass's 2 µs coupling networks, which the 41 ns run doesn't wait out. The logic's windows are longer, so this figure is an upper bound.
 - The driven part costs 55 to 61 CPU s a corner, and a whole driven run 75 to 82 s. That is above the 60 s at which it would be its own bench entry, so it stays a make target. It uses mismatch sample 1 of each corner. Signoff takes two samples at least, so the target also runs sample 2 in the quiet bench.
+- The switch sources of this run are B-source pwl() tables. A later design run showed that ngspice extrapolates them past their last point, so short falls to about -230 V and short_ap rises to about +230 V by the end of the 41 ns run. The allpass-pass shift, `offset_driven_mv` and `offset_driven_delta_mv` above are therefore not valid, and the run must be repeated with both tables holding their last level.
 
 ## Termination calibration
 
@@ -624,3 +625,6 @@ The allpass of the earlier design run (before its x2 rescaling, build/pre_cross)
 With the passives apart (build/passives, the allpass before its last x2 rescaling), res bcs with cap wcs ran through: termination 51.19 ohm per side at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, code headroom 6 LSB at code 25 of band 4, training 51.35 µs and 209 fF of input capacitance per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending.
 
 The allpass rows of the crossings table above predate the pole placement and shape after the input buffer change. With that sizing (build/ap5_cross) the ratio is 2.32 and 2.04, the step 4.38 and 3.74 %, the flatness 0.60 and 0.76 dB, and training rests at code 7 and code 26 of band 4 at ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C.
+
+- On the final allpass (half-gain buffer, pole placement, x3 common-mode load) every block row holds at both crossings in the CI run of a309618 (`signoff run signoff/crossings.toml`, SIGNOFF PASS): termination 50.94 and 50.63 ohm, tuning ratio 2.29 and 2.02, step 4.31 and 3.67 %, flatness 0.62 and 0.90 dB, training at codes 8 and 28 of band 4 (headroom 8 and 3 LSB), input capacitance 181 and 196 fF at ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. `make passives` was not rerun on it, so res wcs with cap bcs still has no figure with the committed summer bias.
+
