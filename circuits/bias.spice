@@ -56,4 +56,10 @@ xm3 nbias nbias vss vss sg13_lv_nmos w=1u l=1u m=9 ; 9 units, the reference diod
 
 * DECOUPLING
 xc1 nbias vss cap_cmim w=20u l=20u ; about 0.6 pF against coupling from the tails
+
+* START POINT
+* The PSP model has no step limiting. From an all-zero start the first Newton steps throw the
+* amplifier nodes to 1e10 V, where the rppd segments pinch off and the reference chain turns singular
+* (res wcs). Every node below lies within 0.1 V of its solution at each corner.
+.nodeset v(x)=0.35 v(atail)=0.87 v(ad)=0.46 v(g)=0.53 v(nbias)=0.4
 .ends bias

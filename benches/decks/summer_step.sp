@@ -45,6 +45,12 @@ xlse outp outn slref slref slck lseq lseqb vdd 0 strongarm
 xwp outp vss cparasitic c=15f ; wiring
 xwn outn vss cparasitic c=15f
 
+* LATCH START
+* The latches start resolved the way the summer output drives them. From the operating point alone
+* they can rest on the metastable point and regenerate during the step, which moved the time constant
+* by 1 % between runs.
+.nodeset v(xlsd.sn)=0 v(xlsd.sp)={vdd} v(xlse.sn)=0 v(xlse.sp)={vdd}
+
 .control
 tran 5p 3.5n
 let vin_diff = v(inp)-v(inn)
