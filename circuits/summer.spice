@@ -13,7 +13,8 @@ xmip outn inp sp vss sg13_lv_nmos w=30u l=0.3u ng=10 ; 0.3 um gives the most cur
 xmin outp inn sn vss sg13_lv_nmos w=30u l=0.3u ng=10 ; 0.3 um gives the most current per width at 0.5 V
 xrsp sp tail vss rppd w=5u l=0.95u b=0 ; about 56 ohm a side, gain of 1.5 at typical
 xrsn sn tail vss rppd w=5u l=0.95u b=0 ; about 56 ohm a side, gain of 1.5 at typical
-xtl tail ntail vss vss sg13_lv_nmos w=10u l=0.5u m=12 ; reaches its current in triode down to 40 mV
+xtl sink ntail vss vss sg13_lv_nmos w=10u l=0.5u m=14 ; reaches its current in triode down to 40 mV
+xds tail shortb sink vss sg13_lv_nmos w=120u l=0.13u ng=24 ; opens the tail in offset nulling, 4 to 7 mV drop
 
 * COMMON-MODE LOOP
 * The loop sets the tail so that the outputs sit at 3/5 of vdd. The loads and every DAC follow the
@@ -21,11 +22,11 @@ xtl tail ntail vss vss sg13_lv_nmos w=10u l=0.5u m=12 ; reaches its current in t
 * tail can run into triode at a low input common mode without losing its current. The loop compares
 * half the output common mode with 3/10 of vdd, low enough for a PMOS pair that lets the tail gate
 * swing from near ground at ff, -40 C to 0.8 V.
-xcs1 outp cs1 vss rppd w=0.5u l=38u b=0 ; two 20 kohm segments a side, 1.4 % of gain
-xcs2 cs1 cms vss rppd w=0.5u l=38u b=0
-xcs3 outn cs3 vss rppd w=0.5u l=38u b=0
-xcs4 cs3 cms vss rppd w=0.5u l=38u b=0
-xcs5 cms vss vss rppd w=0.5u l=38u b=0 ; cms is half the output common mode
+xcs1 outp cs1 vss rhigh w=0.5u l=7u b=0 ; two 20 kohm segments a side, rhigh for a fifth of the rppd plate load
+xcs2 cs1 cms vss rhigh w=0.5u l=7u b=0
+xcs3 outn cs3 vss rhigh w=0.5u l=7u b=0
+xcs4 cs3 cms vss rhigh w=0.5u l=7u b=0
+xcs5 cms vss vss rhigh w=0.5u l=7u b=0 ; cms is half the output common mode
 xvt1 vdd cv1 vss rppd w=0.5u l=38u b=0 ; 7 segments over 3, cmref = 3/10 vdd
 xvt2 cv1 cv2 vss rppd w=0.5u l=38u b=0
 xvt3 cv2 cv3 vss rppd w=0.5u l=38u b=0
@@ -46,13 +47,26 @@ xcg ctail cpb vdd vdd sg13_lv_pmos w=2u l=1u ; amplifier tail
 xcl ntail vss cap_cmim w=25u l=25u ; about 1 pF with the tail gates, dominant pole
 * Without a start point the loop's high-impedance nodes make the first Newton matrix singular, and
 * every deck that holds a summer would fall back to gmin stepping.
-.nodeset v(ntail)=0.45 v(cmd)=0.3 v(ctail)=0.9 v(tail)=0.1 v(outp)=0.7 v(outn)=0.7
+.nodeset v(ntail)=0.45 v(cmd)=0.3 v(ctail)=0.9 v(tail)=0.1 v(sink)=0.1 v(outp)=0.7 v(outn)=0.7
 
-* INPUT SHORT
+* OFFSET-NULLING PAIR
+* A switch across the inputs can't silence the allpass behind its 300 ohm loads, and a series switch
+* at the 0.6 V input common mode has kilohms of resistance at ss, -40 C. With short high the tail
+* current therefore moves from the input pair to this pair, whose gates sit at vdd/2 and whose drains
+* reach the outputs through cascode switches. The common-mode loop keeps its operating point, so the
+* nulling pass sees the loads, the DACs and the slicer as in normal operation. It misses the input
+* pair's own mismatch, which the second pass takes up.
 xsi shortb short vss vss sg13_lv_nmos w=0.15u l=0.13u ; static inverter
 xsp shortb short vdd vdd sg13_lv_pmos w=0.3u l=0.13u ; static inverter
-xshn inp short inn vss sg13_lv_nmos w=3u l=0.13u ; about 2 kohm at 0.6 V, weak at this common mode
-xshp inp shortb inn vdd sg13_lv_pmos w=3u l=0.13u ; helps the NMOS, both run near threshold at 0.6 V
+xnp cp cv5 sink vss sg13_lv_nmos w=60u l=0.6u ng=10 ; four times the input pair's area for matching
+xnn cn cv5 sink vss sg13_lv_nmos w=60u l=0.6u ng=10 ; four times the input pair's area for matching
+xcp outn short cp vss sg13_lv_nmos w=4u l=0.13u ng=2 ; keeps xnp saturated at ss, -40 C, 2.5 fF on the output
+xcn outp short cn vss sg13_lv_nmos w=4u l=0.13u ng=2 ; keeps xnn saturated at ss, -40 C, 2.5 fF on the output
+xrcp cp sink vss rhigh w=0.5u l=30u b=0 ; about 90 kohm, a DC path while the cascodes are off
+xrcn cn sink vss rhigh w=0.5u l=30u b=0 ; about 90 kohm, a DC path while the cascodes are off
+* The former input short stays as a dummy held off, so the allpass keeps the load it was sized for.
+xshn inp vss inn vss sg13_lv_nmos w=3u l=0.13u ; 5 fF on each input
+xshp inp vdd inn vdd sg13_lv_pmos w=3u l=0.13u ; 5 fF on each input
 
 * TAP PAIRS
 * The switches run in triode at CMOS gate levels, so the tap node follows the output it is steered

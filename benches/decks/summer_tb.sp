@@ -18,10 +18,10 @@ xbias nbias vdd_bias vss bias
 xwb nbias vss cparasitic c=50f
 
 * INPUTS
-* Both sides sit at the common mode, except in the input-short case, which puts 20 mV across the
-* inputs behind 1 kohm per side. The control block sets the sources and the resistors.
-vshp shsp 0 'vcm'
-vshn shsn 0 'vcm'
+* Both sides sit at the common mode, except in two cases that put 20 mV across the inputs behind
+* 1 kohm per side. The control block sets the sources and the resistors.
+vshp shsp 0 dc 'vcm' ac 0.5
+vshn shsn 0 dc 'vcm' ac -0.5
 rshp shsp inp 1m
 rshn shsn inn 1m
 
@@ -94,22 +94,27 @@ xlwc lc 0 cparasitic c=30f
 set num_threads=1
 
 * CONFIGURATIONS
-* One operating point each, in plots op1 to op17:
+* One operating point each, in plots op1 to op19:
 *   1 fs1, 2 fs0   every tap at full scale, decisions 1 then 0
 *   3 to 8         one tap at full scale (taps 1, 2, 3), decisions 1 then 0
 *   9 to 12        tap 1 at codes 31 and 32, decisions 1 then 0
 *   13 to 16       offset codes 0, 31, 32 and 63, taps at code 0
 *   17             input short on, 20 mV at the inputs
-* The dLev runs at code 0 in op1, code 1 in op2 and code 63 in op3. It shares only the bias gates
-* with the summer, so its figures don't depend on the summer configuration.
-compose decision values 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1
-compose tap1 values 63 63 63 63 0 0 0 0 31 31 32 32 0 0 0 0 0
-compose tap2 values 63 63 0 0 63 63 0 0 0 0 0 0 0 0 0 0 0
-compose tap3 values 63 63 0 0 0 0 63 63 0 0 0 0 0 0 0 0 0
-compose ofs values 32 32 32 32 32 32 32 32 32 32 32 32 0 31 32 63 32
-compose lev values 0 1 63 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+*   18             input short on, inputs at the common mode
+*   19             input short off, 20 mV at the inputs
+* An 800 MHz AC point follows op15 and op18 (plots ac15 and ac18, numbered with the operating points).
+* The dLev runs at code 0 in op1, code 1 in op2 and code 63 in op3. It shares only the bias gates with
+* the summer, so its figures don't depend on the summer configuration.
+compose decision values 1 0 1 0 1 0 1 0 1 0 1 0 1 1 1 1 1 1 1
+compose tap1 values 63 63 63 63 0 0 0 0 31 31 32 32 0 0 0 0 0 0 0
+compose tap2 values 63 63 0 0 63 63 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose tap3 values 63 63 0 0 0 0 63 63 0 0 0 0 0 0 0 0 0 0 0
+compose ofs values 32 32 32 32 32 32 32 32 32 32 32 32 0 31 32 63 32 32 32
+compose lev values 0 1 63 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+compose shorted values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 0
+compose driven values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 0 1
 let k = 0
-while k < 17
+while k < 19
   let high = supply*decision[k]
   let low = supply - high
   foreach pin d1 d2 d3
@@ -124,16 +129,19 @@ while k < 17
       alter v{$bus}_$bit dc = $&bit_v
     end
   end
-  let short_v = supply*(k eq 16)
-  let input_v = vcm + 0.01*(k eq 16)
-  let input_n = vcm - 0.01*(k eq 16)
-  let series_r = 1e-3 + 1e3*(k eq 16)
+  let short_v = supply*shorted[k]
+  let input_v = vcm + 0.01*driven[k]
+  let input_n = vcm - 0.01*driven[k]
+  let series_r = 1e-3 + 1e3*driven[k]
   alter vshort dc = $&short_v
   alter vshp dc = $&input_v
   alter vshn dc = $&input_n
   alter rshp = $&series_r
   alter rshn = $&series_r
   op
+  if (k eq 14) or (k eq 17)
+    ac lin 1 800meg 800meg
+  end
   let k = k + 1
 end
 
@@ -153,7 +161,10 @@ let ofs_zero_mv = 1000*(op15.v(outp)-op15.v(outn))
 let ofs_min_mv = 1000*(op13.v(outp)-op13.v(outn))
 let ofs_max_mv = 1000*(op16.v(outp)-op16.v(outn))
 let zero_cm_v = (op15.v(outp)+op15.v(outn))/2
-let short_residual_mv = 1000*(op17.v(inp)-op17.v(inn))
+let short_residual_mv = 20*((op17.v(outp)-op17.v(outn))-(op18.v(outp)-op18.v(outn)))/((op19.v(outp)-op19.v(outn))-(op15.v(outp)-op15.v(outn)))
+let short_shift_mv = 1000*((op18.v(outp)-op18.v(outn))-(op15.v(outp)-op15.v(outn)))
+let short_cm_shift_mv = 1000*((op18.v(outp)+op18.v(outn))/2-zero_cm_v)
+let short_leak_pct = 100*mag(ac18.v(outp)-ac18.v(outn))/mag(ac15.v(outp)-ac15.v(outn))
 let tap1_dnl_lsb = 1000*((op12.v(outp)-op12.v(outn))-(op11.v(outp)-op11.v(outn))-(op10.v(outp)-op10.v(outn))+(op9.v(outp)-op9.v(outn)))/2/tap1_lsb_mv-1
 let ofs_dnl_lsb = 1000*((op15.v(outp)-op15.v(outn))-(op14.v(outp)-op14.v(outn)))/ofs_lsb_mv-1
 let dlev_lsb_mv = 1000*((op3.v(lp)-op3.v(ln))-(op1.v(lp)-op1.v(ln)))/63
@@ -173,7 +184,7 @@ let bias_current_ua = 1e6*op1.i(vbias)
 let nbias_v = op1.v(nbias)
 print out_cm_v in_cm_v tail_v zero_cm_v nbias_v
 print tap1_fs_mv tap2_fs_mv tap3_fs_mv taps_fs_mv tap1_lsb_mv tap2_lsb_mv tap3_lsb_mv
-print tap1_dnl_lsb short_residual_mv
+print tap1_dnl_lsb short_residual_mv short_shift_mv short_cm_shift_mv short_leak_pct
 print ofs_lsb_mv ofs_zero_mv ofs_min_mv ofs_max_mv ofs_dnl_lsb
 print dlev_lsb_mv dlev_fs_mv dlev_zero_mv dlev_dnl0_lsb dlev_cm_v dlev_cm_shift_mv dlev_cm_offset_mv
 print summer_power_mw bias_power_mw dlev_power_mw dac_bias_power_mw

@@ -472,7 +472,95 @@ Failures met on the way:
 - Tap ranges now follow vdd (±5 %) and the remaining mirror errors (±4 %). The taps are sized for the slow corner, where tap 1 reaches 179 mV and tap 2 120 mV, so tap 1 is 0.7 % short of 180 mV there. The offset DAC spans ±42 mV at slow_cold and ±43 mV at slow (1.32 and 1.35 mV steps), short of ±48 mV, and ±54 mV at fast. The dLev DAC, sized for the narrow-finger error, now gives 6.9 mV steps at tt instead of 6.3 mV, so its wunit should fall to about 0.52 µm.
 - The time constant is 55 to 59 ps against the 50 ps aim. The common-mode sense resistors and the larger tap sources add output capacitance, and the real slicers add less than the old 16 fF estimate (6.8 fF a slicer with the clock held high, 3.5 fF in precharge at tt).
 
-The summer input short is unchanged and is not fixed. At a 0.6 to 0.65 V common mode a transmission gate driven from 1.14 V has little drive at ss. A 10 µm PMOS at 0.65 V measures 2.9 kΩ at slow_cold and 1.5 kΩ at slow, and a 10 µm NMOS 36 kΩ at slow_cold, so a short of about 150 Ω against the allpass output would need hundreds of micrometres of switch on the allpass output. It needs a boosted gate or a short inside the allpass output stage.
+The summer input short was left unchanged in that round. At a 0.6 to 0.65 V common mode a transmission gate driven from 1.14 V has little drive at ss. A 10 µm PMOS at 0.65 V measures 2.9 kΩ at slow_cold and 1.5 kΩ at slow, and a 10 µm NMOS 36 kΩ at slow_cold, so a short of about 150 Ω against the allpass output would need hundreds of micrometres of switch on the allpass output. It needs a boosted gate or a short inside the allpass output stage.
+
+### Bias start point
+
+At tt with res wcs and cap bcs (`make passives`) summer_sweep.sp stopped on a singular matrix at xbias.r3 and xbias.r7, and the blocks bench stopped with it. The bias has one solution there. A vdd sweep from 0 to 1.3 V and back follows a single branch, and the supply ramp of summer_start.sp settles. The trouble was the Newton path from the all-zero start. The PSP model has no step limiting, so the first steps threw the error amplifier's mirror and output nodes (ad, g, atail) beyond 1e10 V, where the tail rppd warned of its 9.9e9 V vmax. At such voltages the rppd segments pinch off, and the rows of the reference chain turn singular.
+
+- The bias alone took 25 to 96 Newton iterations at tt for rppd sheet resistances of 240 to 330 Ω/sq, against the limit of 100, and fell back to gmin stepping at slow_cold. Whether a deck failed depended on the sheet resistance (280 to 290 Ω/sq failed, and wcs is 286) and on the other blocks in it. The slicers alone also need gmin stepping at that corner.
+- A nodeset on the mirror node alone brought the count to 13, and on the five amplifier and output nodes to 5 to 7 at all seven corners and over the whole sheet-resistance range. A shorter mirror, leak resistors on ad, g and nbias, and the pair's wells on vdd each left 25 to 150 iterations. The bias cell now starts those five nodes within 0.1 V of their solution, like the summer's own loop.
+- summer_sweep.sp at res wcs, cap bcs then converges without gmin stepping (27 to 30 iterations for the whole deck over the same range), and the summer decks gave the same figures as before at the five corners and the mirror corner (schematic, build/sum/base and build/sum/new of the design worktree).
+- summer_step.sp holds both slicers with the clock high, and its operating point could leave their latches on the metastable point. The latches then regenerated during the step and kicked the outputs, so summer_tau_ps at fast moved by 0.7 ps between two runs that differed only in the bias start point. The deck now starts the latches resolved.
+
+Bench `blocks` at the passive corners with the final summer of the next section (`make passives`, build/passives, schematic):
+
+| Figure | res wcs, cap bcs | res bcs, cap wcs |
+|---|---|---|
+| Termination per side after calibration (ohm) | 51.06 | 51.19 |
+| Allpass tuning ratio, step (%) | 2.10, 3.73 | 2.26, 4.31 |
+| Allpass flatness (dB) | 0.87 | 0.79 |
+| Allpass code headroom (LSB), training (µs) | 7, 69.4 | 12, 78.9 |
+| Input capacitance per side (fF) | 171.6 | 209.1 |
+| Summer output common mode (V), gain, τ (ps) | 0.720, 1.543, 66.6 | 0.722, 1.495, 56.2 |
+| Tap-1 settling to 90 % (ps), 5 % compression (mV) | 113.4, 139.9 | 90.4, 158.0 |
+
+### Offset-nulling pair
+
+The 2 kΩ input short left 7 to 17 mV of a 20 mV input difference across the inputs (short_residual_mv of the old summer_tb.sp), and about 200 mV peak of data at the outputs in a design run with a 300 mV PRBS behind 300 Ω. Neither a stronger short nor a series switch fits at the 0.63 V input common mode. A short would need a few ohms against the allpass loads, and a series switch that adds 5 ps to the 85 fF input would need about 60 Ω. The table gives what 10 µm switches reach (design runs, 10 µA through the device, source at 0.63 V).
+
+| Corner | NMOS, gate at vdd | PMOS, gate at ground | PMOS, well on its source |
+|---|---|---|---|
+| tt | 1.65 kΩ | 1.30 kΩ | 0.74 kΩ |
+| slow | 16.1 kΩ | 1.60 kΩ | 0.96 kΩ |
+| fast | 0.54 kΩ | 1.01 kΩ | 0.54 kΩ |
+| slow_cold | 322 kΩ | 3.13 kΩ | 1.44 kΩ |
+| fast_hot_low | 1.03 kΩ | 0.67 kΩ | 0.45 kΩ |
+
+The isolation therefore works on the current. The tail device reaches the input pair through an NMOS switch (xds, 120 µm) that carries only the common-mode current, with 4 to 7 mV of drop and no effect on the gain. With short high the switch opens, and the tail current flows into a second pair (60 µm by 0.6 µm, gates at vdd/2 from the reference chain) whose drains reach the outputs through 4 µm cascode switches. The common-mode loop keeps its operating point, so the loads, the DACs and the slicers see the same levels as in normal operation, while the input pair carries no current. The pins stay on the input pair's gates. The old short devices stay on the pins as a dummy held off, because without them the allpass load fell from 171.7 to 162.0 fF per side at tt (both summers, frontend_ac.sp of the blocks bench), and the bench then trained the allpass to code 25 instead of 24. The cascode drains add about 2.5 fF to each output, and moving the common-mode sense resistors from rppd to rhigh, which has about a fifth of the plate area, takes most of that back. The tail device grew from 12 to 14 units with xds at 120 µm to keep the window's low edge at slow_cold, where an 80 µm switch left the output common mode 11.4 mV off at a 0.60 V input (9.3 mV before).
+
+- The nodes between the second pair and its cascodes (cp, cn) have no path of their own while the cascodes are off. Without one, summer_large.sp at slow_cold stopped on a singular matrix in the summer's rppd reference chain, and with a nodeset on them summer_start.sp did the same at tt, where the supply starts at zero. A 90 kΩ rhigh from each to the tail node now gives them that path. Every summer deck then converges without a singular matrix at the seven corners, and fewer of them fall back to gmin stepping than before (slow_cold summer_tb.sp still steps at each of its operating points, as it did).
+
+Normal operation before and after (schematic, summer decks with the real slicers, old circuit with the present step deck in build/sum/base2, new circuit in build/sum/new6). The input capacitance is one summer's per side at 800 MHz with a differential drive (design runs).
+
+| Corner | Gain | τ (ps) | Tap-1 settling to 90 % (ps) | 5 % compression (mV) | Output CM (V) | Input C per side (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1.513, 1.523 | 61.2, 61.5 | 101.2, 101.9 | 147.1, 148.5 | 0.722, 0.721 | 85.5, 85.7 |
+| slow | 1.360, 1.367 | 64.3, 64.5 | 112.8, 113.4 | 166.9, 168.4 | 0.690, 0.688 | 81.2, 81.3 |
+| fast | 1.613, 1.622 | 60.3, 60.5 | 93.6, 94.1 | 132.2, 133.4 | 0.757, 0.755 | 90.5, 90.7 |
+| slow_cold | 1.714, 1.731 | 58.3, 58.6 | 107.5, 108.6 | 129.6, 131.3 | 0.690, 0.689 | 85.9, 86.1 |
+| fast_hot_low | 1.262, 1.260 | 63.9, 63.8 | 97.0, 97.0 | 133.5, 133.0 | 0.685, 0.683 | 86.5, 86.5 |
+| res bcs, cap wcs | 1.491, 1.495 | 56.1, 56.2 | 90.1, 90.4 | 157.1, 158.0 | 0.724, 0.722 | |
+
+Tap and offset steps moved by at most 0.5 %, summer power by 0.4 %, and the input common-mode window (summer_window.sp at slow_cold and fast_hot_low) is unchanged.
+
+In the nulling configuration summer_tb.sp now prints the input difference that still reaches the output, referred to the input, for 20 mV across the inputs (`short_residual_mv`, at most 3e-4 mV at every corner against 7.0 to 17.4 mV before), the output shift against normal operation with no input (`short_shift_mv`, under 6 µV without mismatch), the output common-mode shift (`short_cm_shift_mv`, -0.2 to -2.2 mV) and the 800 MHz transfer against normal operation (`short_leak_pct`, 1.9 to 2.5 %, through the input pair's gate-drain overlap).
+
+- In a transient with a 300 mV PRBS behind 300 Ω and 100 ps edges, the outputs carry 13.5 mV peak right after each transition at tt and stay within 0.8 mV at mid-UI. A pair of MOS capacitors from each input to the opposite output cancelled this to 0.08 mV at every corner, but their junctions raised the tap-1 time constant from 37 to 47 ps at tt, so they were dropped.
+- The first pass no longer sees the input pair's mismatch. Over 12 mismatch samples at tt (summer alone, DC, kit mismatch models) the output offset is 4.8 mV rms in normal operation, and the nulling configuration differs from it by 2.3 mV rms, which the second pass has to take up. On an earlier cut a second pair of 120 µm by 1.2 µm gave 2.2 mV rms against 2.4 mV with the present one, so the input pair sets this figure.
+- When short falls, the output common mode rises to 0.93 V for about 1.5 ns while the tail node discharges, dips by 54 mV near 50 ns and settles within about 400 ns at tt. With mismatch sample 1 of the offset bench the output difference stays within 0.5 mV of its final value from 6 ns on.
+
+Runs `make offset-driven` (build/offset_driven, sample 1 of each corner, schematic):
+
+| Corner | Summer pass leak (mV) | Summer pass shift (mV) | Allpass pass shift (mV) | `offset_mv` quiet | `offset_driven_delta_mv` |
+|---|---|---|---|---|---|
+| tt | 3.72 | 0.85 | -5.37 | 1.59 | 5.89 |
+| slow | 2.76 | 0.60 | -3.99 | 1.46 | 2.56 |
+| fast | 4.43 | 0.95 | -6.64 | 0.85 | 6.74 |
+
+The driven deck of the offset bench sets short and short_ap with B-source pwl() tables, which ngspice extrapolates past their last point, so after the switch edge short runs to about -230 V and short_ap to +230 V by the end of the 41 ns run. In a run of the new summer before its last change the outputs then fell toward ground during the second pass (0.04 V at the end of the run), and the older runs carried the same error on the allpass input switch. A design-run wrapper that only appends a hold point to both sources (not kept in the repository) gives the figures below, with the old summer beside them.
+
+| Corner | Summer pass leak (mV) | Summer pass shift (mV) | Allpass pass shift (mV) | `offset_driven_delta_mv` | Old summer: leak, shift, allpass shift, delta (mV) |
+|---|---|---|---|---|---|
+| tt | 3.72 | 0.85 | -3.08 | 3.24 | 248, 48.4, -3.19, 2.44 |
+| slow | 2.76 | 0.60 | -1.77 | 2.56 | 201, 36.4, -1.82, 2.96 |
+| fast | 4.43 | 0.95 | -4.99 | 3.75 | 259, 50.7, -4.99, 4.21 |
+
+With the sources held, the old summer's trimmed offset also moved by only 2.4 to 4.2 mV, because the second pass recovered a first pass that had followed the data, as long as it ended within 31 codes. In both designs the remaining change follows the allpass-pass shift, read 6 ns after the allpass input switch opens, which is about the same with either summer.
+
+### Large inputs
+
+summer_large.sp drives one summer with its taps at code 0 and one with every tap at full scale (decision 1) through 300 Ω a side, with a DC sweep to ±0.4 V and a 0.3 V sine at 200 MHz (`python -m filpass.spice benches/decks/summer_large.sp`, design runs in build/large6, schematic). The gain is the large-signal gain at ±0.3 V against the small-signal gain.
+
+| Corner | Gain at +0.3 / -0.3 V, taps at 0 (%) | Same, taps at full scale (%) | Sine gain, taps at 0 / full scale (%) | Output CM shift, DC at ±0.3 V (mV) | Mean output CM shift in the sine, taps at 0 / full scale (mV) |
+|---|---|---|---|---|---|
+| tt | 82 / 82 | 79 / 83 | 82 / 79 | -1.0 to 0.2 | 8.5 / 7.1 |
+| slow | 85 / 85 | 83 / 84 | 88 / 85 | -2.2 to 0.0 | -2.2 / -2.0 |
+| fast | 77 / 77 | 73 / 82 | 75 / 73 | -0.6 to 0.4 | 16.5 / 14.8 |
+| slow_cold | 76 / 76 | 72 / 80 | 83 / 80 | -2.9 to -1.5 | -3.3 / -3.9 |
+| fast_hot_low | 85 / 85 | 85 / 80 | 84 / 81 | -0.7 to 0.7 | 6.7 / 4.8 |
+
+The summer is not linear at ±0.3 V. It compresses by 15 to 28 %, symmetrically with the taps at code 0, and with every tap at full scale the two sides differ by up to 9 points because the taps shift its operating point. Its output common mode moves by at most 3 mV in DC and 17 mV on average in the sine (13 to 64 mV peak to peak at twice the frequency), so the 0.685 to 0.786 V common-mode move of the lane transient does not come from the summer alone at a 0.625 V input common mode. The input common mode that the allpass delivers under large signals was not checked. This is recorded and not worked on here.
 
 ## Allpass across the range
 
@@ -571,4 +659,4 @@ The allpass of the earlier design run (before its x2 rescaling, build/pre_cross)
 - The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. It is listed in signoff/pending.
 - The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
 
-With the passives apart (build/passives, the allpass before its last x2 rescaling), res bcs with cap wcs ran through: termination 51.19 ohm per side at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, code headroom 6 LSB at code 25 of band 4, training 51.35 µs and 209 fF of input capacitance per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending.
+With the passives apart (build/passives, the allpass before its last x2 rescaling), res bcs with cap wcs ran through: termination 51.19 ohm per side at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, code headroom 6 LSB at code 25 of band 4, training 51.35 µs and 209 fF of input capacitance per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending. A start point in the bias cell later removed that stop, and the bench now runs through at both passive corners (summer section, bias start point).
