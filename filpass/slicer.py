@@ -102,12 +102,17 @@ def error_figures(strongarm):
     }
 
 
+def clock_delay_ps(delay):
+    """Sampling instant from the clk800 crossing, the mean of the rising and falling step."""
+    rise, fall = (sampling_delay_ps(delay, series) for series in STEP_SERIES)
+    return 0.5 * (rise + fall)
+
+
 def slicer_figures(strongarm, clock, delay):
     """The figures of measure_slicer from the parsed output of the three decks."""
     offset = boundary(probe_table(strongarm, THRESHOLD_SERIES["offset"], "below"))
-    rise, fall = (sampling_delay_ps(delay, series) for series in STEP_SERIES)
     figures = {
-        "clock_delay_ps": 0.5 * (rise + fall),
+        "clock_delay_ps": clock_delay_ps(delay),
         "clock_buffer_delay_ps": worst(clock, "clock_e_delay_ps", "clock_o_delay_ps"),
         "slicer_clk_to_q_ps": worst(delay, "slicer_clk_to_q_rise_ps", "slicer_clk_to_q_fall_ps"),
         "slicer_resolve_ps": worst(strongarm, "slicer_resolve_rise_ps", "slicer_resolve_fall_ps"),
@@ -138,6 +143,13 @@ def measure_slicer(run_folder, header, netlist=None):
     clock = run_deck(CLOCK_DECK, folder, header, netlist)
     delay = run_deck(DELAY_DECK, folder, header, netlist)
     return slicer_figures(strongarm, clock, delay)
+
+
+def measure_clock_delay(run_folder, header, netlist=None):
+    """clock_delay.sp alone at one corner, for benches that need the sampling instant."""
+    folder = Path(run_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return clock_delay_ps(run_deck(DELAY_DECK, folder, header, netlist))
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from filpass.slicer import boundary, error_figures, probe_table, sampling_delay_ps, slicer_figures, worst
+from filpass.slicer import boundary, clock_delay_ps, error_figures, probe_table, sampling_delay_ps, slicer_figures, worst
 from filpass.spice import figures
 
 
@@ -81,6 +81,12 @@ def test_sampling_delay_refers_to_crossing_and_input():
 def test_clock_delay_averages_both_steps():
     result = slicer_figures(*deck_outputs(rise_instant=1.70e-9, fall_instant=1.72e-9))
     assert result["clock_delay_ps"] == pytest.approx(0.5 * (200.0 + 220.0) + 80.0, abs=1.2)
+
+
+def test_clock_delay_without_falling_step_fails():
+    found = step_figures(1.7e-9, 80e-12, 1.5e-9, "sample0")
+    with pytest.raises(ValueError, match="no probes of sample1"):
+        clock_delay_ps(found)
 
 
 def test_sampling_delay_missing_lag_fails():

@@ -75,116 +75,140 @@ xspine_e ck_e 0 cparasitic c=15f ; demux clock spine, as in the cell
 xspine_o ck_o 0 cparasitic c=15f
 .options rshunt=1e12
 
+* OPERATING POINT
+* The clock buffer, every SR latch and the bias loop start on one side, so direct Newton converges
+* in about 70 iterations instead of gmin stepping (about 270) at tt and slow. At the other corners the
+* floating nodes of the odd-phase TSPC pins still need gmin stepping.
+.nodeset v(xclock.ra)=0 v(xclock.rb)={vdd} v(xclock.a1)={vdd} v(xclock.b1)=0 v(ck_e)=0 v(ck_o)={vdd}
+.nodeset v(q)={vdd} v(qb)=0 v(xdut.nq)=0 v(xdut.nqb)=0 v(e_e)={vdd} v(e_eb)=0 v(xerror_e.nq)=0 v(xerror_e.nqb)=0
+.nodeset v(xdata_o.sn)=0 v(xdata_o.sp)={vdd} v(d_o)={vdd} v(d_ob)=0
+.nodeset v(xerror_o.sn)={vdd} v(xerror_o.sp)=0 v(e_o)=0 v(e_ob)={vdd}
+.nodeset v(xbias.g)={0.42*vdd} v(xbias.x)={0.3*vdd} v(xbias.ad)={0.39*vdd} v(nbias)=0.43
+
 .control
 set num_threads=1
 
-* CLOCK DELAY
-* One run with the data held gives the ck_e delay, which places the data edges and the bracket
-* below, so neither is a fixed window that a slow corner can walk out of.
-tran 10p 2n
+* CLOCK DELAY AND CLOCK TO Q
+* Data alternating at +-vin at the slicer, changing 0.9 ns after the start and every 1.25 ns after
+* that, which is 0.35 to 0.55 ns after each sampling instant at every corner, so the crossing at
+* 1.5 ns samples +vin and the one at 2.75 ns -vin. The first edge only sets q. The same run gives
+* the ck_e delay, which places the bisection bracket below.
+let inp_high = cm + vin/2
+let inp_low = cm - vin/2
+alter @vdatap[pulse] = [ $&inp_low $&inp_high 0.9n 60p 60p 1.19n 2.5n ]
+alter @vdatan[pulse] = [ $&inp_high $&inp_low 0.9n 60p 60p 1.19n 2.5n ]
+tran 5p 3.8n
 let half = 0.5*v(vdd)[0]
 let clock = v(clk800p) - v(clk800n)
 meas tran t_cross_2 when clock=0 rise=2
+meas tran t_cross_3 when clock=0 rise=3
+meas tran t_q_rise when v(q)=$&half rise=1 td=$&t_cross_2
+meas tran t_q_fall when v(q)=$&half fall=1 td=$&t_cross_3
 meas tran t_e_2 when v(ck_e)=$&half rise=2
+meas tran t_e_3 when v(ck_e)=$&half rise=3
+let slicer_clk_to_q_rise_ps = (t_q_rise - t_cross_2)*1e12
+let slicer_clk_to_q_fall_ps = (t_q_fall - t_cross_3)*1e12
+let slicer_clk_to_q_ps = max(vecmax(slicer_clk_to_q_rise_ps), vecmax(slicer_clk_to_q_fall_ps))
+let slicer_ck_to_q_rise_ps = (t_q_rise - t_e_2)*1e12
+let slicer_ck_to_q_fall_ps = (t_q_fall - t_e_3)*1e12
+let clock_e_delay_ps = (t_e_2 - t_cross_2)*1e12
+print slicer_clk_to_q_rise_ps slicer_clk_to_q_fall_ps slicer_clk_to_q_ps
+let qdiff = v(q) - v(qb)
+meas tran t_qdiff_rise when qdiff=0 rise=1 td=$&t_cross_2
+meas tran t_qdiff_fall when qdiff=0 fall=1 td=$&t_cross_3
+let slicer_clk_to_cross_rise_ps = (t_qdiff_rise - t_cross_2)*1e12
+let slicer_clk_to_cross_fall_ps = (t_qdiff_fall - t_cross_3)*1e12
+print slicer_clk_to_cross_rise_ps slicer_clk_to_cross_fall_ps
+print slicer_ck_to_q_rise_ps slicer_ck_to_q_fall_ps clock_e_delay_ps
 let buffer_delay = t_e_2 - t_cross_2
 set buffer = "$&buffer_delay"
 destroy all
 let buffer_delay = $buffer
 
-* CLOCK TO Q
-* Data alternating at +-vin at the slicer, changing half a period after each sampling instant, so
-* the crossing at 1.5 ns samples +vin, the one at 2.75 ns -vin and the one at 4.0 ns +vin.
-let inp_high = cm + vin/2
-let inp_low = cm - vin/2
-let data_start = 1.5e-9 - 0.625e-9 + buffer_delay - 30e-12
-alter @vdatap[pulse] = [ $&inp_low $&inp_high $&data_start 60p 60p 1.19n 2.5n ]
-alter @vdatan[pulse] = [ $&inp_high $&inp_low $&data_start 60p 60p 1.19n 2.5n ]
-tran 5p 5.1n
-let half = 0.5*v(vdd)[0]
-let clock = v(clk800p) - v(clk800n)
-meas tran t_cross_3 when clock=0 rise=3
-meas tran t_cross_4 when clock=0 rise=4
-meas tran t_q_fall when v(q)=$&half fall=1 td=$&t_cross_3
-meas tran t_q_rise when v(q)=$&half rise=1 td=$&t_cross_4
-meas tran t_e_3 when v(ck_e)=$&half rise=3
-meas tran t_e_4 when v(ck_e)=$&half rise=4
-let slicer_clk_to_q_fall_ps = (t_q_fall - t_cross_3)*1e12
-let slicer_clk_to_q_rise_ps = (t_q_rise - t_cross_4)*1e12
-let slicer_clk_to_q_ps = max(vecmax(slicer_clk_to_q_rise_ps), vecmax(slicer_clk_to_q_fall_ps))
-let slicer_ck_to_q_fall_ps = (t_q_fall - t_e_3)*1e12
-let slicer_ck_to_q_rise_ps = (t_q_rise - t_e_4)*1e12
-let clock_e_delay_ps = (t_e_4 - t_cross_4)*1e12
-print slicer_clk_to_q_rise_ps slicer_clk_to_q_fall_ps slicer_clk_to_q_ps
-let qdiff = v(q) - v(qb)
-meas tran t_qdiff_fall when qdiff=0 fall=1 td=$&t_cross_3
-meas tran t_qdiff_rise when qdiff=0 rise=1 td=$&t_cross_4
-let slicer_clk_to_cross_fall_ps = (t_qdiff_fall - t_cross_3)*1e12
-let slicer_clk_to_cross_rise_ps = (t_qdiff_rise - t_cross_4)*1e12
-print slicer_clk_to_cross_rise_ps slicer_clk_to_cross_fall_ps
-print slicer_ck_to_q_rise_ps slicer_ck_to_q_fall_ps clock_e_delay_ps
-destroy all
-let buffer_delay = $buffer
-
 * SAMPLING INSTANT
 * The step is swept across the rising crossing at 1.5 ns, rising in series 0 and falling in
-* series 1. A step ahead of the sampling instant is decided at that edge, a later one only at the
-* next edge, so q read as the next ck_e edge rises tells which side the step time lies on. Probes 0
-* and 1 are the ends of a bracket from 300 ps before to 600 ps after the crossing plus the ck_e delay,
-* and nine halvings follow (1.8 ps). At ss, 1.14 V, -40 C a step 300 ps after ck_e still turns the
-* decision, so the bracket reaches well past the edge. Every probe is printed with a flag that is 1 when the step was early. A last run
-* at the final midpoint gives the lag from the start of the source step to the zero crossing at the
-* slicer input, so the instant is referred to the pins.
-let read_v = 2.75e-9 + buffer_delay
+* series 1. A step ahead of the sampling instant is decided at that edge and a later one only at the
+* next edge, so q read 150 ps after ck_e falls tells which side the step time lies on. The edge at
+* 0.25 ns is not probed, because a decision right after the operating point came 4 ps later at
+* typical than one with a cycle before it. With xn and xp precharged, the rising step that is just
+* decided starts 10 ps (ss, 1.14 V, -40 C) to 35 ps (tt) ahead of the ck_e edge, and the falling one
+* about 18 ps earlier. Series 0 halves 128 ps around 35 ps before the edge seven times (1.0 ps), and
+* series 1 halves 64 ps around 15 ps before the series 0 result six times (1.0 ps). A series that
+* never changes its decision takes the whole bracket from 300 ps before to 600 ps after the ck_e
+* edge and halves it nine times (1.8 ps). Every probe is printed with a flag that is 1 when the
+* step was early, and the table must hold a change of decision. The last probe also gives the lag
+* from the start of the source step to the zero crossing at the slicer input, so the instant is
+* referred to the pins.
+let read_v = 1.5e-9 + buffer_delay + 0.775e-9
 set read = "$&read_v"
+set centre = "0"
 foreach series 0 1
   let direction = 1 - 2*$series
   let before = cm - direction*step/4
   let after = cm + direction*step/4
   let before_n = cm + direction*step/4
   let after_n = cm - direction*step/4
-  let low_v = 1.5e-9 + buffer_delay - 0.3e-9
-  let high_v = 1.5e-9 + buffer_delay + 0.6e-9
+  let wide_low = 1.5e-9 + buffer_delay - 0.3e-9
+  let wide_high = 1.5e-9 + buffer_delay + 0.6e-9
+  let low_v = 1.5e-9 + buffer_delay - 35e-12 - 64e-12
+  let high_v = 1.5e-9 + buffer_delay - 35e-12 + 64e-12
+  let halvings = 7
+  if $series eq 1
+    let low_v = $centre - 15e-12 - 32e-12
+    let high_v = $centre - 15e-12 + 32e-12
+    let halvings = 6
+  end
   set low = "$&low_v"
   set high = "$&high_v"
+  let seen_early = 0
+  let seen_late = 0
   let probe = 0
-  while probe < 12
+  let count = 0
+  let widened = 0
+  while probe lt halvings
     let start_v = ($low + $high)/2
-    if probe eq 0
-      let start_v = low_v
+    alter @vdatap[pulse] = [ $&before $&after $&start_v 100p 100p 5n 10n ]
+    alter @vdatan[pulse] = [ $&before_n $&after_n $&start_v 100p 100p 5n 10n ]
+    tran 10p $read
+    let decision = v(q)[length(v(q))-1] gt 0.5*v(vdd)[0]
+    let early = decision eq (direction gt 0)
+    echo sample{$series}_probe_$&count = $&start_v
+    echo sample{$series}_early_$&count = $&early
+    let clock = v(clk800p) - v(clk800n)
+    let data = direction*(v(inp) - v(inn))
+    meas tran t_cross when clock=0 rise=2
+    meas tran t_data when data=0 rise=1 td=1n
+    let lag = t_data - start_v
+    set lag_s = "$&lag"
+    set cross_s = "$&t_cross"
+    set early_flag = "$&early"
+    set probed = "$&start_v"
+    destroy all
+    if $early_flag
+      set low = "$probed"
+      let seen_early = 1
+    else
+      set high = "$probed"
+      let seen_late = 1
     end
-    if probe eq 1
-      let start_v = high_v
-    end
-    if probe lt 11
-      alter @vdatap[pulse] = [ $&before $&after $&start_v 100p 100p 5n 10n ]
-      alter @vdatan[pulse] = [ $&before_n $&after_n $&start_v 100p 100p 5n 10n ]
-      tran 10p $read
-      let decision = v(q)[length(v(q))-1] gt 0.5*v(vdd)[0]
-      let early = decision eq (direction gt 0)
-      echo sample{$series}_probe_$&probe = $&start_v
-      echo sample{$series}_early_$&probe = $&early
-      if probe gt 1
-        if early
-          set low = "$&start_v"
-        else
-          set high = "$&start_v"
+    let probe = probe + 1
+    let count = count + 1
+    if probe eq halvings
+      if widened eq 0
+        if seen_early*seen_late eq 0
+          set low = "$&wide_low"
+          set high = "$&wide_high"
+          let halvings = 9
+          let probe = 0
+          let widened = 1
         end
       end
-    else
-      alter @vdatap[pulse] = [ $&before $&after $&start_v 100p 100p 5n 10n ]
-      alter @vdatan[pulse] = [ $&before_n $&after_n $&start_v 100p 100p 5n 10n ]
-      tran 5p $read
-      let clock = v(clk800p) - v(clk800n)
-      let data = direction*(v(inp) - v(inn))
-      meas tran t_cross when clock=0 rise=2
-      meas tran t_data when data=0 rise=1 td=1n
-      let lag = t_data - start_v
-      echo sample{$series}_lag = $&lag
-      echo sample{$series}_crossing = $&t_cross
     end
-    destroy all
-    let probe = probe + 1
   end
+  let final_v = ($low + $high)/2
+  set centre = "$&final_v"
+  echo sample{$series}_lag = $lag_s
+  echo sample{$series}_crossing = $cross_s
 end
 .endc
 .end

@@ -6,6 +6,8 @@ StrongARM slicer with SR latch, resolution, power, input load and thresholds
 .csparam cm={cm}
 .csparam vin={vin}
 .csparam supply={vdd}
+.csparam tedge={tedge}
+.csparam tper={tper}
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -69,15 +71,28 @@ xcin_tone cin_tone cin_ref cin_ref cin_ref clock_tone q_tone qb_tone vdd 0 stron
 * The TSPC loads have dynamic nodes with no DC path.
 .options rshunt=1e12
 
+* OPERATING POINT
+* Every SR latch starts low and the bias loop near its level, so direct Newton converges in about 50
+* iterations instead of gmin stepping (about 300) at every corner but ss, 1.14 V, -40 C, where the
+* summer still steps. The start matters to the thresholds: q and qb hold the summer's tap-2 and tap-1
+* switches, which put the tap nodes' capacitance on one summer output, so the first kick of the
+* probes differs by about 9 mV of threshold between q low and q high. Gmin stepping had left q low
+* at three corners and both outputs at mid-supply at the two fast ones, so q now starts low at all.
+.nodeset v(q)=0 v(qb)={vdd} v(xdut.nq)=0 v(xdut.nqb)=0 v(e)=0 v(eb)={vdd} v(xerror.nq)=0 v(xerror.nqb)=0
+.nodeset v(d3)=0 v(d3b)={vdd} v(xtap3.s1)=0
+.nodeset v(q_low)=0 v(qb_low)={vdd} v(xcin_low.nq)=0 v(xcin_low.nqb)=0
+.nodeset v(q_tone)=0 v(qb_tone)={vdd} v(xcin_tone.nq)=0 v(xcin_tone.nqb)=0
+.nodeset v(xbias.g)={0.42*vdd} v(xbias.x)={0.3*vdd} v(xbias.ad)={0.39*vdd} v(nbias)=0.43
+
 .control
 set num_threads=1
-tran 5p 8.8n
+tran 5p 6.6n
 
 * RESOLUTION
 * Each delay runs from a clock edge to the next output change after it, wherever that falls.
 let half = 0.5*v(vdut)[0]
-meas tran t_edge_rise when v(clk)=$&half rise=6
-meas tran t_edge_fall when v(clk)=$&half rise=7
+meas tran t_edge_rise when v(clk)=$&half rise=4
+meas tran t_edge_fall when v(clk)=$&half rise=5
 meas tran t_q_rise when v(q)=$&half rise=1 td=$&t_edge_rise
 meas tran t_q_fall when v(q)=$&half fall=1 td=$&t_edge_fall
 let slicer_resolve_rise_ps = (t_q_rise - t_edge_rise)*1e12
@@ -105,7 +120,7 @@ let slicer_input_fall_mv = (input_fall - input_fall_n)*1e3
 print slicer_input_rise_mv slicer_input_fall_mv
 
 * POWER
-meas tran i_dut avg i(vdut) from=2.8n to=7.8n
+meas tran i_dut avg i(vdut) from=1.55n to=6.55n
 let slicer_supply_ua = -i_dut*1e6
 let slicer_power_mw = -i_dut*v(vdut)[0]*1e3
 print slicer_supply_ua slicer_power_mw
@@ -121,14 +136,14 @@ print slicer_clk_cin_ff
 * Largest swing of the slicer input within the window of one rising edge, less the summer's own
 * settling, which is over by then.
 let indiff = v(inp) - v(inn)
-meas tran in_max max indiff from=6.45n to=7.0n
-meas tran in_min min indiff from=6.45n to=7.0n
+meas tran in_max max indiff from=3.95n to=4.5n
+meas tran in_min min indiff from=3.95n to=4.5n
 let slicer_kick_mv = (in_max - in_min)*1e3
 print slicer_kick_mv
 
 * INPUT LOAD, CLOCKED
 let tone = -i(vcin_tone)*cos(2*pi*1e9*time)
-meas tran q_tone integ tone from=2.8n to=7.8n
+meas tran q_tone integ tone from=1.55n to=6.55n
 let slicer_cin_ff = 2*q_tone/(0.01*2*pi*1e9*5e-9)*1e15
 print slicer_cin_ff
 destroy all
@@ -141,12 +156,23 @@ destroy all
 
 * THRESHOLDS
 * Bisection over one decision from a fresh start with a static summer input. Series 0 is the data
-* slicer, series 1 and 2 the error slicer with the level DAC at codes 16 and 48. The bracket of
-* the summer input is set from the DAC level that the operating point gives. Every probe prints the
-* slicer input differential (mV) and a flag that is 1 when the slicer's output stayed low, and the
-* threshold is taken from that table. Eight halvings leave 0.4 mV and 0.6 mV of bracket at typical for
-* series 0 and 1, and series 2 with its wider bracket keeps ten. A 10 ps step in the probes moved
-* the code-48 threshold by 1.7 mV, so they keep 5 ps.
+* slicer, series 1 and 2 the error slicer with the level DAC at codes 16 and 48. Every probe prints
+* the slicer input differential (mV) and a flag that is 1 when the slicer's output stayed low, and
+* the threshold is taken from that table, which must hold a change of decision. The brackets are in
+* summer input, which the summer amplifies 1.3 to 1.75 times. Series 0 halves +-8 mV six times.
+* Series 1 halves 0.25 to 1.2 of its level eight times. Series 2 starts from the series 1 input
+* scaled by the threshold that the level step predicts, plus 10 % for the summer's compression, and
+* halves +-15 % around that eight times. That leaves 0.35 to 0.6 mV of bracket at the slicer at
+* typical. When series 0 or 2 never changes its decision, it halves its wide bracket (+-30 mV, or
+* 0.25 to 1.2 of the level) again, eight or ten times. A 10 ps step in the probes moved the code-48
+* threshold by 1.7 mV, so they keep 5 ps. The probes clock their decision at 0.1 ns and stop 0.7 ns
+* later, since the operating point already holds the static input.
+let width = tper/2 - tedge
+alter @vclock[pulse] = [ 0 $&supply 0.1n $&tedge $&tedge $&width $&tper ]
+alter @vclock_load[pulse] = [ 0 $&supply 0.1n $&tedge $&tedge $&width $&tper ]
+set first_input = "0"
+set first_slicer = "1"
+set first_level = "0"
 foreach series 0 1 2
   let code = 16 + 32*($series eq 2)
   if $series eq 2
@@ -156,49 +182,80 @@ foreach series 0 1 2
   let level_mv = (v(refp) - v(refn))*1e3
   echo dlev{$series}_code = $&code
   echo dlev{$series}_mv = $&level_mv
-  let low_v = -0.03
-  let high_v = 0.03
+  let low_v = -0.008
+  let high_v = 0.008
+  let wide_low = -0.03
+  let wide_high = 0.03
+  let wide_halvings = 8
   if $series gt 0
-    let low_v = 0.25*level_mv*1e-3
-    let high_v = 1.2*level_mv*1e-3
+    let wide_low = 0.25*level_mv*1e-3
+    let wide_high = 1.2*level_mv*1e-3
+    let wide_halvings = 10
+    let low_v = wide_low
+    let high_v = wide_high
+  end
+  if $series eq 2
+    let guess_v = 1.1*$first_input*(1 + (level_mv - $first_level)/$first_slicer)
+    let low_v = 0.85*guess_v
+    let high_v = 1.15*guess_v
   end
   set low = "$&low_v"
   set high = "$&high_v"
-  set bracket_low = "$&low_v"
-  set bracket_high = "$&high_v"
+  set wide_low = "$&wide_low"
+  set wide_high = "$&wide_high"
+  set wide_halvings = "$&wide_halvings"
+  set level_s = "$&level_mv"
   destroy all
-  let probes = 10 + 2*($series eq 2)
+  let halvings = 8 - 2*($series eq 0)
+  let seen_below = 0
+  let seen_above = 0
   let probe = 0
-  while probe < probes
+  let count = 0
+  let widened = ($series eq 1)
+  while probe < halvings
     let input_v = ($low + $high)/2
-    if probe eq 0
-      let input_v = $bracket_low
-    end
-    if probe eq 1
-      let input_v = $bracket_high
-    end
     let inp_v = cm + input_v/2
     let inn_v = cm - input_v/2
     alter @vdatap[pulse] = [ $&inp_v $&inp_v 0 60p 60p 1n 2.5n ]
     alter @vdatan[pulse] = [ $&inn_v $&inn_v 0 60p 60p 1n 2.5n ]
-    tran 5p 1n
+    tran 5p 0.8n
     let settled_mv = (v(inp)[0] - v(inn)[0])*1e3
     if $series eq 0
       let below = v(q)[length(v(q))-1] lt 0.5*v(vdut)[0]
     else
       let below = v(e)[length(v(e))-1] lt 0.5*v(vdut)[0]
     end
-    echo threshold{$series}_probe_$&probe = $&settled_mv
-    echo threshold{$series}_below_$&probe = $&below
-    if probe gt 1
-      if below
-        set low = "$&input_v"
-      else
-        set high = "$&input_v"
+    echo threshold{$series}_probe_$&count = $&settled_mv
+    echo threshold{$series}_below_$&count = $&below
+    set below_flag = "$&below"
+    set probed = "$&input_v"
+    set settled_s = "$&settled_mv"
+    destroy all
+    if $below_flag
+      set low = "$probed"
+      let seen_below = 1
+    else
+      set high = "$probed"
+      let seen_above = 1
+    end
+    let probe = probe + 1
+    let count = count + 1
+    if probe eq halvings
+      if widened eq 0
+        if seen_below*seen_above eq 0
+          set low = "$wide_low"
+          set high = "$wide_high"
+          let halvings = $wide_halvings
+          let probe = 0
+          let widened = 1
+        end
       end
     end
-    destroy all
-    let probe = probe + 1
+  end
+  if $series eq 1
+    set first_input = "$probed"
+    set first_slicer = "$settled_s"
+    set first_level = "$level_s"
   end
 end
 .endc
