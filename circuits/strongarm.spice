@@ -31,10 +31,6 @@ xm11 sp clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    ; mirror of xm10
 xm28 xn clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    ; same reset time for xn
 xm29 xp clk vdd vdd sg13_lv_pmos w=1.6u l=0.13u ng=1    ; mirror of xm28
 
-* The tail floats in precharge and settles by leakage alone, so direct Newton fails at -40 C
-* without a start near the input common mode less a threshold.
-.nodeset v(tail)=0.6
-
 * OUTPUT BUFFERS
 * The first inverter is skewed high so that it fires early on the falling side, and the second is
 * skewed low for the same reason. Its threshold sits just above the common-mode dip of sn and sp

@@ -66,6 +66,20 @@ def test_boundary_without_flip_fails():
         boundary([(1.0, True), (2.0, True)])
 
 
+def test_boundary_after_widened_bracket():
+    found = {}
+    decide = lambda start: start < 1.9034e-9
+    narrow = [1.70e-9 + 0.032e-9 * k for k in range(4)]
+    wide = bisect_table("sample0", "early", decide, 1.2e-9, 2.1e-9, 9)
+    for k, value in enumerate(narrow):
+        found[f"sample0_probe_{k}"] = value
+        found[f"sample0_early_{k}"] = 1.0
+    for k in range(11):
+        found[f"sample0_probe_{k + 4}"] = wide[f"sample0_probe_{k}"]
+        found[f"sample0_early_{k + 4}"] = wide[f"sample0_early_{k}"]
+    assert boundary(probe_table(found, "sample0", "early")) == pytest.approx(1.9034e-9, abs=1.8e-12)
+
+
 def test_boundary_not_monotonic_fails():
     with pytest.raises(ValueError, match="not monotonic"):
         boundary([(1.0, True), (1.5, False), (1.8, True), (2.0, False)])
@@ -81,6 +95,11 @@ def test_sampling_delay_refers_to_crossing_and_input():
 def test_clock_delay_averages_both_steps():
     result = slicer_figures(*deck_outputs(rise_instant=1.70e-9, fall_instant=1.72e-9))
     assert result["clock_delay_ps"] == pytest.approx(0.5 * (200.0 + 220.0) + 80.0, abs=1.2)
+
+
+def test_clock_delay_alone_averages_both_steps():
+    found = {**step_figures(1.70e-9, 80e-12, 1.5e-9, "sample0"), **step_figures(1.76e-9, 60e-12, 1.5e-9, "sample1")}
+    assert clock_delay_ps(found) == pytest.approx(0.5 * (280.0 + 320.0), abs=1.2)
 
 
 def test_clock_delay_without_falling_step_fails():
