@@ -1,9 +1,12 @@
 import math
+from pathlib import Path
 
 import pytest
 
 from filpass.slicer import boundary, clock_delay_ps, error_figures, probe_table, sampling_delay_ps, slicer_figures, worst
 from filpass.spice import figures
+
+CASES = Path(__file__).parent / "cases"
 
 
 def bisect_table(series, flag, decide, low, high, halvings):
@@ -100,6 +103,18 @@ def test_clock_delay_averages_both_steps():
 def test_clock_delay_alone_averages_both_steps():
     found = {**step_figures(1.70e-9, 80e-12, 1.5e-9, "sample0"), **step_figures(1.76e-9, 60e-12, 1.5e-9, "sample1")}
     assert clock_delay_ps(found) == pytest.approx(0.5 * (280.0 + 320.0), abs=1.2)
+
+
+def test_clock_delay_from_deck_output():
+    found = figures((CASES / "clock_delay_tt.print").read_text())
+    assert len(probe_table(found, "sample0", "early")) == 7
+    assert clock_delay_ps(found) == pytest.approx(137.959, abs=0.01)
+
+
+def test_clock_delay_garbled_flag_fails():
+    text = (CASES / "clock_delay_tt.print").read_text().replace("sample1_early_2 = 0", "sample1_early_2 = 0.5")
+    with pytest.raises(ValueError, match="not a logic flag"):
+        clock_delay_ps(figures(text))
 
 
 def test_clock_delay_without_falling_step_fails():

@@ -75,16 +75,6 @@ xspine_e ck_e 0 cparasitic c=15f ; demux clock spine, as in the cell
 xspine_o ck_o 0 cparasitic c=15f
 .options rshunt=1e12
 
-* OPERATING POINT
-* The clock buffer, every SR latch and the bias loop start on one side, so direct Newton converges
-* in about 70 iterations instead of gmin stepping (about 270) at tt and slow. At the other corners the
-* floating nodes of the odd-phase TSPC pins still need gmin stepping.
-.nodeset v(xclock.ra)=0 v(xclock.rb)={vdd} v(xclock.a1)={vdd} v(xclock.b1)=0 v(ck_e)=0 v(ck_o)={vdd}
-.nodeset v(q)={vdd} v(qb)=0 v(xdut.nq)=0 v(xdut.nqb)=0 v(e_e)={vdd} v(e_eb)=0 v(xerror_e.nq)=0 v(xerror_e.nqb)=0
-.nodeset v(xdata_o.sn)=0 v(xdata_o.sp)={vdd} v(d_o)={vdd} v(d_ob)=0
-.nodeset v(xerror_o.sn)={vdd} v(xerror_o.sp)=0 v(e_o)=0 v(e_ob)={vdd}
-.nodeset v(xbias.g)={0.42*vdd} v(xbias.x)={0.3*vdd} v(xbias.ad)={0.39*vdd} v(nbias)=0.43
-
 .control
 set num_threads=1
 
@@ -129,16 +119,16 @@ let buffer_delay = $buffer
 * The step is swept across the rising crossing at 1.5 ns, rising in series 0 and falling in
 * series 1. A step ahead of the sampling instant is decided at that edge and a later one only at the
 * next edge, so q read 150 ps after ck_e falls tells which side the step time lies on. The edge at
-* 0.25 ns is not probed, because a decision right after the operating point came 4 ps later at
-* typical than one with a cycle before it. With xn and xp precharged, the rising step that is just
-* decided starts 10 ps (ss, 1.14 V, -40 C) to 35 ps (tt) ahead of the ck_e edge, and the falling one
-* about 18 ps earlier. Series 0 halves 128 ps around 35 ps before the edge seven times (1.0 ps), and
-* series 1 halves 64 ps around 15 ps before the series 0 result six times (1.0 ps). A series that
-* never changes its decision takes the whole bracket from 300 ps before to 600 ps after the ck_e
-* edge and halves it nine times (1.8 ps). Every probe is printed with a flag that is 1 when the
-* step was early, and the table must hold a change of decision. The last probe also gives the lag
-* from the start of the source step to the zero crossing at the slicer input, so the instant is
-* referred to the pins.
+* 0.25 ns is not probed, because a decision right after the operating point came 17 ps later at
+* typical than one with a cycle before it. The rising step that is just decided starts 60 ps
+* (ss, 1.14 V, -40 C) to 70 ps (tt) ahead of the ck_e edge, and the falling one about 10 ps
+* earlier. Series 0 halves 128 ps around 65 ps before the edge seven times (1.0 ps), and series 1
+* halves 64 ps around 10 ps before the series 0 result six times (1.0 ps). A series that never
+* changes its decision takes the whole bracket from 300 ps before to 600 ps after the ck_e edge and
+* halves it nine times (1.8 ps). Every probe is printed with a flag that is 1 when the step was
+* early, and the table must hold a change of decision. The last probe also gives the lag from the
+* start of the source step to the zero crossing at the slicer input, so the instant is referred to
+* the pins.
 let read_v = 1.5e-9 + buffer_delay + 0.775e-9
 set read = "$&read_v"
 set centre = "0"
@@ -150,12 +140,12 @@ foreach series 0 1
   let after_n = cm - direction*step/4
   let wide_low = 1.5e-9 + buffer_delay - 0.3e-9
   let wide_high = 1.5e-9 + buffer_delay + 0.6e-9
-  let low_v = 1.5e-9 + buffer_delay - 35e-12 - 64e-12
-  let high_v = 1.5e-9 + buffer_delay - 35e-12 + 64e-12
+  let low_v = 1.5e-9 + buffer_delay - 65e-12 - 64e-12
+  let high_v = 1.5e-9 + buffer_delay - 65e-12 + 64e-12
   let halvings = 7
   if $series eq 1
-    let low_v = $centre - 15e-12 - 32e-12
-    let high_v = $centre - 15e-12 + 32e-12
+    let low_v = $centre - 10e-12 - 32e-12
+    let high_v = $centre - 10e-12 + 32e-12
     let halvings = 6
   end
   set low = "$&low_v"
