@@ -80,7 +80,7 @@ set num_threads=1
 
 * CLOCK DELAY AND CLOCK TO Q
 * Data alternating at +-vin at the slicer, changing 0.9 ns after the start and every 1.25 ns after
-* that, which is 0.35 to 0.55 ns after each sampling instant at every corner, so the crossing at
+* that, which is 0.4 to 0.55 ns after each sampling instant at every corner, so the crossing at
 * 1.5 ns samples +vin and the one at 2.75 ns -vin. The first edge only sets q. The same run gives
 * the ck_e delay, which places the bisection bracket below.
 let inp_high = cm + vin/2

@@ -72,12 +72,12 @@ xcin_tone cin_tone cin_ref cin_ref cin_ref clock_tone q_tone qb_tone vdd 0 stron
 .options rshunt=1e12
 
 * OPERATING POINT
-* Every SR latch starts low and the bias loop near its level, so direct Newton converges in about 50
-* iterations instead of gmin stepping (about 300) at every corner but ss, 1.14 V, -40 C, where the
-* summer still steps. The start matters to the thresholds: q and qb hold the summer's tap-2 and tap-1
-* switches, which put the tap nodes' capacitance on one summer output, so the first kick of the
-* probes differs by about 9 mV of threshold between q low and q high. Gmin stepping had left q low
-* at three corners and both outputs at mid-supply at the two fast ones, so q now starts low at all.
+* Every SR latch starts low and the bias loop near its level, so direct Newton converges in about 45
+* iterations instead of gmin stepping (about 300) at tt. At ss, 1.14 V, -40 C it still steps. The
+* start matters to the thresholds, because q and qb hold the summer's tap-1 and tap-2 switches and
+* the tap nodes' capacitance then sits on one summer output. At ss, 1.14 V, -40 C the data-slicer
+* threshold moved by 0.8 mV between the deck without these starts and with them, and on a trial
+* slicer by 4.8 mV when the reference gates also had a start, so q starts low at every corner.
 .nodeset v(q)=0 v(qb)={vdd} v(xdut.nq)=0 v(xdut.nqb)=0 v(e)=0 v(eb)={vdd} v(xerror.nq)=0 v(xerror.nqb)=0
 .nodeset v(d3)=0 v(d3b)={vdd} v(xtap3.s1)=0
 .nodeset v(q_low)=0 v(qb_low)={vdd} v(xcin_low.nq)=0 v(xcin_low.nqb)=0

@@ -716,3 +716,55 @@ The allpass rows of the crossings table above predate the pole placement and sha
 
 - On the final allpass (half-gain buffer, pole placement, x3 common-mode load) every block row holds at both crossings in the CI run of a309618 (`signoff run signoff/crossings.toml`, SIGNOFF PASS): termination 50.94 and 50.63 ohm, tuning ratio 2.29 and 2.02, step 4.31 and 3.67 %, flatness 0.62 and 0.90 dB, training at codes 8 and 28 of band 4 (headroom 8 and 3 LSB), input capacitance 181 and 196 fF at ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. `make passives` was not rerun on it, so res wcs with cap bcs still has no figure with the committed summer bias.
 
+
+## Slicer decks and the tap-1 loop
+
+The slicer figures of the blocks bench come from three decks (strongarm_tb.sp, clock_tb.sp and clock_delay.sp, run by filpass/slicer.py). The two bisection decks cost about 250 and 185 CPU s a corner, so at the five CI corners they took about 36 CPU minutes. We cut their probes and windows and checked every figure against the old decks on the same StrongARM. All figures below are schematic, from `signoff sim ... blocks` at tt (`build/blk2_tt` after, `build/blk_tt` of the old decks before) and at ss, 1.14 V, -40 C (`build/blk2_sc`, `build/blk_sc`), one run of each deck on a shared machine, so the CPU times carry about 10 % of load noise.
+
+| Deck | tt before (CPU s) | tt after | ss, 1.14 V, -40 C before | after | Change |
+|---|---|---|---|---|---|
+| strongarm_tb | 249 | 99 | 257 | 137 | 22 threshold probes instead of 32, 0.8 ns probe windows instead of 1 ns, 6.6 ns main transient instead of 8.8 ns, direct Newton at tt |
+| clock_tb | 41 | 38 | 46 | 41 | none |
+| clock_delay | 186 | 90 | 185 | 92 | 13 sampling-instant probes instead of 24, each read 150 ps after ck_e falls, one set-up run instead of two |
+
+- strongarm_tb: series 0 now halves ±8 mV of summer input six times and widens to the old ±30 mV only when it sees no change of decision. Series 1 keeps the old bracket without its two end probes. Series 2 starts from the series 1 result, scaled by the threshold that the level step predicts and 10 % for the summer's compression, and halves ±15 % eight times. The main transient reads the resolution at the 4th and 5th edges instead of the 6th and 7th, and power and the tone one period earlier.
+- strongarm_tb: every probe's operating point fell back to gmin stepping (37 at each corner). Starts on the SR latches and the bias loop let direct Newton converge in about 45 iterations at tt. At ss, 1.14 V, -40 C it still steps (26 times), which takes about 60 of the deck's 137 s there. Starts on the slicer's tail or reference gates converged for some values (0.57 V) and not for others (0.6 V), and one that converged moved the data-slicer threshold at that corner by 4.8 mV on a trial slicer, because a fresh-start threshold follows the latch states of the operating point. The same effect moved it by 0.8 mV between the old and the new deck (table below). None of those starts was kept.
+- clock_delay: the bracket is now centred on where the decided step starts (65 ps before the ck_e edge for the rising step) and is only widened to the old 900 ps when it holds no change of decision. A first version probed the edge right after the operating point, which halves each probe's length, but the instant came 17 ps later at tt than at an edge with a cycle before it, so the probes keep that cycle. The clock-to-q run now also gives the buffer delay.
+
+| Figure at tt | Old decks | New decks | Resolution |
+|---|---|---|---|
+| clock_delay_ps | 138.00 | 137.96 | 1.0 ps (new), 1.8 ps (old) |
+| slicer_clk_to_q_ps | 440.88 | 440.88 | |
+| slicer_offset_mv | 0.94 | 1.00 | 0.37 mV (old), 0.39 mV (new) bracket |
+| error_threshold_low_mv, high | 115.47, 322.72 | 115.47, 322.69 | 0.63 mV, 0.32 / 0.29 mV bracket |
+| error_lsb_mv, error_zero_mv, dlev_error_mv | 6.477, 11.84, -11.04 | 6.476, 11.86, -11.07 | |
+| slicer_resolve_ps | 276.8 | 276.2 | |
+| slicer_cin_ff, clock cin, power | 11.55 fF, 39.84 fF, 0.1642 mW | 11.52 fF, 39.84 fF, 0.1641 mW | |
+
+At ss, 1.14 V, -40 C the clock delay moved from 242.47 to 242.00 ps, the error thresholds by at most 0.48 mV and the data-slicer offset from -5.03 to -5.81 mV. The probes near that threshold gave opposite decisions in the two decks (below at -5.23 mV in the old one, above at -5.59 mV in the new one), and the new deck gave the same decisions with the old 0.3 ns clock start and 1 ns window, so the change comes from the latch starts above and not from the search. Every row of the bench is met in both runs, with energy 16.54 pJ/bit, margin 96.9 mV and training 51.35 µs at tt, and allpass code headroom 15 LSB at tt and 9 LSB (10 before) at ss, 1.14 V, -40 C.
+
+The tap-1 loop (tap1_loop.sp, 625 ps UI) closes at every corner on the present StrongARM. benches/sweeps.py now measures the clock delay on its own header when none is given, so `make sweeps` no longer takes a fixed 284.2 ps. The tt and ss, 1.14 V, -40 C rows are from benches/sweeps.py on the blocks runs' headers (build/sweeps2_tt, build/sweeps2_sc). The other three ran clock_delay.sp and tap1_loop.sp through filpass/slicer.py and filpass/loop.py on headers written by hand in the form that signoff writes.
+
+| Corner | clock_delay_ps | tap1_loop_ps |
+|---|---|---|
+| tt | 137.96 | 328.3 |
+| slow | 203.35 | 436.9 |
+| fast | 93.42 | 261.3 |
+| ss, 1.14 V, -40 C | 242.00 | 423.5 |
+| ff, 1.14 V, 105 C | 117.33 | 318.1 |
+
+- The 667 ps at ss, 1.14 V, -40 C in the earlier table came from a clock delay of 20 ps, an instant about 200 ps ahead of the ck_e edge. The clock-delay deck before this change and the new one both put the instant at that corner 242 ps after the crossing, 19 ps after the ck_e edge, and the loop counted from there takes 423.0 ps with the old deck's 242.47 ps and 423.5 ps with the new deck's 242.00 ps. The StrongARM was not changed for it.
+- Precharging xn and xp, the step that had been planned, was tried with 1.6 µm PMOS devices and 2 to 3 fF of estimated wiring on xn, xp, sn and sp. It removes most of the slicer's memory of the last cycle (the fresh-start instant came 4 ps instead of 17 ps after the warm one at tt, 12 ps at ss, 1.14 V, -40 C) but made the slicer slower and its threshold spread wider, with no gain in the loop. It was not kept. A larger redesign with 0.2 µm input pairs, reference pairs at 0.7 of the gm and a larger latch was sized for about 17 fF of mean input load at tt against 11.5 fF, more than the allpass and summer are sized for, so it was not simulated.
+
+| Figure, xn and xp precharge against the present StrongARM | tt | ss, 1.14 V, -40 C |
+|---|---|---|
+| clock_delay_ps | 172.3 against 138.0 | 292.0 against 242.5 |
+| slicer_clk_to_q_ps | 479.5 against 440.9 | 801.8 against 747.1 |
+| slicer_resolve_ps | 312.1 against 276.8 | 452.7 against 413.4 |
+| slicer_power_mw, clock cin | 0.189 mW, 46.0 fF against 0.164 mW, 39.8 fF | 0.164 mW, 41.7 fF against 0.139 mW, 36.6 fF |
+| slicer_cin_ff clocked, in precharge | 10.5, 7.2 fF against 11.6, 6.3 fF | 12.7, 7.1 fF against 13.6, 6.2 fF |
+| dlev_error_mv, error_lsb_mv | +14.1, 6.89 against -11.0, 6.48 | +56.7, 7.24 against +38.6, 6.87 |
+| tap1_loop_ps | 326.4 against 328.3 | 426.7 against 423.5 |
+| Threshold sigma, lone slicer at tt, 39 paired mismatch samples | 11.71 mV against 10.58 mV | |
+
+The mismatch samples ran one StrongARM between two summer-load Thevenin sources at a 0.7 V common mode with the kit's mismatch models (mos_tt_mismatch, seeds 2 to 40, the new devices last in the netlist so that every other device drew the same values, correlation 0.988).
