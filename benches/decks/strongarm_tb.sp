@@ -73,7 +73,8 @@ xcin_tone cin_tone cin_ref cin_ref cin_ref clock_tone q_tone qb_tone vdd 0 stron
 
 * OPERATING POINT
 * Every SR latch starts low and the bias loop near its level, so direct Newton converges in about 45
-* iterations instead of gmin stepping (about 300) at tt. At ss, 1.14 V, -40 C it still steps. The
+* iterations instead of gmin stepping (about 300) at tt. It still steps in 18 of the 27 operating
+* points at slow and at ff, 1.14 V, 105 C, and in all of them at fast and ss, 1.14 V, -40 C. The
 * start matters to the thresholds, because q and qb hold the summer's tap-1 and tap-2 switches and
 * the tap nodes' capacitance then sits on one summer output. At ss, 1.14 V, -40 C the data-slicer
 * threshold moved by 0.8 mV between the deck without these starts and with them, and on a trial

@@ -719,7 +719,7 @@ The allpass rows of the crossings table above predate the pole placement and sha
 
 ## Slicer decks and the tap-1 loop
 
-The slicer figures of the blocks bench come from three decks (strongarm_tb.sp, clock_tb.sp and clock_delay.sp, run by filpass/slicer.py). The two bisection decks cost about 250 and 185 CPU s a corner, so at the five CI corners they took about 36 CPU minutes. We cut their probes and windows and checked every figure against the old decks on the same StrongARM. All figures below are schematic, from `signoff sim ... blocks` at tt (`build/blk2_tt` after, `build/blk_tt` of the old decks before) and at ss, 1.14 V, -40 C (`build/blk2_sc`, `build/blk_sc`), one run of each deck on a shared machine, so the CPU times carry about 10 % of load noise.
+The slicer figures of the blocks bench come from three decks (strongarm_tb.sp, clock_tb.sp and clock_delay.sp, run by filpass/slicer.py). The two bisection decks cost about 250 and 185 CPU s a corner, so at the five CI corners they took about 36 CPU minutes. We cut their probes and windows and checked every figure against the old decks on the same StrongARM. All figures below are schematic, from `signoff sim ... blocks` at tt and at ss, 1.14 V, -40 C (`build/blk2_tt` and `build/blk2_sc` after, and before the same bench on an export of the previous commit), one run of each deck on a shared machine, so the CPU times carry about 10 % of load noise.
 
 | Deck | tt before (CPU s) | tt after | ss, 1.14 V, -40 C before | after | Change |
 |---|---|---|---|---|---|
@@ -727,8 +727,9 @@ The slicer figures of the blocks bench come from three decks (strongarm_tb.sp, c
 | clock_tb | 41 | 38 | 46 | 41 | none |
 | clock_delay | 186 | 90 | 185 | 92 | 13 sampling-instant probes instead of 24, each read 150 ps after ck_e falls, one set-up run instead of two |
 
+- At the other CI corners the new strongarm_tb took 139 CPU s at slow, 160 s at fast and 132 s at ff, 1.14 V, 105 C (design runs on headers written by hand, same probe counts), and clock_delay.sp 76 to 95 s. The old decks were not run there.
 - strongarm_tb: series 0 now halves ±8 mV of summer input six times and widens to the old ±30 mV only when it sees no change of decision. Series 1 keeps the old bracket without its two end probes. Series 2 starts from the series 1 result, scaled by the threshold that the level step predicts and 10 % for the summer's compression, and halves ±15 % eight times. The main transient reads the resolution at the 4th and 5th edges instead of the 6th and 7th, and power and the tone one period earlier.
-- strongarm_tb: every probe's operating point fell back to gmin stepping (37 at each corner). Starts on the SR latches and the bias loop let direct Newton converge in about 45 iterations at tt. At ss, 1.14 V, -40 C it still steps (26 times), which takes about 60 of the deck's 137 s there. Starts on the slicer's tail or reference gates converged for some values (0.57 V) and not for others (0.6 V), and one that converged moved the data-slicer threshold at that corner by 4.8 mV on a trial slicer, because a fresh-start threshold follows the latch states of the operating point. The same effect moved it by 0.8 mV between the old and the new deck (table below). None of those starts was kept.
+- strongarm_tb: every operating point of the old deck fell back to gmin stepping (37 of 37 at tt and at ss, 1.14 V, -40 C). Starts on the SR latches and the bias loop let direct Newton converge in about 45 iterations at tt. It still steps in 18 of 27 operating points at slow and ff, 1.14 V, 105 C and in all of them at fast and ss, 1.14 V, -40 C, which takes about 60 of the deck's 137 s at the last. clock_delay.sp steps in every run at every corner. A start from the whole solution converges in 4 to 16 iterations in both decks, but no smaller set of starts that holds across corners was found. Starts on the slicer's tail or reference gates converged for some values (0.57 V) and not for others (0.6 V), and one that converged moved the data-slicer threshold at that corner by 4.8 mV on a trial slicer, because a fresh-start threshold follows the latch states of the operating point. The same effect moved it by 0.8 mV between the old and the new deck (table below). None of those starts was kept.
 - clock_delay: the bracket is now centred on where the decided step starts (65 ps before the ck_e edge for the rising step) and is only widened to the old 900 ps when it holds no change of decision. A first version probed the edge right after the operating point, which halves each probe's length, but the instant came 17 ps later at tt than at an edge with a cycle before it, so the probes keep that cycle. The clock-to-q run now also gives the buffer delay.
 
 | Figure at tt | Old decks | New decks | Resolution |
@@ -756,7 +757,7 @@ The tap-1 loop (tap1_loop.sp, 625 ps UI) closes at every corner on the present S
 - The 667 ps at ss, 1.14 V, -40 C in the earlier table came from a clock delay of 20 ps, an instant about 200 ps ahead of the ck_e edge. The clock-delay deck before this change and the new one both put the instant at that corner 242 ps after the crossing, 19 ps after the ck_e edge, and the loop counted from there takes 423.0 ps with the old deck's 242.47 ps and 423.5 ps with the new deck's 242.00 ps. The StrongARM was not changed for it.
 - Precharging xn and xp, the step that had been planned, was tried with 1.6 µm PMOS devices and 2 to 3 fF of estimated wiring on xn, xp, sn and sp. It removes most of the slicer's memory of the last cycle (the fresh-start instant came 4 ps instead of 17 ps after the warm one at tt, 12 ps at ss, 1.14 V, -40 C) but made the slicer slower and its threshold spread wider, with no gain in the loop. It was not kept. A larger redesign with 0.2 µm input pairs, reference pairs at 0.7 of the gm and a larger latch was sized for about 17 fF of mean input load at tt against 11.5 fF, more than the allpass and summer are sized for, so it was not simulated.
 
-| Figure, xn and xp precharge against the present StrongARM | tt | ss, 1.14 V, -40 C |
+| Figure, xn and xp precharge against the present StrongARM (design runs of the blocks bench and sweeps) | tt | ss, 1.14 V, -40 C |
 |---|---|---|
 | clock_delay_ps | 172.3 against 138.0 | 292.0 against 242.5 |
 | slicer_clk_to_q_ps | 479.5 against 440.9 | 801.8 against 747.1 |
