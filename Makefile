@@ -58,7 +58,7 @@ BLOCKS_HEADER ?= build/signoff/filpass.sim.blocks/spec/blocks/tt/header.spice
 model: $(PY)
 	$(PY) -m model.build --header $(BLOCKS_HEADER) --dir build/model_tt --name tt --out model/nominal_tt.json
 
-# sweeps that the blocks bench leaves out; the tap-1 loop takes the clock delay measured at the same header
+# sweeps that the blocks bench leaves out, with the clock delay measured on the same header
 sweeps: $(PY)
 	$(PY) benches/sweeps.py --header $(BLOCKS_HEADER) --dir build/sweeps
 
