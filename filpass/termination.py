@@ -3,7 +3,9 @@
 import argparse
 import math
 import re
+import statistics
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from filpass import spice
@@ -17,6 +19,8 @@ REXT_OHM = 500.0
 OUT_OF_RANGE_OHM = (250.0, 650.0)  # below code 31 and above code 0 at every corner
 TRIM_NAMES = ("term_ohm_p", "term_ohm_n", "term_range_bottom_ohm", "term_range_top_ohm")
 VTT_SPAN = 0.05  # range deck, either side of the allpass's vtt
+LIMITS_OHM = (46.5, 53.5)  # termination row, each side after calibration
+MISMATCH_FILES = ("cornerMOSlv.lib", "cornerMOShv.lib", "cornerRES.lib", "cornerCAP.lib", "cornerHBT.lib")
 
 STEP_LINE = re.compile(r"^cal_step_(\d)\s*=\s*(.*)$")
 FINAL_LINE = re.compile(r"^cal_final\s*=\s*(.*)$")
@@ -211,6 +215,93 @@ def calibrate(folder, header, netlist=None, rext_ohm=REXT_OHM, vtt=None):
     return figures
 
 
+# MISMATCH SAMPLES
+def sample_header(header, folder, seed):
+    """The corner header with the kit's mismatch sections and the seed, in the form signoff writes a sample."""
+    if seed < 1:
+        raise CalibrationError(f"seed {seed} draws no sample, seeds start at 1")
+    lines, moved, seeded = [], set(), False
+    for line in Path(header).read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and Path(words[1]).name in MISMATCH_FILES:
+            if words[2].endswith("_mismatch"):
+                raise CalibrationError(f"{header} already draws mismatch: {line!r}")
+            line = f"{words[0]} {words[1]} {words[2]}_mismatch"
+            moved.add(Path(words[1]).name)
+        elif re.match(r"^\.options?\s+seed\s*=", line, re.I):
+            if seeded:
+                raise CalibrationError(f"{header} sets its seed twice")
+            line = re.sub(r"seed\s*=\s*\S+", f"seed={seed}", line, count=1, flags=re.I)
+            seeded = True
+        lines.append(line)
+    missing = [name for name in MISMATCH_FILES if name not in moved]
+    if missing or not seeded:
+        raise CalibrationError(f"{header} lacks {missing or ''} {'' if seeded else 'a seed line'}".strip())
+    path = Path(folder) / f"sample_{seed}.header.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def spread(found, limits=LIMITS_OHM):
+    """Mean, sample sigma and extremes of each side over the samples, and the samples that fail the row.
+
+    A sample fails when either side is outside the limits or its search ended on a flag, because a flagged
+    search returns to code 16 and its termination was never calibrated."""
+    if len(found) < 2:
+        raise CalibrationError(f"need two or more samples, got {len(found)}")
+    figures, failed, flagged = {}, set(), set()
+    low, high = limits
+    for side in ("p", "n"):
+        values = {}
+        for seed, sample in found.items():
+            value = sample.get(f"term_ohm_{side}")
+            if value is None or not math.isfinite(value):
+                raise CalibrationError(f"sample {seed}: term_ohm_{side} missing or not finite ({value})")
+            values[seed] = float(value)
+            if not low <= value <= high:
+                failed.add(seed)
+        figures.update({f"term_ohm_{side}_mean": statistics.fmean(values.values()),
+                        f"term_ohm_{side}_sigma": statistics.stdev(values.values()),
+                        f"term_ohm_{side}_min": min(values.values()),
+                        f"term_ohm_{side}_max": max(values.values())})
+    for seed, sample in found.items():
+        flags = [sample.get("term_pinned_top"), sample.get("term_pinned_bottom")]
+        if any(flag not in (0, 1) for flag in flags):
+            raise CalibrationError(f"sample {seed}: search flags missing or garbled ({flags})")
+        if any(flags):
+            flagged.add(seed)
+    figures.update(term_samples=len(found), term_samples_flagged=len(flagged),
+                   term_samples_failed=len(failed | flagged))
+    return figures
+
+
+def samples(folder, header, seeds, jobs=1, netlist=None):
+    """The calibrated termination of each mismatch sample, each with its own vtt from the allpass."""
+    folder = Path(folder)
+
+    def one(seed):
+        return seed, calibrate(folder / f"sample_{seed}", sample_header(header, folder, seed), netlist)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return dict(pool.map(one, seeds))
+
+
+def seed_range(text):
+    """Seeds as first-last or a comma list."""
+    try:
+        if "-" in text:
+            first, last = (int(part) for part in text.split("-"))
+            seeds = list(range(first, last + 1))
+        else:
+            seeds = [int(part) for part in text.split(",")]
+    except ValueError as exc:
+        raise argparse.ArgumentTypeError(f"seeds {text!r}: give first-last or a comma list") from exc
+    if not seeds or min(seeds) < 1:
+        raise argparse.ArgumentTypeError(f"seeds {text!r}: at least one seed, each 1 or more")
+    return seeds
+
+
 def out_of_range(folder, header, netlist=None, vtt=None):
     """Searches against a reference below and above the trim range; each must end on its flag."""
     low, high = OUT_OF_RANGE_OHM
@@ -226,10 +317,23 @@ def main(argv=None):
     parser.add_argument("--dir", required=True, help="run folder")
     parser.add_argument("--out-of-range", action="store_true",
                         help=f"also search against {OUT_OF_RANGE_OHM[0]:g} and {OUT_OF_RANGE_OHM[1]:g} ohm")
+    parser.add_argument("--seeds", type=seed_range,
+                        help="mismatch samples of the corner header instead, as first-last or a comma list")
+    parser.add_argument("--jobs", type=int, default=1, help="samples run at once")
+    parser.add_argument("--netlist", help="leaf cells in place of circuits/")
     args = parser.parse_args(argv)
-    figures = calibrate(Path(args.dir).resolve() / "nominal", args.header)
+    if args.seeds:
+        found = samples(Path(args.dir).resolve(), args.header, args.seeds, args.jobs, args.netlist)
+        for seed, figures in found.items():
+            print(f"sample {seed}: code {figures['term_code']} vtt {figures['term_vtt']:.4f} V "
+                  f"p {figures['term_ohm_p']:.3f} n {figures['term_ohm_n']:.3f} ohm "
+                  f"flags {figures['term_pinned_top']} {figures['term_pinned_bottom']}")
+        for name, value in spread(found).items():
+            print(f"{name} = {value:.6g}")
+        return 0
+    figures = calibrate(Path(args.dir).resolve() / "nominal", args.header, args.netlist)
     if args.out_of_range:
-        figures.update(out_of_range(Path(args.dir).resolve(), args.header, vtt=figures["term_vtt"]))
+        figures.update(out_of_range(Path(args.dir).resolve(), args.header, args.netlist, figures["term_vtt"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -178,3 +178,89 @@ def test_vtt_values_bracket_the_level():
     assert values["VTT"] == "0.2410"
     assert (values["VTT_BELOW"], values["VTT_ABOVE"]) == ("0.2310", "0.2510")
     assert (values["VTT_LOW"], values["VTT_HIGH"]) == ("0.1910", "0.2910")
+
+
+HEADER = """* tt
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.lib /kit/models/cornerMOShv.lib mos_tt
+.lib /kit/models/cornerRES.lib res_typ
+.lib /kit/models/cornerCAP.lib cap_typ
+.lib /kit/models/cornerHBT.lib hbt_typ
+.lib /kit/models/cornerDIO.lib dio_tt
+.include /kit/models/sg13g2_bondpad.lib
+.option seed=1 
+.temp 27
+.param vdd=1.2
+"""
+
+
+def test_sample_header_draws_mismatch_with_the_seed(tmp_path):
+    header = tmp_path / "tt.header.spice"
+    header.write_text(HEADER)
+    text = termination.sample_header(header, tmp_path / "runs", 13).read_text()
+    for section in ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", "hbt_typ_mismatch"):
+        assert section in text
+    assert text.count("mos_tt_mismatch") == 2 and "dio_tt_mismatch" not in text and "dio_tt" in text
+    assert re.search(r"^\.option seed=13\s*$", text, re.M) and "seed=1 " not in text
+    assert ".temp 27" in text and ".param vdd=1.2" in text
+
+
+def test_sample_header_rejects_headers_it_can_not_move(tmp_path):
+    header = tmp_path / "tt.header.spice"
+    cases = [HEADER.replace(".option seed=1 \n", ""), HEADER.replace("res_typ\n", "res_typ_mismatch\n"),
+             "\n".join(line for line in HEADER.splitlines() if "cornerCAP" not in line),
+             HEADER + ".option seed=2\n"]
+    for text in cases:
+        header.write_text(text)
+        with pytest.raises(CalibrationError):
+            termination.sample_header(header, tmp_path, 13)
+    header.write_text(HEADER)
+    with pytest.raises(CalibrationError):
+        termination.sample_header(header, tmp_path, 0)
+    with pytest.raises(FileNotFoundError):
+        termination.sample_header(tmp_path / "missing.spice", tmp_path, 13)
+
+
+def sample(p, n, flags=(0, 0)):
+    return {"term_ohm_p": p, "term_ohm_n": n, "term_pinned_top": flags[0], "term_pinned_bottom": flags[1]}
+
+
+def test_spread_known_answer():
+    found = {11: sample(49.0, 49.5), 12: sample(51.0, 52.5), 13: sample(53.0, 51.0)}
+    figures = termination.spread(found)
+    assert figures["term_ohm_p_mean"] == pytest.approx(51.0)
+    assert figures["term_ohm_p_sigma"] == pytest.approx(2.0)
+    assert figures["term_ohm_n_sigma"] == pytest.approx(1.5)
+    assert (figures["term_ohm_n_min"], figures["term_ohm_n_max"]) == (49.5, 52.5)
+    assert (figures["term_samples"], figures["term_samples_failed"], figures["term_samples_flagged"]) == (3, 0, 0)
+
+
+def test_spread_counts_samples_outside_and_flagged_in_either_order():
+    low_first = {11: sample(46.0, 47.0), 12: sample(50.0, 54.0), 13: sample(48.0, 48.0, flags=(0, 1))}
+    high_first = dict(reversed(list(low_first.items())))
+    for found in (low_first, high_first):
+        figures = termination.spread(found)
+        assert (figures["term_ohm_p_min"], figures["term_ohm_p_max"]) == (46.0, 50.0)
+        assert (figures["term_ohm_n_min"], figures["term_ohm_n_max"]) == (47.0, 54.0)
+        assert figures["term_samples_failed"] == 3 and figures["term_samples_flagged"] == 1
+    assert termination.spread({1: sample(46.5, 53.5), 2: sample(53.5, 46.5)})["term_samples_failed"] == 0
+
+
+def test_spread_rejects_missing_and_short_input():
+    with pytest.raises(CalibrationError, match="two or more"):
+        termination.spread({11: sample(50.0, 50.0)})
+    with pytest.raises(CalibrationError, match="term_ohm_n"):
+        termination.spread({11: sample(50.0, 50.0), 12: {"term_ohm_p": 50.0}})
+    with pytest.raises(CalibrationError, match="not finite"):
+        termination.spread({11: sample(50.0, 50.0), 12: sample(float("nan"), 50.0)})
+    with pytest.raises(CalibrationError, match="flags"):
+        termination.spread({11: sample(50.0, 50.0), 12: sample(50.0, 50.0, flags=(0, None))})
+
+
+def test_seed_range_forms_and_failures():
+    import argparse
+    assert termination.seed_range("11-14") == [11, 12, 13, 14]
+    assert termination.seed_range("3,7") == [3, 7]
+    for text in ("", "0-3", "a-b", "5-2", "1,x"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            termination.seed_range(text)
