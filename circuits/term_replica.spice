@@ -6,7 +6,8 @@
 * vtt with the rext drop at ground through two input pairs at different common modes, because the pairs'
 * gm would differ by tens of percent. Two sampling capacitors therefore move the replica's drop down to
 * ground on every strobe, where a preamplifier with two PMOS input pairs compares it with the rext drop,
-* sampled the same way, and a StrongARM latches the result.
+* sampled the same way. Two gain stages follow, and capacitors between them and a StrongARM store the
+* offset of the whole chain while cal_clk is low.
 
 * FIXED LEG, 10X
 xfix1 rep fix1 vss rppd w=2u l=1.48u b=0 m=2 ; 5 in series, 2 in parallel: 565 ohm from the termination's segment
@@ -211,25 +212,45 @@ xpre_load_n pre_n vss vss rppd w=0.5u l=28.7u b=0 m=1 ; 15 kohm, output common m
 xpre_load_p pre_p vss vss rppd w=0.5u l=28.7u b=0 m=1
 
 * SECOND STAGE
-* The latch kicks its inputs by about 0.2 V when it fires. Straight on the preamplifier, whose two outputs
-* sit on devices at different operating points, the kick split by 5 mV and moved the threshold by 10 %. This
-* symmetric stage takes the kick. At a gain of 1.6 the threshold was still 6 % high at ff, 105 C, so it runs
-* in weak inversion on 30 kohm for a gain of 3.5 at tt.
+* The offset of both gain stages is stored with the rest, so their devices are sized for speed, not for
+* matching. Larger ones left the chain half settled when the latch fired.
 xgain_tail gain_tail pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA from the reference mirror
-xgain_n gain_n pre_n gain_tail gain_tail sg13_lv_pmos w=8u l=0.5u ng=4 ; own well at the tail
-xgain_p gain_p pre_p gain_tail gain_tail sg13_lv_pmos w=8u l=0.5u ng=4
+xgain_n gain_n pre_n gain_tail gain_tail sg13_lv_pmos w=4u l=0.25u ng=2 ; own well at the tail
+xgain_p gain_p pre_p gain_tail gain_tail sg13_lv_pmos w=4u l=0.25u ng=2
 xgain_load_n gain_n vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm, output common mode 0.3 V
 xgain_load_p gain_p vss vss rppd w=0.5u l=58u b=0 m=1
 
+* THIRD STAGE
+* Crossed inputs keep the polarity of the second stage.
+xthird_tail third_tail pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA from the reference mirror
+xthird_n third_n gain_p third_tail third_tail sg13_lv_pmos w=4u l=0.25u ng=2 ; own well at the tail
+xthird_p third_p gain_n third_tail third_tail sg13_lv_pmos w=4u l=0.25u ng=2
+xthird_load_n third_n vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm, gain of about 3
+xthird_load_p third_p vss vss rppd w=0.5u l=58u b=0 m=1
+
+* OFFSET STORAGE
+* While cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the
+* offset of the preamplifier and both gain stages. The latch inputs are then held at latch_bias and the
+* capacitors store that offset, which drops out of the next comparison. The latch's own offset is divided by
+* the gain of the chain, about 4 from the sampled difference to the latch inputs at tt.
+xstore_n third_n sense_n cap_cmim w=8.2u l=8.2u ; 0.1 pF, 3 ns on the third-stage load
+xstore_p third_p sense_p cap_cmim w=8.2u l=8.2u
+xzero_n sense_n track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xzero_p sense_p track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xzero_short sense_n track_top sense_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; equal charge on release
+xbias_source latch_bias pref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA from the reference mirror
+xbias_load latch_bias vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm, the second stage's common mode
+xbias_hold latch_bias vss cap_cmim w=11.6u l=11.6u ; 0.2 pF
+
 * LATCH
-* PMOS inputs for the 0.3 V common mode of the second stage. sp wins when gain_n is above gain_p.
+* PMOS inputs at latch_bias. sp wins when sense_n is above sense_p.
 xtail tail strobe_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; evaluates while strobe_b is low
-xin_n dn gain_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 0.6 ns with the second-stage load
-xin_p dp gain_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
-xlatch_pn sn sp dn vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xlatch_pp sp sn dp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xlatch_nn sn sp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xlatch_np sp sn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xin_n dn sense_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 0.6 ns with the second-stage load
+xin_p dp sense_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
+xlatch_pn sn sp dn vdd sg13_lv_pmos w=4u l=0.26u ng=2 ; four times the area, for matching
+xlatch_pp sp sn dp vdd sg13_lv_pmos w=4u l=0.26u ng=2
+xlatch_nn sn sp vss vss sg13_lv_nmos w=2u l=0.26u ng=1
+xlatch_np sp sn vss vss sg13_lv_nmos w=2u l=0.26u ng=1
 xreset_sn sn strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xreset_sp sp strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xreset_dn dn strobe_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
