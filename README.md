@@ -114,7 +114,7 @@ The termination code of the lane is the one that the logic's search finds on the
 | rext, cal_clk, cal_out | analog, input, output | Termination calibration: reference resistor of 500 ohm to ground, comparator strobe, and the decision (1 while the replica is above rext/10) |
 | vdd, vss | supply | 1.2 V +-5 % |
 
-The termination replica (`circuits/term_replica.spice`) is one side at ten times the resistance, returned to vtt. Its drop and the drop of a matched current in rext are sampled onto capacitors, moved to ground and compared by a preamplifier, a gain stage and a latch on every cal_clk strobe.
+The termination replica (`circuits/term_replica.spice`) is one side at ten times the resistance, returned to vtt. Its drop and the drop of a matched current in rext are sampled onto capacitors, moved to ground and compared by a preamplifier, two gain stages and a latch on every cal_clk strobe. Capacitors ahead of the latch store the offset of the amplifier chain while cal_clk is low.
 
 ## Training logic
 

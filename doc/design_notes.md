@@ -394,20 +394,21 @@ The logic's search runs on a transistor replica (circuits/term_replica.spice):
 
 - The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per leg, leg 0 with a half finger). It returns to vtt itself, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors. The sink is 40 µm wide to stay saturated at vtt = 0.26 V.
 - Two PMOS sources, ten times a 20 µA reference, drive the replica and the rext pad. A 1.85 kΩ rppd in the rext branch sets that source's drain near the replica source's drain at the new vtt.
-- The replica's drop sits at vtt and the rext drop at ground. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, a symmetric gain stage follows, and a StrongARM and NAND latch hold the decision on cal_out. The latch fires about 4 ns after the rising edge of cal_clk at tt.
+- The replica's drop sits at vtt and the rext drop at ground. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, two symmetric gain stages follow, and a StrongARM and NAND latch hold the decision on cal_out. The latch fires about 4 ns after the rising edge of cal_clk at tt.
+- Offset storage: while cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the offset of the preamplifier and both gain stages. Two 0.1 pF capacitors between the third stage and the StrongARM store it against the latch inputs, which are held at a bias of about 0.3 V (10 µA into 30 kΩ) until the tops leave the replica. The offset of the chain then drops out of the comparison, and the latch's own offset is divided by the gain from the sampled difference to the latch inputs, about 4.1 at tt when the latch fires (schematic, build/wave/v3).
 - cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
 
 filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone.
 
 | Corner | vtt (V) | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.368 | 9 | 51.33 | 56.56 | 42.52 | top | bottom | 0.72 |
-| slow | 0.255 | 17 | 51.56 | 61.52 | 46.03 | top | bottom | 0.55 |
-| fast | 0.472 | 3 | 50.23 | 51.93 | 39.23 | top | bottom | 0.97 |
-| slow_cold | 0.334 | 20 | 50.94 | 61.40 | 48.05 | top | bottom | 0.54 |
-| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 0.73 |
+| tt | 0.368 | 9 | 51.33 | 56.56 | 42.52 | top | bottom | 0.77 |
+| slow | 0.255 | 17 | 51.56 | 61.52 | 46.03 | top | bottom | 0.56 |
+| fast | 0.472 | 3 | 50.23 | 51.93 | 39.23 | top | bottom | 1.01 |
+| slow_cold | 0.334 | 20 | 50.94 | 61.40 | 48.05 | top | bottom | 0.57 |
+| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 0.81 |
 
-These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header (runs build/c5). The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The search costs about 34 CPU s at tt, the vtt deck 4 s and the trim deck 2 s.
+These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header, on the comparator with offset storage (runs build/c6). Every corner lands on the same code as before offset storage (runs build/c5). The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The vtt, search and trim decks together cost 35.9 CPU s at tt (build/nom6_tt), against 39.8 s before offset storage (build/nom0_tt).
 
 Input capacitance per side at the calibrated code, from pad_cin.sp with the real allpass input (band 4, code 16) in place of the earlier 30 fF stand-in (schematic, build/cin):
 
@@ -425,7 +426,7 @@ The errors left after calibration:
 
 - Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step (about 1.1 %) above the comparator's threshold.
 - Systematic: without mismatch every corner lands 0.5 to 3 % high, between 50.2 and 51.6 Ω.
-- Mismatch, simulated: six samples at tt with the kit's MOS and resistor mismatch (mos_tt_mismatch and res_typ_mismatch, seeds 11 to 16, runs build/mm) ended at codes 23, 12, 5, 12, 8 and 6 with 45.0, 49.8, 53.9, 50.5, 51.9 and 52.9 Ω on the p side, about 3.2 Ω σ (6.2 %). Two of the six are outside 46.5 to 53.5 Ω. The two sides of one sample differ by at most 0.5 Ω, so the spread comes from the comparator and the replica, not from the termination. The estimate from the device areas was 3.8 mV, or 2.2 Ω σ. Each sample also moves vtt (0.368 to 0.396 V), which the decks follow.
+- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm12_v3) ended at codes 7 to 12, with 49.76 to 52.77 Ω on the p side and 50.01 to 52.80 Ω on the n side. That is 0.86 Ω σ on the p side and 0.77 Ω σ on the n side (1.7 % and 1.5 %) about means of 51.26 and 51.29 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. Each sample also moves vtt (0.363 to 0.386 V), which the decks follow. Mismatch at the other corners was not run.
 
 Failures on the way, with cause and fix:
 
@@ -441,7 +442,28 @@ Failures on the way, with cause and fix:
 - Time step: the latch decisions moved with the step cap. The deck runs at 0.05 ns.
 - Lane operating point: at termination code 6 the lane deck's first direct Newton solve hit a singular matrix on a demux node. The deck sets `noopiter`.
 
-Open: the comparator offset. The mismatch spread is about three times the 2.5 % calibration budget and must come down before the termination row can be met under mismatch. Auto-zero of the preamplifier and second stage, larger input devices, or a larger replica current (the rext drop is 87 mV at tt) are the candidates. None was tried here. Not run: the lane bench, mismatch at other corners, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
+Comparator offset under mismatch, cause and fix. The comparator without offset storage spread the calibrated termination by 3.2 Ω σ a side on six samples at tt (seeds 11 to 16, mos and res mismatch, runs no longer kept), two of them outside the row. With mos, res, cap and hbt mismatch the same seeds gave 4.47 Ω σ, three outside and one sample flagged at code 0 (build/mm0). The preamplifier's gain is only about 0.5, because its 20 kΩ degeneration keeps the sum of the two pairs linear, so the offsets of its 15 kΩ loads, of the second stage and of the latch all reach the input nearly whole. The rext drop is 87 mV at tt, so 1 % is 0.87 mV. Every step below was judged on the same six seeds at tt, with mismatch switched off on chosen devices of the replica (mm_ok=0) to find the source:
+
+| Step | σ per side (Ω) | Run |
+|---|---|---|
+| No storage, all mismatch | 4.47 | build/mm0 |
+| No storage, comparator mismatch off | 0.25 to 0.33 | build/diag/nocomp |
+| Storage after the second stage | 3.33 to 3.46 | build/az1_mm |
+| Same, mismatch only in the preamplifier, gain stage and storage | 0.17 to 0.26, every sample at code 10 | build/diag/az1_amp_only |
+| Same, mismatch only in the StrongARM and NAND latch | 3.85 to 3.94 | build/diag/az1_latch_only |
+| Storage after the second stage, latch cross pairs four times the area | 3.35 to 3.50 | build/diag/regen4 |
+| Third stage of the same size ahead of the storage, cross pairs kept (gain 2.2 when the latch fires) | 1.91 to 2.07 | build/diag/third |
+| Same, mismatch only in the StrongARM and NAND latch | 2.03 to 2.15 | build/diag/third_latch |
+| Same, mismatch only in the latch input pair | 0.46 to 0.61 | build/diag/third_in |
+| Same, mismatch only in the latch cross pairs | 1.10 to 1.32 | build/diag/third_regen |
+| Gain stages on 4 µm by 0.25 µm inputs (gain 4.1 when the latch fires) | 1.00 to 1.13 | build/diag/v3 |
+
+- The storage removes the offset of everything ahead of it. What is left is the latch's own offset, so the fix is gain ahead of the latch.
+- The first third stage used the second stage's 8 µm by 0.5 µm inputs. The chain was then still far from settled when the latch fired, about 2 ns after the gates connect. Their offset is stored with the rest, so both gain stages now have 4 µm by 0.25 µm inputs, which doubled the gain at the strobe.
+- The latch is still the largest part of the spread. With the first third stage its input pair alone gave about 0.5 Ω σ and its cross pairs about 1.2 Ω, so most of the rest comes from its other devices (the reset switches), which were not run alone. The chain was still rising when the latch fired, so a later strobe would raise the gain further, but it costs timing margin at slow_cold and was not needed.
+- The rext drop and the preamplifier are unchanged, so the systematic error is unchanged: tt still lands at code 9 and 51.33 Ω, and the sample mean sits near 51.3 Ω.
+
+Not run: the lane bench, mismatch at the other corners and crossings, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
 
 ## Summer across the range
 
