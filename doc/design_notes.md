@@ -460,7 +460,7 @@ Comparator offset under mismatch, cause and fix. The comparator without offset s
 
 - The storage removes the offset of everything ahead of it. What is left is the latch's own offset, so the fix is gain ahead of the latch.
 - The first third stage used the second stage's 8 µm by 0.5 µm inputs. The chain was then still far from settled when the latch fired, about 2 ns after the gates connect. Their offset is stored with the rest, so both gain stages now have 4 µm by 0.25 µm inputs, which doubled the gain at the strobe.
-- The latch is still the largest part of the spread. With the first third stage its input pair alone gave about 0.5 Ω σ and its cross pairs about 1.2 Ω, so most of the rest comes from its other devices (the reset switches), which were not run alone. The chain was still rising when the latch fired, so a later strobe would raise the gain further, but it costs timing margin at slow_cold and was not needed.
+- The latch is still the largest part of the spread. With the first third stage its input pair alone gave about 0.5 Ω σ and its cross pairs about 1.2 Ω, so most of the rest comes from its other devices (the reset switches), which were not run alone. The chain was still rising when the latch fired, so a later strobe would raise the gain further. It was not needed, and it costs timing margin: the latch fires 3.8 ns after the rising edge of cal_clk at tt, 3.9 ns at slow_cold and 5.5 ns at slow, and the search deck reads cal_out 8.4 ns after that edge (schematic, build/wave/t_*).
 - The rext drop and the preamplifier are unchanged, so the systematic error is unchanged: tt still lands at code 9 and 51.33 Ω, and the sample mean sits near 51.3 Ω.
 
 Not run: the lane bench, mismatch at the other corners and crossings, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
