@@ -213,7 +213,7 @@ xpre_load_p pre_p vss vss rppd w=0.5u l=28.7u b=0 m=1
 
 * SECOND STAGE
 * The offset of both gain stages is stored with the rest, so their devices are sized for speed, not for
-* matching. Larger ones left the chain half settled when the latch fired.
+* matching. Larger ones left the chain far from settled when the latch fired.
 xgain_tail gain_tail pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA from the reference mirror
 xgain_n gain_n pre_n gain_tail gain_tail sg13_lv_pmos w=4u l=0.25u ng=2 ; own well at the tail
 xgain_p gain_p pre_p gain_tail gain_tail sg13_lv_pmos w=4u l=0.25u ng=2
@@ -235,7 +235,7 @@ xthird_load_p third_p vss vss rppd w=0.5u l=58u b=0 m=1
 * the gain of the chain, about 4 from the sampled difference to the latch inputs at tt.
 xstore_n third_n sense_n cap_cmim w=8.2u l=8.2u ; 0.1 pF, 3 ns on the third-stage load
 xstore_p third_p sense_p cap_cmim w=8.2u l=8.2u
-xzero_n sense_n track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xzero_n sense_n track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; little charge on release
 xzero_p sense_p track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xzero_short sense_n track_top sense_p vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; equal charge on release
 xbias_source latch_bias pref vdd vdd sg13_lv_pmos w=2u l=1u ng=1 ; 10 uA from the reference mirror
@@ -245,7 +245,7 @@ xbias_hold latch_bias vss cap_cmim w=11.6u l=11.6u ; 0.2 pF
 * LATCH
 * PMOS inputs at latch_bias. sp wins when sense_n is above sense_p.
 xtail tail strobe_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; evaluates while strobe_b is low
-xin_n dn sense_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; 0.6 ns with the second-stage load
+xin_n dn sense_n tail vdd sg13_lv_pmos w=4u l=0.5u ng=2 ; gate small against the 0.1 pF store
 xin_p dp sense_p tail vdd sg13_lv_pmos w=4u l=0.5u ng=2
 xlatch_pn sn sp dn vdd sg13_lv_pmos w=4u l=0.26u ng=2 ; four times the area, for matching
 xlatch_pp sp sn dp vdd sg13_lv_pmos w=4u l=0.26u ng=2
