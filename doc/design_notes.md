@@ -398,7 +398,7 @@ The logic's search runs on a transistor replica (circuits/term_replica.spice):
 - Offset storage: while cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the offset of the preamplifier and both gain stages. Two 0.1 pF capacitors between the third stage and the StrongARM store it against the latch inputs, which are held at a bias of about 0.3 V (10 µA into 30 kΩ) until the tops leave the replica. The offset of the chain then drops out of the comparison, and the latch's own offset is divided by the gain from the sampled difference to the latch inputs, about 4.1 at tt when the latch fires (schematic, build/wave/v3).
 - cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
 
-filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone.
+filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt, and again with offset storage in build/blocks6_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone.
 
 | Corner | vtt (V) | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
 |---|---|---|---|---|---|---|---|---|
@@ -426,7 +426,7 @@ The errors left after calibration:
 
 - Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step (about 1.1 %) above the comparator's threshold.
 - Systematic: without mismatch every corner lands 0.5 to 3 % high, between 50.2 and 51.6 Ω.
-- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm12_v3) ended at codes 7 to 12, with 49.76 to 52.77 Ω on the p side and 50.01 to 52.80 Ω on the n side. That is 0.86 Ω σ on the p side and 0.77 Ω σ on the n side (1.7 % and 1.5 %) about means of 51.26 and 51.29 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. Each sample also moves vtt (0.363 to 0.386 V), which the decks follow. Mismatch at the other corners was not run.
+- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm12_v3) ended at codes 7 to 12, with 49.76 to 52.77 Ω on the p side and 50.01 to 52.80 Ω on the n side. That is 0.86 Ω σ on the p side and 0.77 Ω σ on the n side (1.7 % and 1.5 %) about means of 51.26 and 51.29 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. Twelve more (seeds 23 to 34, build/mm12b_v3) gave 0.92 and 1.00 Ω σ, 48.99 to 52.03 Ω, none outside or flagged, so the 24 samples together spread 0.94 Ω σ on each side (1.8 %) between 48.99 and 52.80 Ω. A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. Each sample also moves vtt (0.363 to 0.386 V), which the decks follow. Mismatch at the other corners was not run.
 
 Failures on the way, with cause and fix:
 
