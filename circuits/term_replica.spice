@@ -80,17 +80,18 @@ xleg4_10 leg4_9 leg4 vss rppd w=0.5u l=7.5u b=0 m=16
 xswitch4 leg4 t4 vtt vss sg13_lv_nmos w=0.4u l=0.13u ng=1 m=8
 
 * CURRENT SOURCES
-* The absolute current only sets the drops (about 100 mV at tt); the comparison needs the two PMOS
-* sources matched. Rshift puts the rext source at about the replica source's drain voltage, so channel-length
+* The comparison needs the two PMOS sources matched. The absolute current sets the drops, about 130 mV at
+* tt, and every offset of the comparator counts against them, so the sources run at fifteen times the
+* reference. Rshift puts the rext source at about the replica source's drain voltage, so channel-length
 * modulation does not split their currents.
 xref_diode pref pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA reference
 xref_res pref vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm
-xsource_rep rep pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 10x, into the replica
-xsource_ext shift pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 10x, into rext, matched to xsource_rep
-xshift shift rext vss rppd w=1u l=6.9u b=0 m=1 ; 1.85 kohm, about vtt at the source current
-xsource_sink nsink pref vdd vdd sg13_lv_pmos w=40u l=1u ng=8 ; 10x, for the vtt sink
-xsink_diode nsink nsink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; diode of the sink mirror
-xsink vtt nsink vss vss sg13_lv_nmos w=40u l=1u ng=8 ; stays saturated down to vtt = 0.2 V
+xsource_rep rep pref vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 15x, into the replica
+xsource_ext shift pref vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 15x, into rext, matched to xsource_rep
+xshift shift rext vss rppd w=1u l=4.6u b=0 m=1 ; 1.25 kohm, about vtt at the source current
+xsource_sink nsink pref vdd vdd sg13_lv_pmos w=60u l=1u ng=12 ; 15x, for the vtt sink
+xsink_diode nsink nsink vss vss sg13_lv_nmos w=60u l=1u ng=12 ; diode of the sink mirror
+xsink vtt nsink vss vss sg13_lv_nmos w=60u l=1u ng=12 ; stays saturated down to vtt = 0.2 V
 xcref pref vdd cap_cmim w=10u l=10u ; 0.15 pF, holds the mirror gate against strobe kicks
 
 * STROBE PHASES
@@ -225,15 +226,15 @@ xgain_load_p gain_p vss vss rppd w=0.5u l=58u b=0 m=1
 xthird_tail third_tail pref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ; 20 uA from the reference mirror
 xthird_n third_n gain_p third_tail third_tail sg13_lv_pmos w=4u l=0.25u ng=2 ; own well at the tail
 xthird_p third_p gain_n third_tail third_tail sg13_lv_pmos w=4u l=0.25u ng=2
-xthird_load_n third_n vss vss rppd w=0.5u l=58u b=0 m=1 ; 30 kohm, gain of about 3
-xthird_load_p third_p vss vss rppd w=0.5u l=58u b=0 m=1
+xthird_load_n third_n vss vss rppd w=0.5u l=87u b=0 m=1 ; 45 kohm, its common mode is free behind the storage
+xthird_load_p third_p vss vss rppd w=0.5u l=87u b=0 m=1
 
 * OFFSET STORAGE
 * While cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the
 * offset of the preamplifier and both gain stages. The latch inputs are then held at latch_bias and the
 * capacitors store that offset, which drops out of the next comparison. The latch's own offset is divided by
-* the gain of the chain, about 4 from the sampled difference to the latch inputs at tt.
-xstore_n third_n sense_n cap_cmim w=8.2u l=8.2u ; 0.1 pF, 3 ns on the third-stage load
+* the gain of the chain, about 5 from the sampled difference to the latch inputs at tt and 4 at slow.
+xstore_n third_n sense_n cap_cmim w=8.2u l=8.2u ; 0.1 pF, 4.5 ns on the third-stage load
 xstore_p third_p sense_p cap_cmim w=8.2u l=8.2u
 xzero_n sense_n track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; little charge on release
 xzero_p sense_p track_top latch_bias vss sg13_lv_nmos w=0.5u l=0.13u ng=1
