@@ -388,27 +388,27 @@ These are schematic figures of mismatch sample 1, with the allpass gain at 200 M
 
 ## Termination calibration
 
-Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs to vtt. A trim unit is a 3.95 kΩ rppd segment (w = 0.5 µm, l = 7.5 µm) in series with a 2 µm NMOS switch, drawn as five fingers of 0.4 µm. The allpass sets vtt, the pads' common mode, at 0.37 V at tt, 0.26 V at slow, 0.47 V at fast, 0.33 V at slow_cold and 0.31 V at fast_hot_low, so a switch gate at vdd has 0.65 to 0.96 V of drive. A PMOS with its gate at ground and its source at vtt conducts 1 % of the NMOS at tt, 12 % at fast and nothing at ss, so the trim switches are NMOS only. Each gate is driven by two weak long-channel inverters of its own, so at the signal frequency the gates follow the pad. A step is about 1.1 % of a side, and the switch carries 18 to 25 % of its leg.
+Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs to vtt. A trim unit is a 3.95 kΩ rppd segment (w = 0.5 µm, l = 7.5 µm) in series with a 2 µm NMOS switch, drawn as five fingers of 0.4 µm. The allpass sets vtt, the pads' common mode, at 0.37 V at tt, 0.26 V at slow, 0.47 V at fast, 0.34 V at slow_cold and 0.31 V at fast_hot_low, so a switch gate at vdd has 0.65 to 0.96 V of drive. A PMOS with its gate at ground and its source at vtt conducts 1 % of the NMOS at tt, 12 % at fast and nothing at ss, so the trim switches are NMOS only. Each gate is driven by two weak long-channel inverters of its own, so at the signal frequency the gates follow the pad. A step is about 1.1 % of a side, and the switch carries 18 to 25 % of its leg.
 
 The logic's search runs on a transistor replica (circuits/term_replica.spice):
 
-- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per leg, leg 0 with a half finger). It returns to vtt itself, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors. The sink is 40 µm wide to stay saturated at vtt = 0.26 V.
-- Two PMOS sources, ten times a 20 µA reference, drive the replica and the rext pad. A 1.85 kΩ rppd in the rext branch sets that source's drain near the replica source's drain at the new vtt.
+- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per leg, leg 0 with a half finger). It returns to vtt itself, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors. The sink is 60 µm wide to stay saturated at vtt = 0.26 V.
+- Two PMOS sources, fifteen times a 20 µA reference, drive the replica and the rext pad, so the drops are about 130 mV at tt. A 1.25 kΩ rppd in the rext branch sets that source's drain near the replica source's drain at the new vtt.
 - The replica's drop sits at vtt and the rext drop at ground. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, two symmetric gain stages follow, and a StrongARM and NAND latch hold the decision on cal_out. The latch fires about 4 ns after the rising edge of cal_clk at tt.
-- Offset storage: while cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the offset of the preamplifier and both gain stages. Two 0.1 pF capacitors between the third stage and the StrongARM store it against the latch inputs, which are held at a bias of about 0.3 V (10 µA into 30 kΩ) until the tops leave the replica. The offset of the chain then drops out of the comparison, and the latch's own offset is divided by the gain from the sampled difference to the latch inputs, about 4.1 at tt when the latch fires (schematic, build/wave/v3).
+- Offset storage: while cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the offset of the preamplifier and both gain stages. Two 0.1 pF capacitors between the third stage and the StrongARM store it against the latch inputs, which are held at a bias of about 0.3 V (10 µA into 30 kΩ) until the tops leave the replica. The offset of the chain then drops out of the comparison, and the latch's own offset is divided by the gain from the sampled difference to the latch inputs when the latch fires, 5.0 at tt and 4.2 at slow (schematic, build/wave/v7_tt and v7_slow). The third stage's 45 kΩ loads give it more gain than the second stage, because its output common mode is free behind the capacitors.
 - cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
 
 filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt, and again with offset storage in build/blocks6_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone.
 
 | Corner | vtt (V) | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.368 | 9 | 51.33 | 56.56 | 42.52 | top | bottom | 0.77 |
-| slow | 0.255 | 17 | 51.56 | 61.52 | 46.03 | top | bottom | 0.56 |
-| fast | 0.472 | 3 | 50.23 | 51.93 | 39.23 | top | bottom | 1.01 |
-| slow_cold | 0.334 | 20 | 50.94 | 61.40 | 48.05 | top | bottom | 0.57 |
-| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 0.81 |
+| tt | 0.368 | 10 | 50.81 | 56.56 | 42.52 | top | bottom | 1.09 |
+| slow | 0.261 | 18 | 51.11 | 61.52 | 46.10 | top | bottom | 0.80 |
+| fast | 0.465 | 3 | 50.22 | 51.93 | 39.12 | top | bottom | 1.44 |
+| slow_cold | 0.339 | 21 | 50.61 | 61.40 | 48.24 | top | bottom | 0.81 |
+| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 1.13 |
 
-These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header, on the comparator with offset storage (runs build/c6). Every corner lands on the same code as before offset storage (runs build/c5). The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The vtt, search and trim decks together cost 35.9 CPU s at tt (build/nom6_tt), against 39.8 s before offset storage (build/nom0_tt).
+These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header, on the comparator with offset storage and the sources at fifteen times the reference (runs build/c9). Before offset storage (runs build/c5) the codes were 9, 17, 3, 20 and 2 with 51.33, 51.56, 50.23, 50.94 and 50.63 Ω, and the replica took 0.72, 0.55, 0.97, 0.54 and 0.73 mW. The larger drops move tt, slow and slow_cold up by one code, and the replica now takes about 0.37 mW more at tt, from the larger sources and their sink. The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The vtt, search and trim decks together cost 35.9 CPU s at tt (build/nom6_tt), against 39.8 s before offset storage (build/nom0_tt).
 
 Input capacitance per side at the calibrated code, from pad_cin.sp with the real allpass input (band 4, code 16) in place of the earlier 30 fF stand-in (schematic, build/cin):
 
@@ -425,8 +425,8 @@ The termination carried 132 fF at its tt code before this change. The pad and ES
 The errors left after calibration:
 
 - Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step (about 1.1 %) above the comparator's threshold.
-- Systematic: without mismatch every corner lands 0.5 to 3 % high, between 50.2 and 51.6 Ω.
-- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm12_v3) ended at codes 7 to 12, with 49.76 to 52.77 Ω on the p side and 50.01 to 52.80 Ω on the n side. That is 0.86 Ω σ on the p side and 0.77 Ω σ on the n side (1.7 % and 1.5 %) about means of 51.26 and 51.29 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. Twelve more (seeds 23 to 34, build/mm12b_v3) gave 0.92 and 1.00 Ω σ, 48.99 to 52.03 Ω, none outside or flagged, so the 24 samples together spread 0.94 Ω σ on each side (1.8 %) between 48.99 and 52.80 Ω. A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. Each sample also moves vtt (0.363 to 0.386 V), which the decks follow. Mismatch at the other corners was not run.
+- Systematic: without mismatch every corner lands 0.4 to 2.2 % high, between 50.2 and 51.1 Ω.
+- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm_v9_tt_11-22) ended at codes 9 to 12, with 49.75 to 51.69 Ω on the p side and 49.93 to 51.70 Ω on the n side. That is 0.65 Ω σ on the p side and 0.55 Ω σ on the n side (1.3 % and 1.1 %) about means of 50.74 and 50.77 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. Twelve more (seeds 23 to 34, build/mm_v9_tt_23-34) gave 0.57 and 0.61 Ω σ, 49.49 to 51.40 Ω, none outside or flagged, so the 24 samples together spread 0.62 Ω σ on the p side and 0.59 Ω σ on the n side (1.2 %) between 49.49 and 51.70 Ω, with vtt between 0.347 and 0.385 V. At slow the same twelve seeds as at tt gave 0.88 and 0.79 Ω σ, 49.70 to 52.97 Ω (build/diag/v9_mm_slow). At fast they gave 0.86 and 0.78 Ω σ, 48.63 to 51.38 Ω, at codes 1 to 6 (build/mm_v9_fast), against 0.70 and 0.65 Ω before the larger sources. A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. The decks follow each sample's own vtt.
 
 Failures on the way, with cause and fix:
 
@@ -459,9 +459,20 @@ Comparator offset under mismatch, cause and fix. The comparator without offset s
 | Gain stages on 4 µm by 0.25 µm inputs (gain 4.1 when the latch fires) | 1.00 to 1.13 | build/diag/v3 |
 
 - The storage removes the offset of everything ahead of it. What is left is the latch's own offset, so the fix is gain ahead of the latch.
-- The first third stage used the second stage's 8 µm by 0.5 µm inputs. The chain was then still far from settled when the latch fired, about 2 ns after the gates connect. Their offset is stored with the rest, so both gain stages now have 4 µm by 0.25 µm inputs, which doubled the gain at the strobe.
+- The first third stage used the second stage's 8 µm by 0.5 µm inputs. The chain was then still far from settled when the latch fired, about 2 ns after the gates connect. Their offset is stored with the rest, so both gain stages now have 4 µm by 0.25 µm inputs, which raised the gain at the strobe from 2.2 to 4.1.
 - The latch is still the largest part of the spread. With the first third stage its input pair alone gave about 0.5 Ω σ and its cross pairs about 1.2 Ω, so most of the rest comes from its other devices (the reset switches), which were not run alone. The chain was still rising when the latch fired, so a later strobe would raise the gain further. It was not needed, and it costs timing margin: the latch fires 3.8 ns after the rising edge of cal_clk at tt, 3.9 ns at slow_cold and 5.5 ns at slow, and the search deck reads cal_out 8.4 ns after that edge (schematic, build/wave/t_*).
-- The rext drop and the preamplifier are unchanged, so the systematic error is unchanged: tt still lands at code 9 and 51.33 Ω, and the sample mean sits near 51.3 Ω.
+
+That design (build/mm12_v3 and mm12b_v3, 24 samples at tt) spread 0.94 Ω σ on each side, between 48.99 and 52.80 Ω, and met the row in every sample. At the other corners, on seeds 11 to 22, fast spread 0.70 and 0.65 Ω (build/mm12_fast), but slow spread 1.45 and 1.33 Ω about a mean of 51.87 Ω, and seed 13 ended at 54.5 Ω, outside the row (build/mm12_slow). At slow the drops are about three quarters of those at tt and the chain's gain at the strobe is 3.2 against 4.1, so the latch's offset counts about 1.7 times as much. Three more steps, judged on seeds 11 to 22 at slow except the first:
+
+| Step | σ per side at slow (Ω) | Worst sample (Ω) | Run |
+|---|---|---|---|
+| As above | 1.45 and 1.33 | 54.54 | build/mm12_slow |
+| Fourth stage between the storage and the latch (tt only) | 0.95 and 0.97 at tt, against 0.86 and 0.77 | 52.57 at tt | build/diag/v5_mm_tt |
+| Third-stage loads from 30 to 45 kΩ (gain at the strobe 5.0 at tt, 4.2 at slow) | 1.23 and 1.11 | 53.98 | build/diag/v7_mm_slow |
+| Same, and the sources at fifteen times the reference (drops of about 130 mV at tt) | 0.88 and 0.79 | 52.97 | build/diag/v9_mm_slow |
+
+- A fourth stage behind the storage adds its own offset, which is not stored, and it was slow to settle, so it gained nothing and was dropped. Faster gain stages (40 µA tails on 15 kΩ) lost more gain to the stronger inversion than they gained in speed (2.9 at the strobe at tt, build/wave/v6_tt) and were not run on samples.
+- The larger drops also moved the systematic error: tt now lands at code 10 and 50.81 Ω without mismatch, and slow at code 18 and 51.11 Ω.
 
 Not run: the lane bench, mismatch at the other corners and crossings, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
 
