@@ -408,7 +408,7 @@ filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point
 | slow_cold | 0.339 | 21 | 50.61 | 61.40 | 48.24 | top | bottom | 0.81 |
 | fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 1.13 |
 
-These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header, on the comparator with offset storage and the sources at fifteen times the reference (runs build/c9). Before offset storage (runs build/c5) the codes were 9, 17, 3, 20 and 2 with 51.33, 51.56, 50.23, 50.94 and 50.63 Ω, and the replica took 0.72, 0.55, 0.97, 0.54 and 0.73 mW. The larger drops move tt, slow and slow_cold up by one code, and the replica now takes about 0.37 mW more at tt, from the larger sources and their sink. The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The vtt, search and trim decks together cost 35.9 CPU s at tt (build/nom6_tt), against 39.8 s before offset storage (build/nom0_tt).
+These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header, on the comparator with offset storage and the sources at fifteen times the reference (runs build/c9). Before offset storage (runs build/c5) the codes were 9, 17, 3, 20 and 2 with 51.33, 51.56, 50.23, 50.94 and 50.63 Ω, and the replica took 0.72, 0.55, 0.97, 0.54 and 0.73 mW. The larger drops move tt, slow and slow_cold up by one code, and the replica now takes about 0.37 mW more at tt, from the larger sources and their sink. The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The vtt, search and trim decks together cost 37.2 CPU s at tt (build/nom9_tt), against 39.8 s before offset storage (build/nom0_tt).
 
 Input capacitance per side at the calibrated code, from pad_cin.sp with the real allpass input (band 4, code 16) in place of the earlier 30 fF stand-in (schematic, build/cin):
 
@@ -426,7 +426,7 @@ The errors left after calibration:
 
 - Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step (about 1.1 %) above the comparator's threshold.
 - Systematic: without mismatch every corner lands 0.4 to 2.2 % high, between 50.2 and 51.1 Ω.
-- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm_v9_tt_11-22) ended at codes 9 to 12, with 49.75 to 51.69 Ω on the p side and 49.93 to 51.70 Ω on the n side. That is 0.65 Ω σ on the p side and 0.55 Ω σ on the n side (1.3 % and 1.1 %) about means of 50.74 and 50.77 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. Twelve more (seeds 23 to 34, build/mm_v9_tt_23-34) gave 0.57 and 0.61 Ω σ, 49.49 to 51.40 Ω, none outside or flagged, so the 24 samples together spread 0.62 Ω σ on the p side and 0.59 Ω σ on the n side (1.2 %) between 49.49 and 51.70 Ω, with vtt between 0.347 and 0.385 V. At slow the same twelve seeds as at tt gave 0.88 and 0.79 Ω σ, 49.70 to 52.97 Ω (build/diag/v9_mm_slow). At fast they gave 0.86 and 0.78 Ω σ, 48.63 to 51.38 Ω, at codes 1 to 6 (build/mm_v9_fast), against 0.70 and 0.65 Ω before the larger sources. A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. The decks follow each sample's own vtt.
+- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm_v9_tt_11-22) ended at codes 9 to 12, with 49.75 to 51.69 Ω on the p side and 49.93 to 51.70 Ω on the n side. That is 0.65 Ω σ on the p side and 0.55 Ω σ on the n side (1.3 % and 1.1 %) about means of 50.74 and 50.77 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. Twelve more (seeds 23 to 34, build/mm_v9_tt_23-34) gave 0.57 and 0.61 Ω σ, 49.49 to 51.40 Ω, none outside or flagged, so the 24 samples together spread 0.62 Ω σ on the p side and 0.59 Ω σ on the n side (1.2 %) between 49.49 and 51.70 Ω, with vtt between 0.347 and 0.385 V. At slow the same twelve seeds as at tt gave 0.88 and 0.79 Ω σ, 49.70 to 52.97 Ω (build/diag/v9_mm_slow). At fast they gave 0.86 and 0.78 Ω σ, 48.63 to 51.38 Ω, at codes 1 to 6 (build/mm_v9_fast), against 0.70 and 0.65 Ω before the larger sources. At slow_cold they gave 0.39 and 0.41 Ω σ, 49.95 to 51.35 Ω (build/mm_v9_slow_cold). At fast_hot_low two of the twelve (seeds 13 and 15) ended with the bottom flag at code 0 and returned to code 16, and the other ten lie between 48.41 and 51.55 Ω at codes 1 to 6 (build/mm_v9_fast_hot_low). A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. The decks follow each sample's own vtt.
 
 Failures on the way, with cause and fix:
 
@@ -474,7 +474,9 @@ That design (build/mm12_v3 and mm12b_v3, 24 samples at tt) spread 0.94 Ω σ on 
 - A fourth stage behind the storage adds its own offset, which is not stored, and it was slow to settle, so it gained nothing and was dropped. Faster gain stages (40 µA tails on 15 kΩ) lost more gain to the stronger inversion than they gained in speed (2.9 at the strobe at tt, build/wave/v6_tt) and were not run on samples.
 - The larger drops also moved the systematic error: tt now lands at code 10 and 50.81 Ω without mismatch, and slow at code 18 and 51.11 Ω.
 
-Not run: the lane bench, mismatch at the other corners and crossings, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
+Open: fast_hot_low under mismatch. Two of twelve samples there find the termination still below rext/10 at code 0 and end on the bottom flag. Code 0 reaches only 51.8 Ω at that crossing (51.9 Ω at fast), against 50.6 Ω at the nominal code 2, so a comparator offset of a little over 2 % leaves the range. The chain's gain at the strobe is also lowest there, 2.8 against 4.9 at tt with the final sources (build/wave/v9_fhl and v9_tt), because the weak-inversion stages lose gain when hot, so the latch's offset counts most. A trim range that reaches higher at the fast crossings (a larger fixed leg) or more gain at the strobe when hot are the next steps. Neither was tried here.
+
+Not run: the lane bench, the out-of-range searches in CI, out-of-range searches under mismatch, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck. The input capacitance table above is at the codes before the larger sources (tt, slow and slow_cold now land one code higher).
 
 ## Summer across the range
 
