@@ -398,7 +398,7 @@ The logic's search runs on a transistor replica (circuits/term_replica.spice):
 - Offset storage: while cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the offset of the preamplifier and both gain stages. Two 0.1 pF capacitors between the third stage and the StrongARM store it against the latch inputs, which are held at a bias of about 0.3 V (10 µA into 30 kΩ) until the tops leave the replica. The offset of the chain then drops out of the comparison, and the latch's own offset is divided by the gain from the sampled difference to the latch inputs when the latch fires, 5.0 at tt and 4.2 at slow (schematic, build/wave/v7_tt and v7_slow). The third stage's 45 kΩ loads give it more gain than the second stage, because its output common mode is free behind the capacitors.
 - cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
 
-filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone. With offset storage and the larger sources (build/blocks9_tt) it finds code 10 and 50.81 Ω, c_in_ff of 188.3 fF at that code, and 16.77 pJ/bit against 16.57 pJ/bit with offset storage alone (build/blocks6_tt). The whole blocks bench took 599 CPU s there.
+filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone. With offset storage and the larger sources (build/blocks9_tt) it finds code 10 and 50.81 Ω and 16.77 pJ/bit against 16.57 pJ/bit with offset storage alone (build/blocks6_tt). The whole blocks bench took about 600 CPU s there.
 
 | Corner | vtt (V) | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
 |---|---|---|---|---|---|---|---|---|
@@ -476,7 +476,7 @@ That design (build/mm12_v3 and mm12b_v3, 24 samples at tt) spread 0.94 Ω σ on 
 
 Open: fast_hot_low under mismatch. Two of twelve samples there find the termination still below rext/10 at code 0 and end on the bottom flag. Code 0 reaches only 51.8 Ω at that crossing (51.9 Ω at fast), against 50.6 Ω at the nominal code 2, so a comparator offset of a little over 2 % leaves the range. The chain's gain at the strobe is also lowest there, 2.8 against 4.9 at tt with the final sources (build/wave/v9_fhl and v9_tt), because the weak-inversion stages lose gain when hot, so the latch's offset counts most. A trim range that reaches higher at the fast crossings (a larger fixed leg) or more gain at the strobe when hot are the next steps. Neither was tried here.
 
-Not run: the lane bench, the out-of-range searches in CI, out-of-range searches under mismatch, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck. The input capacitance table above is at the codes before the larger sources (tt, slow and slow_cold now land one code higher), except the tt figure of the blocks bench quoted with it.
+Not run: the lane bench, the out-of-range searches in CI, out-of-range searches under mismatch, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck. The input capacitance table above is at the codes before the larger sources (tt, slow and slow_cold now land one code higher). The blocks bench at tt reads 188.3 fF at code 10 (build/blocks9_tt).
 
 ## Summer across the range
 
