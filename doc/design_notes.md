@@ -474,7 +474,7 @@ That design (build/mm12_v3 and mm12b_v3, 24 samples at tt) spread 0.94 Ω σ on 
 - A fourth stage behind the storage adds its own offset, which is not stored, and it was slow to settle, so it gained nothing and was dropped. Faster gain stages (40 µA tails on 15 kΩ) lost more gain to the stronger inversion than they gained in speed (2.9 at the strobe at tt, build/wave/v6_tt) and were not run on samples.
 - The larger drops also moved the systematic error: tt now lands at code 10 and 50.81 Ω without mismatch, and slow at code 18 and 51.11 Ω.
 
-Open: fast_hot_low under mismatch. Two of twelve samples there find the termination still below rext/10 at code 0 and end on the bottom flag. Code 0 reaches only 51.8 Ω at that crossing (51.9 Ω at fast), against 50.6 Ω at the nominal code 2, so a comparator offset of a little over 2 % leaves the range. The chain's gain at the strobe is also lowest there, 2.8 against 4.9 at tt with the final sources (build/wave/v9_fhl and v9_tt), because the weak-inversion stages lose gain when hot, so the latch's offset counts most. A trim range that reaches higher at the fast crossings (a larger fixed leg) or more gain at the strobe when hot are the next steps. Neither was tried here.
+Open: fast_hot_low under mismatch. Two of twelve samples there find the termination still below rext/10 at code 0 and end on the bottom flag. Code 0 reaches only 51.8 Ω at that crossing (51.9 Ω at fast), against 50.6 Ω at the nominal code 2, so a comparator offset of a little over 2 % leaves the range. With offset storage alone, before the larger sources and the 45 kΩ third stage, four of the same twelve seeds ended on that flag (build/diag/v3_mm_fhl). The chain's gain at the strobe is also lowest there, 2.8 against 4.9 at tt with the final sources (build/wave/v9_fhl and v9_tt), because the weak-inversion stages lose gain when hot, so the latch's offset counts most. A trim range that reaches higher at the fast crossings (a larger fixed leg) or more gain at the strobe when hot are the next steps. Neither was tried here.
 
 Not run: the lane bench, the out-of-range searches in CI, out-of-range searches under mismatch, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck. The input capacitance table above is at the codes before the larger sources (tt, slow and slow_cold now land one code higher). The blocks bench at tt reads 188.3 fF at code 10 (build/blocks9_tt).
 
