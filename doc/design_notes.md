@@ -388,26 +388,27 @@ These are schematic figures of mismatch sample 1, with the allpass gain at 200 M
 
 ## Termination calibration
 
-Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs to vtt. A trim unit is a 3.95 kΩ rppd segment (w = 0.5 µm, l = 7.5 µm) in series with a 2 µm NMOS switch, drawn as five fingers of 0.4 µm. The allpass sets vtt, the pads' common mode, at 0.37 V at tt, 0.26 V at slow, 0.47 V at fast, 0.33 V at slow_cold and 0.31 V at fast_hot_low, so a switch gate at vdd has 0.65 to 0.96 V of drive. A PMOS with its gate at ground and its source at vtt conducts 1 % of the NMOS at tt, 12 % at fast and nothing at ss, so the trim switches are NMOS only. Each gate is driven by two weak long-channel inverters of its own, so at the signal frequency the gates follow the pad. A step is about 1.1 % of a side, and the switch carries 18 to 25 % of its leg.
+Each side of the termination is a fixed rppd leg of 56.6 Ω at tt (4 segments of w = 2 µm, l = 1.48 µm) and five binary trim legs to vtt. A trim unit is a 3.95 kΩ rppd segment (w = 0.5 µm, l = 7.5 µm) in series with a 2 µm NMOS switch, drawn as five fingers of 0.4 µm. The allpass sets vtt, the pads' common mode, at 0.37 V at tt, 0.26 V at slow, 0.47 V at fast, 0.34 V at slow_cold and 0.31 V at fast_hot_low, so a switch gate at vdd has 0.65 to 0.96 V of drive. A PMOS with its gate at ground and its source at vtt conducts 1 % of the NMOS at tt, 12 % at fast and nothing at ss, so the trim switches are NMOS only. Each gate is driven by two weak long-channel inverters of its own, so at the signal frequency the gates follow the pad. A step is about 1.1 % of a side, and the switch carries 18 to 25 % of its leg.
 
 The logic's search runs on a transistor replica (circuits/term_replica.spice):
 
-- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per leg, leg 0 with a half finger). It returns to vtt itself, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors. The sink is 40 µm wide to stay saturated at vtt = 0.26 V.
-- Two PMOS sources, ten times a 20 µA reference, drive the replica and the rext pad. A 1.85 kΩ rppd in the rext branch sets that source's drain near the replica source's drain at the new vtt.
-- The replica's drop sits at vtt and the rext drop at ground. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, a symmetric gain stage follows, and a StrongARM and NAND latch hold the decision on cal_out. The latch fires about 4 ns after the rising edge of cal_clk at tt.
+- The replica is one side at ten times the resistance, built from the same segments and fingers (ten unit segments in series and a tenth of the switch per leg, leg 0 with a half finger). It returns to vtt itself, so its switches see exactly the termination's gate drive and body bias. An NMOS sink takes its current back out of vtt, which then carries only the difference of the two mirrors. The sink is 60 µm wide to stay saturated at vtt = 0.26 V.
+- Two PMOS sources, fifteen times a 20 µA reference, drive the replica and the rext pad, so the drops are about 130 mV at tt. A 1.25 kΩ rppd in the rext branch sets that source's drain near the replica source's drain at the new vtt.
+- The replica's drop sits at vtt and the rext drop at ground. On every strobe, two 2 pF capacitors sample the replica and vtt, their common bottom plate moves from vtt to ground, and two more capacitors sample the rext pad and ground. A preamplifier with two source-degenerated PMOS pairs compares the two differences, two symmetric gain stages follow, and a StrongARM and NAND latch hold the decision on cal_out. The latch fires about 4 ns after the rising edge of cal_clk at tt.
+- Offset storage: while cal_clk is low the preamplifier gates are grounded, so the third stage's outputs carry only the offset of the preamplifier and both gain stages. Two 0.1 pF capacitors between the third stage and the StrongARM store it against the latch inputs, which are held at a bias of about 0.3 V (10 µA into 30 kΩ) until the tops leave the replica. The offset of the chain then drops out of the comparison, and the latch's own offset is divided by the gain from the sampled difference to the latch inputs when the latch fires, 5.0 at tt and 4.2 at slow (schematic, build/wave/v7_tt and v7_slow). The third stage's 45 kΩ loads give it more gain than the second stage, because its output common mode is free behind the capacitors.
 - cal_out is 1 while the replica is above rext/10, as term_cal expects. The logic's interface is unchanged.
 
-filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone.
+filpass/termination.py first runs benches/decks/term_vtt.sp, the operating point of the allpass at band 4 and code 16 with the pads, the termination and the replica on vtt, and then holds vtt at that level in the other decks. benches/decks/term_cal.sp runs term_cal's search in the deck's control script: trial code 16, three strobes a step with the logic's 10 ns high and 20 ns low, majority of three, and the final check with its flags. Each step starts from the operating point at its code, which stands for the logic's settling time, so the final check reuses the strobes of its code, which was tried before unless it is code 0. filpass/termination.py replays the printed codes and strobes against its own transcription of term_cal and fails the run on any difference. benches/decks/term_trim.sp then measures each side at the calibrated code (±10 mV about vtt) and both ends of the trim range with vtt swept 50 mV either side of the allpass's level. The blocks bench runs the nominal search and prints `term_ohm` once for each side. At tt (`signoff sim ... blocks --corner tt`, build/t2_tt) it found code 9 and 51.33 Ω on both sides, as the search deck alone. With offset storage and the larger sources (build/blocks9_tt) it finds code 10 and 50.81 Ω and 16.77 pJ/bit against 16.57 pJ/bit with offset storage alone (build/blocks6_tt). The whole blocks bench took about 600 CPU s there.
 
 | Corner | vtt (V) | Code | term_ohm per side (Ω) | Code 0, lowest (Ω) | Code 31, highest (Ω) | Flag at 250 Ω | Flag at 650 Ω | Replica power (mW) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.368 | 9 | 51.33 | 56.56 | 42.52 | top | bottom | 0.72 |
-| slow | 0.255 | 17 | 51.56 | 61.52 | 46.03 | top | bottom | 0.55 |
-| fast | 0.472 | 3 | 50.23 | 51.93 | 39.23 | top | bottom | 0.97 |
-| slow_cold | 0.334 | 20 | 50.94 | 61.40 | 48.05 | top | bottom | 0.54 |
-| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 0.73 |
+| tt | 0.368 | 10 | 50.81 | 56.56 | 42.52 | top | bottom | 1.09 |
+| slow | 0.261 | 18 | 51.11 | 61.52 | 46.10 | top | bottom | 0.80 |
+| fast | 0.465 | 3 | 50.22 | 51.93 | 39.12 | top | bottom | 1.44 |
+| slow_cold | 0.339 | 21 | 50.61 | 61.40 | 48.24 | top | bottom | 0.81 |
+| fast_hot_low | 0.311 | 2 | 50.63 | 51.81 | 38.45 | top | bottom | 1.13 |
 
-These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header (runs build/c5). The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The search costs about 34 CPU s at tt, the vtt deck 4 s and the trim deck 2 s.
+These are schematic figures without mismatch from `python -m filpass.termination --out-of-range` at each corner header, on the comparator with offset storage and the sources at fifteen times the reference (runs build/c9). Before offset storage (runs build/c5) the codes were 9, 17, 3, 20 and 2 with 51.33, 51.56, 50.23, 50.94 and 50.63 Ω, and the replica took 0.72, 0.55, 0.97, 0.54 and 0.73 mW. The larger drops move tt, slow and slow_cold up by one code, and the replica now takes about 0.37 mW more at tt, from the larger sources and their sink. The range ends are the worst over vtt ±50 mV, and slow_cold at the top of that span sets the switch width. The vtt, search and trim decks together cost 37.2 CPU s at tt (build/nom9_tt), against 39.8 s before offset storage (build/nom0_tt).
 
 Input capacitance per side at the calibrated code, from pad_cin.sp with the real allpass input (band 4, code 16) in place of the earlier 30 fF stand-in (schematic, build/cin):
 
@@ -424,8 +425,8 @@ The termination carried 132 fF at its tt code before this change. The pad and ES
 The errors left after calibration:
 
 - Quantisation: the search ends on the last code whose replica is still above rext/10, so the side lands up to one step (about 1.1 %) above the comparator's threshold.
-- Systematic: without mismatch every corner lands 0.5 to 3 % high, between 50.2 and 51.6 Ω.
-- Mismatch, simulated: six samples at tt with the kit's MOS and resistor mismatch (mos_tt_mismatch and res_typ_mismatch, seeds 11 to 16, runs build/mm) ended at codes 23, 12, 5, 12, 8 and 6 with 45.0, 49.8, 53.9, 50.5, 51.9 and 52.9 Ω on the p side, about 3.2 Ω σ (6.2 %). Two of the six are outside 46.5 to 53.5 Ω. The two sides of one sample differ by at most 0.5 Ω, so the spread comes from the comparator and the replica, not from the termination. The estimate from the device areas was 3.8 mV, or 2.2 Ω σ. Each sample also moves vtt (0.368 to 0.396 V), which the decks follow.
+- Systematic: without mismatch every corner lands 0.4 to 2.2 % high, between 50.2 and 51.1 Ω.
+- Mismatch, simulated: twelve samples at tt (seeds 11 to 22, `python -m filpass.termination --seeds 11-22`, run build/mm_v9_tt_11-22) ended at codes 9 to 12, with 49.75 to 51.69 Ω on the p side and 49.93 to 51.70 Ω on the n side. That is 0.65 Ω σ on the p side and 0.55 Ω σ on the n side (1.3 % and 1.1 %) about means of 50.74 and 50.77 Ω, with every sample inside 46.5 to 53.5 Ω and none flagged. Twelve more (seeds 23 to 34, build/mm_v9_tt_23-34) gave 0.57 and 0.61 Ω σ, 49.49 to 51.40 Ω, none outside or flagged, so the 24 samples together spread 0.62 Ω σ on the p side and 0.59 Ω σ on the n side (1.2 %) between 49.49 and 51.70 Ω, with vtt between 0.347 and 0.385 V. At slow the same twelve seeds as at tt gave 0.88 and 0.79 Ω σ, 49.70 to 52.97 Ω (build/diag/v9_mm_slow). At fast they gave 0.86 and 0.78 Ω σ, 48.63 to 51.38 Ω, at codes 1 to 6 (build/mm_v9_fast), against 0.70 and 0.65 Ω before the larger sources. At slow_cold they gave 0.39 and 0.41 Ω σ, 49.95 to 51.35 Ω (build/mm_v9_slow_cold). At fast_hot_low two of the twelve (seeds 13 and 15) ended with the bottom flag at code 0 and returned to code 16, and the other ten lie between 48.41 and 51.55 Ω at codes 1 to 6 (build/mm_v9_fast_hot_low). A sample header is the corner header with the kit's mismatch sections (mos, res, cap and hbt) and the seed, in the form that signoff writes for a row with samples. The decks follow each sample's own vtt.
 
 Failures on the way, with cause and fix:
 
@@ -441,7 +442,41 @@ Failures on the way, with cause and fix:
 - Time step: the latch decisions moved with the step cap. The deck runs at 0.05 ns.
 - Lane operating point: at termination code 6 the lane deck's first direct Newton solve hit a singular matrix on a demux node. The deck sets `noopiter`.
 
-Open: the comparator offset. The mismatch spread is about three times the 2.5 % calibration budget and must come down before the termination row can be met under mismatch. Auto-zero of the preamplifier and second stage, larger input devices, or a larger replica current (the rext drop is 87 mV at tt) are the candidates. None was tried here. Not run: the lane bench, mismatch at other corners, the out-of-range searches in CI, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck.
+Comparator offset under mismatch, cause and fix. The comparator without offset storage spread the calibrated termination by 3.2 Ω σ a side on six samples at tt (seeds 11 to 16, mos and res mismatch, runs no longer kept), two of them outside the row. With mos, res, cap and hbt mismatch the same seeds gave 4.47 Ω σ, three outside and one sample flagged at code 0 (build/mm0). The preamplifier's gain is only about 0.5, because its 20 kΩ degeneration keeps the sum of the two pairs linear, so the offsets of its 15 kΩ loads, of the second stage and of the latch all reach the input nearly whole. The rext drop is 87 mV at tt, so 1 % is 0.87 mV. Every step below was judged on the same six seeds at tt, with mismatch switched off on chosen devices of the replica (mm_ok=0) to find the source:
+
+| Step | σ per side (Ω) | Run |
+|---|---|---|
+| No storage, all mismatch | 4.47 | build/mm0 |
+| No storage, comparator mismatch off | 0.25 to 0.33 | build/diag/nocomp |
+| Storage after the second stage | 3.33 to 3.46 | build/az1_mm |
+| Same, mismatch only in the preamplifier, gain stage and storage | 0.17 to 0.26, every sample at code 10 | build/diag/az1_amp_only |
+| Same, mismatch only in the StrongARM and NAND latch | 3.85 to 3.94 | build/diag/az1_latch_only |
+| Storage after the second stage, latch cross pairs four times the area | 3.35 to 3.50 | build/diag/regen4 |
+| Third stage of the same size ahead of the storage, cross pairs kept (gain 2.2 when the latch fires) | 1.91 to 2.07 | build/diag/third |
+| Same, mismatch only in the StrongARM and NAND latch | 2.03 to 2.15 | build/diag/third_latch |
+| Same, mismatch only in the latch input pair | 0.46 to 0.61 | build/diag/third_in |
+| Same, mismatch only in the latch cross pairs | 1.10 to 1.32 | build/diag/third_regen |
+| Gain stages on 4 µm by 0.25 µm inputs (gain 4.1 when the latch fires) | 1.00 to 1.13 | build/diag/v3 |
+
+- The storage removes the offset of everything ahead of it. What is left is the latch's own offset, so the fix is gain ahead of the latch.
+- The first third stage used the second stage's 8 µm by 0.5 µm inputs. The chain was then still far from settled when the latch fired, about 2 ns after the gates connect. Their offset is stored with the rest, so both gain stages now have 4 µm by 0.25 µm inputs, which raised the gain at the strobe from 2.2 to 4.1.
+- The latch is still the largest part of the spread. With the first third stage its input pair alone gave about 0.5 Ω σ and its cross pairs about 1.2 Ω, so most of the rest comes from its other devices (the reset switches), which were not run alone. The chain was still rising when the latch fired, so a later strobe would raise the gain further. It was not needed, and it costs timing margin: the latch fires 3.8 ns after the rising edge of cal_clk at tt, 3.9 ns at slow_cold and 5.5 ns at slow, and the search deck reads cal_out 8.4 ns after that edge (schematic, build/wave/t_*).
+
+That design (build/mm12_v3 and mm12b_v3, 24 samples at tt) spread 0.94 Ω σ on each side, between 48.99 and 52.80 Ω, and met the row in every sample. At the other corners, on seeds 11 to 22, fast spread 0.70 and 0.65 Ω (build/mm12_fast), but slow spread 1.45 and 1.33 Ω about a mean of 51.87 Ω, and seed 13 ended at 54.5 Ω, outside the row (build/mm12_slow). At slow the drops are about three quarters of those at tt and the chain's gain at the strobe is 3.2 against 4.1, so the latch's offset counts about 1.7 times as much. Three more steps, judged on seeds 11 to 22 at slow except the first:
+
+| Step | σ per side at slow (Ω) | Worst sample (Ω) | Run |
+|---|---|---|---|
+| As above | 1.45 and 1.33 | 54.54 | build/mm12_slow |
+| Fourth stage between the storage and the latch (tt only) | 0.95 and 0.97 at tt, against 0.86 and 0.77 | 52.57 at tt | build/diag/v5_mm_tt |
+| Third-stage loads from 30 to 45 kΩ (gain at the strobe 5.0 at tt, 4.2 at slow) | 1.23 and 1.11 | 53.98 | build/diag/v7_mm_slow |
+| Same, and the sources at fifteen times the reference (drops of about 130 mV at tt) | 0.88 and 0.79 | 52.97 | build/diag/v9_mm_slow |
+
+- A fourth stage behind the storage adds its own offset, which is not stored, and it was slow to settle, so it gained nothing and was dropped. Faster gain stages (40 µA tails on 15 kΩ) lost more gain to the stronger inversion than they gained in speed (2.9 at the strobe at tt, build/wave/v6_tt) and were not run on samples.
+- The larger drops also moved the systematic error: tt now lands at code 10 and 50.81 Ω without mismatch, and slow at code 18 and 51.11 Ω.
+
+Open: fast_hot_low under mismatch. Two of twelve samples there find the termination still below rext/10 at code 0 and end on the bottom flag. Code 0 reaches only 51.8 Ω at that crossing (51.9 Ω at fast), against 50.6 Ω at the nominal code 2, so a comparator offset of a little over 2 % leaves the range. With offset storage alone, before the larger sources and the 45 kΩ third stage, four of the same twelve seeds ended on that flag (build/diag/v3_mm_fhl). The chain's gain at the strobe is also lowest there, 2.8 against 4.9 at tt with the final sources (build/wave/v9_fhl and v9_tt), because the weak-inversion stages lose gain when hot, so the latch's offset counts most. A trim range that reaches higher at the fast crossings (a larger fixed leg) or more gain at the strobe when hot are the next steps. Neither was tried here.
+
+Not run: the lane bench, the out-of-range searches in CI, out-of-range searches under mismatch, and the termination under mismatch of the allpass's own vtt held by the allpass in the search deck. The input capacitance table above is at the codes before the larger sources (tt, slow and slow_cold now land one code higher). The blocks bench at tt reads 188.3 fF at code 10 (build/blocks9_tt).
 
 ## Summer across the range
 
