@@ -30,6 +30,7 @@ GAIN_FREQUENCY = 200e6
 BIT_PATH = (32, 33, 35, 39, 47, 63, 31)  # one bit toggled a step, every bit once
 CHECK_CODE = 21                          # off the path, for the DAC model
 CONFIGS = ("normal", "summer", "allpass")
+CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each nulling configuration's point
 
 # SLICERS IN TRANSIENT
 CLOCK_PHASE = 0.1e-9     # first rising clk800p crossing
@@ -83,13 +84,15 @@ def null_pass(start, decide):
 
 # MEASUREMENT
 def sweep_plan(vdd):
-    """Points of the front end's DC sweep: (label, code, short, short_ap, output current) each.
+    """Points of the front end's DC sweep in the order solved: (label, code, short, short_ap, output current) each.
 
-    Along the bit path every step toggles one code bit; the switch inputs jump, which converges in a
-    few iterations, unlike a ramp through the inverters' thresholds."""
-    plan = [("normal_32", ZERO_CODE, 0.0, 0.0, 0.0), ("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT)]
-    plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in BIT_PATH[1:] + (CHECK_CODE,)]
-    plan += [("summer", CHECK_CODE, vdd, 0.0, 0.0), ("allpass", CHECK_CODE, 0.0, vdd, 0.0)]
+    Each point starts from the solution of the one before. Newton fails from there, and the sweep falls back
+    to source stepping from zero (2 to 3 s), when bit 0 of the offset code turns on or short falls. The sweep
+    therefore starts at code 21, walks the bit path downwards and ends with the summer's nulling configuration."""
+    plan = [(f"normal_{CHECK_CODE}", CHECK_CODE, 0.0, 0.0, 0.0), ("allpass", CONFIG_CODES["allpass"], 0.0, vdd, 0.0)]
+    plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in reversed(BIT_PATH)]
+    plan += [("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT), ("summer", CONFIG_CODES["summer"], vdd, 0.0, 0.0),
+             ("summer_rout", CONFIG_CODES["summer"], vdd, 0.0, OUTPUT_CURRENT)]
     return plan
 
 
@@ -113,11 +116,12 @@ def bit_weights(path, levels):
     return weights
 
 
-def dac_level(base_code, base_level, weights, code):
-    """Level at code from the level at base_code and the bit weights."""
+def dac_level(base_code, base_level, weights, code, scale=1.0):
+    """Level at code from the level at base_code and the bit weights, scaled for another output resistance."""
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"code {code} out of range")
-    return base_level + sum(weight * ((code >> bit & 1) - (base_code >> bit & 1)) for bit, weight in weights.items())
+    return base_level + scale * sum(weight * ((code >> bit & 1) - (base_code >> bit & 1))
+                                    for bit, weight in weights.items())
 
 
 def bisect_both(brackets, decide, steps):
@@ -283,8 +287,23 @@ def front_deck(vdd, plan):
 def front_figures(points):
     """Levels, DAC bit weights and source resistance from the DC sweep; points maps a plan label to node voltages.
 
-    The bit weights come from the normal configuration and serve all three."""
+    The bit weights come from the normal configuration. With short high the input pair carries no current,
+    so its output conductance leaves the summer output and every DAC step grows with the output resistance.
+    Each configuration's scale is its output resistance over the normal one."""
     figures, bases, weights = {}, {}, {}
+
+    def resistance(label, loaded_label):
+        quiet, loaded = points[label], points[loaded_label]
+        moved = (loaded["sum_ep"] - loaded["sum_en"]) - (quiet["sum_ep"] - quiet["sum_en"])
+        value = moved / (2 * OUTPUT_CURRENT)
+        if not 50 < value < 5e3:
+            raise spice.SimulationError(f"summer output resistance of {value:g} ohm at {label}")
+        return value
+
+    figures["summer_rout_ohm"] = resistance("normal_32", "normal_rout")
+    figures["summer_rout_nulling_ohm"] = resistance("summer", "summer_rout")
+    scales = {"normal": 1.0, "summer": figures["summer_rout_nulling_ohm"] / figures["summer_rout_ohm"],
+              "allpass": 1.0}
 
     def difference(label, phase):
         node_p, node_n = SIDES[phase]
@@ -293,24 +312,21 @@ def front_figures(points):
     for phase in PHASES:
         levels = [difference(f"normal_{code}", phase) for code in BIT_PATH]
         weights[phase] = bit_weights(BIT_PATH, levels)
-        bases[phase] = {"normal": (ZERO_CODE, levels[0]), "summer": (CHECK_CODE, difference("summer", phase)),
-                        "allpass": (CHECK_CODE, difference("allpass", phase))}
+        bases[phase] = {"normal": (ZERO_CODE, levels[0])}
+        bases[phase].update({config: (code, difference(config, phase)) for config, code in CONFIG_CODES.items()})
     errors = []
     for phase in PHASES:
         modelled = dac_level(*bases[phase]["normal"], weights[phase], CHECK_CODE)
         errors.append(abs(difference(f"normal_{CHECK_CODE}", phase) - modelled) * 1e3)
         figures[f"dac_lsb_{phase}_mv"] = sum(weights[phase].values()) / CODE_MAX * 1e3
         for name, config in (("untrimmed", "normal"), ("untrimmed_short", "summer"), ("untrimmed_short_ap", "allpass")):
-            figures[f"{name}_{phase}_mv"] = dac_level(*bases[phase][config], weights[phase], ZERO_CODE) * 1e3
+            figures[f"{name}_{phase}_mv"] = dac_level(*bases[phase][config], weights[phase], ZERO_CODE,
+                                                      scales[config]) * 1e3
     figures["dac_model_error_mv"] = max(errors)
-    quiet, loaded = points["normal_32"], points["normal_rout"]
-    moved = (loaded["sum_ep"] - loaded["sum_en"]) - (quiet["sum_ep"] - quiet["sum_en"])
-    figures["summer_rout_ohm"] = moved / (2 * OUTPUT_CURRENT)
-    if not 50 < figures["summer_rout_ohm"] < 5e3:
-        raise spice.SimulationError(f"summer output resistance of {figures['summer_rout_ohm']:g} ohm")
+    quiet = points["normal_32"]
     figures["ap_out_offset_mv"] = (quiet["app"] - quiet["apn"]) * 1e3
     common = {phase: 0.5 * (quiet[SIDES[phase][0]] + quiet[SIDES[phase][1]]) for phase in PHASES}
-    return figures, bases, weights, common
+    return figures, bases, weights, scales, common
 
 
 def allpass_gain(pads, outputs):
@@ -453,11 +469,31 @@ def slicer_deck(vdd, resistance):
         "xd3e d_o ck_e d3_e d3_eb vdd 0 flipflop",
         "xd3o d_e ck_o d3_o d3_ob vdd 0 flipflop",
         "",
+        *latch_start_lines(vdd),
+        "",
         "* The lane deck's relaxed tolerances with a 50 ps step cap, about half the cost of the defaults.",
         ".options klu rshunt=1e12 method=gear reltol=3e-3 vntol=1e-4 abstol=1e-9 trtol=15",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def latch_start_lines(vdd):
+    """Initial conditions that start every latch of the slicer deck resolved.
+
+    The clock starts with ck_o high, so the odd slicers evaluate equal inputs at the operating point, and
+    every SR latch and flip-flop stage that holds has a metastable solution."""
+    held = {"xsdo.sn": 0, "xsdo.sp": vdd, "xseo.sn": 0, "xseo.sp": vdd}
+    for output, complement in (("d_e", "d_eb"), ("e_e", "e_eb"), ("d_o", "d_ob"), ("e_o", "e_ob")):
+        held.update({output: vdd, complement: 0})
+    held.update({"xd3e.s1": 0, "xd3o.m1": 0})
+    return [
+        "* LATCH START",
+        "* Held for the operating point only. Left to themselves the latches can rest on their metastable",
+        "* points and then regenerate together after the first clock edge, where the time step collapsed.",
+        *[".ic " + " ".join(f"v({node})={level:g}" for node, level in list(held.items())[start:start + 6])
+          for start in range(0, len(held), 6)],
+    ]
 
 
 class Slicers:
@@ -509,13 +545,14 @@ def cpu_seconds():
 class Sample:
     """Front-end levels and slicer thresholds of one sample, and the logic's passes against them."""
 
-    def __init__(self, bases, weights, thresholds):
+    def __init__(self, bases, weights, thresholds, scales=None):
         self.bases = bases
         self.weights = weights
         self.thresholds = thresholds
+        self.scales = scales or {}
 
     def level(self, config, phase, code):
-        return dac_level(*self.bases[phase][config], self.weights[phase], code)
+        return dac_level(*self.bases[phase][config], self.weights[phase], code, self.scales.get(config, 1.0))
 
     def run_passes(self, shifts=None):
         """Both passes with a noise-free slicer; shifts[config][phase] holds data samples added to the level,
@@ -551,8 +588,7 @@ def solve_front(session, folder, env, vdd):
         raise spice.SimulationError(f"the front-end sweep has no {len(plan)} points")
     points = {label: {node: values[index] for node, values in sweep.items()}
               for index, (label, *_) in enumerate(plan) if label}
-    figures, bases, weights, common = front_figures(points)
-    return figures, bases, weights, common
+    return front_figures(points)
 
 
 def measure_gain(session):
@@ -592,7 +628,7 @@ def measure(env, seed):
     cwd = os.getcwd()
     os.chdir(folder)
     try:
-        figures, bases, weights, common = solve_front(session, folder, env, vdd)
+        figures, bases, weights, scales, common = solve_front(session, folder, env, vdd)
         figures["cpu_front_s"] = cpu_seconds()
         thresholds, found = slicer_thresholds(session, folder, env, vdd, figures["summer_rout_ohm"], common,
                                               seed is not None)
@@ -602,7 +638,7 @@ def measure(env, seed):
         session.log()
         os.chdir(cwd)
 
-    sample = Sample(bases, weights, thresholds)
+    sample = Sample(bases, weights, thresholds, scales)
     first, final = sample.run_passes()
     trimmed = sample.trimmed_mv(final)
     for index, phase in enumerate(PHASES):
@@ -626,15 +662,22 @@ DRIVEN_TITLE = "Filpass offset bench, front end with the far end transmitting"
 
 
 def driven_plan(vdd):
-    """Switch inputs of the two passes: the summer short first, then the allpass input switch."""
+    """Switch inputs of the two passes as PWL points, held at their last level: the summer's nulling pair
+    first (short high), then the allpass input switch (short_ap high)."""
     stop = stimulus.UI * DRIVEN_BITS + 1e-9
     change = 0.5 * stop
     edge = SWITCH_EDGE
-    short = f"pwl(time, 0, {vdd}, {change:.6g}, {vdd}, {change + edge:.6g}, 0)"
-    short_ap = f"pwl(time, 0, 0, {change:.6g}, 0, {change + edge:.6g}, {vdd})"
+    short = [(0.0, vdd), (change, vdd), (change + edge, 0.0)]
+    short_ap = [(0.0, 0.0), (change, 0.0), (change + edge, vdd)]
     end = stop - stimulus.UI
     windows = {"summer": (PASS_SETTLE, change), "allpass": (change + PASS_SETTLE, end)}
     return short, short_ap, windows, stop
+
+
+def switch_source(name, node, points):
+    """A PWL voltage source, which holds its last level past its last point."""
+    pairs = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    return f"v{name} {node} 0 pwl({pairs})"
 
 
 def driven_deck(vdd, bits):
@@ -651,9 +694,9 @@ def driven_deck(vdd, bits):
         "xchannel txp txn rxp rxn channel",
         "",
         "* NULLING SWITCHES AND CODE 32",
-        f"bc_short short_source 0 v={short}",
+        switch_source("c_short", "short_source", short),
         "rc_short short_source short 50",
-        f"bc_short_ap short_ap_source 0 v={short_ap}",
+        switch_source("c_short_ap", "short_ap_source", short_ap),
         "rc_short_ap short_ap_source short_ap 50",
         *[f"vc_ofs{bit} ofs{bit} 0 dc {vdd if ZERO_CODE >> bit & 1 else 0}" for bit in range(6)],
         "",

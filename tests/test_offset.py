@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 import types
 from pathlib import Path
@@ -123,16 +124,30 @@ def test_worst_in_both_orders():
 WEIGHTS = {0: 1.4e-3, 1: 3.0e-3, 2: 5.7e-3, 3: 11.9e-3, 4: 23.1e-3, 5: 47.0e-3}
 
 
-def test_sweep_plan_walks_one_bit_a_step():
+def hard_steps(plan):
+    """Steps that turn bit 0 on or let short fall, which the sweep can't solve from the point before."""
+    return [index for index, (before, after) in enumerate(zip(plan, plan[1:]), start=1)
+            if (after[1] & 1 and not before[1] & 1) or before[2] > after[2]]
+
+
+def test_sweep_plan_holds_every_point_without_a_hard_step():
     plan = offset.sweep_plan(1.2)
     labels = [label for label, *_ in plan]
-    for config in ("summer", "allpass"):
-        assert config in labels
-    path = [code for label, code, *_ in plan if label.startswith("normal_") and label != "normal_rout"]
-    assert path[:len(offset.BIT_PATH)] == list(offset.BIT_PATH)
+    assert len(set(labels)) == len(labels)
+    for code in offset.BIT_PATH + (offset.CHECK_CODE,):
+        assert [point[1:] for point in plan if point[0] == f"normal_{code}"] == [(code, 0.0, 0.0, 0.0)]
     offset.bit_weights(offset.BIT_PATH, [0.0] * len(offset.BIT_PATH))
-    assert [point[2:4] for point in plan if point[0] == "summer"] == [(1.2, 0.0)]
-    assert [point[2:4] for point in plan if point[0] == "allpass"] == [(0.0, 1.2)]
+    assert [point[1:4] for point in plan if point[0] == "summer"] == [(32, 1.2, 0.0)]
+    assert [point[1:4] for point in plan if point[0] == "allpass"] == [(21, 0.0, 1.2)]
+    assert [point[1:] for point in plan if point[0].endswith("rout")] == [(32, 0.0, 0.0, offset.OUTPUT_CURRENT),
+                                                                          (32, 1.2, 0.0, offset.OUTPUT_CURRENT)]
+    assert hard_steps(plan) == []
+
+
+def test_hard_steps_found_in_both_directions():
+    plan = [("a", 32, 0.0, 0.0, 0.0), ("b", 33, 0.0, 0.0, 0.0), ("c", 32, 0.0, 0.0, 0.0),
+            ("d", 32, 1.2, 0.0, 0.0), ("e", 32, 0.0, 0.0, 0.0)]
+    assert hard_steps(plan) == [1, 4]
 
 
 def levels_along(path, base=-5e-3):
@@ -157,7 +172,7 @@ def test_bit_weights_garbled_fail():
         offset.dac_level(32, 0.0, WEIGHTS, 64)
 
 
-def front_points(rout=515.0, out_offset=-2e-3):
+def front_points(rout=515.0, out_offset=-2e-3, rout_nulling=545.0):
     points = {}
     for code in offset.BIT_PATH + (offset.CHECK_CODE,):
         even = offset.dac_level(32, -5e-3, WEIGHTS, code)
@@ -168,15 +183,19 @@ def front_points(rout=515.0, out_offset=-2e-3):
     quiet = points["normal_32"]
     moved = rout * 2 * offset.OUTPUT_CURRENT
     points["normal_rout"] = dict(quiet, sum_ep=quiet["sum_ep"] + moved / 2, sum_en=quiet["sum_en"] - moved / 2)
-    check = points[f"normal_{offset.CHECK_CODE}"]
-    points["summer"] = dict(check, sum_ep=check["sum_ep"] + 1e-3)
-    points["allpass"] = dict(check)
+    points["summer"] = dict(quiet, sum_ep=quiet["sum_ep"] + 1e-3)
+    summer = points["summer"]
+    moved = rout_nulling * 2 * offset.OUTPUT_CURRENT
+    points["summer_rout"] = dict(summer, sum_ep=summer["sum_ep"] + moved / 2, sum_en=summer["sum_en"] - moved / 2)
+    points["allpass"] = dict(points[f"normal_{offset.CHECK_CODE}"])
     return points
 
 
 def test_front_figures_known_answer():
-    figures, bases, weights, common = offset.front_figures(front_points())
+    figures, bases, weights, scales, common = offset.front_figures(front_points())
     assert figures["summer_rout_ohm"] == pytest.approx(515.0)
+    assert figures["summer_rout_nulling_ohm"] == pytest.approx(545.0)
+    assert scales == pytest.approx({"normal": 1.0, "summer": 545.0 / 515.0, "allpass": 1.0})
     assert figures["ap_out_offset_mv"] == pytest.approx(-2.0)
     assert figures["untrimmed_even_mv"] == pytest.approx(-5.0)
     assert figures["untrimmed_odd_mv"] == pytest.approx(7.0)
@@ -197,6 +216,23 @@ def test_front_figures_garbled_fail():
     points["normal_rout"] = dict(points["normal_32"])
     with pytest.raises(Exception):
         offset.front_figures(points)
+    points = front_points()
+    del points["summer_rout"]
+    with pytest.raises(KeyError):
+        offset.front_figures(points)
+    points = front_points(rout_nulling=-545.0)
+    with pytest.raises(Exception):
+        offset.front_figures(points)
+
+
+def test_nulling_level_steps_with_its_output_resistance():
+    figures, bases, weights, scales, common = offset.front_figures(front_points())
+    sample = offset.Sample(bases, weights, {"even": 0.0, "odd": 0.0}, scales)
+    step = sum(WEIGHTS.values()) - 2 * WEIGHTS[5]
+    assert sample.level("normal", "even", 31) - sample.level("normal", "even", 32) == pytest.approx(step)
+    assert sample.level("summer", "even", 31) - sample.level("summer", "even", 32) == pytest.approx(step * 545 / 515)
+    assert sample.level("summer", "even", 32) == pytest.approx(-4e-3)
+    assert sample.level("allpass", "odd", 31) - sample.level("allpass", "odd", 32) == pytest.approx(step)
 
 
 def test_allpass_gain():
@@ -278,3 +314,33 @@ def test_circuit_number_from_listing():
     session = types.SimpleNamespace(command=lambda text: listing[:3])
     with pytest.raises(Exception):
         offset.Shared.circuit_number(session, offset.FRONT_TITLE)
+
+
+# DECKS
+def test_latch_start_holds_every_latch_resolved():
+    held = {}
+    for line in offset.latch_start_lines(1.14):
+        if line.startswith(".ic"):
+            for name, value in re.findall(r"v\(([\w.]+)\)=([-\d.e]+)", line):
+                held[name] = float(value)
+    assert set(held.values()) == {0.0, 1.14}
+    for output in ("d_e", "e_e", "d_o", "e_o"):
+        assert held[output] + held[output + "b"] == pytest.approx(1.14)
+    for slicer in ("xsdo", "xseo"):
+        assert {held[f"{slicer}.sn"], held[f"{slicer}.sp"]} == {0.0, 1.14}
+    assert held["xsdo.sn"] == 0.0 and held["d_o"] == 1.14
+
+
+def test_driven_switches_hold_their_last_level():
+    short, short_ap, windows, stop = offset.driven_plan(1.2)
+    assert short[0][1] == 1.2 and short[-1][1] == 0.0
+    assert short_ap[0][1] == 0.0 and short_ap[-1][1] == 1.2
+    for points in (short, short_ap):
+        times = [time for time, _ in points]
+        assert times == sorted(times) and times[-1] < windows["allpass"][0] < stop
+    assert windows["summer"][1] <= short[1][0]
+    deck = offset.driven_deck(1.2, [1, 0] * 32)
+    sources = [line for line in deck.splitlines() if re.match(r"^\w+ short(_ap)?_source 0 ", line)]
+    assert len(sources) == 2
+    for line in sources:
+        assert line.lower().startswith("v") and " pwl(" in line and "time" not in line
