@@ -28,6 +28,7 @@ OUTPUT_CURRENT = 20e-6   # into the even summer outputs, for their source resist
 PAD_CURRENT_AC = 100e-6  # AC drive of the pads for the allpass gain
 GAIN_FREQUENCY = 200e6
 BIT_PATH = (32, 33, 35, 39, 47, 63, 31)  # one bit toggled a step, every bit once
+RAMP_STEPS = 4                           # sweep steps over which a code bit moves
 CHECK_CODE = 21                          # off the path, for the DAC model
 CONFIGS = ("normal", "summer", "allpass")
 CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each nulling configuration's point
@@ -86,14 +87,38 @@ def null_pass(start, decide):
 def sweep_plan(vdd):
     """Points of the front end's DC sweep in the order solved: (label, code, short, short_ap, output current) each.
 
-    Each point starts from the solution of the one before. Newton fails from there, and the sweep falls back
-    to source stepping from zero (2 to 3 s), when bit 0 of the offset code turns on or short falls. The sweep
-    therefore starts at code 21, walks the bit path downwards and ends with the summer's nulling configuration."""
+    Each point starts from the solution of the one before. Newton fails from there when short falls, and the
+    sweep then falls back to source stepping from zero (2 to 3 s), so the summer's nulling configuration
+    comes last."""
     plan = [(f"normal_{CHECK_CODE}", CHECK_CODE, 0.0, 0.0, 0.0), ("allpass", CONFIG_CODES["allpass"], 0.0, vdd, 0.0)]
     plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in reversed(BIT_PATH)]
     plan += [("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT), ("summer", CONFIG_CODES["summer"], vdd, 0.0, 0.0),
              ("summer_rout", CONFIG_CODES["summer"], vdd, 0.0, OUTPUT_CURRENT)]
     return plan
+
+
+def sweep_points(plan, vdd):
+    """The plan with the steps between its points: (label or None, six bit levels, short, short_ap, current).
+
+    A code bit that jumps by vdd in one step can leave Newton without convergence (bit 0 turning on, and
+    bit 5 at some samples), so the bits move over RAMP_STEPS steps. The switches and the current move
+    first, in a step of their own."""
+    def bits(code):
+        return tuple(vdd * (code >> bit & 1) for bit in range(CODE_MAX.bit_length()))
+
+    points = []
+    for index, (label, code, short, short_ap, current) in enumerate(plan):
+        if index:
+            _, before, *held = plan[index - 1]
+            start, end = bits(before), bits(code)
+            if start != end and tuple(held) != (short, short_ap, current):
+                points.append((None, start, short, short_ap, current))
+            if start != end:
+                for step in range(1, RAMP_STEPS):
+                    points.append((None, tuple(low + (high - low) * step / RAMP_STEPS for low, high in zip(start, end)),
+                                   short, short_ap, current))
+        points.append((label, bits(code), short, short_ap, current))
+    return points
 
 
 def bit_weights(path, levels):
@@ -245,7 +270,7 @@ def front_end_lines(vdd):
     ]
 
 
-def front_deck(vdd, plan):
+def front_deck(vdd, points):
     """Pads, termination, allpass, both summers and bias, connected as in the lane, behind a quiet driver
     and the channel, with codes and switches set by the index of one DC sweep."""
     lines = [
@@ -268,10 +293,10 @@ def front_deck(vdd, plan):
         "vstep step 0 dc 0",
         "* Pad drive for the allpass gain, AC only",
         f"ipad rxn rxp dc 0 ac {PAD_CURRENT_AC:g}",
-        f"bout sum_en sum_ep i={table([point[4] for point in plan])}",
-        *[f"bc_ofs{bit} ofs{bit} 0 v={table([vdd * (point[1] >> bit & 1) for point in plan])}" for bit in range(6)],
-        f"bc_short short 0 v={table([point[2] for point in plan])}",
-        f"bc_short_ap short_ap 0 v={table([point[3] for point in plan])}",
+        f"bout sum_en sum_ep i={table([point[4] for point in points])}",
+        *[f"bc_ofs{bit} ofs{bit} 0 v={table([point[1][bit] for point in points])}" for bit in range(6)],
+        f"bc_short short 0 v={table([point[2] for point in points])}",
+        f"bc_short_ap short_ap 0 v={table([point[3] for point in points])}",
         "",
         *front_end_lines(vdd),
         "",
@@ -577,17 +602,17 @@ class Sample:
 
 
 def solve_front(session, folder, env, vdd):
-    plan = sweep_plan(vdd)
-    deck = spice.render("offset_front.sp", folder, env["header"], env["netlist"], text=front_deck(vdd, plan))
+    steps = sweep_points(sweep_plan(vdd), vdd)
+    deck = spice.render("offset_front.sp", folder, env["header"], env["netlist"], text=front_deck(vdd, steps))
     session.command(f"source {deck.name}")
 
     # LEVELS AND BIT WEIGHTS IN EACH CONFIGURATION
-    session.command(f"dc vstep 0 {len(plan) - 1} 1")
+    session.command(f"dc vstep 0 {len(steps) - 1} 1")
     sweep = {node: session.vector(node) for node in FRONT_NODES}
-    if any(len(values) != len(plan) for values in sweep.values()):
-        raise spice.SimulationError(f"the front-end sweep has no {len(plan)} points")
+    if any(len(values) != len(steps) for values in sweep.values()):
+        raise spice.SimulationError(f"the front-end sweep has no {len(steps)} points")
     points = {label: {node: values[index] for node, values in sweep.items()}
-              for index, (label, *_) in enumerate(plan) if label}
+              for index, (label, *_) in enumerate(steps) if label}
     return front_figures(points)
 
 

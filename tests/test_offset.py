@@ -124,13 +124,7 @@ def test_worst_in_both_orders():
 WEIGHTS = {0: 1.4e-3, 1: 3.0e-3, 2: 5.7e-3, 3: 11.9e-3, 4: 23.1e-3, 5: 47.0e-3}
 
 
-def hard_steps(plan):
-    """Steps that turn bit 0 on or let short fall, which the sweep can't solve from the point before."""
-    return [index for index, (before, after) in enumerate(zip(plan, plan[1:]), start=1)
-            if (after[1] & 1 and not before[1] & 1) or before[2] > after[2]]
-
-
-def test_sweep_plan_holds_every_point_without_a_hard_step():
+def test_sweep_plan_holds_every_point_and_lets_short_fall_nowhere():
     plan = offset.sweep_plan(1.2)
     labels = [label for label, *_ in plan]
     assert len(set(labels)) == len(labels)
@@ -141,13 +135,21 @@ def test_sweep_plan_holds_every_point_without_a_hard_step():
     assert [point[1:4] for point in plan if point[0] == "allpass"] == [(21, 0.0, 1.2)]
     assert [point[1:] for point in plan if point[0].endswith("rout")] == [(32, 0.0, 0.0, offset.OUTPUT_CURRENT),
                                                                           (32, 1.2, 0.0, offset.OUTPUT_CURRENT)]
-    assert hard_steps(plan) == []
+    assert all(before[2] <= after[2] for before, after in zip(plan, plan[1:]))
 
 
-def test_hard_steps_found_in_both_directions():
-    plan = [("a", 32, 0.0, 0.0, 0.0), ("b", 33, 0.0, 0.0, 0.0), ("c", 32, 0.0, 0.0, 0.0),
-            ("d", 32, 1.2, 0.0, 0.0), ("e", 32, 0.0, 0.0, 0.0)]
-    assert hard_steps(plan) == [1, 4]
+def test_sweep_points_ramp_each_bit_and_move_the_switches_first():
+    plan = [("a", 32, 0.0, 0.0, 0.0), ("b", 33, 0.0, 0.0, 0.0), ("c", 1, 1.2, 0.0, 2e-5), ("d", 1, 0.0, 1.2, 0.0)]
+    points = offset.sweep_points(plan, 1.2)
+    assert [point[0] for point in points] == ["a", None, None, None, "b", None, None, None, None, "c", "d"]
+    assert [point[1][0] for point in points[:5]] == pytest.approx([0.0, 0.3, 0.6, 0.9, 1.2])
+    assert all(point[1][5] == 1.2 for point in points[:5])
+    assert points[5][1] == points[4][1] and points[5][2:] == (1.2, 0.0, 2e-5)
+    assert [point[1][5] for point in points[5:10]] == pytest.approx([1.2, 0.9, 0.6, 0.3, 0.0])
+    assert all(point[2:] == (1.2, 0.0, 2e-5) for point in points[6:10])
+    assert points[10] == ("d", (1.2, 0.0, 0.0, 0.0, 0.0, 0.0), 0.0, 1.2, 0.0)
+    labelled = [point for point in offset.sweep_points(offset.sweep_plan(1.14), 1.14) if point[0]]
+    assert [point[0] for point in labelled] == [point[0] for point in offset.sweep_plan(1.14)]
 
 
 def levels_along(path, base=-5e-3):
