@@ -302,8 +302,9 @@ def front_deck(vdd, points):
         "",
         "* SOLVER",
         "* The shunt of 0.1 nS on every node holds the idle tap nodes and lets the node of a DAC branch that",
-        "* is switched off settle in a few iterations. Gmin stepping is skipped as in the lane deck.",
-        ".options klu rshunt=1e10 gminsteps=0",
+        "* is switched off settle in a few iterations. Gmin stepping is skipped as in the lane deck. Plain",
+        "* Newton from zero never converges here, so noopiter goes straight to source stepping (1 s saved).",
+        ".options klu rshunt=1e10 gminsteps=0 noopiter",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -496,8 +497,9 @@ def slicer_deck(vdd, resistance):
         "",
         *latch_start_lines(vdd),
         "",
-        "* The lane deck's relaxed tolerances with a 50 ps step cap, about half the cost of the defaults.",
-        ".options klu rshunt=1e12 method=gear reltol=3e-3 vntol=1e-4 abstol=1e-9 trtol=15",
+        "* The lane deck's relaxed tolerances with a 50 ps step cap, about half the cost of the defaults. The",
+        "* operating point needs gmin stepping, so noopiter skips the plain Newton attempt before it.",
+        ".options klu rshunt=1e12 method=gear reltol=3e-3 vntol=1e-4 abstol=1e-9 trtol=15 noopiter",
         ".end",
     ]
     return "\n".join(lines) + "\n"

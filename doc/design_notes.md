@@ -300,9 +300,11 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 | Sweep points | Use |
 |---|---|
 | Normal configuration at codes 32, 33, 35, 39, 47, 63 and 31 | Level at code 32 and the weight of each code bit, one bit toggled a step |
-| Code 32 with 20 µA into the even outputs | Summer output resistance |
+| Code 32 with 20 µA into the even outputs, in the normal and in the summer's nulling configuration | Summer output resistance in each |
 | Code 21 | Check of the bit-weight model (`dac_model_error_mv`) |
-| Code 21 with the summers shorted, then with the allpass input switch open | Levels of the two nulling configurations |
+| Code 21 with the allpass input switch open, code 32 with short high | Levels of the two nulling configurations |
+
+The sweep solves the points in the order code 21, allpass switch, the bit path downwards from code 31, then the nulling configuration (see the last subsection below).
 
 The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance from the sweep (502 Ω at tt). Both data-slicer thresholds are bisected at once at the summer's output common mode, over ±64 mV in 8 cycles, so each is known to ±0.25 mV. The logic's two passes then run against the swept levels and the two thresholds, with a noise-free slicer that decides one while the level is above its threshold.
 
@@ -316,6 +318,7 @@ The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the 
 | `ap_out_offset_mv` | Allpass output difference at the operating point |
 | `untrimmed_*_mv` | Slicer-input offset at code 32, in each configuration |
 | `dac_lsb_*_mv`, `dac_model_error_mv` | Mean step of the offset DAC, and the model's error at code 21 |
+| `summer_rout_ohm`, `summer_rout_nulling_ohm` | Summer output resistance in the normal and the nulling configuration, whose ratio scales the DAC steps in the latter |
 | `cpu_s`, `cpu_front_s`, `cpu_slicers_s` | CPU time of the sample and of its two parts |
 
 - The allpass input buffer now reaches the ladder and the output devices through capacitors, so its gain at DC is zero. The first run on the new allpass failed all three samples on the old gain check ("allpass gain of 2.96e-06"). The bench no longer reads a gain from the operating point, and the allpass-switch configuration gives the normal level to within a few µV, because the allpass output sees its input only through those capacitors.
