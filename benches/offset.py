@@ -28,7 +28,8 @@ OUTPUT_CURRENT = 20e-6   # into the even summer outputs, for their source resist
 PAD_CURRENT_AC = 100e-6  # AC drive of the pads for the allpass gain
 GAIN_FREQUENCY = 200e6
 BIT_PATH = (32, 33, 35, 39, 47, 63, 31)  # one bit toggled a step, every bit once
-RAMP_STEPS = 4                           # sweep steps over which a code bit moves
+# Levels of a code bit between its ends, as fractions of vdd, dense where the bit's inverter switches
+RAMP = (0.25, 0.4, 0.44, 0.47, 0.5, 0.53, 0.56, 0.6, 0.75)
 CHECK_CODE = 21                          # off the path, for the DAC model
 CONFIGS = ("normal", "summer", "allpass")
 CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each nulling configuration's point
@@ -88,8 +89,8 @@ def sweep_plan(vdd):
     """Points of the front end's DC sweep in the order solved: (label, code, short, short_ap, output current) each.
 
     Each point starts from the solution of the one before. Newton fails from there when short falls, and the
-    sweep then falls back to source stepping from zero (2 to 3 s), so the summer's nulling configuration
-    comes last."""
+    sweep then solves the point again from zero with source stepping (2 to 5 s), so the summer's nulling
+    configuration comes last."""
     plan = [(f"normal_{CHECK_CODE}", CHECK_CODE, 0.0, 0.0, 0.0), ("allpass", CONFIG_CODES["allpass"], 0.0, vdd, 0.0)]
     plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in reversed(BIT_PATH)]
     plan += [("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT), ("summer", CONFIG_CODES["summer"], vdd, 0.0, 0.0),
@@ -100,9 +101,9 @@ def sweep_plan(vdd):
 def sweep_points(plan, vdd):
     """The plan with the steps between its points: (label or None, six bit levels, short, short_ap, current).
 
-    A code bit that jumps by vdd in one step can leave Newton without convergence (bit 0 turning on, and
-    bit 5 at some samples), so the bits move over RAMP_STEPS steps. The switches and the current move
-    first, in a step of their own."""
+    The offset DAC's code inverters switch within about 50 mV of their input. A code bit that crosses that
+    in one step, or in steps of a quarter vdd, can leave Newton without convergence, so the bits move
+    through the RAMP levels. The switches and the current move first, in a step of their own."""
     def bits(code):
         return tuple(vdd * (code >> bit & 1) for bit in range(CODE_MAX.bit_length()))
 
@@ -114,8 +115,8 @@ def sweep_points(plan, vdd):
             if start != end and tuple(held) != (short, short_ap, current):
                 points.append((None, start, short, short_ap, current))
             if start != end:
-                for step in range(1, RAMP_STEPS):
-                    points.append((None, tuple(low + (high - low) * step / RAMP_STEPS for low, high in zip(start, end)),
+                for fraction in RAMP:
+                    points.append((None, tuple(low + (high - low) * fraction for low, high in zip(start, end)),
                                    short, short_ap, current))
         points.append((label, bits(code), short, short_ap, current))
     return points
@@ -618,10 +619,12 @@ def solve_front(session, folder, env, vdd):
     return front_figures(points)
 
 
-def measure_gain(session):
-    """Allpass gain at one frequency on the loaded front end; its own operating point costs about 3 s, so
-    only the run with the far end transmitting makes it."""
+def measure_gain(session, vdd):
+    """Allpass gain at one frequency on the loaded front end at code 32; its own operating point costs about 3 s,
+    so only the run with the far end transmitting makes it."""
+    steps = sweep_points(sweep_plan(vdd), vdd)
     session.command(f"setcirc {session.circuit_number(FRONT_TITLE)}")
+    session.command(f"alter vstep dc={[point[0] for point in steps].index(f'normal_{ZERO_CODE}')}")
     session.command(f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}")
     vectors = {node: session.complex_vector(node)[0] for node in ("rxp", "rxn", "app", "apn")}
     return allpass_gain(vectors["rxp"] - vectors["rxn"], vectors["app"] - vectors["apn"])
@@ -768,7 +771,7 @@ def measure_driven(env, sample, session, quiet):
     cwd = os.getcwd()
     os.chdir(folder)
     try:
-        gain = measure_gain(session)
+        gain = measure_gain(session, vdd)
         deck = spice.render("offset_driven.sp", folder, env["header"], env["netlist"], text=driven_deck(vdd, bits))
         session.command(f"source {deck.name}")
         session.command(f"tran 5p {stop:.6e} 0 25p")
