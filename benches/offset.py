@@ -28,7 +28,7 @@ OUTPUT_CURRENT = 20e-6   # into the even summer outputs, for their source resist
 PAD_CURRENT_AC = 100e-6  # AC drive of the pads for the allpass gain
 GAIN_FREQUENCY = 200e6
 BIT_PATH = (32, 33, 35, 39, 47, 63, 31)  # one bit toggled a step, every bit once
-# Levels of a code bit on its way up, as fractions of vdd, dense where the bit's inverter switches
+# Levels of a code bit between its ends, as fractions of vdd, dense where the bit's inverter switches
 RAMP = (0.25, 0.4, 0.44, 0.47, 0.5, 0.53, 0.56, 0.6, 0.75)
 CHECK_CODE = 21                          # off the path, for the DAC model
 CONFIGS = ("normal", "summer", "allpass")
@@ -101,11 +101,9 @@ def sweep_plan(vdd):
 def sweep_points(plan, vdd):
     """The plan with the steps between its points: (label or None, six bit levels, short, short_ap, current).
 
-    A code bit that turns on in one step, or in steps of a quarter vdd, can leave Newton without convergence
-    (bit 0 at every sample, bit 5 at some), because the offset DAC's code inverters switch within about
-    50 mV of their input. A bit that turns on therefore moves through the RAMP levels. A bit that turns off
-    converges in one step, while ramps down fell back to source stepping at a quarter of the samples. The
-    switches and the current move first, in a step of their own."""
+    The offset DAC's code inverters switch within about 50 mV of their input. A code bit that crosses that
+    in one step, or in steps of a quarter vdd, can leave Newton without convergence, so the bits move
+    through the RAMP levels. The switches and the current move first, in a step of their own."""
     def bits(code):
         return tuple(vdd * (code >> bit & 1) for bit in range(CODE_MAX.bit_length()))
 
@@ -114,12 +112,11 @@ def sweep_points(plan, vdd):
         if index:
             _, before, *held = plan[index - 1]
             start, end = bits(before), bits(code)
-            rising = [low < high for low, high in zip(start, end)]
-            if any(rising) and tuple(held) != (short, short_ap, current):
+            if start != end and tuple(held) != (short, short_ap, current):
                 points.append((None, start, short, short_ap, current))
-            if any(rising):
+            if start != end:
                 for fraction in RAMP:
-                    points.append((None, tuple(high * fraction if up else low for low, high, up in zip(start, end, rising)),
+                    points.append((None, tuple(low + (high - low) * fraction for low, high in zip(start, end)),
                                    short, short_ap, current))
         points.append((label, bits(code), short, short_ap, current))
     return points

@@ -138,22 +138,20 @@ def test_sweep_plan_holds_every_point_and_lets_short_fall_nowhere():
     assert all(before[2] <= after[2] for before, after in zip(plan, plan[1:]))
 
 
-def test_sweep_points_ramp_bits_up_and_move_the_switches_first():
-    plan = [("a", 32, 0.0, 0.0, 0.0), ("b", 33, 0.0, 0.0, 0.0), ("c", 1, 1.2, 0.0, 2e-5), ("d", 3, 0.0, 1.2, 0.0),
-            ("e", 2, 0.0, 1.2, 0.0)]
+def test_sweep_points_ramp_each_bit_and_move_the_switches_first():
+    plan = [("a", 32, 0.0, 0.0, 0.0), ("b", 33, 0.0, 0.0, 0.0), ("c", 1, 1.2, 0.0, 2e-5), ("d", 1, 0.0, 1.2, 0.0)]
     points = offset.sweep_points(plan, 1.2)
     ramp = len(offset.RAMP)
     assert ramp >= 4 and list(offset.RAMP) == sorted(offset.RAMP) and 0 < offset.RAMP[0] and offset.RAMP[-1] < 1
     assert max(high - low for low, high in zip(offset.RAMP, offset.RAMP[1:]) if 0.4 <= low < 0.6) <= 0.05
-    assert [point[0] for point in points] == ["a"] + [None] * ramp + ["b", "c"] + [None] * (ramp + 1) + ["d", "e"]
+    assert [point[0] for point in points] == ["a"] + [None] * ramp + ["b"] + [None] * (ramp + 1) + ["c", "d"]
     assert [point[1][0] for point in points[:ramp + 2]] == pytest.approx([0.0] + [1.2 * f for f in offset.RAMP] + [1.2])
     assert all(point[1][5] == 1.2 for point in points[:ramp + 2])
-    assert points[ramp + 2] == ("c", (1.2, 0.0, 0.0, 0.0, 0.0, 0.0), 1.2, 0.0, 2e-5)
-    switch = points[ramp + 3]
-    assert switch[1] == points[ramp + 2][1] and switch[2:] == (0.0, 1.2, 0.0)
-    assert [point[1][1] for point in points[ramp + 4:2 * ramp + 4]] == pytest.approx([1.2 * f for f in offset.RAMP])
-    assert all(point[1][0] == 1.2 and point[2:] == (0.0, 1.2, 0.0) for point in points[ramp + 3:2 * ramp + 5])
-    assert points[-1] == ("e", (0.0, 1.2, 0.0, 0.0, 0.0, 0.0), 0.0, 1.2, 0.0)
+    switch = points[ramp + 2]
+    assert switch[1] == points[ramp + 1][1] and switch[2:] == (1.2, 0.0, 2e-5)
+    assert [point[1][5] for point in points[ramp + 3:2 * ramp + 3]] == pytest.approx([1.2 * (1 - f) for f in offset.RAMP])
+    assert all(point[2:] == (1.2, 0.0, 2e-5) for point in points[ramp + 2:2 * ramp + 4])
+    assert points[-1] == ("d", (1.2, 0.0, 0.0, 0.0, 0.0, 0.0), 0.0, 1.2, 0.0)
     labelled = [point for point in offset.sweep_points(offset.sweep_plan(1.14), 1.14) if point[0]]
     assert [point[0] for point in labelled] == [point[0] for point in offset.sweep_plan(1.14)]
 

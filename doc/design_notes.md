@@ -304,9 +304,9 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 | Code 21 | Check of the bit-weight model (`dac_model_error_mv`) |
 | Code 21 with the allpass input switch open, code 32 with short high | Levels of the two nulling configurations |
 
-The sweep solves the points in the order code 21, allpass input switch open, the bit path downwards from code 31, then code 32 with short high, and every code bit passes through nine levels between its ends (see the last subsection of this section).
+The sweep solves the points in the order code 21, allpass switch, the bit path downwards from code 31, then the nulling configuration (see the last subsection below).
 
-The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance from the sweep (503 Ω at tt). Every latch starts resolved (`.ic`, held for the operating point only). Both data-slicer thresholds are bisected at once at the summer's output common mode, over ±64 mV in 8 cycles, so each is known to ±0.25 mV. The logic's two passes then run against the swept levels and the two thresholds, with a noise-free slicer that decides one while the level is above its threshold.
+The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance from the sweep (502 Ω at tt). Both data-slicer thresholds are bisected at once at the summer's output common mode, over ±64 mV in 8 cycles, so each is known to ±0.25 mV. The logic's two passes then run against the swept levels and the two thresholds, with a noise-free slicer that decides one while the level is above its threshold.
 
 | Figure | Meaning |
 |---|---|
