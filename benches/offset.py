@@ -37,9 +37,10 @@ CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each null
 # SLICERS IN TRANSIENT
 CLOCK_PHASE = 0.1e-9     # first rising clk800p crossing
 CLOCK_PERIOD = 1.25e-9
-# Inputs change once a cycle, after the odd decision has resolved at the slow corner and before the
-# next even sampling instant at the fast corner.
-CHANGE_AT = 1.35e-9
+# Inputs change once a cycle, after the odd decision has resolved at the slow corner (about 1.13 ns
+# after the clk800p crossing) and about 6 time constants of the bench source before the next even
+# sampling instant at the fast corner (ck_e crosses mid-supply 0.09 ns after clk800p there).
+CHANGE_AT = 1.2e-9
 SLICER_CYCLES = 16
 MAX_STEP = 50e-12
 SLICER_SEED_OFFSET = 100003
