@@ -37,10 +37,12 @@ CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each null
 # SLICERS IN TRANSIENT
 CLOCK_PHASE = 0.1e-9     # first rising clk800p crossing
 CLOCK_PERIOD = 1.25e-9
-# Inputs change once a cycle, after the odd decision has resolved at the slow corner (about 1.13 ns
-# after the clk800p crossing) and about 6 time constants of the bench source before the next even
-# sampling instant at the fast corner (ck_e crosses mid-supply 0.09 ns after clk800p there).
-CHANGE_AT = 1.2e-9
+# Inputs change once a cycle, CHANGE_LEAD before ck_e next crosses mid-supply. The clock buffer's delay
+# is read in the first cycle, because it runs from 0.09 ns (fast) to 0.19 ns (slow), and a fixed change
+# time either let the even slicers sample the settling source at fast or read the odd decision before
+# it had resolved at slow. The lead is about eight time constants of the bench source.
+CHANGE_LEAD = 0.12e-9
+CLOCK_DELAY_RANGE = (0.03e-9, 0.4e-9)
 SLICER_CYCLES = 16
 MAX_STEP = 50e-12
 SLICER_SEED_OFFSET = 100003
@@ -525,6 +527,17 @@ def latch_start_lines(vdd):
     ]
 
 
+def first_crossing(time, wave, level, after):
+    """Time of the first upward crossing of level after the given time, interpolated."""
+    if len(time) != len(wave) or len(time) < 2:
+        raise spice.SimulationError("no waveform to find a crossing in")
+    for index in range(1, len(time)):
+        if time[index] > after and wave[index - 1] < level <= wave[index]:
+            share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise spice.SimulationError(f"no crossing of {level:g} after {after:g} s")
+
+
 class Slicers:
     """Both data slicers in one clocked transient, paused once a cycle to set the next inputs."""
 
@@ -533,6 +546,7 @@ class Slicers:
         self.vdd = vdd
         self.cycles = 0
         self.unresolved = 0
+        self.clock_delay = None
 
     def set_levels(self, levels):
         for phase, (plus, minus) in levels.items():
@@ -545,14 +559,20 @@ class Slicers:
         if self.cycles >= SLICER_CYCLES:
             raise spice.SimulationError(f"more than {SLICER_CYCLES} slicer cycles")
         self.set_levels(levels)
-        pause = CLOCK_PHASE + self.cycles * CLOCK_PERIOD + CHANGE_AT
         self.session.command("delete all")
-        self.session.command(f"stop when time > {pause:.6e}")
         if self.cycles == 0:
+            # CLOCK DELAY FROM THE FIRST EDGE
             stop = CLOCK_PHASE + (SLICER_CYCLES + 1) * CLOCK_PERIOD
+            self.session.command(f"stop when time > {CLOCK_PHASE + CLOCK_DELAY_RANGE[1]:.6e}")
             self.session.command(f"tran 5p {stop:.6e} 0 {MAX_STEP:g}", pause=True)
-        else:
-            self.session.command("resume", pause=True)
+            self.clock_delay = first_crossing(self.session.vector("time"), self.session.vector("ck_e"),
+                                              self.vdd / 2, CLOCK_PHASE) - CLOCK_PHASE
+            if not CLOCK_DELAY_RANGE[0] < self.clock_delay < CLOCK_DELAY_RANGE[1]:
+                raise spice.SimulationError(f"ck_e follows clk800p by {self.clock_delay:g} s")
+            self.session.command("delete all")
+        pause = CLOCK_PHASE + (self.cycles + 1) * CLOCK_PERIOD + self.clock_delay - CHANGE_LEAD
+        self.session.command(f"stop when time > {pause:.6e}")
+        self.session.command("resume", pause=True)
         self.cycles += 1
         time = self.session.vector("time")[-1]
         if not pause <= time < pause + 0.1e-9:
@@ -646,6 +666,7 @@ def slicer_thresholds(session, folder, env, vdd, rout, common, seeded):
     span = THRESHOLD_SPAN / 2
     thresholds = bisect_both({phase: (-span, span) for phase in PHASES}, decide, BISECTION_STEPS)
     figures = {"slicer_cycles": slicers.cycles, "unresolved_decisions": slicers.unresolved,
+               "clock_delay_ps": slicers.clock_delay * 1e12,
                "singular_matrix_warnings": session.singular}
     if slicer_seed is not None:
         figures["slicer_seed"] = slicer_seed

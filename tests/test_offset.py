@@ -350,3 +350,16 @@ def test_driven_switches_hold_their_last_level():
     assert len(sources) == 2
     for line in sources:
         assert line.lower().startswith("v") and " pwl(" in line and "time" not in line
+
+
+def test_first_crossing_known_answer():
+    time = np.linspace(0, 1e-9, 101)
+    wave = np.clip((time - 0.3e-9) * 2e9, 0, 1.2)
+    assert offset.first_crossing(time, wave, 0.6, 0.0) == pytest.approx(0.6e-9)
+    falling = 1.2 - wave
+    with pytest.raises(Exception):
+        offset.first_crossing(time, falling, 0.6, 0.0)
+    with pytest.raises(Exception):
+        offset.first_crossing(time, wave, 0.6, 0.7e-9)
+    with pytest.raises(Exception):
+        offset.first_crossing(time[:1], wave[:1], 0.6, 0.0)
