@@ -304,9 +304,9 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 | Code 21 | Check of the bit-weight model (`dac_model_error_mv`) |
 | Code 21 with the allpass input switch open, code 32 with short high | Levels of the two nulling configurations |
 
-The sweep solves the points in the order code 21, allpass switch, the bit path downwards from code 31, then the nulling configuration (see the last subsection below).
+The sweep solves the points in the order code 21, allpass input switch open, the bit path downwards from code 31, then code 32 with short high, and every code bit passes through nine levels between its ends (see the last subsection of this section).
 
-The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance from the sweep (502 Ω at tt). Both data-slicer thresholds are bisected at once at the summer's output common mode, over ±64 mV in 8 cycles, so each is known to ±0.25 mV. The logic's two passes then run against the swept levels and the two thresholds, with a noise-free slicer that decides one while the level is above its threshold.
+The slicer stage (the four StrongARMs, the clock buffer on the bench clock, the level DAC at code 0, bias and the tap-3 flip-flops) runs in one clocked transient, which is paused once a clock cycle to set the next summer output levels. Each summer output is a bench source behind the summer's output resistance from the sweep (503 Ω at tt). Every latch starts resolved (`.ic`, held for the operating point only). Both data-slicer thresholds are bisected at once at the summer's output common mode, over ±64 mV in 8 cycles, so each is known to ±0.25 mV. The logic's two passes then run against the swept levels and the two thresholds, with a noise-free slicer that decides one while the level is above its threshold.
 
 | Figure | Meaning |
 |---|---|
@@ -387,7 +387,71 @@ These are schematic figures of mismatch sample 1, with the allpass gain at 200 M
 - The summer short leaves most of the data at the slicer (223 mV peak at tt), so the first pass follows the majority of the data bits in its window rather than the offset. The change of 6 to 12 mV matches 4 to 8 codes, which is what is left when the first pass ends more than 31 codes (the reach of the second pass) from the right code. The run doesn't print the driven codes, so this reading is not confirmed. The trimmed offset stays within the 12 mV row, but only just at tt and slow. With a long, balanced window the first pass would wander near the middle instead, and it would still not measure the summer.
 - With the allpass input switch open, the data at the slicer is below 0.1 mV. The mean of that pass sits 3.3 to 3.6 mV from the quiet level. We take this for the tail of the disturbance from the first pass in the allpass's 2 µs coupling networks, which the 41 ns run doesn't wait out. The logic's windows are longer, so this figure is an upper bound.
 - The driven part costs 55 to 61 CPU s a corner, and a whole driven run 75 to 82 s. That is above the 60 s at which it would be its own bench entry, so it stays a make target. It uses mismatch sample 1 of each corner. Signoff takes two samples at least, so the target also runs sample 2 in the quiet bench.
-- The switch sources of this run are B-source pwl() tables. A later design run showed that ngspice extrapolates them past their last point, so short falls to about -230 V and short_ap rises to about +230 V by the end of the 41 ns run. The allpass-pass shift, `offset_driven_mv` and `offset_driven_delta_mv` above are therefore not valid, and the run must be repeated with both tables holding their last level.
+- The switch sources of this run were B-source pwl() tables. A later design run showed that ngspice extrapolates them past their last point, so short fell to about -230 V and short_ap rose to about +230 V by the end of the 41 ns run. The allpass-pass shift, `offset_driven_mv` and `offset_driven_delta_mv` above are therefore not valid. The sources are now PWL voltage sources, which hold their last level, and the valid figures are in the last subsection of this section.
+
+### Slicer start, sweep order and cost
+
+**Time step at slow sample 7.** In the CI run of a309618, sample 7 at slow stopped in its slicer transient on "timestep too small" at clk800n, so the offset row was not judged. A design run on the circuits of a309618 stops the same way, at 0.555 ns with a step of 6e-23 s. The bench clock starts with ck_o high, so at the operating point the odd data and error slicers evaluate equal inputs (the first bisection probe is zero), and the SR latches of the even slicers hold with nothing to set them. The operating point left these latches on their metastable points (d_o and d_ob both at vdd, e_e and e_eb at 0.49 V). About 0.45 ns after the first clock edge they regenerated together with a tap-3 flip-flop, and the step control collapsed. Whether a sample fails depends on small details. With the summer of this round the slicers sit at a different common mode (0.677 V instead of 0.688 V on the even side of that sample), and the same sample ran.
+
+- The slicer deck now starts every latch resolved with `.ic` on the odd slicers' sn and sp, on the four slicer outputs and on the holding stage of each tap-3 flip-flop. `.ic` holds the nodes for the operating point only, and the first decision of each slicer comes after its own clock edge, so the bisection is unchanged.
+- Sample 7 at slow then runs on the circuits of a309618 too (1.06 mV), and every sample of the runs below ran. A sample that can't run still fails the bench, because every ngspice error and time-step failure is raised.
+
+**Slicer input timing.** The bench changes the summer output sources once a clock cycle and reads both data slicers at the same pause. The change came 0.1 ns after the clk800p crossing, which left room when the clock buffer was slower. With the repaired clock buffer ck_e crosses mid-supply 0.09 ns after clk800p at fast, 0.13 ns at tt and 0.19 ns at slow (design runs on sample 1). At fast the even slicers therefore sampled the old probe, and at tt they sampled the source while it was still settling. In a design run at tt sample 1 with probes of ±30 mV alternating every cycle, the even slicer decided one every cycle. The even thresholds clustered on bisection steps (at fast 10 samples at -32.25 mV and 13 at +32.25 mV), and the offsets trimmed against them were not measurements.
+
+- A fixed change 1.2 ns after clk800p cured the even phase, but at slow 31 of the 480 reads of 30 samples came before the decision had resolved (`unresolved_decisions`), because the odd slicer resolves about 1.13 ns after clk800p there and later near its threshold.
+- The bench now reads the clock buffer's delay (`clock_delay_ps`, the ck_e mid-supply crossing after clk800p) in the first cycle and changes the inputs 0.12 ns, about eight time constants of the bench source, before ck_e next crosses. The change comes 1.22 ns after clk800p at fast, 1.26 ns at tt and 1.32 ns at slow. With probes of ±60 mV per side alternating every cycle, both phases followed every probe at tt, slow and fast with a fixed 1.2 ns.
+- The 30-sample figures of earlier rounds in this section were read with the old timing, so their even thresholds are not measurements.
+
+**Front-end sweep.** Each point of the DC sweep starts from the solution of the point before and gets 50 Newton iterations (itl2). Past that, ngspice solves the point again from zero with source stepping, 200 to 600 iterations or 2 to 5 s. At tt sample 1 this happened at three points of the old sweep, which took 1551 iterations and 14.7 s of the 18.6 s front end. Single steps measured at that sample:
+
+| Step from the point before | Iterations |
+|---|---|
+| Bit 0, 1, 2 or 3 off, bit 1 or 2 on, short high, short_ap either way | 2 to 19 |
+| Bit 3 on, bit 4 on or off, bit 5 on or off | 116 to 205 |
+| Bit 0 on, short low | about 300 to 370, with source stepping |
+
+- The offset DAC's code inverters switch within about 50 mV of their input. At slow sample 5, bits 1 and 3 and then bit 5 also failed to turn on in steps of a quarter vdd, and bit 5 turned on in 24 steps of 0.05 V at about 3 iterations each.
+- The sweep now starts at code 21, opens the allpass input switch, walks the bit path downwards from code 31 and ends with short high, so short never falls. Every code bit passes through nine levels between 0.25 and 0.75 vdd, 0.03 vdd apart around the middle.
+- `noopiter` skips the plain Newton attempt before the stepping that both operating points need. The front end's operating point at tt sample 1 went from 207 to 106 iterations, and the slicers' from 286 to 185.
+- Some samples still fall back once or twice, at different steps (10 of the 90 runs below), mostly while bit 0 or bit 1 turns off. Ramping only the bits that turn on and letting bits turn off in one step gave more of them (10 of 30 at tt, 5 of 30 at slow). Two sweeps that only turn bits off, each from its own operating point, cost 16 to 28 s on six of the worst samples.
+
+**Nulling configuration.** With short high the input pair carries no current, so its output conductance leaves the summer output. The output resistance rises from 503 to 532 Ω at tt sample 1, and every DAC step grows with it. The bench used to read the nulling level at code 21 and carry it to code 32 with the normal bit weights, which put it 1.1 mV off at that sample. It now reads the nulling level at code 32 and the output resistance in both configurations with the same 20 µA, and it scales the bit weights in the nulling configuration by their ratio (1.058). At tt sample 1 the nulling level moves by 54.56 mV from code 32 to code 0 in a design run, against 54.57 mV from the scaled weights and 51.56 mV from the normal ones. The first pass thereby sees the nulling configuration's own steps. Both passes keep the logic's search order and majority rule.
+
+Runs `signoff sim signoff/filpass.toml offset --corner CORNER -j 2 --out build/off_CORNER`, 30 samples each, schematic, quiet far end:
+
+| Figure, 30 samples | tt | slow | fast |
+|---|---|---|---|
+| `offset_mv` (12 or less), worst (sample) | 2.62 (3) | 1.63 (3) | 2.05 (20) |
+| `offset_mv`, mean | 1.21 | 0.99 | 1.35 |
+| Samples ending at code 0 or 63 | none | 25 | none |
+| `slicer_threshold_even_mv`, sigma | 15.6 | 15.5 | 12.7 |
+| `slicer_threshold_odd_mv`, sigma | 13.2 | 15.1 | 12.6 |
+| `untrimmed_even_mv`, `untrimmed_odd_mv`, sigma | 9.4, 10.6 | 7.6, 8.6 | 11.3, 12.5 |
+| `ap_out_offset_mv`, sigma | 6.2 | 5.4 | 7.0 |
+| `summer_rout_ohm`, `summer_rout_nulling_ohm`, mean | 503, 532 | 555, 580 | 454, 480 |
+| `clock_delay_ps` | 129 to 133 | 186 to 193 | 89 to 95 |
+| `cpu_s`, mean and range | 16.4, 13.3 to 24.3 | 14.3, 10.3 to 21.1 | 16.6, 11.5 to 31.4 |
+| `cpu_front_s`, `cpu_slicers_s`, mean | 9.6, 6.8 | 8.3, 6.0 | 10.0, 6.6 |
+| Samples over 20 CPU s | 5 | 1 | 2 |
+| Samples whose sweep falls back to source stepping | 1, 21, 24, 26, 30 | 1 | 1, 17, 26, 29 |
+
+- The row is met at every corner over all 90 samples, and every sample ran. At slow sample 25 the even threshold (-39.75 mV) lies beyond the DAC's reach and the code ends at 0 with 1.11 mV left.
+- A sample whose sweep doesn't fall back costs at most 18.5 CPU s, and the ten that fall back cost 17.5 to 31.4 s. The cost row stays open.
+- The even thresholds still cluster on bisection steps (at tt 7 samples at +15.75 mV, at fast 5 at -7.75 mV). At tt sample 1 the even slicer decided one at -16.2 mV after a zero at -17 mV, while the bisection had read a zero at -16 mV after a zero at -32 mV, so its decision seems to depend on the previous probe or decision. Such a slicer can stop the bisection on a probe rather than at its threshold. We did not measure how far.
+- At slow 14 of the 480 reads came before the decision had reached half the supply. The change 0.12 ns before ck_e leaves the odd slicer about 0.5 ns after its own clock edge, and close to its threshold it takes about that long at slow.
+- The machine carried other jobs during these runs (load average 6 to 9 on 8 cores), and that inflates CPU time. The slicer part of a sample took 4.1 to 4.8 s in a quieter spell and 5.8 to 7.8 s under load.
+
+**Far end transmitting.** The switch sources of the driven run are PWL voltage sources now, which hold their last level. The first pass has short high from the start of the run, so the tail current flows in the nulling pair, and the second pass has short low and the allpass input switch open. The allpass gain is read at code 32. Runs `make offset-driven` (build/offset_driven, sample 1 of each corner, schematic):
+
+| Corner | Summer pass leak (mV) | Summer pass shift (mV) | Allpass pass leak (mV) | Allpass pass shift (mV) | `offset_mv` quiet | `offset_driven_mv` | `offset_driven_delta_mv` | `ap_gain` | `cpu_driven_s` |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.33 | -0.03 | 0.99 | -0.79 | 1.87 | 1.87 | 0 | 0.456 | 50.7 |
+| slow | 1.64 | -0.02 | 0.41 | -0.78 | 1.27 | 0.79 | 2.06 | 0.318 | 47.5 |
+| fast | 2.79 | -0.03 | 1.97 | -0.58 | 1.87 | 2.48 | 3.95 | 0.594 | 47.1 |
+
+- With the sources held, the first pass sees 1.6 to 2.8 mV peak of far-end data and almost no shift. The design runs with a hold wrapper in the summer section (2.8 to 4.4 mV, 0.6 to 1.0 mV) still read the nulling level at code 21 with the normal bit weights, which accounts for their shift. The allpass pass shifts by -0.6 to -0.8 mV, where the runaway short_ap source had given -4.0 to -6.6 mV.
+- The trimmed offset with the far end transmitting stays within 2.5 mV at every corner. It moves by up to 4 mV against the quiet run, which is the worst over the 8 sampling instants, so the row keeps a wide margin.
+- `ap_offset_mv` (19 to 24 mV) is the allpass output offset of sample 1 referred to its input with the gain at 200 MHz, which is now 0.32 to 0.59 against 0.54 to 0.96 in the earlier runs.
 
 ## Termination calibration
 
