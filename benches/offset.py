@@ -28,15 +28,21 @@ OUTPUT_CURRENT = 20e-6   # into the even summer outputs, for their source resist
 PAD_CURRENT_AC = 100e-6  # AC drive of the pads for the allpass gain
 GAIN_FREQUENCY = 200e6
 BIT_PATH = (32, 33, 35, 39, 47, 63, 31)  # one bit toggled a step, every bit once
+# Levels of a code bit between its ends, as fractions of vdd, dense where the bit's inverter switches
+RAMP = (0.25, 0.4, 0.44, 0.47, 0.5, 0.53, 0.56, 0.6, 0.75)
 CHECK_CODE = 21                          # off the path, for the DAC model
 CONFIGS = ("normal", "summer", "allpass")
+CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each nulling configuration's point
 
 # SLICERS IN TRANSIENT
 CLOCK_PHASE = 0.1e-9     # first rising clk800p crossing
 CLOCK_PERIOD = 1.25e-9
-# Inputs change once a cycle, after the odd decision has resolved at the slow corner and before the
-# next even sampling instant at the fast corner.
-CHANGE_AT = 1.35e-9
+# Inputs change once a cycle, CHANGE_LEAD before ck_e next crosses mid-supply. The clock buffer's delay
+# is read in the first cycle, because it runs from 0.09 ns (fast) to 0.19 ns (slow), and a fixed change
+# time either let the even slicers sample the settling source at fast or read the odd decision before
+# it had resolved at slow. The lead is about eight time constants of the bench source.
+CHANGE_LEAD = 0.12e-9
+CLOCK_DELAY_RANGE = (0.03e-9, 0.4e-9)
 SLICER_CYCLES = 16
 MAX_STEP = 50e-12
 SLICER_SEED_OFFSET = 100003
@@ -83,14 +89,40 @@ def null_pass(start, decide):
 
 # MEASUREMENT
 def sweep_plan(vdd):
-    """Points of the front end's DC sweep: (label, code, short, short_ap, output current) each.
+    """Points of the front end's DC sweep in the order solved: (label, code, short, short_ap, output current) each.
 
-    Along the bit path every step toggles one code bit; the switch inputs jump, which converges in a
-    few iterations, unlike a ramp through the inverters' thresholds."""
-    plan = [("normal_32", ZERO_CODE, 0.0, 0.0, 0.0), ("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT)]
-    plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in BIT_PATH[1:] + (CHECK_CODE,)]
-    plan += [("summer", CHECK_CODE, vdd, 0.0, 0.0), ("allpass", CHECK_CODE, 0.0, vdd, 0.0)]
+    Each point starts from the solution of the one before. Newton fails from there when short falls, and the
+    sweep then solves the point again from zero with source stepping (2 to 5 s), so the summer's nulling
+    configuration comes last."""
+    plan = [(f"normal_{CHECK_CODE}", CHECK_CODE, 0.0, 0.0, 0.0), ("allpass", CONFIG_CODES["allpass"], 0.0, vdd, 0.0)]
+    plan += [(f"normal_{code}", code, 0.0, 0.0, 0.0) for code in reversed(BIT_PATH)]
+    plan += [("normal_rout", ZERO_CODE, 0.0, 0.0, OUTPUT_CURRENT), ("summer", CONFIG_CODES["summer"], vdd, 0.0, 0.0),
+             ("summer_rout", CONFIG_CODES["summer"], vdd, 0.0, OUTPUT_CURRENT)]
     return plan
+
+
+def sweep_points(plan, vdd):
+    """The plan with the steps between its points: (label or None, six bit levels, short, short_ap, current).
+
+    The offset DAC's code inverters switch within about 50 mV of their input. A code bit that crosses that
+    in one step, or in steps of a quarter vdd, can leave Newton without convergence, so the bits move
+    through the RAMP levels. The switches and the current move first, in a step of their own."""
+    def bits(code):
+        return tuple(vdd * (code >> bit & 1) for bit in range(CODE_MAX.bit_length()))
+
+    points = []
+    for index, (label, code, short, short_ap, current) in enumerate(plan):
+        if index:
+            _, before, *held = plan[index - 1]
+            start, end = bits(before), bits(code)
+            if start != end and tuple(held) != (short, short_ap, current):
+                points.append((None, start, short, short_ap, current))
+            if start != end:
+                for fraction in RAMP:
+                    points.append((None, tuple(low + (high - low) * fraction for low, high in zip(start, end)),
+                                   short, short_ap, current))
+        points.append((label, bits(code), short, short_ap, current))
+    return points
 
 
 def bit_weights(path, levels):
@@ -113,11 +145,12 @@ def bit_weights(path, levels):
     return weights
 
 
-def dac_level(base_code, base_level, weights, code):
-    """Level at code from the level at base_code and the bit weights."""
+def dac_level(base_code, base_level, weights, code, scale=1.0):
+    """Level at code from the level at base_code and the bit weights, scaled for another output resistance."""
     if not 0 <= code <= CODE_MAX:
         raise ValueError(f"code {code} out of range")
-    return base_level + sum(weight * ((code >> bit & 1) - (base_code >> bit & 1)) for bit, weight in weights.items())
+    return base_level + scale * sum(weight * ((code >> bit & 1) - (base_code >> bit & 1))
+                                    for bit, weight in weights.items())
 
 
 def bisect_both(brackets, decide, steps):
@@ -241,7 +274,7 @@ def front_end_lines(vdd):
     ]
 
 
-def front_deck(vdd, plan):
+def front_deck(vdd, points):
     """Pads, termination, allpass, both summers and bias, connected as in the lane, behind a quiet driver
     and the channel, with codes and switches set by the index of one DC sweep."""
     lines = [
@@ -264,17 +297,18 @@ def front_deck(vdd, plan):
         "vstep step 0 dc 0",
         "* Pad drive for the allpass gain, AC only",
         f"ipad rxn rxp dc 0 ac {PAD_CURRENT_AC:g}",
-        f"bout sum_en sum_ep i={table([point[4] for point in plan])}",
-        *[f"bc_ofs{bit} ofs{bit} 0 v={table([vdd * (point[1] >> bit & 1) for point in plan])}" for bit in range(6)],
-        f"bc_short short 0 v={table([point[2] for point in plan])}",
-        f"bc_short_ap short_ap 0 v={table([point[3] for point in plan])}",
+        f"bout sum_en sum_ep i={table([point[4] for point in points])}",
+        *[f"bc_ofs{bit} ofs{bit} 0 v={table([point[1][bit] for point in points])}" for bit in range(6)],
+        f"bc_short short 0 v={table([point[2] for point in points])}",
+        f"bc_short_ap short_ap 0 v={table([point[3] for point in points])}",
         "",
         *front_end_lines(vdd),
         "",
         "* SOLVER",
         "* The shunt of 0.1 nS on every node holds the idle tap nodes and lets the node of a DAC branch that",
-        "* is switched off settle in a few iterations. Gmin stepping is skipped as in the lane deck.",
-        ".options klu rshunt=1e10 gminsteps=0",
+        "* is switched off settle in a few iterations. Gmin stepping is skipped as in the lane deck. Plain",
+        "* Newton from zero never converges here, so noopiter goes straight to source stepping (1 s saved).",
+        ".options klu rshunt=1e10 gminsteps=0 noopiter",
         ".end",
     ]
     return "\n".join(lines) + "\n"
@@ -283,8 +317,23 @@ def front_deck(vdd, plan):
 def front_figures(points):
     """Levels, DAC bit weights and source resistance from the DC sweep; points maps a plan label to node voltages.
 
-    The bit weights come from the normal configuration and serve all three."""
+    The bit weights come from the normal configuration. With short high the input pair carries no current,
+    so its output conductance leaves the summer output and every DAC step grows with the output resistance.
+    Each configuration's scale is its output resistance over the normal one."""
     figures, bases, weights = {}, {}, {}
+
+    def resistance(label, loaded_label):
+        quiet, loaded = points[label], points[loaded_label]
+        moved = (loaded["sum_ep"] - loaded["sum_en"]) - (quiet["sum_ep"] - quiet["sum_en"])
+        value = moved / (2 * OUTPUT_CURRENT)
+        if not 50 < value < 5e3:
+            raise spice.SimulationError(f"summer output resistance of {value:g} ohm at {label}")
+        return value
+
+    figures["summer_rout_ohm"] = resistance("normal_32", "normal_rout")
+    figures["summer_rout_nulling_ohm"] = resistance("summer", "summer_rout")
+    scales = {"normal": 1.0, "summer": figures["summer_rout_nulling_ohm"] / figures["summer_rout_ohm"],
+              "allpass": 1.0}
 
     def difference(label, phase):
         node_p, node_n = SIDES[phase]
@@ -293,24 +342,21 @@ def front_figures(points):
     for phase in PHASES:
         levels = [difference(f"normal_{code}", phase) for code in BIT_PATH]
         weights[phase] = bit_weights(BIT_PATH, levels)
-        bases[phase] = {"normal": (ZERO_CODE, levels[0]), "summer": (CHECK_CODE, difference("summer", phase)),
-                        "allpass": (CHECK_CODE, difference("allpass", phase))}
+        bases[phase] = {"normal": (ZERO_CODE, levels[0])}
+        bases[phase].update({config: (code, difference(config, phase)) for config, code in CONFIG_CODES.items()})
     errors = []
     for phase in PHASES:
         modelled = dac_level(*bases[phase]["normal"], weights[phase], CHECK_CODE)
         errors.append(abs(difference(f"normal_{CHECK_CODE}", phase) - modelled) * 1e3)
         figures[f"dac_lsb_{phase}_mv"] = sum(weights[phase].values()) / CODE_MAX * 1e3
         for name, config in (("untrimmed", "normal"), ("untrimmed_short", "summer"), ("untrimmed_short_ap", "allpass")):
-            figures[f"{name}_{phase}_mv"] = dac_level(*bases[phase][config], weights[phase], ZERO_CODE) * 1e3
+            figures[f"{name}_{phase}_mv"] = dac_level(*bases[phase][config], weights[phase], ZERO_CODE,
+                                                      scales[config]) * 1e3
     figures["dac_model_error_mv"] = max(errors)
-    quiet, loaded = points["normal_32"], points["normal_rout"]
-    moved = (loaded["sum_ep"] - loaded["sum_en"]) - (quiet["sum_ep"] - quiet["sum_en"])
-    figures["summer_rout_ohm"] = moved / (2 * OUTPUT_CURRENT)
-    if not 50 < figures["summer_rout_ohm"] < 5e3:
-        raise spice.SimulationError(f"summer output resistance of {figures['summer_rout_ohm']:g} ohm")
+    quiet = points["normal_32"]
     figures["ap_out_offset_mv"] = (quiet["app"] - quiet["apn"]) * 1e3
     common = {phase: 0.5 * (quiet[SIDES[phase][0]] + quiet[SIDES[phase][1]]) for phase in PHASES}
-    return figures, bases, weights, common
+    return figures, bases, weights, scales, common
 
 
 def allpass_gain(pads, outputs):
@@ -453,11 +499,43 @@ def slicer_deck(vdd, resistance):
         "xd3e d_o ck_e d3_e d3_eb vdd 0 flipflop",
         "xd3o d_e ck_o d3_o d3_ob vdd 0 flipflop",
         "",
-        "* The lane deck's relaxed tolerances with a 50 ps step cap, about half the cost of the defaults.",
-        ".options klu rshunt=1e12 method=gear reltol=3e-3 vntol=1e-4 abstol=1e-9 trtol=15",
+        *latch_start_lines(vdd),
+        "",
+        "* The lane deck's relaxed tolerances with a 50 ps step cap, about half the cost of the defaults. The",
+        "* operating point needs gmin stepping, so noopiter skips the plain Newton attempt before it.",
+        ".options klu rshunt=1e12 method=gear reltol=3e-3 vntol=1e-4 abstol=1e-9 trtol=15 noopiter",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def latch_start_lines(vdd):
+    """Initial conditions that start every latch of the slicer deck resolved.
+
+    The clock starts with ck_o high, so the odd slicers evaluate equal inputs at the operating point, and
+    every SR latch and flip-flop stage that holds has a metastable solution."""
+    held = {"xsdo.sn": 0, "xsdo.sp": vdd, "xseo.sn": 0, "xseo.sp": vdd}
+    for output, complement in (("d_e", "d_eb"), ("e_e", "e_eb"), ("d_o", "d_ob"), ("e_o", "e_ob")):
+        held.update({output: vdd, complement: 0})
+    held.update({"xd3e.s1": 0, "xd3o.m1": 0})
+    return [
+        "* LATCH START",
+        "* Held for the operating point only. Left to themselves the latches can rest on their metastable",
+        "* points and then regenerate together after the first clock edge, where the time step collapsed.",
+        *[".ic " + " ".join(f"v({node})={level:g}" for node, level in list(held.items())[start:start + 6])
+          for start in range(0, len(held), 6)],
+    ]
+
+
+def first_crossing(time, wave, level, after):
+    """Time of the first upward crossing of level after the given time, interpolated."""
+    if len(time) != len(wave) or len(time) < 2:
+        raise spice.SimulationError("no waveform to find a crossing in")
+    for index in range(1, len(time)):
+        if time[index] > after and wave[index - 1] < level <= wave[index]:
+            share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise spice.SimulationError(f"no crossing of {level:g} after {after:g} s")
 
 
 class Slicers:
@@ -468,6 +546,7 @@ class Slicers:
         self.vdd = vdd
         self.cycles = 0
         self.unresolved = 0
+        self.clock_delay = None
 
     def set_levels(self, levels):
         for phase, (plus, minus) in levels.items():
@@ -480,14 +559,20 @@ class Slicers:
         if self.cycles >= SLICER_CYCLES:
             raise spice.SimulationError(f"more than {SLICER_CYCLES} slicer cycles")
         self.set_levels(levels)
-        pause = CLOCK_PHASE + self.cycles * CLOCK_PERIOD + CHANGE_AT
         self.session.command("delete all")
-        self.session.command(f"stop when time > {pause:.6e}")
         if self.cycles == 0:
+            # CLOCK DELAY FROM THE FIRST EDGE
             stop = CLOCK_PHASE + (SLICER_CYCLES + 1) * CLOCK_PERIOD
+            self.session.command(f"stop when time > {CLOCK_PHASE + CLOCK_DELAY_RANGE[1]:.6e}")
             self.session.command(f"tran 5p {stop:.6e} 0 {MAX_STEP:g}", pause=True)
-        else:
-            self.session.command("resume", pause=True)
+            self.clock_delay = first_crossing(self.session.vector("time"), self.session.vector("ck_e"),
+                                              self.vdd / 2, CLOCK_PHASE) - CLOCK_PHASE
+            if not CLOCK_DELAY_RANGE[0] < self.clock_delay < CLOCK_DELAY_RANGE[1]:
+                raise spice.SimulationError(f"ck_e follows clk800p by {self.clock_delay:g} s")
+            self.session.command("delete all")
+        pause = CLOCK_PHASE + (self.cycles + 1) * CLOCK_PERIOD + self.clock_delay - CHANGE_LEAD
+        self.session.command(f"stop when time > {pause:.6e}")
+        self.session.command("resume", pause=True)
         self.cycles += 1
         time = self.session.vector("time")[-1]
         if not pause <= time < pause + 0.1e-9:
@@ -509,13 +594,14 @@ def cpu_seconds():
 class Sample:
     """Front-end levels and slicer thresholds of one sample, and the logic's passes against them."""
 
-    def __init__(self, bases, weights, thresholds):
+    def __init__(self, bases, weights, thresholds, scales=None):
         self.bases = bases
         self.weights = weights
         self.thresholds = thresholds
+        self.scales = scales or {}
 
     def level(self, config, phase, code):
-        return dac_level(*self.bases[phase][config], self.weights[phase], code)
+        return dac_level(*self.bases[phase][config], self.weights[phase], code, self.scales.get(config, 1.0))
 
     def run_passes(self, shifts=None):
         """Both passes with a noise-free slicer; shifts[config][phase] holds data samples added to the level,
@@ -540,25 +626,26 @@ class Sample:
 
 
 def solve_front(session, folder, env, vdd):
-    plan = sweep_plan(vdd)
-    deck = spice.render("offset_front.sp", folder, env["header"], env["netlist"], text=front_deck(vdd, plan))
+    steps = sweep_points(sweep_plan(vdd), vdd)
+    deck = spice.render("offset_front.sp", folder, env["header"], env["netlist"], text=front_deck(vdd, steps))
     session.command(f"source {deck.name}")
 
     # LEVELS AND BIT WEIGHTS IN EACH CONFIGURATION
-    session.command(f"dc vstep 0 {len(plan) - 1} 1")
+    session.command(f"dc vstep 0 {len(steps) - 1} 1")
     sweep = {node: session.vector(node) for node in FRONT_NODES}
-    if any(len(values) != len(plan) for values in sweep.values()):
-        raise spice.SimulationError(f"the front-end sweep has no {len(plan)} points")
+    if any(len(values) != len(steps) for values in sweep.values()):
+        raise spice.SimulationError(f"the front-end sweep has no {len(steps)} points")
     points = {label: {node: values[index] for node, values in sweep.items()}
-              for index, (label, *_) in enumerate(plan) if label}
-    figures, bases, weights, common = front_figures(points)
-    return figures, bases, weights, common
+              for index, (label, *_) in enumerate(steps) if label}
+    return front_figures(points)
 
 
-def measure_gain(session):
-    """Allpass gain at one frequency on the loaded front end; its own operating point costs about 3 s, so
-    only the run with the far end transmitting makes it."""
+def measure_gain(session, vdd):
+    """Allpass gain at one frequency on the loaded front end at code 32; its own operating point costs about 3 s,
+    so only the run with the far end transmitting makes it."""
+    steps = sweep_points(sweep_plan(vdd), vdd)
     session.command(f"setcirc {session.circuit_number(FRONT_TITLE)}")
+    session.command(f"alter vstep dc={[point[0] for point in steps].index(f'normal_{ZERO_CODE}')}")
     session.command(f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}")
     vectors = {node: session.complex_vector(node)[0] for node in ("rxp", "rxn", "app", "apn")}
     return allpass_gain(vectors["rxp"] - vectors["rxn"], vectors["app"] - vectors["apn"])
@@ -579,6 +666,7 @@ def slicer_thresholds(session, folder, env, vdd, rout, common, seeded):
     span = THRESHOLD_SPAN / 2
     thresholds = bisect_both({phase: (-span, span) for phase in PHASES}, decide, BISECTION_STEPS)
     figures = {"slicer_cycles": slicers.cycles, "unresolved_decisions": slicers.unresolved,
+               "clock_delay_ps": slicers.clock_delay * 1e12,
                "singular_matrix_warnings": session.singular}
     if slicer_seed is not None:
         figures["slicer_seed"] = slicer_seed
@@ -592,7 +680,7 @@ def measure(env, seed):
     cwd = os.getcwd()
     os.chdir(folder)
     try:
-        figures, bases, weights, common = solve_front(session, folder, env, vdd)
+        figures, bases, weights, scales, common = solve_front(session, folder, env, vdd)
         figures["cpu_front_s"] = cpu_seconds()
         thresholds, found = slicer_thresholds(session, folder, env, vdd, figures["summer_rout_ohm"], common,
                                               seed is not None)
@@ -602,7 +690,7 @@ def measure(env, seed):
         session.log()
         os.chdir(cwd)
 
-    sample = Sample(bases, weights, thresholds)
+    sample = Sample(bases, weights, thresholds, scales)
     first, final = sample.run_passes()
     trimmed = sample.trimmed_mv(final)
     for index, phase in enumerate(PHASES):
@@ -626,15 +714,22 @@ DRIVEN_TITLE = "Filpass offset bench, front end with the far end transmitting"
 
 
 def driven_plan(vdd):
-    """Switch inputs of the two passes: the summer short first, then the allpass input switch."""
+    """Switch inputs of the two passes as PWL points, held at their last level: the summer's nulling pair
+    first (short high), then the allpass input switch (short_ap high)."""
     stop = stimulus.UI * DRIVEN_BITS + 1e-9
     change = 0.5 * stop
     edge = SWITCH_EDGE
-    short = f"pwl(time, 0, {vdd}, {change:.6g}, {vdd}, {change + edge:.6g}, 0)"
-    short_ap = f"pwl(time, 0, 0, {change:.6g}, 0, {change + edge:.6g}, {vdd})"
+    short = [(0.0, vdd), (change, vdd), (change + edge, 0.0)]
+    short_ap = [(0.0, 0.0), (change, 0.0), (change + edge, vdd)]
     end = stop - stimulus.UI
     windows = {"summer": (PASS_SETTLE, change), "allpass": (change + PASS_SETTLE, end)}
     return short, short_ap, windows, stop
+
+
+def switch_source(name, node, points):
+    """A PWL voltage source, which holds its last level past its last point."""
+    pairs = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+    return f"v{name} {node} 0 pwl({pairs})"
 
 
 def driven_deck(vdd, bits):
@@ -651,9 +746,9 @@ def driven_deck(vdd, bits):
         "xchannel txp txn rxp rxn channel",
         "",
         "* NULLING SWITCHES AND CODE 32",
-        f"bc_short short_source 0 v={short}",
+        switch_source("c_short", "short_source", short),
         "rc_short short_source short 50",
-        f"bc_short_ap short_ap_source 0 v={short_ap}",
+        switch_source("c_short_ap", "short_ap_source", short_ap),
         "rc_short_ap short_ap_source short_ap 50",
         *[f"vc_ofs{bit} ofs{bit} 0 dc {vdd if ZERO_CODE >> bit & 1 else 0}" for bit in range(6)],
         "",
@@ -698,7 +793,7 @@ def measure_driven(env, sample, session, quiet):
     cwd = os.getcwd()
     os.chdir(folder)
     try:
-        gain = measure_gain(session)
+        gain = measure_gain(session, vdd)
         deck = spice.render("offset_driven.sp", folder, env["header"], env["netlist"], text=driven_deck(vdd, bits))
         session.command(f"source {deck.name}")
         session.command(f"tran 5p {stop:.6e} 0 25p")
