@@ -18,8 +18,8 @@ xds tail shortb sink vss sg13_lv_nmos w=120u l=0.13u ng=24 ; opens the tail in o
 
 * COMMON-MODE LOOP
 * The loop sets the tail so that the outputs sit at 3/5 of vdd. The loads and every DAC follow the
-* same rppd, so the tail then carries a fixed multiple of the unit current at every corner, and the
-* tail can run into triode at a low input common mode without losing its current. The loop compares
+* same rppd, so the tail then carries a fixed multiple of the unit current, less the steered tap current,
+* at every corner, and the tail can run into triode at a low input common mode without losing its current. The loop compares
 * half the output common mode with 3/10 of vdd, low enough for a PMOS pair that lets the tail gate
 * swing from near ground at ff, -40 C to 0.8 V.
 xcs1 outp cs1 vss rhigh w=0.5u l=7u b=0 ; two 20 kohm segments a side, rhigh for a fifth of the rppd plate load
@@ -71,23 +71,26 @@ xshp inp vdd inn vdd sg13_lv_pmos w=3u l=0.13u ; 5 fF on each input
 * TAP PAIRS
 * The switches run in triode at CMOS gate levels, so the tap node follows the output it is steered
 * to. Their width sets the headroom left for the DAC sources at the slow corner.
+* The tap DACs dump to vdd, not to the outputs. The loads then carry only the steered tap current, and
+* the common-mode loop gives the rest of the load current to the input pair, which takes larger
+* inputs before it compresses. The pair's gain therefore falls as the taps grow, by about 7 % from code
+* 16 to code 32 of every tap at fast.
 
 * TAP 1
-* The dump switches are smaller than the steering switches because their current only sets the
-* common mode.
+* The dump switches are smaller than the steering switches because they only carry the unused current.
 xt1p outp d1p tap1 vss sg13_lv_nmos w=6u l=0.13u ; keeps the tap node near 0.3 V at full scale
 xt1n outn d1n tap1 vss sg13_lv_nmos w=6u l=0.13u ; keeps the tap node near 0.3 V at full scale
-xdac1 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap1 outp outn nbias vdd vss current_dac wunit=1.42u wswitch=2.5u wdump=1.2u ; 2.9 mV LSB
+xdac1 tap1_0 tap1_1 tap1_2 tap1_3 tap1_4 tap1_5 tap1 vdd vdd nbias vdd vss current_dac wunit=1.42u wswitch=2.5u wdump=1.2u ; 2.9 mV LSB
 
 * TAP 2
 xt2p outp d2p tap2 vss sg13_lv_nmos w=4u l=0.13u ; 2/3 of tap 1, for 120 mV
 xt2n outn d2n tap2 vss sg13_lv_nmos w=4u l=0.13u ; 2/3 of tap 1, for 120 mV
-xdac2 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2 outp outn nbias vdd vss current_dac wunit=1.01u wswitch=1.8u wdump=0.8u ; 1.9 mV LSB
+xdac2 tap2_0 tap2_1 tap2_2 tap2_3 tap2_4 tap2_5 tap2 vdd vdd nbias vdd vss current_dac wunit=1.01u wswitch=1.8u wdump=0.8u ; 1.9 mV LSB
 
 * TAP 3
 xt3p outp d3p tap3 vss sg13_lv_nmos w=3u l=0.13u ; half of tap 1, for 80 mV
 xt3n outn d3n tap3 vss sg13_lv_nmos w=3u l=0.13u ; half of tap 1, for 80 mV
-xdac3 tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3 outp outn nbias vdd vss current_dac wunit=0.71u wswitch=1.2u wdump=0.6u ; 1.27 mV LSB
+xdac3 tap3_0 tap3_1 tap3_2 tap3_3 tap3_4 tap3_5 tap3 vdd vdd nbias vdd vss current_dac wunit=0.71u wswitch=1.2u wdump=0.6u ; 1.27 mV LSB
 
 * OFFSET TRIM
 * The extra LSB into outp centres the offset binary code, so code 32 gives zero.

@@ -43,12 +43,14 @@ xap rxp rxn app apn vtt ap0 ap1 ap2 ap3 ap4 gm0 gm1 gm2 lo vddap 0 allpass_core
 vsensep app sump 0
 vsensen apn sumn 0
 
-* SUMMERS, TAPS AT CODE 32 WITH FIXED DECISIONS, OFFSET AT CODE 32
+* SUMMERS, TAPS AT CODE 16 WITH FIXED DECISIONS, OFFSET AT CODE 32
+* The input pair carries the load current that the taps do not steer, so its gain falls as the taps grow.
+* Training rests near code 16 of every tap at tt and fast, so the model takes the summer gain there.
 xbias nbias vdd 0 bias
 xsume sump sumn sum_ep sum_en hi lo lo hi hi lo
-+ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo nbias vdd 0 summer
++ lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo lo hi lo nbias vdd 0 summer
 xsumo sump sumn sum_op sum_on lo hi hi lo lo hi
-+ lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo nbias vdd 0 summer
++ lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo lo hi lo nbias vdd 0 summer
 
 * SLICER LOADS
 .subckt slicer_load p n

@@ -1,4 +1,4 @@
-* Summer transfer, all taps at full scale
+* Summer transfer, every tap at code 16
 .include @HEADER@
 .include @CELLS@
 
@@ -17,9 +17,11 @@ vcm cm 0 'vcm'
 vip inp cm 0
 ein inn cm inp cm -1
 
-* SUMMER, EVERY TAP AT FULL SCALE WITH DECISION 1, OFFSET AT CODE 32
+* SUMMER, EVERY TAP AT CODE 16 WITH DECISION 1, OFFSET AT CODE 32
+* The input pair carries the load current that the taps do not steer, so the transfer is taken at the
+* tap codes of the chain deck, where the model takes the summer gain.
 xsum inp inn outp outn hi lo hi lo hi lo
-+ hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo hi lo nbias vdd vss summer
++ lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo hi lo lo lo lo lo lo hi lo nbias vdd vss summer
 
 * SLICER LOAD
 * The data and error slicers of one phase, as in the lane, held in precharge with their clock low

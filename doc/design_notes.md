@@ -77,10 +77,10 @@ The model (model/) builds the pulse response of one corner from that corner's bl
 
 | Parameter | Source at each corner |
 |---|---|
-| Front end, driver open circuit to allpass input | frontend_ac.sp: channel, pads, termination at the code that calibration found on the transistor replica, allpass at band 4 code 16, both summers, 5 MHz steps to 10 GHz |
+| Front end, driver open circuit to allpass input | frontend_ac.sp: channel, pads, termination at the code that calibration found on the transistor replica, allpass at band 4 code 16, both summers with every tap at code 16, 5 MHz steps to 10 GHz |
 | Allpass at every code of every band | allpass_bands_ac.sp, loaded per side by the series R and C that match both summer inputs at 800 MHz (48 ohm and 170 fF at tt) |
 | Summer gain and time constant | single pole fitted to the summer transfer of frontend_ac.sp up to 3 GHz (1.587 and 44 ps at tt) |
-| Summer limit | tanh fitted to the DC transfer of summer_sweep.sp (603 mV at the output at tt) |
+| Summer limit | tanh fitted to the DC transfer of summer_sweep.sp, every tap at code 16 (603 mV at the output at tt with every tap at full scale, before the tap DACs dumped to vdd) |
 | Tap, dLev and offset steps | summer_tb.sp operating point with slicer loads |
 | Clock delay | clock_delay.sp, data step swept across the clock edge |
 | Slicer offset | strongarm_tb.sp threshold bisection |
@@ -716,3 +716,27 @@ The allpass rows of the crossings table above predate the pole placement and sha
 
 - On the final allpass (half-gain buffer, pole placement, x3 common-mode load) every block row holds at both crossings in the CI run of a309618 (`signoff run signoff/crossings.toml`, SIGNOFF PASS): termination 50.94 and 50.63 ohm, tuning ratio 2.29 and 2.02, step 4.31 and 3.67 %, flatness 0.62 and 0.90 dB, training at codes 8 and 28 of band 4 (headroom 8 and 3 LSB), input capacitance 181 and 196 fF at ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. `make passives` was not rerun on it, so res wcs with cap bcs still has no figure with the committed summer bias.
 
+
+## Front-end gain against linearity
+
+With the input buffer at about 0.45, two rows failed: the model eye at fast lay 21.2 % above the transistor eye, and the logic bench missed the precursor and precursor_high cases, because the allpass moves h(-2) by only about 12 mV at the slicer at tt. We looked for the cause at fast on a front-end transient before changing the design.
+
+### Where the fast lane departs from the model
+
+The design deck (not kept) is the lane deck of the lane bench with the demux replaced by resistors on its outputs and the termination replica by a stub, so pads, termination, allpass, both summers, bias, dLev, the four StrongARMs, the clock buffer and the tap-3 flip-flops are transistors and the slicers close the DFE loop as in the lane. It ran 200 PRBS7 bits of the lane's seed at the codes that the blocks bench trained at fast (build/base_fast), about 6 CPU minutes, and probed every node from the pads to the slicer inputs. It reproduces the lane's gap: a transistor eye of 164 mV against a model eye of 206 mV (25 % on these bits), and a symbol fit of the slicer samples leaves 4.9 mV rms, as the lane run did.
+
+- Causal FIR fits from the pad signal leave 0.4 % of the buffer output unexplained, 3.8 % of x3 and 2.8 % of the allpass output. At the slicer instants the allpass output's symbol fit leaves 3.0 mV rms on a 92.5 mV cursor.
+- We then replaced stages by their fitted linear filters and read the eye again. The best linear filter from the pads to the slicer inputs gives 187 mV. The real allpass output through the fitted linear summer gives 197 to 202 mV, and the fitted linear allpass through the same summer 193 to 198 mV. The allpass's nonlinearity therefore costs the eye nothing at fast, the summer about 35 mV, and about 10 % is a linear difference between the chain and the model's pulse.
+- Of the summer's share, the square and cube of the allpass output explain about 22 mV and the products of the allpass output with the tap decisions about 12 mV. The input pair compresses, and the tap currents move its operating point. At fast the allpass output reaches 216 mV, so the summer's input pair sees up to 360 mV of output-referred signal before the taps take the postcursors off, against a 5 % compression point of 133 mV at its input (216 mV at its output).
+- The pair ran on about 1 mA, because the tap DACs dumped their unused current into the loads. The loads carry a fixed current (the common-mode loop holds 3/5 of vdd), so every tap's full scale was taken from the pair.
+
+### Authority needed at the slicer
+
+The logic bench on the nominal model with the front-end response scaled (design runs) shows how much signal the precursor cases need. At 1.5 times the present gain the precursor case passes and precursor_high fails five checks (taps outside 3 LSB, PRBS7 checker not locked). At 1.6, 1.75 and 2 times every precursor case passes. The slicer signal at tt must therefore grow by about 1.6 times.
+
+### Attempts
+
+1. x3 at half swing (xgin 28.3 to 14.15 um, xgo 68 to 136 um, x3 sources 350 to 308 um, output sources 160 to 280 um). The band sweep at tt lost 2.7 dB of gain (-8.1 to -10.8 dB at band 4) for 3.8 mW more. The output node's drain conductance (xgo 0.83, xgff 0.29 and the PMOS sources 0.48 mS a side at tt) already halves the 300 ohm load, and the wider devices add to it and to the capacitance. Dropped.
+2. Tap DACs dumping to vdd and the buffer loads from 1.3 to 1.9 um. The pair then takes the load current that the taps do not steer. At fast the summer gain rose from 1.66 to 2.04 at tap code 32 (2.18 at code 16 and 1.86 at code 48), its 5 % compression point at code 32 from 140 to 191 mV, and its time constant fell from 50.9 to 43.6 ps, because the dump switches left the outputs. The allpass gained 2.6 dB at tt and fast. The blocks bench met every row at tt and fast (build/fe1_tt, build/fe1_fast: tuning ratio 2.197 and 2.110, step 4.03 and 3.69 %, flatness 0.43 and 0.51 dB, headroom 15 and 8 LSB, 16.53 pJ/bit at tt), and the logic bench on the nominal model from that tt run had no failure (build/logic_s1b1). The front-end transient at fast on the codes of build/fe1_fast, however, gave a transistor eye of 185 mV against a model eye of 338 mV. The allpass output's symbol fit now leaves 6.2 % of its cursor (x1 7.8 %), and the best linear filter of the chain gives 268 mV, so the chain compresses far beyond the model's limits. The allpass limit comes from a 100 MHz sine, which does not excite the ladder nodes where they peak near the poles. This sizing was not taken to a lane.
+3. Tap DACs dumping to vdd alone, buffer unchanged (lane bench design runs build/lane_fast_s1 and build/lane_tt_s1, 220 bits, no error). The model still took the summer at tap code 32. The eyes grew to 220.5 mV at fast and 181.9 mV at tt, but the model missed by 23.6 % at fast (272.5 mV) and by 8.1 % at tt (195.5 mV). A symbol fit of the slicer samples of both runs, after the DFE, gave a transistor cursor 7 % above the model's at fast (188 against 176 mV) and 5 % above at tt, and 15 mV of h(1) left on the transistors at fast against 4.5 mV in the model. Training had rested the taps near code 16 to 23, where the pair carries more current and has more gain than at code 32, so the taps trained on the model under-cancelled the transistors' postcursors.
+4. The chain deck and the summer sweep now take every tap at code 16, where training rests at tt and fast. The summer gain of the nominal model rose from 1.55 to 1.98 (build/model_tt, tt header of build/base_tt), and the logic bench on it failed 2 checks instead of 9 (build/logic_s2): the precursor case passes, and precursor_high ends 2.2 phase codes from the h(-1) null (2 allowed) with PRBS7 errors, at h(-2) of -50 mV.
