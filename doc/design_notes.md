@@ -740,7 +740,8 @@ The logic bench on the nominal model with the front-end response scaled (design 
 2. Tap DACs dumping to vdd and the buffer loads from 1.3 to 1.9 um. The pair then takes the load current that the taps do not steer. At fast the summer gain rose from 1.66 to 2.04 at tap code 32 (2.18 at code 16 and 1.86 at code 48), its 5 % compression point at code 32 from 140 to 191 mV, and its time constant fell from 50.9 to 43.6 ps, because the dump switches left the outputs. The allpass gained 2.6 dB at tt and fast. The blocks bench met every row at tt and fast (build/fe1_tt, build/fe1_fast: tuning ratio 2.197 and 2.110, step 4.03 and 3.69 %, flatness 0.43 and 0.51 dB, headroom 15 and 8 LSB, 16.53 pJ/bit at tt), and the logic bench on the nominal model from that tt run had no failure (build/logic_s1b1). The front-end transient at fast on the codes of build/fe1_fast (build/diag/fe_fast_fe1), however, gave a transistor eye of 185 mV against a model eye of 338 mV. The allpass output's symbol fit now leaves 6.2 % of its cursor (x1 7.8 %), and the best linear filter of the chain gives 268 mV, so the chain compresses far beyond the model's limits. The allpass limit comes from a 100 MHz sine, which does not excite the ladder nodes where they peak near the poles. This sizing was not taken to a lane.
 3. Tap DACs dumping to vdd alone, buffer unchanged (lane bench design runs build/lane_fast_s1 and build/lane_tt_s1, 220 bits, no error). The model still took the summer at tap code 32. The eyes grew to 220.5 mV at fast and 181.9 mV at tt, but the model missed by 23.6 % at fast (272.5 mV) and by 8.1 % at tt (195.5 mV). A symbol fit of the slicer samples of both runs, after the DFE, gave a transistor cursor 7 % above the model's at fast (188 against 176 mV) and 5 % above at tt, and 15 mV of h(1) left on the transistors at fast against 4.5 mV in the model. Training had rested the taps near code 16 to 23, where the pair carries more current and has more gain than at code 32, so the taps trained on the model under-cancelled the transistors' postcursors.
 4. The chain deck and the summer sweep now take every tap at code 16, where training rests at tt and fast. The summer gain of the nominal model rose from 1.55 to 1.98 (build/model_tt, tt header of build/base_tt), and the logic bench on it failed 2 checks instead of 9 (build/logic_s2): the precursor case passes, and precursor_high ends 2.2 phase codes from the h(-1) null (2 allowed) with PRBS7 errors, at h(-2) of -50 mV.
-   On the lane (build/lane_fast_s2 and build/lane_tt_s2, 220 bits, no error) the eye is 249.3 mV at fast against a model eye of 297.4 mV (20.5 %) and 194.9 mV at tt against 208.0 mV (7.7 %). The slow lane and the blocks bench at slow were not run on this summer. The symbol fit at fast now gives the model's cursor (186.5 against 189.8 mV), but the transistors keep 6.6 mV more h(1) after the DFE, 3.5 mV more h(-2) and 6.3 mV rms (17.5 mV at most) that no linear response explains, as before the change. The band sweeps of these runs give ratio 2.104 and 2.193, step 3.69 and 4.02 % and flatness 0.53 and 0.45 dB at fast and tt, with 8 and 15 LSB of code headroom. The energy was not rerun on this state; the blocks run with the same summer and the larger buffer loads (build/fe1_tt) gave 16.53 pJ/bit at tt.
+   On the lane (build/lane_fast_s2 and build/lane_tt_s2, 220 bits, no error) the eye is 249.3 mV at fast against a model eye of 297.4 mV (20.5 %) and 194.9 mV at tt against 208.0 mV (7.7 %). The slow lane and the blocks bench at slow were not run on this summer. The symbol fit at fast now gives the model's cursor (186.5 against 189.8 mV), but the transistors keep 6.6 mV more h(1) after the DFE, 3.5 mV more h(-2) and 6.3 mV rms (17.5 mV at most) that no linear response explains, as before the change. The band sweeps of these runs give ratio 2.104 and 2.193, step 3.69 and 4.03 % and flatness 0.53 and 0.45 dB at fast and tt, with 8 and 15 LSB of code headroom. The energy was not rerun on this state; the blocks run with the same summer and the larger buffer loads (build/fe1_tt) gave 16.53 pJ/bit at tt.
 5. Buffer loads at 1.55 um on top of this summer (model and logic only, not run on the lane): the allpass gains 1.2 dB at tt, and the logic bench fails one check, PRBS7 errors in precursor_high (build/diag/logic_b155).
+6. Buffer loads at 1.7 um on top of this summer (model and logic only): the allpass gains 1.85 dB at tt (-6.72 dB at band 4, flatness 0.43 dB), and the logic bench passes every case (build/diag/logic_b17). Neither the lane nor the front-end transient at fast was run on it, and the buffer stays at 1.3 um until the fast corner is shown to agree with the model at that gain.
 
 The two rows pull against each other. The precursor cases need about 1.6 times the slicer signal that the half-gain buffer gave at tt, while the fast corner, whose front end has about 1.4 times the gain of tt (2.3 dB in the allpass, 7 % in the summer), already runs the summer's input pair and the ladder near the end of the range that the model describes. Both can be met only by a front end whose gain does not rise from tt to fast, or by a ladder and summer with a wider linear range at fast. The remaining h(1) and h(-2) gaps after the DFE were not traced.
