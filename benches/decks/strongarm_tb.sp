@@ -165,7 +165,9 @@ destroy all
 * scaled by the threshold that the level step predicts, plus 10 % for the summer's compression, and
 * halves +-15 % around that eight times. That leaves 0.35 to 0.6 mV of bracket at the slicer at
 * typical. When series 0 or 2 never changes its decision, it halves its wide bracket (+-30 mV, or
-* 0.25 to 1.2 of the level) again, eight or ten times. A 10 ps step in the probes moved the code-48
+* 0.25 to 1.2 of the level) again, eight or ten times. An error series that still sees no change
+* halves 0.02 to 1.5 of the level eleven times, because at ss, 1.14 V, -40 C the error threshold lies
+* below a quarter of the level in summer input. A 10 ps step in the probes moved the code-48
 * threshold by 1.7 mV, so they keep 5 ps. The probes clock their decision at 0.1 ns and stop 0.7 ns
 * later, since the operating point already holds the static input.
 let width = tper/2 - tedge
@@ -205,6 +207,10 @@ foreach series 0 1 2
   set wide_low = "$&wide_low"
   set wide_high = "$&wide_high"
   set wide_halvings = "$&wide_halvings"
+  let outer_low = 0.02*level_mv*1e-3
+  let outer_high = 1.5*level_mv*1e-3
+  set outer_low = "$&outer_low"
+  set outer_high = "$&outer_high"
   set level_s = "$&level_mv"
   destroy all
   let halvings = 8 - 2*($series eq 0)
@@ -242,8 +248,17 @@ foreach series 0 1 2
     let probe = probe + 1
     let count = count + 1
     if probe eq halvings
-      if widened eq 0
-        if seen_below*seen_above eq 0
+      if seen_below*seen_above eq 0
+        if widened eq 1
+          if $series gt 0
+            set low = "$outer_low"
+            set high = "$outer_high"
+            let halvings = 11
+            let probe = 0
+            let widened = 2
+          end
+        end
+        if widened eq 0
           set low = "$wide_low"
           set high = "$wide_high"
           let halvings = $wide_halvings
