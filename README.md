@@ -21,52 +21,52 @@ The lane trains itself. At every corner the bench first runs the block simulatio
 
 Figures marked schematic are from kit transistors with the kit's pre-layout junction areas and estimated wire loads, simulated in ngspice 45. Nothing is extracted yet. Figures marked model come from the corner model that the same run built from its own block simulations, and the training figures from the RTL trained on that model in Icarus.
 
-Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit a309618, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`.
+Runs: every figure below comes from design runs of this commit's circuits, benches and model with `signoff sim` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner, of `signoff/filpass.toml`, and bench `blocks` of `signoff/crossings.toml`), run folders build/pre_blocks, build/pre_lane, build/pre_offset, build/pre_cross and build/pre_cross_sc. `.ci/run` runs the same benches on a clean clone.
 
 | Figure | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 | 0 | 0 | 0 | lane | schematic |
 | PRBS7 bits compared (260 sent, 40 warm-up) | 127 or more | 220 | 220 | 220 | lane | schematic |
-| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 150 | 95 | 176 | lane | schematic |
-| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.78 | 0.83 | 0.65 | lane | schematic |
-| Model eye, same bits, codes and instants (mV) |  | 161 | 97 | 213 | lane | model |
-| Model eye against the transistor eye (%) | 20 or less | 7.7 | 2.9 | 21.2 | lane | model, schematic |
-| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.3 | 16.9 | 16.0 | lane | schematic |
-| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.30 | 2.14 | 2.33 | lane |  |
+| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 196 | 112 | 239 | lane | schematic |
+| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.77 | 0.87 | 0.64 | lane | schematic |
+| Model eye, same bits, codes and instants (mV) |  | 208 | 118 | 288 | lane | model |
+| Model eye against the transistor eye (%) | 20 or less | 7.3 | 6.0 | 23.2 | lane | model, schematic |
+| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.3 | 16.7 | 16.0 | lane | schematic |
+| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.45 | 2.32 | 2.47 | lane |  |
 | Training time (µs) | 100 or less | 51.4 | 51.4 | 51.4 | blocks | model, RTL |
-| Allpass code and gm band after training | | 16, 4 | 14, 4 | 23, 4 | blocks | model, RTL |
-| Allpass code headroom (LSB) | 1 or more | 15 | 14 | 8 | blocks | model, RTL |
-| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 94 | 52 | 136 | blocks | model |
-| Energy, summed block by block (pJ/bit) | 20 or less at tt | 16.53 | 15.21 | 18.61 | blocks | schematic |
+| Allpass code and gm band after training | | 16, 4 | 12, 4 | 23, 4 | blocks | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 15 | 12 | 8 | blocks | model, RTL |
+| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 131 | 66 | 196 | blocks | model |
+| Energy, summed block by block (pJ/bit) | 20 or less at tt | 16.77 | 15.38 | 18.91 | blocks | schematic |
 | Allpass power at band 4 (mW) |  | 19.2 | 18.4 | 20.8 | blocks | schematic |
 | Allpass pole tuning ratio, worst band | 2.0 or more | 2.19 | 2.23 | 2.10 | blocks | schematic |
 | Largest allpass pole step, worst band (%) | 5 or less | 4.02 | 4.30 | 3.69 | blocks | schematic |
-| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.46 | 0.80 | 0.54 | blocks | schematic |
-| Allpass in-band gain, worst code of every band (dB) |  | -8.55 | -12.99 | -6.27 | blocks | schematic |
-| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 3211 | 1530 | linear | blocks | schematic |
-| Clock delay, clk800 crossing to sampling instant (ps) |  | 138 | 204 | 94 | blocks | schematic |
-| Termination per side after calibration on the replica (ohm) | 46.5 to 53.5 | 51.33 | 51.56 | 50.23 | blocks | schematic |
-| Termination code found by the logic's search on the replica |  | 9 | 17 | 3 | blocks | schematic, RTL search |
-| Input capacitance per side at 800 MHz (fF) | 200 (channel model) | 190 | 190 | 187 | blocks | schematic |
-| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 1.92 (30) | 3.48 (29) | 3.38 (30) | offset | schematic, RTL search |
+| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.45 | 0.81 | 0.53 | blocks | schematic |
+| Allpass in-band gain, worst code of every band (dB) |  | -8.57 | -13.01 | -6.29 | blocks | schematic |
+| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 3214 | 1530 | linear | blocks | schematic |
+| Clock delay, clk800 crossing to sampling instant (ps) |  | 138 | 203 | 93 | blocks | schematic |
+| Termination per side after calibration on the replica (ohm) | 46.5 to 53.5 | 50.81 | 51.11 | 50.22 | blocks | schematic |
+| Termination code found by the logic's search on the replica |  | 10 | 18 | 3 | blocks | schematic, RTL search |
+| Input capacitance per side at 800 MHz (fF) | 200 (channel model) | 188 | 188 | 187 | blocks | schematic |
+| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 1.50 (30) | 2.96 (30) | 2.02 (30) | offset | schematic, RTL search |
 
-The lane carries PRBS7 at every corner on the codes that the logic found on the model of the same corner. The allpass input buffer runs at about half its former gain, and a common-mode load on x3 holds that node's common mode at signal frequencies. In a chain run at tt before the last pole placement, the allpass then departed from its small-signal response by 4.4 % rms at the full pad swing and the summer by 1.0 %, against 19 and 7 % before (design notes, model against the transistor lane). The model's eye is within 20 % of the transistors' at tt and slow and 21.2 % above it at fast. Sample 7 of the offset bench at slow stopped on a time step too small at clk800n in its slicer transient, so the offset row is not judged although every sample that ran is far inside it. Both stand in `signoff/pending` with the other rows that are not met.
+The lane carries PRBS7 at every corner on the codes that the logic found on the model of the same corner. The allpass input buffer runs at about half its former gain, and a common-mode load on x3 holds that node's common mode at signal frequencies. The summer's tap DACs dump their unused current to vdd, so the input pair keeps the load current that the taps do not steer and the summer's gain rises to about 2 at tt. The model's eye is within 20 % of the transistors' at tt and slow and 23.2 % above it at fast, where the summer's input pair runs near the end of its linear range (design notes, front-end gain against linearity). Every offset sample runs at every corner, and the worst trimmed offset is 2.96 mV. The rows that are not met stand in `signoff/pending`.
 
 ### Crossed corners
 
-Bench `blocks` at the two crossings of `signoff/crossings.toml` in the same CI run:
+Bench `blocks` at the two crossings of `signoff/crossings.toml` (design runs build/pre_cross_sc and build/pre_cross):
 
 | Figure | Limit | ss, 1.14 V, -40 °C | ff, 1.14 V, 105 °C | Source |
 |---|---|---|---|---|
-| Termination per side after calibration (ohm) | 46.5 to 53.5 | 50.94 | 50.63 | schematic |
+| Termination per side after calibration (ohm) | 46.5 to 53.5 | 50.61 | 50.63 | schematic |
 | Allpass pole tuning ratio, worst band | 2.0 or more | 2.29 | 2.02 | schematic |
-| Largest allpass pole step, worst band (%) | 5 or less | 4.31 | 3.67 | schematic |
-| Allpass flatness, worst code of every band (dB) | 1.0 or less | 0.62 | 0.90 | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.31 | 3.68 | schematic |
+| Allpass flatness, worst code of every band (dB) | 1.0 or less | 0.62 | 0.91 | schematic |
 | Allpass code and gm band after training | | 8, 4 | 28, 4 | model, RTL |
 | Allpass code headroom (LSB) | 1 or more | 8 | 3 | model, RTL |
 | Training time (µs) | 100 or less | 51.4 | 51.4 | model, RTL |
-| Input capacitance per side (fF) | 200 (channel model) | 181 | 196 | schematic |
-| Energy (pJ/bit) | | 10.70 | 21.14 | schematic |
+| Input capacitance per side (fF) | 200 (channel model) | 179 | 196 | schematic |
+| Energy (pJ/bit) | | 10.89 | 21.40 | schematic |
 
 `make passives` runs the same bench at tt with the resistors and capacitors at opposite corners. It was not run on the final allpass. Before it, with res wcs and cap bcs, the summer's DC sweep stopped at a singular matrix in its bias amplifier, and the committed summer keeps that bias (design notes, crossed corners and passives).
 
@@ -106,7 +106,7 @@ The termination code of the lane is the one that the logic's search finds on the
 | tap1_0..5, tap2_0..5, tap3_0..5 | input | DFE taps, shared by both phases (0 to 180, 120 and 80 mV at the slicer input) |
 | dlev0..5 | input | Error-slicer level, about 6.4 mV per step |
 | ofse0..5, ofso0..5 | input | Offset trim of each summer, offset binary, code 32 is zero, about 1.5 mV per step |
-| short, short_ap | input | Summer inputs shorted; allpass inputs cut from the pads and shorted to vtt |
+| short, short_ap | input | Summer tail current moved from the input pair to the nulling pair; allpass inputs cut from the pads and shorted to vtt |
 | w0..w7 | output | Word of 8 bits in time order, w0 the oldest and always an even-phase bit |
 | err0, err1 | output | err0 is the even error decision taken at the same clock edge as w0, err1 the odd one of w1. An error bit is 1 when the slicer input was above +dLev |
 | clk200 | output | Word clock. Outputs change after its rising edge and are stable from 1 ns after it to the next one |
@@ -141,7 +141,7 @@ Training starts at reset release (or a restart written to CONTROL) and walks thr
 |---|---|---|---|
 | 1 | settle | Bias and common mode settle, codes at their reset values | 2 (fixed) |
 | 2 | termination | 5-bit search of t on the replica comparator | 2 |
-| 3 | offset_summer | Offset search of ofs_e and ofs_o with the summer inputs shorted (short_sum) | 12 |
+| 3 | offset_summer | Offset search of ofs_e and ofs_o with the summer's tail current on its nulling pair (short_sum) | 12 |
 | 4 | offset_allpass | Second search from the first result with the allpass cut from the pads and shorted to vtt (short_ap) | 4 |
 | 5 | acquire | Phase, taps and dLev adapt, allpass held; signal detection at the end | 4 (fixed) |
 | 6 | adapt | All loops, gm band steps, allpass freeze at its most visited code | 48 |

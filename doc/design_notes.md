@@ -286,6 +286,7 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 
 - The lane bench compares each error bit of the words with the slicer input that it judged, less dLev from the DAC steps of the same run. At slow every one of 44 judged error bits matched. At tt and fast the error bits never rose, although the slicer input reached 268 mV against a dLev of about 205 mV (4 mismatches of 42 at tt, 16 of 49 at fast). The first lane's run at tt, with the static demux, shows the same, so it is the error slicer and not the leaner demux. The StrongARM bench already shows a reference-pair gain of about 1.14 at a 0.6 V common mode (113.6 mV of threshold for 100 mV of reference), and the summer output sits at 0.73 V at tt and 0.81 V at fast. This is left for the corner repairs, where the error slicer's threshold will be measured at the summer's common mode and taken into the model.
 - The RTL checker first counted 8 to 14 errors on error-free runs, because it was fed the words after the last sent bit, where the driver holds its level. It now gets only the whole words of sent bits, and agrees with the bench's own count.
+- With the summer whose tap DACs dump to vdd, the error slicer's threshold at DAC code 48 lies 119 mV under the level at tt, 127 mV at slow and 101 mV at fast, and its step is 4.8, 4.0 and 5.8 mV against about 6.4 mV before (blocks design runs, build/pre_blocks). Training follows the measured line and settles dLev at codes 31, 23 and 34. In the lane the error bits disagree with the slicer input less that level in 9 of 42, 6 of 36 and 8 of 47 judged bits at tt, slow and fast (build/pre_lane). Why the tap DAC change moved the threshold so far was not traced, and the row stays in signoff/pending.
 
 ## Training at every corner
 
@@ -871,6 +872,8 @@ The tap-1 loop (tap1_loop.sp, 625 ps UI) closes at every corner on the present S
 | Threshold sigma, lone slicer at tt, 39 paired mismatch samples | 11.71 mV against 10.58 mV | |
 
 The mismatch samples ran one StrongARM between two summer-load Thevenin sources at a 0.7 V common mode with the kit's mismatch models (mos_tt_mismatch, seeds 2 to 40, the new devices last in the netlist so that every other device drew the same values, correlation 0.988).
+
+- With the summer whose tap DACs dump to vdd the blocks bench stopped at ss, 1.14 V, -40 °C, because the error threshold at code 16 then lies under a quarter of the level in summer input, below the bracket of series 1, and at code 48 below the wide bracket of series 2 (build/pre_cross, "the probes never change their decision"). An error series that sees no change in its wide bracket now halves 0.02 to 1.5 of the level eleven times. The other corners find the threshold inside the earlier brackets, so their figures do not move, and slow_cold runs again (build/pre_cross_sc). Series 2's first guess misses at every corner with this summer, so it always takes the wide bracket, ten probes more than it needs.
 
 ## Front-end gain against linearity
 
