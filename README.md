@@ -68,7 +68,7 @@ Bench `blocks` at the two crossings of `signoff/crossings.toml` (design runs bui
 | Input capacitance per side (fF) | 200 (channel model) | 179 | 196 | schematic |
 | Energy (pJ/bit) | | 10.89 | 21.40 | schematic |
 
-`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners. It was not run on the final allpass. Before it, with res wcs and cap bcs, the summer's DC sweep stopped at a singular matrix in its bias amplifier, and the committed summer keeps that bias (design notes, crossed corners and passives).
+`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners (design run build/passives). Every block row holds at both, and the input capacitance is 169 fF with res wcs and cap bcs and 208 fF with res bcs and cap wcs (design notes, crossed corners and passives).
 
 The whole of CI (`.ci/run` on a clean clone, 8 cores) took 2343 s of wall time and 157 CPU minutes, above the 150 that it aims at. The lane bench takes about 27 CPU minutes a corner with its block runs and training, the blocks bench about 13, an offset sample 12 to 32 CPU s, and the logic bench 2.
 

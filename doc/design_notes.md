@@ -819,6 +819,8 @@ The allpass rows of the crossings table above predate the pole placement and sha
 
 - On the final allpass (half-gain buffer, pole placement, x3 common-mode load) every block row holds at both crossings in the CI run of a309618 (`signoff run signoff/crossings.toml`, SIGNOFF PASS): termination 50.94 and 50.63 ohm, tuning ratio 2.29 and 2.02, step 4.31 and 3.67 %, flatness 0.62 and 0.90 dB, training at codes 8 and 28 of band 4 (headroom 8 and 3 LSB), input capacitance 181 and 196 fF at ss, 1.14 V, -40 C and ff, 1.14 V, 105 C. `make passives` was not rerun on it, so res wcs with cap bcs still has no figure with the committed summer bias.
 
+- `make passives` on the merged summer (bias start point, nulling pair, tap DACs to vdd), the slicer decks and the replica with offset storage (build/passives) runs through at both passive corners, and every block row holds. With res wcs and cap bcs: termination 50.57 ohm at code 19, tuning ratio 2.11, step 3.75 %, flatness 0.44 dB, training at code 18 of band 4 (headroom 13 LSB), input capacitance 169 fF, energy 15.24 pJ/bit, model margin 137 mV. With res bcs and cap wcs: 51.19 ohm at code 1, 2.27, 4.28 %, 0.45 dB, code 17 of band 4 (headroom 14 LSB), 208 fF, 18.66 pJ/bit, 120 mV. The input capacitance of the second stays above the channel model's 200 fF (signoff/pending, c_in).
+
 
 ## Slicer decks and the tap-1 loop
 
