@@ -21,7 +21,7 @@ The lane trains itself. At every corner the bench first runs the block simulatio
 
 Figures marked schematic are from kit transistors with the kit's pre-layout junction areas and estimated wire loads, simulated in ngspice 45. Nothing is extracted yet. Figures marked model come from the corner model that the same run built from its own block simulations, and the training figures from the RTL trained on that model in Icarus.
 
-Runs: every figure below comes from design runs of this commit's circuits, benches and model with `signoff sim` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner, of `signoff/filpass.toml`, and bench `blocks` of `signoff/crossings.toml`), run folders build/pre_blocks, build/pre_lane, build/pre_offset, build/pre_cross and build/pre_cross_sc. `.ci/run` runs the same benches on a clean clone.
+Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit 6ef3108, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`. Design runs of the same commit with `signoff sim` (build/pre_blocks, build/pre_lane, build/pre_offset, build/pre_cross and build/pre_cross_sc) gave the same figures wherever the two were compared (eyes, model eyes, latency, energy, margin, termination, input capacitance, the worst offset of each corner and every row's worst figure), and other CPU times.
 
 | Figure | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
@@ -32,7 +32,7 @@ Runs: every figure below comes from design runs of this commit's circuits, bench
 | Model eye, same bits, codes and instants (mV) |  | 208 | 118 | 288 | lane | model |
 | Model eye against the transistor eye (%) | 20 or less | 7.3 | 6.0 | 23.2 | lane | model, schematic |
 | Latency, driver bit to the word clock edge that presents it (UI) |  | 16.3 | 16.7 | 16.0 | lane | schematic |
-| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.45 | 2.32 | 2.47 | lane |  |
+| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.50 | 2.35 | 2.53 | lane |  |
 | Training time (µs) | 100 or less | 51.4 | 51.4 | 51.4 | blocks | model, RTL |
 | Allpass code and gm band after training | | 16, 4 | 12, 4 | 23, 4 | blocks | model, RTL |
 | Allpass code headroom (LSB) | 1 or more | 15 | 12 | 8 | blocks | model, RTL |
@@ -54,7 +54,7 @@ The lane carries PRBS7 at every corner on the codes that the logic found on the 
 
 ### Crossed corners
 
-Bench `blocks` at the two crossings of `signoff/crossings.toml` (design runs build/pre_cross_sc and build/pre_cross):
+Bench `blocks` at the two crossings of `signoff/crossings.toml` in the same CI run:
 
 | Figure | Limit | ss, 1.14 V, -40 °C | ff, 1.14 V, 105 °C | Source |
 |---|---|---|---|---|
@@ -70,7 +70,7 @@ Bench `blocks` at the two crossings of `signoff/crossings.toml` (design runs bui
 
 `make passives` runs the same bench at tt with the resistors and capacitors at opposite corners (design run build/passives). Every block row holds at both, and the input capacitance is 169 fF with res wcs and cap bcs and 208 fF with res bcs and cap wcs (design notes, crossed corners and passives).
 
-The whole of CI (`.ci/run` on a clean clone, 8 cores) took 2343 s of wall time and 157 CPU minutes, above the 150 that it aims at. The lane bench takes about 27 CPU minutes a corner with its block runs and training, the blocks bench about 13, an offset sample 12 to 32 CPU s, and the logic bench 2.
+The whole of CI (`.ci/run` on a clean clone of 6ef3108, 8 cores) took 2166 s of wall time and 146.6 CPU minutes. The lane bench takes about 27 CPU minutes a corner with its block runs and training, the blocks bench about 10, an offset sample 10 to 38 CPU s, and the logic bench 2. The lane cost 2.53 CPU s per simulated bit at fast in that run, above the 2.5 that it aims at, and the offset bench exceeds its 20 s a sample at tt and fast; both stand in `signoff/pending`.
 
 A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared, and the margin at 1e-12 is a model estimate under the noise and jitter that it states.
 
