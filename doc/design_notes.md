@@ -876,6 +876,7 @@ The tap-1 loop (tap1_loop.sp, 625 ps UI) closes at every corner on the present S
 The mismatch samples ran one StrongARM between two summer-load Thevenin sources at a 0.7 V common mode with the kit's mismatch models (mos_tt_mismatch, seeds 2 to 40, the new devices last in the netlist so that every other device drew the same values, correlation 0.988).
 
 - With the summer whose tap DACs dump to vdd the blocks bench stopped at ss, 1.14 V, -40 °C, because the error threshold at code 16 then lies under a quarter of the level in summer input, below the bracket of series 1, and at code 48 below the wide bracket of series 2 (build/pre_cross, "the probes never change their decision"). An error series that sees no change in its wide bracket now halves 0.02 to 1.5 of the level eleven times. The other corners find the threshold inside the earlier brackets, so their figures do not move, and slow_cold runs again (build/pre_cross_sc). Series 2's first guess misses at every corner with this summer, so it always takes the wide bracket, ten probes more than it needs.
+- On the summer whose tap DACs dump to vdd, `benches/sweeps.py` on the headers of the design runs (build/sweeps_tt, _slow, _fast, _sc and _fhl, schematic) closes the tap-1 loop in 294, 393, 235, 372 and 290 ps at tt, slow, fast, ss, 1.14 V, -40 °C and ff, 1.14 V, 105 °C against the 625 ps UI, with the clock delay measured at each (138, 203, 93, 242 and 117 ps).
 
 ## Front-end gain against linearity
 
