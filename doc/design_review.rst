@@ -161,7 +161,9 @@ crossing. A last reading of the changed plan added cases 30 to 34.
      - A divider reset, bench windows that follow the measured delays, and a clock path and slicer fast enough for
        the tap-1 loop there.
      - Built: divider reset, an inverter clock receiver (223 ps at that crossing), wider StrongARM pairs and
-       bench windows from the measured delays. The tap-1 loop still takes 667 ps there (signoff/pending).
+       bench windows from the measured delays. The tap-1 loop closes in 372 ps there with the clock delay
+       measured at that crossing (design run build/sweeps_sc, schematic). The 667 ps first reported came from a
+       clock delay of 20 ps.
    * - 21
      - At ss, 1.14 V, -40 °C the termination reaches only 57.3 ohm at code 31, so calibration can't reach
        53.5 ohm.

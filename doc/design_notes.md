@@ -810,7 +810,7 @@ After the repairs (schematic, bench `blocks` in the CI run of `signoff run signo
 
 The allpass of the earlier design run (before its x2 rescaling, build/pre_cross) rested at code 17 of band 4 at ss, 1.14 V, -40 °C with 0.93 dB of flatness, and at code 29 of band 2 at ff, 1.14 V, 105 °C with 1.77 dB. The rescaling cured the compression at 600 MHz but moved the h(-2) null below the range at the cold corner.
 
-- The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. It is listed in signoff/pending.
+- The tap-1 loop closes in 667 ps at ss, 1.14 V, -40 °C against the 625 ps UI (tap1_loop.sp, run by `make sweeps`), because the slicer there samples about 200 ps ahead of its clock edge. That figure came from a clock delay of 20 ps, and with the delay measured at that crossing the loop closes in 372 ps (slicer decks and the tap-1 loop, below).
 - The allpass compresses a 400 mV sine at 100 MHz by 2.3 dB with 18 % THD at ss, 1.14 V, -40 °C (allpass_tran.sp at band 4, code 16), against 1.2 dB at tt.
 
 With the passives apart (build/passives, the allpass before its last x2 rescaling), res bcs with cap wcs ran through: termination 51.19 ohm per side at code 1, tuning ratio 2.26, step 4.42 %, flatness 1.05 dB, code headroom 6 LSB at code 25 of band 4, training 51.35 µs and 209 fF of input capacitance per side. res wcs with cap bcs stopped in the summer's DC sweep, where the V/R bias amplifier's operating point hit a singular matrix (nodes xbias.r3 and xbias.r7), so no figure of that corner exists. Both results stand in signoff/pending. A start point in the bias cell later removed that stop, and the bench now runs through at both passive corners (summer section, bias start point).
