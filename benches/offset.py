@@ -37,11 +37,11 @@ CONFIG_CODES = {"summer": ZERO_CODE, "allpass": CHECK_CODE}  # code of each null
 # SLICERS IN TRANSIENT
 CLOCK_PHASE = 0.1e-9     # first rising clk800p crossing
 CLOCK_PERIOD = 1.25e-9
-# Inputs change once a cycle, CHANGE_LEAD before ck_e next crosses mid-supply. The clock buffer's delay
+# Inputs change once a cycle, CHANGE_AHEAD before ck_e next crosses mid-supply. The clock buffer's delay
 # is read in the first cycle, because it runs from 0.09 ns (fast) to 0.19 ns (slow), and a fixed change
 # time either let the even slicers sample the settling source at fast or read the odd decision before
-# it had resolved at slow. The lead is about eight time constants of the bench source.
-CHANGE_LEAD = 0.12e-9
+# it had resolved at slow. The 0.12 ns are about eight time constants of the bench source.
+CHANGE_AHEAD = 0.12e-9
 CLOCK_DELAY_RANGE = (0.03e-9, 0.4e-9)
 SLICER_CYCLES = 16
 MAX_STEP = 50e-12
@@ -570,7 +570,7 @@ class Slicers:
             if not CLOCK_DELAY_RANGE[0] < self.clock_delay < CLOCK_DELAY_RANGE[1]:
                 raise spice.SimulationError(f"ck_e follows clk800p by {self.clock_delay:g} s")
             self.session.command("delete all")
-        pause = CLOCK_PHASE + (self.cycles + 1) * CLOCK_PERIOD + self.clock_delay - CHANGE_LEAD
+        pause = CLOCK_PHASE + (self.cycles + 1) * CLOCK_PERIOD + self.clock_delay - CHANGE_AHEAD
         self.session.command(f"stop when time > {pause:.6e}")
         self.session.command("resume", pause=True)
         self.cycles += 1
