@@ -68,7 +68,7 @@ Bench `blocks` at the two crossings of `signoff/crossings.toml` in the same CI r
 | Input capacitance per side (fF) | 200 (channel model) | 179 | 196 | schematic |
 | Energy (pJ/bit) | | 10.89 | 21.40 | schematic |
 
-`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners (design run build/passives). Every block row holds at both, and the input capacitance is 169 fF with res wcs and cap bcs and 208 fF with res bcs and cap wcs (design notes, crossed corners and passives).
+`make passives` runs the same bench at tt with the resistors and capacitors at opposite corners (design run build/passives, schematic). Every block row holds at both, and the input capacitance is 169 fF with res wcs and cap bcs and 208 fF with res bcs and cap wcs (design notes, crossed corners and passives).
 
 The whole of CI (`.ci/run` on a clean clone of 6ef3108, 8 cores) took 2166 s of wall time and 146.6 CPU minutes. The lane bench takes about 27 CPU minutes a corner with its block runs and training, the blocks bench about 10, an offset sample 10 to 38 CPU s, and the logic bench 2. The lane cost 2.53 CPU s per simulated bit at fast in that run, above the 2.5 that it aims at, and the offset bench exceeds its 20 s a sample at tt and fast; both stand in `signoff/pending`.
 
