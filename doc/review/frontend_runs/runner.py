@@ -1,0 +1,27 @@
+"""Runs generated decks two at a time and collects their RESULT lines."""
+import os
+import subprocess
+
+os.environ["PDK"] = "ihp-sg13g2"
+HEAD = "/tmp/plan/h"
+
+
+def run(decks):
+    """decks: list of (name, text). Returns {name: [result lines]}."""
+    os.makedirs("out", exist_ok=True)
+    running = []
+    for name, text in decks:
+        with open(f"out/{name}.sp", "w") as handle:
+            handle.write(text)
+        running.append(subprocess.Popen(["ngspice", "-b", f"out/{name}.sp"], stdout=open(f"out/{name}.log", "w"),
+                                        stderr=subprocess.STDOUT))
+        if len(running) == 2:
+            for proc in running:
+                proc.wait()
+            running = []
+    for proc in running:
+        proc.wait()
+    results = {}
+    for name, _ in decks:
+        results[name] = [line[7:].strip() for line in open(f"out/{name}.log") if line.startswith("RESULT")]
+    return results
