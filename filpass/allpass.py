@@ -16,6 +16,7 @@ BANDS_FILE = "allpass_bands_ac.dat"
 BANDS = 8
 
 BAND = (50e6, 800e6)
+EDGE_TOLERANCE = 1e-6  # relative distance of a sweep point from a band edge that still counts as the edge
 NOMINAL = (480e6, 0.96e9, 0.9)  # real pole, pair frequency, pair Q
 FIT_LIMIT = 2e9
 NOMINAL_BAND = 4
@@ -58,12 +59,20 @@ def by_code(data, code_column):
     return sweep
 
 
+def at_edge(f, edge):
+    """Whether the frequencies hold a point at the edge, within EDGE_TOLERANCE."""
+    return bool(np.any(np.abs(np.asarray(f, dtype=float) / edge - 1) <= EDGE_TOLERANCE))
+
+
 def check_sweep(sweep):
     if len(sweep) < 2:
         raise MeasurementError("need at least two codes")
     for code, (f, h) in sweep.items():
         if len(f) < 10 or f[0] > BAND[0] or f[-1] < BAND[1]:
             raise MeasurementError(f"code {code}: sweep does not cover {BAND[0]:g} to {BAND[1]:g} Hz")
+        missing = [edge for edge in BAND if not at_edge(f, edge)]
+        if missing:
+            raise MeasurementError(f"code {code}: sweep has no point at {', '.join(f'{x:g}' for x in missing)} Hz")
         if np.any(np.diff(f) <= 0) or not np.all(np.isfinite(h)) or np.any(h == 0):
             raise MeasurementError(f"code {code}: bad frequency points or response")
         if h[0].real <= 0:
@@ -81,7 +90,7 @@ def group_delay(f, h, at=BAND[0]):
     The input coupling of the allpass is a high-pass near 0.1 MHz, whose phase lead bends the delay at the
     bottom of the sweep, so the delay is taken at the bottom of the band instead.
     """
-    start = int(np.searchsorted(f, at))
+    start = int(np.searchsorted(f, at * (1 - EDGE_TOLERANCE)))
     if start + 1 >= len(f):
         raise MeasurementError(f"no two points above {at:g} Hz")
     phase = np.unwrap(np.angle(h[start:start + 2]))
@@ -89,7 +98,8 @@ def group_delay(f, h, at=BAND[0]):
 
 
 def magnitude_figures(f, h):
-    band = (f >= BAND[0]) & (f <= BAND[1])
+    """Half the peak-to-peak and the mid level in dB over the band, its edges included."""
+    band = (f >= BAND[0] * (1 - EDGE_TOLERANCE)) & (f <= BAND[1] * (1 + EDGE_TOLERANCE))
     level = 20 * np.log10(np.abs(h[band]))
     return (level.max() - level.min()) / 2, (level.max() + level.min()) / 2
 

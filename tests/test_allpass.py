@@ -1,9 +1,12 @@
+import re
+
 import numpy as np
 import pytest
 
 from filpass import allpass
 
-FREQ = np.logspace(np.log10(5e6), np.log10(4e9), 120)
+FREQ = 3.125e6 * 2.0 ** (np.arange(85) / 8)  # the deck's grid to 4 GHz, band edges at points 32 and 64
+DECADE_FREQ = 5e6 * 10.0 ** (np.arange(83) / 25)  # the earlier grid, 746 and 832 MHz around the top edge
 
 
 def ideal(scale=1.0, pole=480e6, f0=0.96e9, q=0.9, delay=0.0, gain=1.0):
@@ -133,6 +136,39 @@ def test_single_code_or_short_sweep_raises():
     short = {code: (f[f < 500e6], h[f < 500e6]) for code, (f, h) in sweep_of([1.0, 0.9]).items()}
     with pytest.raises(allpass.MeasurementError):
         allpass.summarize(short)
+
+
+def test_droop_between_746_and_800_mhz_counts():
+    sweep = sweep_of([1.0, 0.9])
+    f, h = sweep[1]
+    droop_db = np.where(f > 746e6, -3.0 * (f - 746e6) / 54e6, 0.0)
+    sweep[1] = (f, h * 10 ** (droop_db / 20))
+    result = allpass.summarize(sweep)
+    assert result["table"][1]["flatness_db"] == pytest.approx(1.5, abs=1e-6)
+    assert result["table"][0]["flatness_db"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_edge_points_within_rounding_count():
+    grid = FREQ * (1 + 3e-13)
+    sweep = {code: (grid, h) for code, (f, h) in sweep_of([1.0, 0.9]).items()}
+    droop = 10 ** (-np.where(grid > 780e6, 2.0, 0.0) / 20)
+    sweep[0] = (grid, sweep[0][1] * droop)
+    assert allpass.summarize(sweep)["ap_flatness_db"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("edge", [50e6, 800e6])
+def test_sweep_without_a_band_edge_raises(edge):
+    grid = FREQ[np.abs(FREQ / edge - 1) > 1e-3]
+    sweep = {code: (grid, h[np.abs(FREQ / edge - 1) > 1e-3]) for code, (f, h) in sweep_of([1.0, 0.9]).items()}
+    with pytest.raises(allpass.MeasurementError, match=re.escape(f"no point at {edge:g} Hz")):
+        allpass.summarize(sweep)
+
+
+def test_decade_grid_that_only_brackets_the_band_raises():
+    s = 2j * np.pi * DECADE_FREQ
+    sweep = {code: (DECADE_FREQ, (1 - s / 1e9) / (1 + s / 1e9)) for code in (0, 1)}
+    with pytest.raises(allpass.MeasurementError, match=re.escape("no point at 8e+08 Hz")):
+        allpass.summarize(sweep)
 
 
 def test_response_that_is_no_allpass_raises():

@@ -93,7 +93,8 @@ foreach b 0 1 2 3 4 5 6 7
     alter vap2 dc = $supply*(floor(codev/4) % 2)
     alter vap3 dc = $supply*(floor(codev/8) % 2)
     alter vap4 dc = $supply*(floor(codev/16) % 2)
-    ac dec 25 5e6 10e9
+    * eight points an octave from 50 MHz / 16, so 50 and 800 MHz are sweep points
+    ac oct 8 3.125e6 10e9
     let h = (v(outp)-v(outn))/(v(inp)-v(inn))
     let band_col = real(h)*0+$b
     let code_col = real(h)*0+$c

@@ -50,7 +50,8 @@ foreach c 0 31
   alter vap2 dc = $supply*(floor(codev/4) % 2)
   alter vap3 dc = $supply*(floor(codev/8) % 2)
   alter vap4 dc = $supply*(floor(codev/16) % 2)
-  ac dec 25 5e6 10e9
+  * eight points an octave from 50 MHz / 16, so 50 and 800 MHz are sweep points
+  ac oct 8 3.125e6 10e9
   let h = (v(outp)-v(outn))/(v(inp)-v(inn))
   let band_col = real(h)*0+4
   let code_col = real(h)*0+$c
