@@ -50,18 +50,18 @@ xrin in vj vss rhigh w=0.5u l=340u b=0
 * +-240 mV per side and cut off xg32, which broke the x3 null at 600 MHz.
 xg12 x2p x2n x1n x1p vss gm_cell width=3.89 ; x2 to x1, crossed, x1 scaled to the x3 swing
 xg12d x1p x1n x1p x1n vss gm_cell width=3.46 ; diode
-xg12c x1p x1n x1n x1p vss gm_cell width=3.7 ; cross pair, 1.07 of the diode, see the notes
+xg12c x1p x1n x1n x1p vss gm_cell width=3.65 ; cross pair, 1.055 of the diode, see the notes
 xp1p x1p vpb vdd vdd sg13_lv_pmos w=33.4u l=0.5u ng=9
 xp1n x1n vpb vdd vdd sg13_lv_pmos w=33.4u l=0.5u ng=9
 xg21 x1p x1n x2p x2n vss gm_cell width=5.57 ; x1 to x2, half scale
 xg23 x3p x3n x2n x2p vss gm_cell width=6.98 ; x3 to x2, crossed, half scale
 xg23d x2p x2n x2p x2n vss gm_cell width=10.11 ; diode
-xg23c x2p x2n x2n x2p vss gm_cell width=12.35 ; cross pair, 1.22 of the diode, for the lower drain loss on x2
+xg23c x2p x2n x2n x2p vss gm_cell width=12.45 ; cross pair, 1.23 of the diode, for the lower drain loss on x2
 xp2p x2p vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
 xp2n x2n vpb vdd vdd sg13_lv_pmos w=104.1u l=0.5u ng=27
-xg32 x2p x2n x3p x3n vss gm_cell width=35.2 ; x2 to x3, double scale
+xg32 x2p x2n x3p x3n vss gm_cell width=35.8 ; x2 to x3, double scale
 xgin ip in x3p x3n vss gm_cell width=28.3 ; input into x3, x3 swings about 0.7 of bp at DC
-xg32d x3p x3n x3p x3n vss gm_cell width=28.5 ; diode, the damping, less the drain loss of xcmp and xcmn
+xg32d x3p x3n x3p x3n vss gm_cell width=28.1 ; diode, the damping, less the drain loss of xcmp and xcmn
 xg3k vk3 vk3 x3p x3n vss gm_cell width=9.4 ; common-mode sink, carries the square-law excess of the diode
 xp3p x3p vpb vdd vdd sg13_lv_pmos w=350u l=0.5u ng=88
 xp3n x3n vpb vdd vdd sg13_lv_pmos w=350u l=0.5u ng=88
@@ -106,7 +106,7 @@ xron on vbo vss rppd w=0.5u l=1700u b=0
 * The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at vref through
 * the PMOS sources.
 xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
-xgo op on outn outp vss gm_cell width=68 ; x3 into the output, 2 gff over the x3 gain
+xgo op on outn outp vss gm_cell width=68.4 ; x3 into the output, 2 gff over the x3 gain
 xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
 xrln outn vc vss rppd w=3u l=3.2u b=0
 xpop outp vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40

@@ -424,3 +424,8 @@ circuit of one part, not from the designed allpass.
      - in-band gain moves with the band
      - As case 54: the gain moves by 0.6 to 2.7 dB from band 0 to band 7 in the designed cell.
      - allpass_bands_ac.sp prints the in-band gain per band.
+   * - 73
+     - The allpass sweep stopped at 746 MHz, which hid 1.035 dB at ff, 1.14 V, 105 °C.
+     - flatness row
+     - Points at both band edges, and the ladder's loss compensation centred on its spread.
+     - ``blocks`` flatness at every corner, allpass tests

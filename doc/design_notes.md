@@ -280,7 +280,7 @@ Another candidate drew the always-on unit of the gm band DAC as one reference un
 - With the buffer at half gain the lane at tt made no error in 220 bits, with an eye of 118 mV against a model eye of 145 mV (23 %, lane bench design run build/lane5a). The symbol weights fitted on the transistor run now agree with the model's pulse (cursor 96 against 102 mV, h(-1) 0 against 1 mV) and the remaining residual is 7 mV rms, 26 mV at most. A causal FIR fit of each stage of the chain run puts it in the ladder: the buffer departs from a linear filter by 0.5 %, bp to x3 by 7.3 % and the summer by 3.3 %. The x3 common mode swings 48 mV peak to peak at signal frequencies, because every cell into x3 and the damping diode draw a common-mode current that grows with the square of their gate swing while the x3 common-mode loop is slow, and the damping diode's differential conductance follows that common mode. The product of the x3 common mode and x3 explains half of the residual power. A common-mode load on x3 that draws no current from the differential swing is the next step and was not tried.
 
 - A common-mode load on x3 went in: two NMOS on x3p and x3n with their gates on the midpoint x3c, whose sense resistors went from 14 to 7 kohm so that x3c follows the common mode to about 1 GHz. The devices draw no current from the differential swing. On the chain at tt, with devices of the damping diode's width on the ladder before the pole placement below, the x3 common-mode ripple fell from 48 to 23 mV peak to peak, bp to x3 from 7.3 to 4.4 % (14.5 to 6.3 mV at most) and the summer from 3.3 to 1.0 %, because the allpass output common mode moves less. The lane at tt on that ladder made no error with an eye of 139 mV against a model eye of 161 mV (16 %), and at fast no error with 147 against 221 mV (50 %, residual 8.9 mV rms and 28 mV at most, build/lane_x3 of that branch).
-- On the final ladder the devices are 20 um (about 0.7 of the diode), the diode 28.5 um and the x3 PMOS sources 350 um. Devices of the diode's full width left a tuning ratio of 2.01 and 0.94 dB of flatness at ff, 1.14 V, 105 C. The band sweeps with 20 um devices gave ratio 2.19, step 4.02 % and 0.46 dB at tt, and 2.02, 3.68 % and 0.91 dB at ff, 1.14 V, 105 C (/tmp runs of allpass_bands_ac.sp through filpass.allpass, 80.8 ohm and 171.4 fF), at 1.0 mW more than without the load.
+- On the ladder of that run the devices are 20 um (about 0.7 of the diode), the diode 28.5 um and the x3 PMOS sources 350 um. Devices of the diode's full width left a tuning ratio of 2.01 and 0.94 dB of flatness at ff, 1.14 V, 105 C. The band sweeps with 20 um devices gave ratio 2.19, step 4.02 % and 0.46 dB at tt, and 2.02, 3.68 % and 0.91 dB at ff, 1.14 V, 105 C (/tmp runs of allpass_bands_ac.sp through filpass.allpass, 80.8 ohm and 171.4 fF), at 1.0 mW more than without the load.
 
 ## Error bits on the transistors
 
@@ -767,7 +767,7 @@ On the halved buffer before any other change, training on those models rested at
 
 The tanh fit cannot describe a large sine that comes out larger than the small one. filpass.allpass now gives the model a limit of zero (a linear allpass) when the rise is 0.5 dB or less, and fails above that. The rise is printed as a positive ap_compression_db.
 
-Band sweep and linearity of the final sizing (schematic; allpass_bands_ac.sp and allpass_tran.sp at band 4 code 12, both summer inputs as the load). The tt, slow and fast rows are from the blocks bench (build/ap5_blocks), the crossings from build/ap5_cross. Compression and THD are those of the 400 mV sine at 100 MHz, before the sizing change on the left of the slash (build/base) and after it on the right.
+Band sweep and linearity of that sizing (schematic; allpass_bands_ac.sp and allpass_tran.sp at band 4 code 12, both summer inputs as the load). The tt, slow and fast rows are from the blocks bench (build/ap5_blocks), the crossings from build/ap5_cross. Compression and THD are those of the 400 mV sine at 100 MHz, before the sizing change on the left of the slash (build/base) and after it on the right.
 
 | Corner | Ratio | Step (%) | Flatness (dB) | Gain band 4 (dB) | Power band 4 (mW) | Output CM (V) | Compression (dB) | THD (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -788,6 +788,26 @@ Training on each corner's model in the same runs (model and RTL, energy from the
 | fast_hot_low | 4, 26 | 5 | 1 | 51.35 | 53.5 | 20.29 |
 
 The three-seed check on the design-run models (seeds 1 to 3) rested at codes 15, 10 to 12, 22 and 23, 5 to 7, and 24 to 26 of band 4 at tt, slow, fast, slow_cold and fast_hot_low. The core holds the same devices as before. The ladder draws about 1.4 mA more at band 4 for the wider x3 cells, which raises the energy at tt by about 1.1 pJ/bit. The input capacitance per side is 189.8, 189.7, 187.2, 180.9 and 195.6 fF at tt, slow, fast, slow_cold and fast_hot_low. The output common mode at fast_hot_low is 5 mV inside the summers' window. The allpass gain stays about 4.5 dB under its value with the 0.8 buffer, since no gain was moved into the output stage. The 600 MHz sine of design note 22, mismatch, noise and the lane transient were not run on this sizing.
+
+### Flatness to the band edge
+
+- The band sweep ran `ac dec 25` from 5 MHz, whose last point under 800 MHz is 746 MHz, and the measurement took any sweep that bracketed the band. Both allpass decks now sweep eight points an octave from 3.125 MHz, so 50 and 800 MHz are sweep points, and a sweep without either edge fails. At ff, 1.14 V, 105 °C code 31 of band 7 then gave 1.035 dB (0.91 dB up to 746 MHz), with -12.22 dB near 400 MHz and -14.29 dB at 800 MHz (schematic, blocks design run build/cross0).
+- The cause is the drain loss of the ladder nodes, which the fixed cross pairs and the damping diode cancel only near tt. At band 7 of that corner the PMOS sources sit 0.11 V from triode and the L 0.18 µm cells lose more at 105 °C, so the net conductance of x1 is 0.24 of its diode's gm and that of x2 0.12, against 0.13 and 0.00 at tt in band 4. The x3 null near the pair frequency fills in to 0.19 of bp, and the response falls by 2 dB above it. Ideal conductances that return the three nodes to their tt loss bring that code to 0.41 dB. At ss, 1.14 V, -40 °C the nodes lose less than at tt, and band 0 errs the other way (0.665 dB).
+- PMOS sources and their mirror 1.3 times wider, for more headroom, gave 0.92 dB at ff, 1.14 V, 105 °C, but their drain capacitance took the tuning ratio there to 1.97. They were not kept.
+- The compensation is now centred on the spread of the losses instead of on tt: x1 cross pair 3.65 µm (was 3.7), x2 cross pair 12.45 µm (12.35), damping diode 28.1 µm (28.5), xg32 35.8 µm (35.2) and xgo 68.4 µm (68). xg32 holds fc/fr and the pole scale at code 16 of band 4 within 1.2 % of their former values at every corner, and Q within 2 %. A quick deck of bands 0, 3, 5 and 7 at eight codes and all five corners chose the widths.
+- With xgo at 68.3 µm the lane transient at fast stopped at 17 ns on a timestep failure in a pad ESD diode, while the former core passed that instant in the same deck. The run of 68.4 µm went through at every corner, and the lane deck's tolerances were left as they were.
+
+Band sweep of the final core (schematic, filpass.allpass on allpass_bands_ac.sp with each corner's summer load, design run build/ap_final) and training on each corner's model (blocks part of the lane design run build/lane2 and the crossings design run build/cross2):
+
+| Corner | Flatness (dB) | Ratio | Step (%) | Gain (dB) | Band, code | Headroom (LSB) |
+|---|---|---|---|---|---|---|
+| tt | 0.665 | 2.19 | 4.02 | -8.60 | 4, 16 | 15 |
+| slow | 0.785 | 2.23 | 4.30 | -12.89 | 4, 11 | 11 |
+| fast | 0.741 | 2.10 | 3.68 | -6.33 | 4, 21 | 10 |
+| slow_cold | 0.828 | 2.29 | 4.30 | -8.78 | 4, 6 | 6 |
+| fast_hot_low | 0.817 | 2.02 | 3.67 | -13.05 | 4, 27 | 4 |
+
+The worst code is code 31 of band 0 at every corner, and band 7 at ff, 1.14 V, 105 °C now reaches 0.804 dB. On the same codes the lane made no error in 220 bits at tt, slow and fast, with eyes of 195, 117 and 249 mV and a model error of 6.7, 5.5 and 20.1 % (build/lane2). The logic bench on the nominal model rebuilt from that tt run fails two checks of precursor_high, as before, though not the same two: the phase ends 2.56 codes from the h(-1) null and PRBS7 makes errors, where the former model left tap 2 off h(2) (build/logic2).
 
 ## Crossed corners and passives
 
