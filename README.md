@@ -100,7 +100,7 @@ The termination code of the lane is the one that the logic's search finds on the
 | Port | Direction | Description |
 |---|---|---|
 | rxp, rxn | input | Data from the channel, common mode at vtt (the link is AC coupled) |
-| clk800p, clk800n | input | Half-rate clock from the bench. The even slicers sample on the rising edge of clk800p, the odd ones on its falling edge |
+| clk800p, clk800n | input | Half-rate clock, DC-coupled CMOS inputs with their threshold near 0.6 V, driven from 0.4 to 0.8 V per side in the bench. The even slicers sample on the rising edge of clk800p, the odd ones on its falling edge |
 | t0..t4 | input | Termination trim, higher code lower resistance, set by calibration against rext |
 | ap0..ap4, gm0..gm2 | input | Allpass capacitor code (higher code, lower pole frequency) and gm band |
 | tap1_0..5, tap2_0..5, tap3_0..5 | input | DFE taps, shared by both phases (0 to 180, 120 and 80 mV at the slicer input) |
@@ -139,7 +139,7 @@ Training starts at reset release (or a restart written to CONTROL) and walks thr
 
 | Code | Step | What happens | Time-out (µs) |
 |---|---|---|---|
-| 1 | settle | Bias and common mode settle, codes at their reset values | 2 (fixed) |
+| 1 | settle | Codes at their reset values. Bias and common mode settle, except the AC-coupled ladder gate bias and the x3 common-mode loop, which take several microseconds more after a supply ramp | 2 (fixed) |
 | 2 | termination | 5-bit search of t on the replica comparator | 2 |
 | 3 | offset_summer | Offset search of ofs_e and ofs_o with the summer's tail current on its nulling pair (short_sum) | 12 |
 | 4 | offset_allpass | Second search from the first result with the allpass cut from the pads and shorted to vtt (short_ap) | 4 |
@@ -236,7 +236,7 @@ The register port is reg_addr[4:0], reg_write, reg_wdata[15:0] and reg_rdata[15:
 
 ## Channel and bench
 
-The channel is the project's own model and no compliance with a standard is claimed. `channel/gen_channel.py` writes a coupled RLGC ladder with skin and dielectric branches, two via stubs and an edge connector, with 14.0 dB of differential loss at 800 MHz between 100 ohm ports and 200 fF per side at the driver end, and a Touchstone file of the same network for board teams. The bench driver is 50 ohm per side with a 1.8 Vppd open-circuit swing and 60 ps (20 to 80 %) edges, AC coupled so that the line sits at the lane's vtt. The clock is 800 MHz differential through 50 ohm per side with 60 ps edges, its phase a bench parameter.
+The channel is the project's own model and no compliance with a standard is claimed. `channel/gen_channel.py` writes a coupled RLGC ladder with skin and dielectric branches, two via stubs and an edge connector, with 14.0 dB of differential loss at 800 MHz between 100 ohm ports and 200 fF per side at the driver end, and a Touchstone file of the same network for board teams. The bench driver is 50 ohm per side with a 1.8 Vppd open-circuit swing and 60 ps (20 to 80 %) edges, AC coupled so that the line sits at the lane's vtt. The clock is 800 MHz differential through 50 ohm per side with 60 ps edges, from 0.4 to 0.8 V on each side (0.6 V common mode), and its phase is a bench parameter. The clock pins are DC-coupled CMOS inputs with their threshold near 0.6 V, so a clock centred well above that threshold, as a CML driver gives, leaves the clock buffer without edges.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
