@@ -106,7 +106,7 @@ xron on vbo vss rppd w=0.5u l=1700u b=0
 * The loads are rppd to vc, the midpoint, so vc is the output common mode. A loop holds it at vref through
 * the PMOS sources.
 xgff fp fn outn outp vss gm_cell width=24 ; feedthrough, crossed
-xgo op on outn outp vss gm_cell width=68.4 ; x3 into the output, 2 gff over the x3 gain
+xgo op on outn outp vss gm_cell width=68.5 ; x3 into the output, 2 gff over the x3 gain
 xrlp outp vc vss rppd w=3u l=3.2u b=0 ; about 300 ohm
 xrln outn vc vss rppd w=3u l=3.2u b=0
 xpop outp vo vdd vdd sg13_lv_pmos w=160u l=0.3u ng=40

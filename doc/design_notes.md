@@ -794,20 +794,20 @@ The three-seed check on the design-run models (seeds 1 to 3) rested at codes 15,
 - The band sweep ran `ac dec 25` from 5 MHz, whose last point under 800 MHz is 746 MHz, and the measurement took any sweep that bracketed the band. Both allpass decks now sweep eight points an octave from 3.125 MHz, so 50 and 800 MHz are sweep points, and a sweep without either edge fails. At ff, 1.14 V, 105 °C code 31 of band 7 then gave 1.035 dB (0.91 dB up to 746 MHz), with -12.22 dB near 400 MHz and -14.29 dB at 800 MHz (schematic, blocks design run build/cross0).
 - The cause is the drain loss of the ladder nodes, which the fixed cross pairs and the damping diode cancel only near tt. At band 7 of that corner the PMOS sources sit 0.11 V from triode and the L 0.18 µm cells lose more at 105 °C, so the net conductance of x1 is 0.24 of its diode's gm and that of x2 0.12, against 0.13 and 0.00 at tt in band 4. The x3 null near the pair frequency fills in to 0.19 of bp, and the response falls by 2 dB above it. Ideal conductances that return the three nodes to their tt loss bring that code to 0.41 dB. At ss, 1.14 V, -40 °C the nodes lose less than at tt, and band 0 errs the other way (0.665 dB).
 - PMOS sources and their mirror 1.3 times wider, for more headroom, gave 0.92 dB at ff, 1.14 V, 105 °C, but their drain capacitance took the tuning ratio there to 1.97. They were not kept.
-- The compensation is now centred on the spread of the losses instead of on tt: x1 cross pair 3.65 µm (was 3.7), x2 cross pair 12.45 µm (12.35), damping diode 28.1 µm (28.5), xg32 35.8 µm (35.2) and xgo 68.4 µm (68). xg32 holds fc/fr and the pole scale at code 16 of band 4 within 1.2 % of their former values at every corner, and Q within 2 %. A quick deck of bands 0, 3, 5 and 7 at eight codes and all five corners chose the widths.
-- With xgo at 68.3 µm the lane transient at fast stopped at 17 ns on a timestep failure in a pad ESD diode, while the former core passed that instant in the same deck. The run of 68.4 µm went through at every corner, and the lane deck's tolerances were left as they were.
+- The compensation is now centred on the spread of the losses instead of on tt: x1 cross pair 3.65 µm (was 3.7), x2 cross pair 12.45 µm (12.35), damping diode 28.1 µm (28.5), xg32 35.8 µm (35.2) and xgo 68.5 µm (68). xg32 holds fc/fr and the pole scale at code 16 of band 4 within 1.2 % of their former values at every corner, and Q within 2 %. A quick deck of bands 0, 3, 5 and 7 at eight codes and all five corners chose the widths.
+- Two neighbouring widths of xgo each stopped one transient on a timestep failure, which the former core passed in the same decks. At 68.3 µm the lane at fast stopped at 17 ns in a pad ESD diode. At 68.4 µm the offset bench stopped on fast sample 28 of 90 at 9.08 ns, while a StrongARM regenerated on a bisection probe near its threshold (CI run of the 68.4 µm core). 68.5 µm runs every offset sample and the lane at every corner. Both decks keep their relaxed tolerances, so a later change can meet the same failure.
 
-Band sweep of the final core (schematic, filpass.allpass on allpass_bands_ac.sp with each corner's summer load, design run build/ap_final) and training on each corner's model (blocks part of the lane design run build/lane2 and the crossings design run build/cross2):
+Band sweep of the final core (schematic, filpass.allpass on allpass_bands_ac.sp with each corner's summer load, design run build/ap_final2) and training on each corner's model (blocks part of the lane design run build/laneA and the crossings design run build/crossA):
 
 | Corner | Flatness (dB) | Ratio | Step (%) | Gain (dB) | Band, code | Headroom (LSB) |
 |---|---|---|---|---|---|---|
-| tt | 0.665 | 2.19 | 4.02 | -8.60 | 4, 16 | 15 |
-| slow | 0.785 | 2.23 | 4.30 | -12.89 | 4, 11 | 11 |
-| fast | 0.741 | 2.10 | 3.68 | -6.33 | 4, 21 | 10 |
-| slow_cold | 0.828 | 2.29 | 4.30 | -8.78 | 4, 6 | 6 |
-| fast_hot_low | 0.817 | 2.02 | 3.67 | -13.05 | 4, 27 | 4 |
+| tt | 0.665 | 2.19 | 4.02 | -8.58 | 4, 15 | 15 |
+| slow | 0.782 | 2.23 | 4.30 | -12.89 | 4, 10 | 10 |
+| fast | 0.738 | 2.10 | 3.68 | -6.32 | 4, 21 | 10 |
+| slow_cold | 0.824 | 2.29 | 4.30 | -8.77 | 4, 6 | 6 |
+| fast_hot_low | 0.814 | 2.02 | 3.67 | -13.06 | 4, 27 | 4 |
 
-The worst code is code 31 of band 0 at every corner, and band 7 at ff, 1.14 V, 105 °C now reaches 0.804 dB. On the same codes the lane made no error in 220 bits at tt, slow and fast, with eyes of 195, 117 and 249 mV and a model error of 6.7, 5.5 and 20.1 % (build/lane2). The logic bench on the nominal model rebuilt from that tt run fails two checks of precursor_high, as before, though not the same two: the phase ends 2.56 codes from the h(-1) null and PRBS7 makes errors, where the former model left tap 2 off h(2) (build/logic2).
+The worst code is code 31 of band 0 at every corner, and band 7 at ff, 1.14 V, 105 °C now reaches 0.795 dB. On the same codes the lane made no error in 220 bits at tt, slow and fast, with eyes of 199, 124 and 256 mV and a model error of 6.3, 3.9 and 18.7 % (build/laneA). The fast figure moves by more than a point with the last digit of xgo (20.1 % at 68.4 µm, build/lane2), so the model row holds there without margin. The logic bench on the nominal model rebuilt from that tt run fails two checks of precursor_high, as before, though not the same two: the phase ends 2.54 codes from the h(-1) null and PRBS7 makes errors, where the former model left tap 2 off h(2) (build/logic3).
 
 ## Crossed corners and passives
 
