@@ -21,36 +21,36 @@ The lane trains itself. At every corner the bench first runs the block simulatio
 
 Figures marked schematic are from kit transistors with the kit's pre-layout junction areas and estimated wire loads, simulated in ngspice 45. Nothing is extracted yet. Figures marked model come from the corner model that the same run built from its own block simulations, and the training figures from the RTL trained on that model in Icarus.
 
-Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit 6ef3108, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`. Design runs of the same commit with `signoff sim` (build/pre_blocks, build/pre_lane, build/pre_offset, build/pre_cross and build/pre_cross_sc) gave the same figures wherever the two were compared (eyes, model eyes, latency, energy, margin, termination, input capacitance, the worst offset of each corner and every row's worst figure), and other CPU times.
+Runs: every figure below comes from the CI run (`.ci/run` on a clean clone) of commit c3031ae, whose circuits, benches and model this README's commit keeps, through `signoff run signoff/filpass.toml` (benches `blocks`, `lane` and `offset`, the last over 30 mismatch samples a corner) and `signoff run signoff/crossings.toml`. Design runs of the same circuits (`signoff sim` in build/laneA and build/crossA, the offset bench on the CI's 90 mismatch headers in build/offA) gave the same figures wherever the two were compared (eyes, model eyes, model error, trained codes, margin, the crossings' allpass rows and the worst offset of each corner), and other CPU times.
 
 | Figure | Limit | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through the channel | 0 | 0 | 0 | 0 | lane | schematic |
 | PRBS7 bits compared (260 sent, 40 warm-up) | 127 or more | 220 | 220 | 220 | lane | schematic |
-| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 196 | 112 | 239 | lane | schematic |
-| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.77 | 0.87 | 0.64 | lane | schematic |
-| Model eye, same bits, codes and instants (mV) |  | 208 | 118 | 288 | lane | model |
-| Model eye against the transistor eye (%) | 20 or less | 7.3 | 6.0 | 23.2 | lane | model, schematic |
-| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.3 | 16.7 | 16.0 | lane | schematic |
-| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.50 | 2.35 | 2.53 | lane |  |
+| Eye height at the data-slicer inputs (mV) | 70 or more at slow | 199 | 124 | 256 | lane | schematic |
+| Eye width at the data-slicer inputs (UI) | 0.45 at slow (stretch) | 0.77 | 0.87 | 0.65 | lane | schematic |
+| Model eye, same bits, codes and instants (mV) |  | 210 | 129 | 300 | lane | model |
+| Model eye against the transistor eye (%) | 20 or less | 6.3 | 3.9 | 18.7 | lane | model, schematic |
+| Latency, driver bit to the word clock edge that presents it (UI) |  | 16.2 | 16.7 | 15.9 | lane | schematic |
+| CPU per simulated bit of the transistor lane (s) | 2.5 or less | 2.16 | 2.10 | 2.10 | lane |  |
 | Training time (µs) | 100 or less | 51.4 | 51.4 | 51.4 | blocks | model, RTL |
-| Allpass code and gm band after training | | 16, 4 | 12, 4 | 23, 4 | blocks | model, RTL |
-| Allpass code headroom (LSB) | 1 or more | 15 | 12 | 8 | blocks | model, RTL |
-| Vertical margin at 1e-12, 2.9 mV rms noise and 2 ps rms jitter assumed (mV) | 25 or more (stretch) | 131 | 66 | 196 | blocks | model |
-| Energy, summed block by block (pJ/bit) | 20 or less at tt | 16.77 | 15.38 | 18.91 | blocks | schematic |
-| Allpass power at band 4 (mW) |  | 19.2 | 18.4 | 20.8 | blocks | schematic |
+| Allpass code and gm band after training | | 15, 4 | 10, 4 | 21, 4 | blocks | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 15 | 10 | 10 | blocks | model, RTL |
+| Vertical margin at 1e-12 with the noise of `model_noise_mv` (3.3, 2.8 and 3.6 mV rms) and 2 ps rms of jitter assumed (mV) | 25 or more (stretch) | 133 | 73 | 207 | blocks | model |
+| Energy, summed block by block (pJ/bit) | 20 or less at tt | 16.80 | 15.40 | 18.93 | blocks | schematic |
+| Allpass power at band 4 (mW) |  | 19.2 | 18.4 | 20.9 | blocks | schematic |
 | Allpass pole tuning ratio, worst band | 2.0 or more | 2.19 | 2.23 | 2.10 | blocks | schematic |
-| Largest allpass pole step, worst band (%) | 5 or less | 4.02 | 4.30 | 3.69 | blocks | schematic |
-| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.45 | 0.81 | 0.53 | blocks | schematic |
-| Allpass in-band gain, worst code of every band (dB) |  | -8.57 | -13.01 | -6.29 | blocks | schematic |
-| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 3214 | 1530 | linear | blocks | schematic |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.02 | 4.30 | 3.68 | blocks | schematic |
+| Allpass flatness 50 to 800 MHz, worst code of every band (dB) | 1.0 or less | 0.66 | 0.78 | 0.74 | blocks | schematic |
+| Allpass in-band gain, worst code of every band (dB) |  | -8.58 | -12.88 | -6.32 | blocks | schematic |
+| Allpass limit, tanh fit to a 400 mV sine at 100 MHz (mV) |  | 3722 | 1558 | linear | blocks | schematic |
 | Clock delay, clk800 crossing to sampling instant (ps) |  | 138 | 203 | 93 | blocks | schematic |
 | Termination per side after calibration on the replica (ohm) | 46.5 to 53.5 | 50.81 | 51.11 | 50.22 | blocks | schematic |
 | Termination code found by the logic's search on the replica |  | 10 | 18 | 3 | blocks | schematic, RTL search |
 | Input capacitance per side at 800 MHz (fF) | 200 (channel model) | 188 | 188 | 187 | blocks | schematic |
-| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 1.50 (30) | 2.96 (30) | 2.02 (30) | offset | schematic, RTL search |
+| Worst trimmed data-slicer offset over the mismatch samples (mV) | 12 or less | 1.84 (30) | 3.53 (30) | 1.92 (30) | offset | schematic, RTL search |
 
-The lane carries PRBS7 at every corner on the codes that the logic found on the model of the same corner. The allpass input buffer runs at about half its former gain, and a common-mode load on x3 holds that node's common mode at signal frequencies. The summer's tap DACs dump their unused current to vdd, so the input pair keeps the load current that the taps do not steer and the summer's gain rises to about 2 at tt. The model's eye is within 20 % of the transistors' at tt and slow and 23.2 % above it at fast, where the summer's input pair runs near the end of its linear range (design notes, front-end gain against linearity). Every offset sample runs at every corner, and the worst trimmed offset is 2.96 mV. The rows that are not met stand in `signoff/pending`.
+The lane carries PRBS7 at every corner on the codes that the logic found on the model of the same corner. The allpass input buffer runs at about half its former gain, and a common-mode load on x3 holds that node's common mode at signal frequencies. The summer's tap DACs dump their unused current to vdd, so the input pair keeps the load current that the taps do not steer and the summer's gain rises to about 2 at tt. The model's eye is within 20 % of the transistors' at every corner. At fast it is 18.7 % above it, where the summer's input pair runs near the end of its linear range (design notes, front-end gain against linearity), and that figure moves by more than a point with the last digit of an allpass width (design notes, flatness to the band edge). Every offset sample runs at every corner, and the worst trimmed offset is 3.53 mV. The rows that are not met stand in `signoff/pending`.
 
 ### Crossed corners
 
@@ -60,17 +60,17 @@ Bench `blocks` at the two crossings of `signoff/crossings.toml` in the same CI r
 |---|---|---|---|---|
 | Termination per side after calibration (ohm) | 46.5 to 53.5 | 50.61 | 50.63 | schematic |
 | Allpass pole tuning ratio, worst band | 2.0 or more | 2.29 | 2.02 | schematic |
-| Largest allpass pole step, worst band (%) | 5 or less | 4.31 | 3.68 | schematic |
-| Allpass flatness, worst code of every band (dB) | 1.0 or less | 0.62 | 0.91 | schematic |
-| Allpass code and gm band after training | | 8, 4 | 28, 4 | model, RTL |
-| Allpass code headroom (LSB) | 1 or more | 8 | 3 | model, RTL |
+| Largest allpass pole step, worst band (%) | 5 or less | 4.30 | 3.67 | schematic |
+| Allpass flatness, worst code of every band (dB) | 1.0 or less | 0.82 | 0.81 | schematic |
+| Allpass code and gm band after training | | 6, 4 | 27, 4 | model, RTL |
+| Allpass code headroom (LSB) | 1 or more | 6 | 4 | model, RTL |
 | Training time (µs) | 100 or less | 51.4 | 51.4 | model, RTL |
 | Input capacitance per side (fF) | 200 (channel model) | 179 | 196 | schematic |
-| Energy (pJ/bit) | | 10.89 | 21.40 | schematic |
+| Energy (pJ/bit) | | 10.90 | 21.43 | schematic |
 
 `make passives` runs the same bench at tt with the resistors and capacitors at opposite corners (design run build/passives, schematic). Every block row holds at both, and the input capacitance is 169 fF with res wcs and cap bcs and 208 fF with res bcs and cap wcs (design notes, crossed corners and passives).
 
-The whole of CI (`.ci/run` on a clean clone of 6ef3108, 8 cores) took 2166 s of wall time and 146.6 CPU minutes. The lane bench takes about 27 CPU minutes a corner with its block runs and training, the blocks bench about 10, an offset sample 10 to 38 CPU s, and the logic bench 2. The lane cost 2.53 CPU s per simulated bit at fast in that run, above the 2.5 that it aims at, and the offset bench exceeds its 20 s a sample at tt and fast; both stand in `signoff/pending`.
+The whole of CI (`.ci/run` on a clean clone of c3031ae, 8 cores) took 1810 s of wall time and 132.7 CPU minutes. In that run the lane cost 2.10 to 2.16 CPU s per simulated bit, an offset sample 12.6 to 39.0 CPU s and the logic bench 72 CPU s. The offset bench exceeds its 20 s a sample at tt and fast, which stands in `signoff/pending`.
 
 A short transient proves no low error rate, and ngspice's devices are silent in transient. The PRBS rows count the bits that were simulated and compared, and the margin at 1e-12 is a model estimate under the noise and jitter that it states.
 
@@ -84,7 +84,7 @@ The margin scan is the model of the same run at its trained codes against the be
 
 ## Training at each corner
 
-Bench `blocks` and bench `lane` are one script, `benches/lane.py`. At its corner it runs the block decks that the model needs (front end with the channel, allpass AC at every capacitor code of every gm band loaded by both summer inputs, summer, DAC steps, slicer and clock path), builds the corner model (`corner_model.json` in the run folder) and runs `benches/logic/train.py`, which closes the loops of the RTL around the bit-by-bit model of that corner with PRBS15 from the far end. The trained codes and the requested phase are printed (`code_*`), with `train_us`, `ap_code_headroom` and the model's vertical margin at 1e-12 at those codes (`margin_mv`, with 2.9 mV rms of noise and 2 ps rms of jitter assumed, printed as `model_noise_mv` and `model_jitter_ps`). Bench `blocks` adds the demux bench and the energy sum.
+Bench `blocks` and bench `lane` are one script, `benches/lane.py`. At its corner it runs the block decks that the model needs (front end with the channel, allpass AC at every capacitor code of every gm band loaded by both summer inputs, summer, DAC steps, slicer and clock path), builds the corner model (`corner_model.json` in the run folder) and runs `benches/logic/train.py`, which closes the loops of the RTL around the bit-by-bit model of that corner with PRBS15 from the far end. The trained codes and the requested phase are printed (`code_*`), with `train_us`, `ap_code_headroom` and the model's vertical margin at 1e-12 at those codes (`margin_mv`, with the front end's noise from its .noise run and 1 mV rms of slicer noise, printed together as `model_noise_mv`, and 2 ps rms of jitter assumed, printed as `model_jitter_ps`). Bench `blocks` adds the demux bench and the energy sum.
 
 Bench `lane` then runs the whole transistor lane on the trained codes with the bench clock at 1.25 ns plus the phase code times 19.53 ps. It sends 260 PRBS7 bits from the seed 0110101, so the judged bits are none that training saw, and compares them after 40 warm-up bits. The eye is read at each slicer's own instant, the clock crossing plus the clock delay measured at that corner in the same run. The bench also prints:
 
@@ -184,7 +184,7 @@ Each case runs in the logic bench (`benches/logic/run.py`) on the nominal typica
 
 The option precursor_mv of the lane model adds a fixed second precursor (precursor_mv times a(n+2), in mV at the slicer input) to every sample. A negative one moves the h(-2) null to lower pole frequencies and a positive one to higher ones, so the cases put the optimum inside a lower band and beyond either end of the range.
 
-On the nominal typical model of the present allpass (`logic` bench, RTL and model) ten cases end as listed and the precursor case does not: failures = 3, unknown_outputs = 0, train_us = 69.43, 109 CPU s for the whole bench. The normal case steps the band down from 4 to 1 and freezes the allpass at code 25, where h(-2) is -0.9 mV, with phase 21, 0.41 codes from the h(-1) null, taps 27, 15 and 12 (86, 32 and 17 mV against the model's sign-sign rest point of 87, 30 and 17 mV) and dLev 21 (146 against 147 mV), and PRBS7 runs on those codes without error (4736 bits compared). In the precursor case -10 mV moves the null below the range of band 0, so the code rails at 31 of band 0 with ap_end, and that miss stands in `signoff/pending`.
+On the nominal typical model of the present allpass (`logic` bench in the CI run of c3031ae, RTL and model) nine cases end as listed and the precursor_high case does not: failures = 2, unknown_outputs = 0, train_us = 51.35, 72 CPU s for the whole bench. The normal case stays in band 4 and freezes the allpass at code 15, where h(-2) is -0.1 mV, with phase 61, 0.12 codes from the h(-1) null, taps 19, 13 and 12 (60.4, 27.6 and 17.0 mV against the model's sign-sign rest point of 65.4, 27.9 and 15.7 mV) and dLev 30 (128.4 against 131.8 mV), and PRBS7 runs on those codes without error (4736 bits compared). In the precursor_high case -40 mV moves the null below the range of band 0, so the code rails at 31 of band 0 with ap_end as it must, but the phase ends 2.54 codes from the h(-1) null and PRBS7 makes 24 errors in 4736 bits. That miss stands in `signoff/pending`.
 
 | Step | Used in the normal case (µs) | Time-out (µs) |
 |---|---|---|
@@ -193,11 +193,11 @@ On the nominal typical model of the present allpass (`logic` bench, RTL and mode
 | offset_summer | 7.95 | 12 |
 | offset_allpass | 3.20 | 4 |
 | acquire | 3.95 | 4 |
-| adapt | 34.70 | 48 |
+| adapt | 16.60 | 48 |
 | phase | 10.55 | 12 |
 | taps | 5.00 | 5 |
 | freeze | 1.00 | 1 |
-| total | 69.43 | 90 |
+| total | 51.35 | 90 |
 
 ![Training at typical](doc/plots/training_tt.png)
 
