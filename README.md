@@ -236,7 +236,7 @@ The register port is reg_addr[4:0], reg_write, reg_wdata[15:0] and reg_rdata[15:
 
 ## Channel and bench
 
-The channel is the project's own model and no compliance with a standard is claimed. `channel/gen_channel.py` writes a coupled RLGC ladder with skin and dielectric branches, two via stubs and an edge connector, with 14.0 dB of differential loss at 800 MHz between 100 ohm ports and 200 fF per side at the driver end, and a Touchstone file of the same network for board teams. The bench driver is 50 ohm per side with a 1.8 Vppd open-circuit swing and 60 ps (20 to 80 %) edges, AC coupled so that the line sits at the lane's vtt. The clock is 800 MHz differential through 50 ohm per side with 60 ps edges, from 0.4 to 0.8 V on each side (0.6 V common mode), and its phase is a bench parameter. The clock pins are DC-coupled CMOS inputs with their threshold near 0.6 V, so a clock centred well above that threshold, as a CML driver gives, leaves the clock buffer without edges.
+The channel is the project's own model and no compliance with a standard is claimed. `channel/gen_channel.py` writes a coupled RLGC ladder with skin and dielectric branches, two via stubs and an edge connector, with 14.0 dB of differential loss at 800 MHz between 100 ohm ports and 200 fF per side at the driver end, and a Touchstone file of the same network for board teams. The bench driver is 50 ohm per side with a 1.8 Vppd open-circuit swing and 60 ps (20 to 80 %) edges, AC coupled so that the line sits at the lane's vtt. The clock is 800 MHz differential through 50 ohm per side with 60 ps edges, from 0.4 to 0.8 V on each side (0.6 V common mode), and its phase is a bench parameter. The clock pins are DC-coupled CMOS inputs with their threshold near 0.6 V (0.57 to 0.64 V for the receiver inverter alone over the five corners, DC sweeps of the schematic, design run build/clkth), so a clock centred well above that threshold, as a CML driver gives, leaves the clock buffer without edges.
 
 ![Channel loss](doc/plots/channel_loss.png)
 
